@@ -1,0 +1,38 @@
+// FCW accumulator
+
+module haisnap_fcw_accumulator (
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic        acquire,
+  input  logic [5:0]  phv,
+  input  logic [23:0] fcw,
+  output logic [5:0]  phase_int,
+  output logic [18:0] frac_lead
+);
+
+  // PHR, 6 integer bits (modulo 64) and 19 fractional bits
+  // The accumulator runs two cycles ahead of the measurement, because the DTC
+  // code takes two CKR cycles to compute. Only the integer part is delayed to
+  // the measurement.
+  logic [24:0] lead;
+  logic [5:0]  ahead_int;
+  logic [5:0]  shift;
+
+  // Load the integer part on acquisition so that floor(PHR) + 1 = PHV
+  assign shift = acquire ? phv - 6'd1 - phase_int : 6'd0;
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      lead      <= '0;
+      ahead_int <= '0;
+      phase_int <= '0;
+    end else begin
+      lead      <= lead + {1'b0, fcw} + {shift, 19'd0};
+      ahead_int <= lead[24:19] + shift;
+      phase_int <= ahead_int + shift;
+    end
+  end
+
+  assign frac_lead = lead[18:0];
+
+endmodule

@@ -1,0 +1,111 @@
+// Loop logic closed around the phase model
+
+`timescale 1ns/1fs
+
+module haisnap_bench #(
+  parameter bit DITHER = 1'b1
+) (
+  input  logic        rst_n,
+  input  logic [23:0] fcw,
+  input  logic [4:0]  p_gain,
+  input  logic [4:0]  i_gain,
+  input  logic        loop_on,
+  input  logic [9:0]  dtc_k,
+  input  logic [6:0]  dtc_r,
+  input  logic [15:0] tdc_gain,
+  input  logic [3:0]  lock_code,
+  input  logic [6:0]  fine_i_init
+);
+
+  logic        fref;
+  logic        ckr;
+  logic [7:0]  tdc_q;
+  logic [5:0]  phv;
+  logic [6:0]  fine_i;
+  logic [6:0]  fine_p;
+  logic [15:0] dtc_sel;
+  logic [5:0]  dtc_fine;
+  logic        lock;
+  logic signed [15:0] phe;
+
+  haisnap_loop #(.DITHER(DITHER)) dut (.*);
+
+  haisnap_phase_model model (
+    .fref     (fref),
+    .ckr      (ckr),
+    .tdc_q    (tdc_q),
+    .phv      (phv),
+    .dtc_sel  (dtc_sel),
+    .dtc_fine (dtc_fine),
+    .fine_i   (fine_i),
+    .fine_p   (fine_p)
+  );
+
+  // Record PHE (TDC codes), lock and the DCO phase after every CKR edge from acquisition on
+  real phe_codes [0:1023];
+  bit  lock_log  [0:1023];
+  int  samples = 0;
+
+  function automatic real in_codes(input logic signed [15:0] value);
+    return real'(value) / 1024.0 / (real'(tdc_gain) / 65536.0);
+  endfunction
+
+  always @(posedge ckr) begin
+    #0.5;
+    if (dut.acquired && samples < 1024) begin
+      phe_codes[samples] = in_codes(phe);
+      lock_log[samples]  = lock;
+      samples++;
+    end
+  end
+
+  // Largest |PHE| over a span of samples, in codes
+  function automatic real peak(input int first, input int last);
+    real worst = 0.0;
+    for (int i = first; i <= last; i++) begin
+      if (phe_codes[i] > worst)  worst = phe_codes[i];
+      if (-phe_codes[i] > worst) worst = -phe_codes[i];
+    end
+    return worst;
+  endfunction
+
+  function automatic real mean(input int first, input int last);
+    real sum = 0.0;
+    for (int i = first; i <= last; i++) sum += phe_codes[i];
+    return sum / real'(last - first + 1);
+  endfunction
+
+  function automatic real deviation(input int first, input int last);
+    real centre = mean(first, last);
+    real sum = 0.0;
+    for (int i = first; i <= last; i++) sum += (phe_codes[i] - centre) ** 2;
+    return $sqrt(sum / real'(last - first + 1));
+  endfunction
+
+  // Amplitude of one DFT bin over 96 samples, in codes
+  function automatic real tone(input int first, input int bin);
+    real re = 0.0;
+    real im = 0.0;
+    real angle;
+    for (int i = 0; i < 96; i++) begin
+      angle = 2.0 * 3.14159265358979 * real'(bin * i) / 96.0;
+      re += phe_codes[first + i] * $cos(angle);
+      im -= phe_codes[first + i] * $sin(angle);
+    end
+    return 2.0 / 96.0 * $sqrt(re * re + im * im);
+  endfunction
+
+  // Wait until a number of samples have been recorded
+  task automatic wait_samples(input int count);
+    wait (samples >= count);
+    #0.1;
+  endtask
+
+  // Align the acquisition measurement to a residue (ns)
+  task automatic align_acquisition(input real residue_ns);
+    @(posedge dut.acquire);
+    model.residue_ns = residue_ns;
+    model.align_next = 1'b1;
+  endtask
+
+endmodule

@@ -9,11 +9,13 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop
 
-.PHONY: all build check check-logic check-scripts lint test clean
+.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices
 
 all: build
 
-build: lint
+include sim/behavioural.mk
+
+build: lint $(BEHAVIOURAL_OSDI) $(LOOP_COSIM_LIB)
 
 # Lint and synthesise the loop logic
 lint: $(BUILD)/logic/synth.log
@@ -55,6 +57,23 @@ check-scripts:
 # Run the whole sign-off
 test: build
 	$(SIGNOFF) run $(CONFIG)
+
+# Closed-loop runs at tt, outside CI because of their CPU time
+LOOP_CONFIG := benches/loop.toml
+
+settle: build
+	$(SIGNOFF) sim $(LOOP_CONFIG) settle --corner tt --out build/loop/settle
+
+transistor: build
+	$(SIGNOFF) sim $(LOOP_CONFIG) transistor --corner tt --out build/loop/transistor
+
+# The open loop (P and I paths held) must give locked = 0
+open-loop: build
+	$(SIGNOFF) sim $(LOOP_CONFIG) settle --corner tt -D loop=open --out build/loop/open
+
+# Time 100 ns of each run at every corner
+time-slices: build
+	$(SIGNOFF) sim $(LOOP_CONFIG) settle transistor -D slice=100 -j 2 --out build/loop/slices
 
 clean:
 	rm -rf $(BUILD)

@@ -30,13 +30,17 @@ stands in ``signoff/pending``.
      - Blocks lock on fractional channels
      - PHE = floor(PHR) + 1 - PHV + (code - lock code) * step / T_v, with
        frac and dither aligned to the DTC setting that they made.
-     - Phase detector logic test at FCW 25.0208333 and the sign cases.
+     - ``tb/tb_phase_detector.sv`` at FCW 25.0208333 (peak 0.54 code with
+       dither, 1 MHz bin 0.035 code) and the sign cases (+0.98 code for one
+       step late, +1.000 cycle for one period late), row
+       ``logic_phase_detector``.
    * - DR-3
      - START copied only the arming delay, so an edge 20 ps early of lock is
        missed and PHE reads about -0.9 cycle.
      - Blocks lock
      - START through a replica of the whole snapshot path, lock at code 5 of 8.
-     - Snapshot plus TDC sweep from -60 to +100 ps in 2 ps steps.
+     - ``benches/snapshot_tdc.sp``, a sweep from -60 to +100 ps in 2 ps
+       steps that prints the code where the missed-edge region ends.
    * - DR-4
      - fine_p and fine_i shared one series node, so the fine_p step ran from
        40 to 13 kHz across fine_i.
@@ -92,7 +96,9 @@ stands in ``signoff/pending``.
      - ``lock_settle`` could pass open
      - fine_i preset 3 codes off, locked needs |PHE| at most 1 step over the
        last 32 cycles, the transistor run starts 2 to 3 steps late.
-     - ``make open-loop`` must give locked = 0.
+     - ``make open-loop`` must give locked = 0. The loop on behavioural
+       blocks gave locked = 0 open and 1 closed at tt. The open settling run
+       on transistors is not recorded yet.
    * - DR-13
      - Retimer outputs sampled on the CKR edge that captures them is a hold
        race.
@@ -110,3 +116,85 @@ stands in ``signoff/pending``.
      - The DCO bench and every run use the same 4 ps maximum step.
      - ``dco`` bench prints ``max_step_ps``; the transistor run prints its
        first-cycle frequency error.
+
+Found in this project
+---------------------
+
+These cases were found while building the design. Each is a failing case of
+the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P-1
+     - With FREF_DLY = FREF + (1 - frac) T_v + dither, a positive dither
+       shortens the interval that the TDC measures, so subtracting it in PHE
+       doubles it (peak 1.99 codes at 2402 MHz).
+     - Blocks lock on fractional channels
+     - The dither is added back in PHE.
+     - ``tb/tb_phase_detector.sv`` fails with the old sign.
+   * - P-2
+     - The DTC cell is rarely a whole number of fine LSBs (42.2 at tt). An
+       integer R adds its rounding error once a cell, about 4 ps across the
+       coarse range, half a TDC step.
+     - Erodes ``lock_settle`` and ``frac_spur``
+     - R carries four fractional bits (Q7.4). LMS on R is still to come.
+     - ``tb/tb_phase_detector.sv`` case with a 42.23-LSB cell.
+   * - P-3
+     - At 600 kHz with damping 1.0 the loop settles in about three time
+       constants over 1.5 us, and a start 20 ps and 60 kHz off left up to
+       1.26 codes over the last 32 cycles.
+     - Misses ``lock_settle``
+     - Twice the bandwidth for the first 16 cycles after the loop closes,
+       with the P path's share moved into the integral at the shift.
+     - ``tb/tb_closed_loop.sv``, four start signs and two open cases.
+   * - P-4
+     - A 6-bit ripple counter of TSPC stages settles in 589 ps at ss_hot, later
+       than the retimer's first PHV capture point.
+     - Corrupts PHV at ss_hot
+     - See the phase counter and retimer descriptions.
+     - ``divider`` bench exact-count checks and the retimer bench.
+   * - P-5
+     - The settling run costs about 13 ms of CPU an iteration with about 1000
+       PSP devices, and needs about 375,000 time points at the 4 ps step, so
+       it takes hours of CPU a corner, far over its 20-minute budget.
+     - ``lock_settle`` cannot run in CI
+     - Not fixed. The runs are make targets outside CI, and CI keeps the rows
+       on the pending list.
+     - ``make time-slices`` times 100 ns of each run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - A stopped DCO stops CKR, so the lock flag, which runs on CKR, froze at 1,
+       and standby waited for an acknowledgement from the stopped side.
+     - False lock, standby hangs
+     - A CKR watchdog on FREF clears lock four FREF cycles after the last
+       CKR. The standby part (an error flag, standby without the
+       acknowledgement) belongs to mode control, which is not built yet.
+     - ``tb/tb_watchdog.sv`` (lock clears 4.9 FREF cycles after the last
+       CKR), row ``logic_ckr_watchdog``.
+   * - R2-2
+     - DTC codes that change on CKR, while FREF is still high, move the entry
+       of the delay line and make a second FREF_DLY edge.
+     - Extra CKR and PHR step
+     - The codes move into the DTC on the falling edge of FREF.
+     - ``tb/tb_dtc_hold.sv`` (row ``logic_dtc_hold``) and
+       ``benches/dtc_wrap.sp``, a long-delay wrap with the change in the low
+       phase and, for contrast, in the high phase.

@@ -10,7 +10,7 @@ module haisnap_dtc_control #(
   input  logic [18:0] frac_lead,
   input  logic [15:0] tdc_gain,
   input  logic [9:0]  dtc_k,
-  input  logic [6:0]  dtc_r,
+  input  logic [10:0] dtc_r,
   output logic [15:0] dither,
   output logic [15:0] dtc_sel,
   output logic [5:0]  dtc_fine
@@ -26,9 +26,12 @@ module haisnap_dtc_control #(
   logic [19:0] span;
   logic [10:0] delay;
   logic [10:0] delay_held;
-  logic [10:0] remainder;
+  logic [14:0] remainder;
   logic [3:0]  quotient;
   logic [5:0]  fine_next;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [14:0] fine_rounded;    // low bits fall away in rounding
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] sel_next;
   logic [15:0] sel_held;
   logic [5:0]  fine_held;
@@ -62,22 +65,25 @@ module haisnap_dtc_control #(
   assign delay_product = span_rounded[19:7] * dtc_k;
   assign delay         = delay_product[22:12] + {10'd0, delay_product[11]};
 
-  // Divide by R
+  // Divide by R, Q7.4
+  // R keeps four fractional bits because a cell is rarely a whole number of
+  // fine LSBs, and a rounded R would add its error once for every cell.
   // An overflowing quotient stops at 15 and leaves delay - 15 R as the
   // remainder, so the coarse code clamps at 16 cells.
   always_comb begin
-    remainder = delay_held;
+    remainder = {delay_held, 4'd0};
     quotient  = '0;
     for (int i = 3; i >= 0; i--) begin
-      if ({4'd0, remainder} >= ({8'd0, dtc_r} << i)) begin
-        remainder   = remainder - 11'(({8'd0, dtc_r} << i));
+      if (remainder >= ({4'd0, dtc_r} << i)) begin
+        remainder   = remainder - ({4'd0, dtc_r} << i);
         quotient[i] = 1'b1;
       end
     end
   end
 
-  // Clamp the fine code and build the thermometer, n = quotient + 1 cells
-  assign fine_next = (remainder > 11'd63) ? 6'd63 : remainder[5:0];
+  // Round and clamp the fine code and build the thermometer, n = quotient + 1 cells
+  assign fine_rounded = remainder + 15'd8;
+  assign fine_next    = (fine_rounded[14:4] > 11'd63) ? 6'd63 : fine_rounded[9:4];
 
   always_comb begin
     for (int j = 0; j < 16; j++) sel_next[j] = (j <= int'(quotient));

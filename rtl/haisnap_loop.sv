@@ -13,7 +13,7 @@ module haisnap_loop #(
   input  logic [4:0]  i_gain,
   input  logic        loop_on,
   input  logic [9:0]  dtc_k,
-  input  logic [6:0]  dtc_r,
+  input  logic [10:0] dtc_r,        // one DTC cell in fine LSBs, Q7.4
   input  logic [15:0] tdc_gain,
   input  logic [3:0]  lock_code,
   input  logic [6:0]  fine_i_init,

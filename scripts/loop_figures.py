@@ -134,3 +134,63 @@ def dco_frequency(dco, coarse, medium, fine_i, fine_p):
     capacitance = (band_capacitance(dco, coarse, medium) + fine_i * dco["c_fine_i_lsb_af"] * 1e-18
                    + fine_p * dco["c_fine_p_lsb_af"] * 1e-18)
     return 1.0 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def read_waveforms(text):
+    """Read wrdata output with one time column and named vectors."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FigureError("waveform file is empty or truncated")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise FigureError("waveform file has no vector names")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise FigureError(f"waveform line {number} has {len(fields)} fields, {len(names)} expected")
+        try:
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+        except ValueError:
+            raise FigureError(f"waveform line {number} is garbled")
+    return columns
+
+
+def rising_crossings(times, values, level):
+    """Times at which values rise through level, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise FigureError("crossing search needs matching time and value lists")
+    crossings = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            share = (level - before) / (after - before)
+            crossings.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return crossings
+
+
+def acquisition_interval(ckr, start, stop, reset_release, acquire_edge):
+    """Time from START to the snapped edge in the cycle of the acquire_edge-th CKR after reset."""
+    after = [time for time in ckr if time > reset_release]
+    if len(after) < acquire_edge:
+        raise FigureError(f"{len(after)} CKR edges after reset, {acquire_edge} needed")
+    ckr_time = after[acquire_edge - 1]
+    snapped = [time for time in stop if time < ckr_time]
+    if not snapped:
+        raise FigureError("no snapped edge before the acquiring CKR edge")
+    stop_time = snapped[-1]
+    started = [time for time in start if time <= stop_time]
+    if not started:
+        raise FigureError("no START edge before the snapped edge")
+    return stop_time - started[-1], ckr_time
+
+
+def wrap(value, period):
+    """value folded into (-period/2, period/2]."""
+    folded = math.fmod(value, period)
+    if folded > period / 2:
+        folded -= period
+    elif folded <= -period / 2:
+        folded += period
+    return folded

@@ -11,7 +11,7 @@ module haisnap_bench #(
   input  logic [4:0]  i_gain,
   input  logic        loop_on,
   input  logic [9:0]  dtc_k,
-  input  logic [6:0]  dtc_r,
+  input  logic [10:0] dtc_r,
   input  logic [15:0] tdc_gain,
   input  logic [3:0]  lock_code,
   input  logic [6:0]  fine_i_init

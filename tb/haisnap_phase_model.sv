@@ -23,7 +23,7 @@ module haisnap_phase_model #(
   real offset_ghz   = 0.0;      // CKVD2 offset with fine_i = fine_i_ref, fine_p = 64
   int  fine_i_ref   = 64;
   int  dtc_k        = 480;      // fine LSBs in one CKVD2 period
-  int  dtc_r        = 35;       // fine LSBs in one coarse cell
+  real dtc_r        = 35.0;     // fine LSBs in one coarse cell
   bit  ckr_enable   = 1'b1;
   bit  align_next   = 1'b0;     // set the next residue to residue_ns
   real residue_ns   = 0.0495;
@@ -101,7 +101,7 @@ module haisnap_phase_model #(
         $display("  model: DTC code %h is no thermometer at %.3f ns", dtc_sel, $realtime);
       end
       dtc_lsb_ns = 1.0 / (fcw_value * FREF_GHZ) / real'(dtc_k);
-      delay_ns   = real'((n - 1) * dtc_r + int'(dtc_fine)) * dtc_lsb_ns;
+      delay_ns   = (real'(n - 1) * dtc_r + real'(dtc_fine)) * dtc_lsb_ns;
 
       // Place the DCO for a requested residue
       if (align_next) begin

@@ -23,7 +23,7 @@ module tb_closed_loop;
   `define BENCH(NAME, LOOP) \
     haisnap_bench NAME ( \
       .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(LOOP), \
-      .dtc_k(10'd480), .dtc_r(7'd35), .tdc_gain(TDC_GAIN), .lock_code(4'd5), \
+      .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5), \
       .fine_i_init(7'd64) \
     );
 

@@ -18,13 +18,20 @@ module tb_phase_detector;
 
   haisnap_bench #(.DITHER(1'b1)) bench_on (
     .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
-    .dtc_k(10'd480), .dtc_r(7'd35), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+    .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );
 
   haisnap_bench #(.DITHER(1'b0)) bench_off (
     .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
-    .dtc_k(10'd480), .dtc_r(7'd35), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+    .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+    .fine_i_init(7'd64)
+  );
+
+  // A cell of 42.23 fine LSBs, as the DTC bench gives, with R = 42.25 in Q7.4
+  haisnap_bench #(.DITHER(1'b1)) bench_cell (
+    .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
+    .dtc_k(10'd480), .dtc_r(11'd676), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );
 
@@ -74,6 +81,8 @@ module tb_phase_detector;
     $display("phase detector test, FCW 0x%06h, tdc_gain %0d, T_v %.2f ps", FCW, TDC_GAIN, TV_NS * 1000.0);
     bench_on.model.set_dco(real'(FCW) / 524288.0, 0.0);
     bench_off.model.set_dco(real'(FCW) / 524288.0, 0.0);
+    bench_cell.model.set_dco(real'(FCW) / 524288.0, 0.0);
+    bench_cell.model.dtc_r = 42.23;
 
     // Reset, then align the acquisition measurement to the lock point
     rst_n = 1'b1;
@@ -82,6 +91,7 @@ module tb_phase_detector;
     fork
       bench_on.align_acquisition(LOCK_NS);
       bench_off.align_acquisition(LOCK_NS);
+      bench_cell.align_acquisition(LOCK_NS);
     join
 
     // Run 96 cycles open loop, then make the DCO one TDC step late
@@ -89,17 +99,20 @@ module tb_phase_detector;
     bench_on.wait_samples(96);
     bench_on.model.delay_dco(STEP_NS);
     bench_off.model.delay_dco(STEP_NS);
+    bench_cell.model.delay_dco(STEP_NS);
     $display("DCO made %.0f ps late", STEP_NS * 1000.0);
 
     // Then one CKVD2 period late
     bench_on.wait_samples(128);
     bench_on.model.delay_dco(TV_NS);
     bench_off.model.delay_dco(TV_NS);
+    bench_cell.model.delay_dco(TV_NS);
     $display("DCO made one CKVD2 period late");
     bench_on.wait_samples(160);
 
     `JUDGE("dither on: ", bench_on);
     `JUDGE("dither off:", bench_off);
+    `JUDGE("cell 42.23:", bench_cell);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);

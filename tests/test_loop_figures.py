@@ -144,5 +144,48 @@ class LockCodes(unittest.TestCase):
             figures.lock_codes(self.dco, 3.5e9)
 
 
+class Waveforms(unittest.TestCase):
+    def test_reads_columns(self):
+        columns = figures.read_waveforms("time v(ckr)\n0 0\n1e-9 1.2\n")
+        self.assertEqual(columns["v(ckr)"], [0.0, 1.2])
+
+    def test_truncated_or_garbled_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.read_waveforms("time v(ckr)\n0 0\n1e-9\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_waveforms("time v(ckr)\n0 0\n1e-9 x\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_waveforms("time v(ckr)\n")
+
+    def test_crossings_of_a_sine(self):
+        times = [index * 1e-12 for index in range(3501)]
+        values = [0.6 + 0.6 * math.sin(2 * math.pi * 1e9 * time) for time in times]
+        crossings = figures.rising_crossings(times, values, 0.6)
+        # Rising through the middle at 1, 2 and 3 ns (not at 0, where it starts on the level)
+        self.assertEqual(len(crossings), 3)
+        for expected, found in zip([1e-9, 2e-9, 3e-9], crossings):
+            self.assertAlmostEqual(found, expected, delta=1e-15)
+
+    def test_falling_edges_are_not_counted(self):
+        crossings = figures.rising_crossings([0, 1, 2, 3], [1.2, 0.0, 0.0, 1.2], 0.6)
+        self.assertEqual(crossings, [2.5])
+
+    def test_acquisition_interval(self):
+        ckr = [5e-9, 25e-9, 45e-9, 65e-9]
+        start = [1.0e-9, 21.0e-9, 41.0e-9, 61.0e-9]
+        stop = [1.05e-9, 21.06e-9, 41.07e-9, 61.08e-9]
+        interval, when = figures.acquisition_interval(ckr, start, stop, 10e-9, 2)
+        self.assertAlmostEqual(interval, 70e-12, delta=1e-18)
+        self.assertEqual(when, 45e-9)
+        with self.assertRaises(figures.FigureError):
+            figures.acquisition_interval(ckr, start, stop, 10e-9, 4)
+
+    def test_wrap(self):
+        self.assertAlmostEqual(figures.wrap(0.7, 1.0), -0.3)
+        self.assertAlmostEqual(figures.wrap(-0.7, 1.0), 0.3)
+        self.assertAlmostEqual(figures.wrap(0.2, 1.0), 0.2)
+        self.assertAlmostEqual(figures.wrap(2.2, 1.0), 0.2)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,259 @@
+Divider and phase counter across the CKV range
+
+.options method=trap
+.param fin=2.44e9
+.param tin={1/fin}
+.param edge=40p
+.csparam supply={vdd}
+
+* supplies
+Vdut vdd_dut 0 {vdd}
+Vaux vdd_aux 0 {vdd}
+
+* CKV through a copy of the DCO buffer's output stage
+Vstim_p stim_p 0 pulse(0 {vdd} {tin/4} {edge} {edge} {tin/2-edge} {tin})
+Vstim_n stim_n 0 pulse({vdd} 0 {tin/4} {edge} {edge} {tin/2-edge} {tin})
+Xbuffer_p vdd_aux 0 stim_p ckv_p buffer_stage
+Xbuffer_n vdd_aux 0 stim_n ckv_n buffer_stage
+Xradio_p ckv_p 0 cap_cmim w=5.75u l=5.75u $ 50 fF radio load
+Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
+Cwire_p ckv_p 0 5f $ wire
+Cwire_n ckv_n 0 5f $ wire
+
+* blocks under test
+Xdivider vdd_dut 0 ckv_p ckv_n ckvd2 ckvd2_b divider
+Xcounter vdd_dut 0 ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 phase_counter
+
+* start from a defined state
+* Every dynamic loop of the divider and counter has a leakage-only DC path
+* with an odd number of inversions, so the operating point settles mid-rail
+* without these. CKVD2 starts low and the count at 31.
+.ic v(xdivider.master)={vdd} v(xdivider.slave)={vdd}
+.ic v(xcounter.bit0_b)=0 v(xcounter.bit1_b)=0 v(xcounter.bit2_b)=0
+.ic v(xcounter.bit3_b)=0 v(xcounter.bit4_b)=0 v(xcounter.bit5_b)={vdd}
+
+* snapshot and retimer clock inputs
+Xclock_load_p vdd_aux ckvd2 vdd_aux vdd_aux sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ five TSPC clocks and a pass gate
+Xclock_load_n 0 ckvd2 0 0 sg13_lv_nmos w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=10.52u ps=15.62u
+
+* retimer capture inputs
+Xdata_load0 0 cnt0 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ one TSPC data input
+Xdata_load1 0 cnt1 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+Xdata_load2 0 cnt2 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+Xdata_load3 0 cnt3 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+Xdata_load4 0 cnt4 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+Xdata_load5 0 cnt5 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+
+* buffer output stage
+.subckt buffer_stage vdd vss in out
+Xfirst_n mid in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as in dco_buffer
+Xfirst_p mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xsecond_n out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xsecond_p out mid vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
+Cwire mid vss 1f $ wire
+.ends buffer_stage
+
+.control
+set noaskquit
+let half = 0.5*supply
+let low = 0.1*supply
+let high = 0.9*supply
+let cycles = 34
+let fmax = 0
+let intact = 1
+let fitted = 0
+set fit_missed = 1
+save ckv_p ckvd2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut#branch
+
+* input frequencies in GHz, fit figures from the 2.44 GHz run
+* Every measure below looks only for events that the waveform has been seen
+* to hold, because a measure that finds nothing voids the run.
+compose plan values 2.0 2.3 2.44 2.6 2.9 3.5 4.0
+let point = 0
+while point < length(plan)
+  * run 34 CKVD2 periods from the count 31
+  let ghz = plan[point]
+  let f = ghz*1e9
+  alterparam fin = $&f
+  reset
+  let tin = 1/f
+  let period = 2*tin
+  let tstop = cycles*period + 0.8e-9
+  let reached = 0
+  tran 4p $&tstop 0 4p
+  let reached = time[length(time) - 1]
+  if reached lt tstop*0.999
+    echo "error: the transient at $&ghz GHz stopped at $&reached s"
+    quit 1
+  end
+
+  * count the CKVD2 rising edges
+  let samples = length(time)
+  let later = time[1,samples - 1]
+  let level = v(ckvd2) gt half
+  let steps = level[1,samples - 1] - level[0,samples - 2]
+  let rises = floor(mean(steps gt 0)*(samples - 1) + 0.5)
+
+  * check that each edge lands one period after the first
+  let edges_ok = 1
+  let edge1 = 0
+  if rises lt cycles
+    let edges_ok = 0
+  end
+  if rises ge 1
+    meas tran edge1 when v(ckvd2)=$&half rise=1
+  end
+  let n = 2
+  while n le rises
+    let te = 0
+    meas tran te when v(ckvd2)=$&half rise=$&n
+    if abs(te - edge1 - (n - 1)*period) gt 0.5*tin
+      let edges_ok = 0
+    end
+    let n = n + 1
+  end
+
+  * read the count just before each edge
+  * The count runs 31, 32 ... 63, 0, 1, which takes every bit through both
+  * toggles and both holds, and every carry.
+  let count = (v(cnt0) gt half) + 2*(v(cnt1) gt half) + 4*(v(cnt2) gt half) + 8*(v(cnt3) gt half) + 16*(v(cnt4) gt half) + 32*(v(cnt5) gt half)
+  let errors = 0
+  let expected = 31
+  let n = 0
+  while n le cycles
+    let ts = edge1 + n*period - 10e-12
+    if ts lt 0
+      let ts = 0
+    end
+    if ts gt reached
+      let ts = reached
+    end
+    let value = -1
+    meas tran value find count at=$&ts
+    if value ne expected
+      let errors = errors + 1
+    end
+    let expected = (expected + 1) % 64
+    let n = n + 1
+  end
+  let ok = edges_ok
+  if errors gt 0
+    let ok = 0
+  end
+  echo "f_in = $&ghz GHz: CKVD2 edges in place $&edges_ok, wrong counts $&errors"
+
+  if ghz eq 2.44
+    if ok eq 1
+      * measure CKV to CKVD2 delay and CKVD2 edge at the tenth edge
+      let n = 10
+      let te = 0
+      meas tran te when v(ckvd2)=$&half rise=$&n
+      let tp = 0
+      meas tran tp when v(ckv_p)=$&half rise=last to=$&te
+      let t_ckvd2 = te - tp
+      let from = te - tin
+      let r10 = 0
+      let r90 = 0
+      meas tran r10 when v(ckvd2)=$&low rise=1 from=$&from
+      meas tran r90 when v(ckvd2)=$&high rise=1 from=$&from
+      let ckvd2_rise = r90 - r10
+
+      * find the latest count crossing after its CKVD2 edge
+      let ta = edge1 - 10e-12
+      let tb = edge1 + (cycles - 0.5)*period
+      let window = (later gt ta)*(later lt tb)
+      let settle = 0
+      let cnt_rise = 0
+      let crossings = 0
+      foreach bit cnt0 cnt1 cnt2 cnt3 cnt4 cnt5
+        let level = v($bit) gt half
+        let steps = level[1,samples - 1] - level[0,samples - 2]
+        let flips = floor(mean(abs(steps)*window)*(samples - 1) + 0.5)
+        let j = 1
+        while j le flips
+          let tc = 0
+          meas tran tc when v($bit)=$&half cross=$&j from=$&ta to=$&tb
+          let tr = 0
+          meas tran tr when v(ckvd2)=$&half rise=last to=$&tc
+          if tc - tr gt settle
+            let settle = tc - tr
+          end
+          let j = j + 1
+        end
+        let crossings = crossings + flips
+        let r10 = 0
+        let r90 = 0
+        meas tran r10 when v($bit)=$&low rise=1 from=$&ta
+        meas tran r90 when v($bit)=$&high rise=1 from=$&ta
+        if r90 - r10 gt cnt_rise
+          let cnt_rise = r90 - r10
+        end
+      end
+      let missed = 0
+      if crossings ne 70
+        let missed = 1
+      end
+
+      * average the supply current over 32 CKVD2 periods
+      let from = edge1 + 0.5*period
+      let to = from + 32*period
+      let idd = 0
+      meas tran idd avg i(vdut) from=$&from to=$&to
+      let power = -idd*supply
+
+      * carry the fit figures past the end of this plot
+      set fit_missed = "$&missed"
+      set fit_t_ckvd2 = "$&t_ckvd2"
+      set fit_settle = "$&settle"
+      set fit_ckvd2_rise = "$&ckvd2_rise"
+      set fit_cnt_rise = "$&cnt_rise"
+      set fit_power = "$&power"
+    end
+  end
+
+  * stop at the first failure once the fit run is done
+  set point_ok = "$&ok"
+  setplot const
+  destroy all
+  if ghz eq 2.44
+    let fitted = 1
+  end
+  if $point_ok eq 0
+    let intact = 0
+  end
+  if intact eq 1
+    let fmax = f
+  end
+  if intact eq 0
+    if fitted eq 1
+      break
+    end
+  end
+  let point = point + 1
+end
+
+* print the figures
+if $fit_missed eq 0
+  let t_ckvd2_ps = $fit_t_ckvd2*1e12
+  let t_cnt_settle_ps = $fit_settle*1e12
+  let ckvd2_rise_ps = $fit_ckvd2_rise*1e12
+  let cnt_rise_ps = $fit_cnt_rise*1e12
+  let power_mw = $fit_power*1e3
+  echo "t_ckvd2_ps = $&t_ckvd2_ps"
+  echo "t_cnt_settle_ps = $&t_cnt_settle_ps"
+  echo "ckvd2_rise_ps = $&ckvd2_rise_ps"
+  echo "cnt_rise_ps = $&cnt_rise_ps"
+  echo "power_mw = $&power_mw"
+else
+  echo "error: the 2.44 GHz run did not count exactly"
+end
+if fmax gt 0
+  let f_max_ghz = fmax*1e-9
+  echo "f_max_ghz = $&f_max_ghz"
+else
+  echo "error: the divider or the counter fails at 2.0 GHz"
+end
+echo "max_step_ps = 4"
+.endc
+
+.end

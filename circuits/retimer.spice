@@ -1,0 +1,188 @@
+* Retimer
+
+* Every device has the minimum length, with junctions from the kit's contact
+* pitch (0.34 um of diffusion beyond the gate).
+
+.subckt retimer_inv a y vdd vss wn=0.3u wp=0.6u
+XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_inv
+
+.subckt retimer_nand2 a b y vdd vss wn=0.4u wp=0.6u
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_nand2
+
+.subckt retimer_nand3 a b c y vdd vss wn=0.6u wp=0.6u
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna y a mid1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_nand3
+
+* y = not (a1 and b1 or a2 and b2), an exclusive OR or NOR when fed both polarities
+.subckt retimer_aoi22 a1 b1 a2 b2 y vdd vss wn=0.4u wp=1.0u
+XMpa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb1 top b1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpa2 y a2 top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb2 y b2 top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna1 y a1 mid1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb1 mid1 b1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMna2 y a2 mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb2 mid2 b2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_aoi22
+
+* Transmission-gate master-slave flip-flop on the rising edge of ck, with
+* clocked feedback so that no write fights a keeper. Both latches are static,
+* so the state survives a stopped CKVD2. qb is the slave node itself and may
+* drive gates only.
+.subckt retimer_dff d ck ckb q qb vdd vss
+
+* master, open while ck is low
+* pass gates 0.3 um, keepers at minimum width
+XMmn d ckb master vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMmp d ck master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xmaster master master_b vdd vss retimer_inv
+XMmkp1 master_up master_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMmkp2 master ckb master_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMmkn2 master ck master_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMmkn1 master_down master_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* slave, open while ck is high
+XMsn master_b ck qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMsp master_b ckb qb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xslave qb q vdd vss retimer_inv
+XMskp1 slave_up q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskp2 qb ck slave_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskn2 qb ckb slave_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskn1 slave_down q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* wire
+Cmaster master vss 0.3f
+Cslave qb vss 0.3f
+.ends retimer_dff
+
+* Latch transparent while en is high. The clocked-inverter input keeps the latch
+* from sharing charge with the node that drives it.
+.subckt retimer_latch d en en_b q vdd vss
+* input stage 0.45 um p and 0.3 um n, keeper at minimum width
+XMip1 in_up d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMip2 store en_b in_up vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMin2 store en in_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMin1 in_down d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xout store q vdd vss retimer_inv
+XMkp1 keep_up q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkp2 store en keep_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkn2 store en_b keep_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkn1 keep_down q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* wire
+Cstore store vss 0.3f
+.ends retimer_latch
+
+.subckt retimer vdd vss en ckvd2 ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
++ phv5 phv4 phv3 phv2 phv1 phv0
+
+* buffer CKVD2
+* sized for seven flip-flops, about 15 fF a phase
+Xclock_b ckvd2 clock_b vdd vss retimer_inv wn=0.8u wp=1.6u
+Xclock clock_b clock vdd vss retimer_inv wn=0.8u wp=1.6u
+
+* buffer the snapped edge
+* sized for one flip-flop and six latches
+Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.4u wp=0.8u
+Xsnap snap_b snap vdd vss retimer_inv wn=0.4u wp=0.8u
+
+* synchronise en
+Xen_meta en clock clock_b en_meta en_meta_b vdd vss retimer_dff
+Xen_sync en_meta clock clock_b en_sync en_sync_b vdd vss retimer_dff
+
+* toggle on each snapped edge
+Xtoggle toggle_d snap snap_b toggle toggle_b vdd vss retimer_dff
+Xtoggle_d toggle toggle_d vdd vss retimer_inv
+
+* carry the toggle into the CKVD2 domain
+* The toggle moves an insertion delay plus a clock-to-output delay after the
+* snapped edge, so seen takes it on the next rising edge of CKVD2.
+Xseen toggle clock clock_b seen seen_b vdd vss retimer_dff
+Xseen_d seen clock clock_b seen_d seen_d_b vdd vss retimer_dff
+Xtoken seen seen_d seen_b seen_d_b token vdd vss retimer_aoi22
+
+* gate the start with the synchronised enable
+* en_sync moves only on a CKVD2 edge, so start lasts a whole period or not at all,
+* and a CKR pulse once started always runs to its end. The logic must lower en at
+* least ten CKVD2 periods before the DCO stops, or the last pulse is stretched
+* over the stop. Once en_sync is low and a started pulse has ended, every
+* flip-flop on CKVD2 holds its own input until the next snapped edge, so runt
+* clock pulses from a DCO that starts or stops cannot change any state.
+Xstart_b token en_sync start_b vdd vss retimer_nand2
+
+* time the CKR pulse
+* A three-stage twisted ring leaves 000 on start and steps through 100 110 111
+* 011 001 back to 000. One stage moves on each edge, so CKR, the OR of the three,
+* has no glitch and is high for five CKVD2 periods, from the second to the seventh
+* rising edge after the snapped one. Any state at power-up returns to 000 within
+* three periods.
+Xring1_hold ring1 ring3_b ring1_hold vdd vss retimer_nand2
+Xring1_d start_b ring1_hold ring1_d vdd vss retimer_nand2
+Xring1 ring1_d clock clock_b ring1 ring1_b vdd vss retimer_dff
+Xring2 ring1 clock clock_b ring2 ring2_b vdd vss retimer_dff
+Xring3 ring2 clock clock_b ring3 ring3_b vdd vss retimer_dff
+
+* buffer CKR
+* sized for 50 fF of clock tree
+Xckr_any ring1_b ring2_b ring3_b ckr_any vdd vss retimer_nand3
+Xckr_mid ckr_any ckr_mid vdd vss retimer_inv wn=0.8u wp=1.6u
+Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
+
+* latch PHV while ckvd2_s is high
+* PHV is the count held once the counter has counted the snapped edge itself,
+* with no offset. The latches close on the falling edge of the snapped period,
+* after the ripple count has settled and before the next edge reaches its
+* first bit.
+Xphv5 cnt5 snap snap_b phv5 vdd vss retimer_latch
+Xphv4 cnt4 snap snap_b phv4 vdd vss retimer_latch
+Xphv3 cnt3 snap snap_b phv3 vdd vss retimer_latch
+Xphv2 cnt2 snap snap_b phv2 vdd vss retimer_latch
+Xphv1 cnt1 snap snap_b phv1 vdd vss retimer_latch
+Xphv0 cnt0 snap snap_b phv0 vdd vss retimer_latch
+
+* open the TDC_Q window
+* The window opens when the toggle moves and closes when seen follows it on the
+* next rising edge of CKVD2, about a period before CKR rises. The two never move
+* together, so the window has no glitch.
+* sized for eight latches
+Xwindow_b toggle seen_b toggle_d seen window_b vdd vss retimer_aoi22
+Xwindow window_b window vdd vss retimer_inv wn=0.6u wp=1.2u
+
+* latch TDC_Q
+Xtdc_q7 therm7 window window_b tdc_q7 vdd vss retimer_latch
+Xtdc_q6 therm6 window window_b tdc_q6 vdd vss retimer_latch
+Xtdc_q5 therm5 window window_b tdc_q5 vdd vss retimer_latch
+Xtdc_q4 therm4 window window_b tdc_q4 vdd vss retimer_latch
+Xtdc_q3 therm3 window window_b tdc_q3 vdd vss retimer_latch
+Xtdc_q2 therm2 window window_b tdc_q2 vdd vss retimer_latch
+Xtdc_q1 therm1 window window_b tdc_q1 vdd vss retimer_latch
+Xtdc_q0 therm0 window window_b tdc_q0 vdd vss retimer_latch
+
+* wire
+Cclock_b clock_b vss 4f
+Cclock clock vss 4f
+Csnap_b snap_b vss 2f
+Csnap snap vss 2f
+Cen_meta en_meta vss 0.5f
+Ctoggle toggle vss 1f
+Ctoken token vss 1f
+Cstart_b start_b vss 1f
+Cring1 ring1 vss 1f
+Cckr_any ckr_any vss 1f
+Cckr_mid ckr_mid vss 1f
+Cckr ckr vss 2f
+Cwindow window vss 2f
+Cwindow_b window_b vss 2f
+.ends retimer

@@ -1,0 +1,230 @@
+* Vernier TDC
+
+* pseudo-differential delay cell, rails swap so out_a always follows in_a
+.subckt tdc_delay vdd vss in_a in_b out_a out_b
+Xa_n out_a in_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
+Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
+Xb_n out_b in_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
+Xb_p out_b in_a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
+
+* weak cross coupling keeps the rails complementary
+Xab_n out_b out_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xab_p out_b out_a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xba_n out_a out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xba_p out_a out_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+.ends tdc_delay
+
+
+* start cell, strong cross coupling: the start line is not on the latency path
+.subckt tdc_delay_start vdd vss in_a in_b out_a out_b
+Xa_n out_a in_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
+Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
+Xb_n out_b in_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
+Xb_p out_b in_a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
+Xab_n out_b out_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xab_p out_b out_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+Xba_n out_a out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xba_p out_a out_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+.ends tdc_delay_start
+
+* gate load that slows the start line by one step
+.subckt tdc_load vdd vss node
+Xn vss node vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+Xp vdd node vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+.ends tdc_load
+
+* heavier load on the first start cell, sets where code 1 begins
+.subckt tdc_trim vdd vss node
+Xn vss node vss vss sg13_lv_nmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
+Xp vdd node vdd vdd sg13_lv_pmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
+.ends tdc_trim
+
+* clock buffer, one on each stop rail so that both rails carry the same load
+.subckt tdc_clock_buffer vdd vss in out
+Xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xp out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+.ends tdc_clock_buffer
+
+* StrongARM sense amplifier and set-reset latch
+.subckt tdc_sense vdd vss clock sample_p sample_n q
+Xtail tail clock vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xin_l drain_l sample_p tail vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xin_r drain_r sample_n tail vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xcross_nl out_l out_r drain_l vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcross_nr out_r out_l drain_r vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcross_pl out_l out_r vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcross_pr out_r out_l vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* always-on link between the input drains: the start rails flip while the
+* clock is high, and without it the side whose input turns off loses its
+* path to the tail and both outputs stall half way
+Xshort drain_l vdd drain_r vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+
+* reset while the clock is low
+Xpre_l out_l clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xpre_r out_r clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xpre_dl drain_l clock vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+Xpre_dr drain_r clock vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+
+* active-high set and reset
+Xset_n set out_l vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xset_p set out_l vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xreset_n reset out_r vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xreset_p reset out_r vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+
+* latch, each side pulled up by its own sense output and down by the other
+Xq_p q out_l vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xq_n q reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xqb_p qb out_r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xqb_n qb set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* keeper, weak enough for the drivers above to overturn
+Xkeep_qn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xkeep_qp q qb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xkeep_qbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xkeep_qbp qb q vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+
+* wire
+Cw_l out_l vss 0.3f
+Cw_r out_r vss 0.3f
+Cw_set set vss 0.3f
+Cw_reset reset vss 0.3f
+Cw_qb qb vss 0.3f
+Cw_q q vss 1f
+.ends tdc_sense
+
+.subckt tdc vdd vss start stop therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
+
+* split each input into two rails, a pass gate matching the inverter
+Xstart_inv_n start_b0 start vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
+Xstart_inv_p start_b0 start vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+Xstart_pass_n start_a0 vdd start vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
+Xstart_pass_p start_a0 vss start vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+Xstop_inv_n stop_b0 stop vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
+Xstop_inv_p stop_b0 stop vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+Xstop_pass_n stop_a0 vdd stop vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
+Xstop_pass_p stop_a0 vss stop vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+
+* start line, one extra cell as the load of the last stage
+Xstart1 vdd vss start_a0 start_b0 start_a1 start_b1 tdc_delay_start
+Xstart2 vdd vss start_a1 start_b1 start_a2 start_b2 tdc_delay_start
+Xstart3 vdd vss start_a2 start_b2 start_a3 start_b3 tdc_delay_start
+Xstart4 vdd vss start_a3 start_b3 start_a4 start_b4 tdc_delay_start
+Xstart5 vdd vss start_a4 start_b4 start_a5 start_b5 tdc_delay_start
+Xstart6 vdd vss start_a5 start_b5 start_a6 start_b6 tdc_delay_start
+Xstart7 vdd vss start_a6 start_b6 start_a7 start_b7 tdc_delay_start
+Xstart8 vdd vss start_a7 start_b7 start_a8 start_b8 tdc_delay_start
+Xstart9 vdd vss start_a8 start_b8 start_a9 start_b9 tdc_delay_start
+Xstart10 vdd vss start_a9 start_b9 start_a10 start_b10 tdc_delay_start
+
+* step loads
+Xtrim_a vdd vss start_a1 tdc_trim
+Xtrim_b vdd vss start_b1 tdc_trim
+
+Xload_a2 vdd vss start_a2 tdc_load
+Xload_b2 vdd vss start_b2 tdc_load
+Xload_a3 vdd vss start_a3 tdc_load
+Xload_b3 vdd vss start_b3 tdc_load
+Xload_a4 vdd vss start_a4 tdc_load
+Xload_b4 vdd vss start_b4 tdc_load
+Xload_a5 vdd vss start_a5 tdc_load
+Xload_b5 vdd vss start_b5 tdc_load
+Xload_a6 vdd vss start_a6 tdc_load
+Xload_b6 vdd vss start_b6 tdc_load
+Xload_a7 vdd vss start_a7 tdc_load
+Xload_b7 vdd vss start_b7 tdc_load
+Xload_a8 vdd vss start_a8 tdc_load
+Xload_b8 vdd vss start_b8 tdc_load
+Xload_a9 vdd vss start_a9 tdc_load
+Xload_b9 vdd vss start_b9 tdc_load
+Xload_a10 vdd vss start_a10 tdc_load
+Xload_b10 vdd vss start_b10 tdc_load
+
+* stop line
+Xstop1 vdd vss stop_a0 stop_b0 stop_a1 stop_b1 tdc_delay_start
+Xstop2 vdd vss stop_a1 stop_b1 stop_a2 stop_b2 tdc_delay
+Xstop3 vdd vss stop_a2 stop_b2 stop_a3 stop_b3 tdc_delay
+Xstop4 vdd vss stop_a3 stop_b3 stop_a4 stop_b4 tdc_delay
+Xstop5 vdd vss stop_a4 stop_b4 stop_a5 stop_b5 tdc_delay
+Xstop6 vdd vss stop_a5 stop_b5 stop_a6 stop_b6 tdc_delay
+Xstop7 vdd vss stop_a6 stop_b6 stop_a7 stop_b7 tdc_delay
+Xstop8 vdd vss stop_a7 stop_b7 stop_a8 stop_b8 tdc_delay
+
+* samplers, clocked from the falling stop rail and reading both start rails
+Xclock0 vdd vss stop_b0 clock0 tdc_clock_buffer
+Xsense0 vdd vss clock0 start_a2 start_b2 therm0 tdc_sense
+Xclock1 vdd vss stop_b1 clock1 tdc_clock_buffer
+Xsense1 vdd vss clock1 start_a3 start_b3 therm1 tdc_sense
+Xclock2 vdd vss stop_b2 clock2 tdc_clock_buffer
+Xsense2 vdd vss clock2 start_a4 start_b4 therm2 tdc_sense
+Xclock3 vdd vss stop_b3 clock3 tdc_clock_buffer
+Xsense3 vdd vss clock3 start_a5 start_b5 therm3 tdc_sense
+Xclock4 vdd vss stop_b4 clock4 tdc_clock_buffer
+Xsense4 vdd vss clock4 start_a6 start_b6 therm4 tdc_sense
+Xclock5 vdd vss stop_b5 clock5 tdc_clock_buffer
+Xsense5 vdd vss clock5 start_a7 start_b7 therm5 tdc_sense
+Xclock6 vdd vss stop_b6 clock6 tdc_clock_buffer
+Xsense6 vdd vss clock6 start_a8 start_b8 therm6 tdc_sense
+Xclock7 vdd vss stop_b7 clock7 tdc_clock_buffer
+Xsense7 vdd vss clock7 start_a9 start_b9 therm7 tdc_sense
+Xspare0 vdd vss stop_a0 spare0 tdc_clock_buffer
+Xdummy0 spare0 vss cap_cmim w=1.6u l=1.6u
+Xspare1 vdd vss stop_a1 spare1 tdc_clock_buffer
+Xdummy1 spare1 vss cap_cmim w=1.6u l=1.6u
+Xspare2 vdd vss stop_a2 spare2 tdc_clock_buffer
+Xdummy2 spare2 vss cap_cmim w=1.6u l=1.6u
+Xspare3 vdd vss stop_a3 spare3 tdc_clock_buffer
+Xdummy3 spare3 vss cap_cmim w=1.6u l=1.6u
+Xspare4 vdd vss stop_a4 spare4 tdc_clock_buffer
+Xdummy4 spare4 vss cap_cmim w=1.6u l=1.6u
+Xspare5 vdd vss stop_a5 spare5 tdc_clock_buffer
+Xdummy5 spare5 vss cap_cmim w=1.6u l=1.6u
+Xspare6 vdd vss stop_a6 spare6 tdc_clock_buffer
+Xdummy6 spare6 vss cap_cmim w=1.6u l=1.6u
+Xspare7 vdd vss stop_a7 spare7 tdc_clock_buffer
+Xdummy7 spare7 vss cap_cmim w=1.6u l=1.6u
+
+* wire
+Cw_sa0 start_a0 vss 1f
+Cw_sb0 start_b0 vss 1f
+Cw_sa1 start_a1 vss 1f
+Cw_sb1 start_b1 vss 1f
+Cw_sa2 start_a2 vss 1f
+Cw_sb2 start_b2 vss 1f
+Cw_sa3 start_a3 vss 1f
+Cw_sb3 start_b3 vss 1f
+Cw_sa4 start_a4 vss 1f
+Cw_sb4 start_b4 vss 1f
+Cw_sa5 start_a5 vss 1f
+Cw_sb5 start_b5 vss 1f
+Cw_sa6 start_a6 vss 1f
+Cw_sb6 start_b6 vss 1f
+Cw_sa7 start_a7 vss 1f
+Cw_sb7 start_b7 vss 1f
+Cw_sa8 start_a8 vss 1f
+Cw_sb8 start_b8 vss 1f
+Cw_sa9 start_a9 vss 1f
+Cw_sb9 start_b9 vss 1f
+Cw_sa10 start_a10 vss 1f
+Cw_sb10 start_b10 vss 1f
+Cw_pa0 stop_a0 vss 1f
+Cw_pb0 stop_b0 vss 1f
+Cw_pa1 stop_a1 vss 1f
+Cw_pb1 stop_b1 vss 1f
+Cw_pa2 stop_a2 vss 1f
+Cw_pb2 stop_b2 vss 1f
+Cw_pa3 stop_a3 vss 1f
+Cw_pb3 stop_b3 vss 1f
+Cw_pa4 stop_a4 vss 1f
+Cw_pb4 stop_b4 vss 1f
+Cw_pa5 stop_a5 vss 1f
+Cw_pb5 stop_b5 vss 1f
+Cw_pa6 stop_a6 vss 1f
+Cw_pb6 stop_b6 vss 1f
+Cw_pa7 stop_a7 vss 1f
+Cw_pb7 stop_b7 vss 1f
+Cw_pa8 stop_a8 vss 1f
+Cw_pb8 stop_b8 vss 1f
+Cw_start start vss 2f
+Cw_stop stop vss 2f
+.ends tdc

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Loop logic testbenches in Icarus
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${SIGNOFF_DIR:-$root/build/logic_bench}
+mkdir -p "$out"
+rtl=("$root"/rtl/*.sv)
+
+# Run one testbench and print its failure count under a figure name
+run() {
+  local test=$1 figure=$2
+  local bench=("$root/tb/haisnap_phase_model.sv")
+  [ "$test" = tb_reset ] || bench+=("$root/tb/haisnap_bench.sv")
+  echo "logic_bench: $test"
+  iverilog -g2012 -o "$out/$test.vvp" "${rtl[@]}" "${bench[@]}" "$root/tb/$test.sv"
+  vvp -n "$out/$test.vvp" > "$out/$test.log" || true
+  local result
+  result=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$out/$test.log" | tail -n 1)
+  if [ -z "$result" ]; then
+    echo "logic_bench: error: $test printed no result" >&2
+    exit 1
+  fi
+  echo "$figure = $(echo "$result" | awk '{print $3}')"
+}
+
+run tb_phase_detector phase_detector_failures
+run tb_dtc_hold dtc_hold_failures
+run tb_watchdog watchdog_failures
+run tb_closed_loop closed_loop_failures
+run tb_reset reset_failures
+
+# Print the unknown outputs after reset
+unknowns=$(grep -E "^reset_unknowns = [0-9]+$" "$out/tb_reset.log" | awk '{print $3}')
+if [ -z "$unknowns" ]; then
+  echo "logic_bench: error: the reset test printed no unknown count" >&2
+  exit 1
+fi
+echo "reset_unknowns = $unknowns"

@@ -25,24 +25,34 @@ Xdivider vdd_dut 0 ckv_p ckv_n ckvd2 ckvd2_b divider
 Xcounter vdd_dut 0 ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 phase_counter
 
 * start from a defined state
-* Every dynamic loop of the divider and counter has a leakage-only DC path
-* with an odd number of inversions, so the operating point settles mid-rail
-* without these. CKVD2 starts low and the count at 31.
+* Every dynamic loop of the divider has a leakage-only DC path with an odd
+* number of inversions, so its operating point settles mid-rail without these.
+* The counter would start at 0. Its complement nodes set it to 31 instead, so
+* that the run takes every bit through both toggles and every carry. CKVD2
+* starts low.
 .ic v(xdivider.master)={vdd} v(xdivider.slave)={vdd}
 .ic v(xcounter.bit0_b)=0 v(xcounter.bit1_b)=0 v(xcounter.bit2_b)=0
 .ic v(xcounter.bit3_b)=0 v(xcounter.bit4_b)=0 v(xcounter.bit5_b)={vdd}
 
 * snapshot and retimer clock inputs
-Xclock_load_p vdd_aux ckvd2 vdd_aux vdd_aux sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ five TSPC clocks and a pass gate
-Xclock_load_n 0 ckvd2 0 0 sg13_lv_nmos w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=10.52u ps=15.62u
+* the snapshot's clock inverter, and the retimer's two inverters, gate and latch on CKVD2
+Xclock_load_p vdd_aux ckvd2 vdd_aux vdd_aux sg13_lv_pmos w=5.8u l=0.13u ng=2 ad=1.102p as=1.972p pd=6.56u ps=12.96u
+Xclock_load_n 0 ckvd2 0 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u
 
 * retimer capture inputs
-Xdata_load0 0 cnt0 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ one TSPC data input
-Xdata_load1 0 cnt1 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-Xdata_load2 0 cnt2 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-Xdata_load3 0 cnt3 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-Xdata_load4 0 cnt4 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-Xdata_load5 0 cnt5 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* the clocked-inverter input of a retimer latch
+Xdata_load0_p vdd_aux cnt0 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as the latch's input stage
+Xdata_load0_n 0 cnt0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xdata_load1_p vdd_aux cnt1 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xdata_load1_n 0 cnt1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xdata_load2_p vdd_aux cnt2 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xdata_load2_n 0 cnt2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xdata_load3_p vdd_aux cnt3 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xdata_load3_n 0 cnt3 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xdata_load4_p vdd_aux cnt4 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xdata_load4_n 0 cnt4 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xdata_load5_p vdd_aux cnt5 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+Xdata_load5_n 0 cnt5 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * buffer output stage
 .subckt buffer_stage vdd vss in out

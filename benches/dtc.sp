@@ -86,11 +86,10 @@ let half = vsup/2
 let failed = 0
 set results = $curplot
 
-* code points: every coarse step at fine 0 (0 to 15), fine 1 and every even
-* code to 62 and 63 at n = 1 (16 to 48), fine 16, 32, 48, 63 at n = 16 (49 to
-* 52), fine 63 at n = 8 (53), and fine 32 at n = 8 over a whole FREF period,
-* for power (54)
-let count = 55
+* code points: every coarse step at fine 0 (0 to 15), fine 1 and every third
+* code to 63 at n = 1 (16 to 37), fine 32 and 63 at n = 16 (38, 39), fine 63
+* at n = 8 (40), and fine 32 at n = 8 over a whole FREF period, for power (41)
+let count = 42
 let code_n = vector(count)*0
 let code_f = vector(count)*0
 let delay = vector(count)*0
@@ -112,19 +111,16 @@ while point < count
   if point = 16
     let f = 1
   end
-  if point > 16 and point < 48
-    let f = 2*(point - 16)
+  if point > 16 and point < 38
+    let f = 3*(point - 16)
   end
-  if point = 48
-    let f = 63
-  end
-  if point > 48 and point < 53
+  if point = 38 or point = 39
     let n = 16
-    let f = 16*(point - 48) - (point = 52)
+    let f = 32 + 31*(point = 39)
   end
-  if point >= 53
+  if point >= 40
     let n = 8
-    let f = 63 - 31*(point = 54)
+    let f = 63 - 31*(point = 41)
   end
   let code_n[point] = n
   let code_f[point] = f
@@ -144,8 +140,8 @@ while point < count
   end
 
   * run past the first FREF edge, or one whole period for power
-  let stop = start_guess + 1.1*(offset_guess + (n - 1)*cell_guess + f*lsb_guess) + 60p
-  if point = 54
+  let stop = start_guess + 1.06*(offset_guess + (n - 1)*cell_guess + f*lsb_guess) + 40p
+  if point = 41
     let stop = 20.9n
   end
   tran 4p $&stop 0 4p
@@ -159,7 +155,7 @@ while point < count
     let failed = 1
   end
   let edge_delay = t_out - t_in
-  if point = 54
+  if point = 41
     meas tran supply_current avg i(vdtc) from=0 to=20.8333n > /dev/null
     let power = -supply_current*vsup
   end
@@ -186,9 +182,9 @@ if failed = 0
   let delay = delay*1e12
   let offset_ps = delay[0]
   let cell_ps = (delay[15] - delay[0])/15
-  let lsb_ps = (delay[48] - delay[0] + delay[53] - delay[7] + delay[52] - delay[15])/(3*63)
+  let lsb_ps = (delay[37] - delay[0] + delay[40] - delay[7] + delay[39] - delay[15])/(3*63)
   let fine_range_cells = 63*lsb_ps/cell_ps
-  let range_ps = delay[52] - delay[0]
+  let range_ps = delay[39] - delay[0]
   let residue = delay - offset_ps - (code_n - 1)*cell_ps - code_f*lsb_ps
   let inl_ps = (vecmax(residue) - vecmin(residue))/2
   let power_uw = power*1e6

@@ -56,14 +56,25 @@ Vckvd2_s ckvd2_s_src 0 pwl(0 0 5958.0p 0 5998.0p {vdd} 6367.9p {vdd} 6407.9p 0
 Xckvd2_s ckvd2_s_src ckvd2_s vdd 0 bench_driver
 
 * drive the phase count
-* Binary count of the CKVD2 source edges, 1 after edge 0. Bit k moves 100 + 40 k ps
-* after the edge, like a ripple counter whose last bit settles at 300 ps.
-Vcnt0 cnt0_src 0 pulse(0 {vdd} 1100.0p 40p 40p 779.7p 1639.3p)
-Vcnt1 cnt1_src 0 pulse(0 {vdd} 1959.7p 40p 40p 1599.3p 3278.7p)
-Vcnt2 cnt2_src 0 pulse(0 {vdd} 3639.0p 40p 40p 3238.7p 6557.4p)
-Vcnt3 cnt3_src 0 pulse(0 {vdd} 6957.7p 40p 40p 6517.4p 13114.8p)
-Vcnt4 cnt4_src 0 pulse(0 {vdd} 13555.1p 40p 40p 13074.8p 26229.5p)
-Vcnt5 cnt5_src 0 pulse(0 {vdd} 26709.8p 40p 40p 26189.5p 52459.0p)
+* Binary count of the CKVD2 source edges, 1 after edge 0. Bit k moves
+* cnt_first + k cnt_step after the edge in either direction, as in the ripple
+* counter, whose delays on the divider bench these cover at the corner that the
+* supply names: the last bit moves 425 ps after the edge at tt, 600 ps at ss_hot
+* and 320 ps at ff_cold.
+.param period=819.672p
+.param cnt_first={vdd < 1.17 ? 140p : (vdd > 1.23 ? 70p : 100p)}
+.param cnt_step={vdd < 1.17 ? 92p : (vdd > 1.23 ? 50p : 65p)}
+Vcnt0 cnt0_src 0 pulse(0 {vdd} {1.02n + cnt_first - 20p} 40p 40p {period - 40p} {2*period})
+Vcnt1 cnt1_src 0 pulse(0 {vdd} {1.02n + period + cnt_first + cnt_step - 20p} 40p 40p
++ {2*period - 40p} {4*period})
+Vcnt2 cnt2_src 0 pulse(0 {vdd} {1.02n + 3*period + cnt_first + 2*cnt_step - 20p} 40p 40p
++ {4*period - 40p} {8*period})
+Vcnt3 cnt3_src 0 pulse(0 {vdd} {1.02n + 7*period + cnt_first + 3*cnt_step - 20p} 40p 40p
++ {8*period - 40p} {16*period})
+Vcnt4 cnt4_src 0 pulse(0 {vdd} {1.02n + 15*period + cnt_first + 4*cnt_step - 20p} 40p 40p
++ {16*period - 40p} {32*period})
+Vcnt5 cnt5_src 0 pulse(0 {vdd} {1.02n + 31*period + cnt_first + 5*cnt_step - 20p} 40p 40p
++ {32*period - 40p} {64*period})
 Xcnt0 cnt0_src cnt0 vdd 0 bench_driver
 Xcnt1 cnt1_src cnt1 vdd 0 bench_driver
 Xcnt2 cnt2_src cnt2 vdd 0 bench_driver
@@ -131,6 +142,7 @@ Xload_phv0 phv0 vdd 0 bench_d_input
 .control
 save vdd ckr ckvd2 ckvd2_s en vretimer#branch
 + tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0 phv5 phv4 phv3 phv2 phv1 phv0
++ cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 xretimer.snap xretimer.snap_b xretimer.phv_open xretimer.phv_open_b
 run
 echo "retimer: transient done, measuring"
 
@@ -331,6 +343,95 @@ if edges_ok = 1
   end
 end
 
+* time the PHV latches against the count
+* Bit 0 closes as ckvd2_s falls, the upper bits on the next CKVD2 rising edge.
+* Setup runs to the earlier of a latch's two controls, hold from the later.
+if edges_ok = 1
+  let open_high = v(xretimer.phv_open) gt vhalf
+  let open_up = open_high[1,n-1]*(1 - open_high[0,n-2])*late
+  let open_count = floor(mean(open_up)*(n - 1) + 0.5)
+  if open_count <> snap_count
+    let edges_ok = 0
+    echo "error: the upper PHV latches opened $&open_count times for $&snap_count snapped edges"
+  end
+end
+if edges_ok = 1
+  let phv_setup = 1
+  let phv_hold = 1
+  let k = 0
+  while k < pulses
+    let snap = snap_of[k]
+    let from_time = snap_rise[snap]
+    let first_off = -1
+    let second_off = -1
+    let upper_off = -1
+    let upper_off_b = -1
+    meas tran first_off when v(xretimer.snap_b)=$&vhalf rise=1 td=$&from_time
+    meas tran second_off when v(xretimer.snap)=$&vhalf fall=1 td=$&from_time
+    meas tran upper_off when v(xretimer.phv_open)=$&vhalf fall=1 td=$&from_time
+    meas tran upper_off_b when v(xretimer.phv_open_b)=$&vhalf rise=1 td=$&from_time
+    if first_off < 0
+      let edges_ok = 0
+    end
+    if second_off < 0
+      let edges_ok = 0
+    end
+    if upper_off < 0
+      let edges_ok = 0
+    end
+    if upper_off_b < 0
+      let edges_ok = 0
+    end
+    let settled = 0
+    let bit_index = 0
+    foreach bit cnt0 cnt1 cnt2 cnt3 cnt4 cnt5
+      let early = upper_off
+      let late_off = upper_off_b
+      if upper_off_b < upper_off
+        let early = upper_off_b
+        let late_off = upper_off
+      end
+      if bit_index = 0
+        let early = first_off
+        let late_off = second_off
+        if second_off < first_off
+          let early = second_off
+          let late_off = first_off
+        end
+      end
+      let bit_index = bit_index + 1
+      let y = v($bit)
+      let y_before = y[0,n-2]
+      let y_after = y[1,n-1]
+      let moved = ((y_before gt vhalf) ne (y_after gt vhalf))*late
+      let denominator = y_after - y_before + 1 - moved
+      let crossing = t_before + (vhalf - y_before)*(t_after - t_before)/denominator
+      let before = moved*(crossing lt early)
+      let last_change = vecmax(before*crossing)
+      let after = moved*(crossing gt late_off)
+      let next_change = vecmin(after*crossing + (1 - after))
+      if early - last_change < phv_setup
+        let phv_setup = early - last_change
+      end
+      if next_change - late_off < phv_hold
+        let phv_hold = next_change - late_off
+      end
+      if last_change > settled
+        let settled = last_change
+      end
+    end
+    let settled_ps = (settled - from_time)*1e12
+    let upper_ps = (upper_off - from_time)*1e12
+    echo "retimer: CKR $&k count settled $&settled_ps ps after ckvd2_s, upper PHV closed at $&upper_ps ps"
+    let k = k + 1
+  end
+  if edges_ok = 0
+    echo "error: a PHV latch control did not switch"
+  end
+  let phv_setup_ps = phv_setup*1e12
+  let phv_hold_ps = phv_hold*1e12
+end
+
 * average supply power over the first reference cycle after warm-up
 let power_ok = 0
 if edges_ok = 1
@@ -351,6 +452,8 @@ if edges_ok = 1
   echo "ckr_delay_ps = $&ckr_delay_ps"
   echo "ckr_high_ps = $&ckr_high_ps"
   echo "ckr_min_pulse_ps = $&ckr_min_pulse_ps"
+  echo "phv_setup_ps = $&phv_setup_ps"
+  echo "phv_hold_ps = $&phv_hold_ps"
   if phv_ok >= 0
     echo "phv_ok = $&phv_ok"
   else

@@ -92,143 +92,194 @@ let path_ps = path * 1e12
 echo edge minus FREF_DLY at the pins less the TDC skew: $&path_ps ps
 destroy all
 
-* sweep upward from 60 ps before the estimated lock point in steps of 2 ps
-let ncycles = 82
-let first = $lock_source - 60p
-echo sweeping $&ncycles positions
-alterparam step = 2p
-alterparam position = $&first
-reset
-let stop_time = fref_first + ncycles * (ck_period - 2p) + 1.2n
-tran 1p $&stop_time 0 4p
-let half = v(drive)[0] / 2
-let skip = fref_first - 50p
-let pin_offset = $offset_value
-let position = vector(ncycles) * 0
-let code = vector(ncycles) * 0
-let n = 0
-while n < ncycles
-  let edge = n + 1
-  let t_stop = -1
-  meas tran t_stop when v(ckvd2_s)=$&half rise=$&edge td=$&skip
-  if t_stop < 0
-    echo "error: CKVD2_S edge $&edge not found"
-    quit 1
-  end
-  let t_read = t_stop + 590p
-  let count = 0
-  let bit = 0
-  while bit < 8
-    let level = -10
-    meas tran level find v(therm$&bit) at=$&t_read
-    if level < -5
-      echo "error: therm$&bit not read in cycle $&n"
+* Sweep downward from 100 ps after the estimated lock point in steps of 2 ps,
+* then, if no edge was missed yet, further down in steps of 5 ps. Below the
+* missed-edge region an edge is passed one period late and its reset then
+* swallows the next FREF_DLY edge, so there only every other position is
+* measured. Each START rise is paired with its FREF_DLY edge and the next
+* CKVD2_S rise.
+set run_first = "$lock_source + 100p"
+set run_step = "2p"
+set run_cycles = "81"
+let lock = 0
+let found = 0
+let pass = 1
+let monotonic = 1
+let miss_end_ps = 1e9
+let miss_end_code = -1
+let last_code = -1
+let ncodes = 0
+while pass <= 2
+  let ncycles = $run_cycles
+  let first = $run_first
+  let step_size = $run_step
+  echo sweeping $&ncycles positions downward in steps of $&step_size s
+  alterparam step = -$run_step
+  alterparam position = $&first
+  reset
+  let stop_time = fref_first + ncycles * (ck_period + step_size) + 1.5n
+  tran 1p $&stop_time 0 4p
+  let half = v(drive)[0] / 2
+  let skip = fref_first - 50p
+  let pin_offset = $offset_value
+  let fref_rise = vector(ncycles) * 0
+  let ck_rise = vector(ncycles + 2) * 0
+  let start_rise = vector(ncycles) * 0
+  let stop_rise = vector(ncycles) * 0
+
+  * edge lists
+  let n = 0
+  while n < ncycles
+    let edge = n + 1
+    let t_edge = -1
+    meas tran t_edge when v(fref_dly)=$&half rise=$&edge td=$&skip
+    if t_edge < 0
+      echo "error: FREF_DLY edge $&edge not found"
       quit 1
     end
-    if level > half
-      let count = count + 1
-    end
-    let bit = bit + 1
+    let fref_rise[n] = t_edge
+    let n = n + 1
   end
-  let code[n] = count
-  let position[n] = first + n * 2p + pin_offset
-  let n = n + 1
-end
+  let n = 0
+  while n < ncycles + 2
+    let edge = n + 1
+    let t_edge = -1
+    meas tran t_edge when v(ckvd2)=$&half rise=$&edge td=$&skip
+    let ck_rise[n] = t_edge
+    let n = n + 1
+  end
+  let nstart = 0
+  let looking = 1
+  while looking = 1 and nstart < ncycles
+    let edge = nstart + 1
+    let t_edge = -1
+    let t_other = -1
+    meas tran t_edge when v(start)=$&half rise=$&edge td=$&skip
+    meas tran t_other when v(ckvd2_s)=$&half rise=$&edge td=$&skip
+    if t_edge < 0 or t_other < 0 or t_other > stop_time - 600p
+      let looking = 0
+    else
+      let start_rise[nstart] = t_edge
+      let stop_rise[nstart] = t_other
+      let nstart = nstart + 1
+    end
+  end
 
-* lock point: middle of the code 5 positions
-let low5 = 1
-let high5 = -1
-let n = 0
-while n < ncycles
-  if code[n] = 5
-    if low5 > 0.5
-      let low5 = position[n]
+  * pair each measurement with its reference edge and read the code
+  let position = vector(nstart) * 0
+  let code = vector(nstart) * 0
+  let missed = vector(nstart) * 0
+  let i = 0
+  let m = 0
+  let j = 0
+  while j < nstart
+    while i < ncycles - 1 and fref_rise[i + 1] < start_rise[j]
+      let i = i + 1
     end
-    let high5 = position[n]
-  end
-  let n = n + 1
-end
-if low5 > 0.5
-  echo "error: no position gave code 5"
-  quit 1
-end
-let lock = (low5 + high5) / 2
-let monotonic = 1
-let n = 0
-while n < ncycles
-  let relative_ps = (position[n] - lock) * 1e12
-  let this = code[n]
-  echo position $&relative_ps ps code $&this
-  if n > 0
-    if code[n] < code[n - 1]
-      let monotonic = 0
+    while m < ncycles + 1 and ck_rise[m] < fref_rise[i]
+      let m = m + 1
     end
+    if stop_rise[j] - ck_rise[m] > ck_period / 2
+      let missed[j] = 1
+    end
+    let t_read = stop_rise[j] + 590p
+    let count = 0
+    let bit = 0
+    while bit < 8
+      let level = -10
+      meas tran level find v(therm$&bit) at=$&t_read
+      if level < -5
+        echo "error: therm$&bit not read for measurement $&j"
+        quit 1
+      end
+      if level > half
+        let count = count + 1
+      end
+      let bit = bit + 1
+    end
+    let code[j] = count
+    let position[j] = first - i * step_size + pin_offset
+    let j = j + 1
   end
-  let n = n + 1
-end
-set lock_value = "$&lock"
-set sweep_first = "$&first"
-let sweep_monotonic = monotonic
-set monotonic_value = "$&monotonic"
-destroy all
 
-* search downward from the bottom of the sweep in steps of 5 ps for the
-* first edge that is not snapped: it is passed one period late, so the code saturates
-echo searching for the missed-edge region
-let nsearch = 13
-let first = $sweep_first - 5p
-alterparam step = -5p
-alterparam position = $&first
-reset
-let stop_time = fref_first + nsearch * (ck_period + 5p) + 1.2n
-tran 1p $&stop_time 0 4p
-let half = v(drive)[0] / 2
-let skip = fref_first - 50p
-let lock = $lock_value
-let pin_offset = $offset_value
-let miss_end_ps = -1e9
-let miss_end_code = -1
-let found = 0
-let n = 0
-while n < nsearch and found = 0
-  let edge = n + 1
-  let t_fref = -1
-  let t_stop = -1
-  meas tran t_fref when v(fref_dly)=$&half rise=$&edge td=$&skip
-  meas tran t_stop when v(ckvd2_s)=$&half rise=$&edge td=$&skip
-  if t_fref < 0 or t_stop < 0
-    echo "error: edge $&edge of the search not found"
-    quit 1
-  end
-  let t_read = t_stop + 590p
-  let count = 0
-  let bit = 0
-  while bit < 8
-    let level = -10
-    meas tran level find v(therm$&bit) at=$&t_read
-    if level > half
-      let count = count + 1
+  * lock point: middle of the snapped positions with code 5, from the first run
+  if pass = 1
+    let low5 = 1
+    let high5 = -1
+    let j = 0
+    while j < nstart
+      if code[j] = 5 and missed[j] = 0
+        if position[j] > high5
+          let high5 = position[j]
+        end
+        if position[j] < low5
+          let low5 = position[j]
+        end
+      end
+      let j = j + 1
     end
-    let bit = bit + 1
+    if high5 < 0
+      echo "error: no position gave code 5"
+      quit 1
+    end
+    let lock = (low5 + high5) / 2
+    set lock_value = "$&lock"
   end
-  let relative_ps = (first - n * 5p + pin_offset - lock) * 1e12
-  let late_ps = (t_stop - t_fref) * 1e12
-  echo search $&relative_ps ps code $&count CKVD2_S $&late_ps ps after FREF_DLY
-  if found = 0
-    if count = 8
+
+  * print, find the end of the missed-edge region, check that codes fall monotonically
+  let j = 0
+  while j < nstart
+    let relative_ps = (position[j] - lock) * 1e12
+    let this = code[j]
+    if missed[j] = 1
+      echo position $&relative_ps ps code $&this edge passed one period late
       let found = 1
     else
-      let miss_end_ps = relative_ps
-      let miss_end_code = count
+      if found = 0
+        echo position $&relative_ps ps code $&this
+        let miss_end_ps = relative_ps
+        let miss_end_code = this
+        if last_code >= 0 and this > last_code
+          let monotonic = 0
+        end
+        let last_code = this
+      end
     end
+    let j = j + 1
   end
-  let n = n + 1
+  set found_value = "$&found"
+  set monotonic_value = "$&monotonic"
+  set miss_end_value = "$&miss_end_ps"
+  set miss_code_value = "$&miss_end_code"
+  set last_value = "$&last_code"
+  let bottom_position = position[nstart - 1]
+  set bottom_value = "$&bottom_position"
+  set pass_value = "$&pass"
+  destroy all
+
+  * carry the results into the next run
+  let lock = $lock_value
+  let found = $found_value
+  let monotonic = $monotonic_value
+  let miss_end_ps = $miss_end_value
+  let miss_end_code = $miss_code_value
+  let last_code = $last_value
+  let bottom = $bottom_value
+  let pass = $pass_value
+  if found = 1
+    let pass = 3
+  else
+    let pass = pass + 1
+    let next_first = bottom - $offset_value - 5p
+    set run_first = "$&next_first"
+    set run_step = "5p"
+    set run_cycles = "12"
+  end
 end
 if found = 0
-  echo "error: no missed edge within the search"
+  echo "error: no missed edge down to the bottom of the search"
   quit 1
 end
-let monotonic = $monotonic_value
 echo "miss_end_ps = $&miss_end_ps"
 echo "miss_end_code = $&miss_end_code"
 echo "monotonic = $&monotonic"

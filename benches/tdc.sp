@@ -16,9 +16,9 @@ Cwire d vss 2f
 .ends tdc_bench_capture
 
 * The stop source runs 1 ps a cycle slower than the start source, so cycle n
-* measures a skew of first + n ps. Cycles are 560 ps apart instead of a
-* reference period to keep the sweep short. THERM is read 590 ps after each
-* stop, before the next stop reaches the first sampler.
+* of the sweep measures a skew of first + n ps. Sweep cycles are 560 ps apart
+* instead of a reference period to keep the run short, and THERM is read
+* 590 ps after each stop, before the next stop reaches the first sampler.
 .param first = -6p
 .param period = 560p
 .param lead = 300p
@@ -49,24 +49,58 @@ Xcapture0 drive 0 therm0 tdc_bench_capture
 .control
 set noaskquit
 
-* size the sweep from the line delays of one cycle
-let stop_time = lead + 1.2n
+* one measurement at the reference period: line delays for the size of the
+* sweep, lines back at rest, THERM held, and the power at 48 MHz
+echo measuring one reference cycle
+alterparam period = 20.8333n
+alterparam first = 30p
+reset
+let stop_time = lead + 2.5n
 tran 1p $&stop_time 0 4p
 let half = v(drive)[0] / 2
+let high = v(drive)[0] * 0.9
+let low = v(drive)[0] * 0.1
 let t_s3 = -1
 let t_s8 = -1
 let t_p2 = -1
 let t_p7 = -1
+let t_stop = -1
 meas tran t_s3 when v(xdut.start_a3)=$&half rise=1
 meas tran t_s8 when v(xdut.start_a8)=$&half rise=1
 meas tran t_p2 when v(xdut.stop_a2)=$&half rise=1
 meas tran t_p7 when v(xdut.stop_a7)=$&half rise=1
-if t_s3 < 0 or t_s8 < 0 or t_p2 < 0 or t_p7 < 0
+meas tran t_stop when v(stop)=$&half rise=1
+if t_s3 < 0 or t_s8 < 0 or t_p2 < 0 or t_p7 < 0 or t_stop < 0
   echo "error: line edges not found"
   quit 1
 end
 let step_estimate = ((t_s8 - t_s3) - (t_p7 - t_p2)) / 5
-let ncycles = floor((8.2 * step_estimate + 6p - first) / 1p)
+let last = length(time) - 1
+if v(xdut.start_a10)[last] > low or v(xdut.start_b10)[last] < high or v(xdut.stop_a8)[last] > low or v(xdut.stop_b8)[last] < high
+  echo "error: the delay lines did not return to rest"
+  quit 1
+end
+let t_read = t_stop + 590p
+let bit = 0
+while bit < 8
+  let level = -10
+  meas tran level find v(therm$&bit) at=$&t_read
+  let held = v(therm$&bit)[last]
+  if level < -5 or (level > half) ne (held > half) or (held > low and held < high)
+    echo "error: therm$&bit did not hold"
+    quit 1
+  end
+  let bit = bit + 1
+end
+let t_idle = lead - 200p
+let t_begin = lead - 100p
+meas tran idle avg i(vsupply) from=$&t_idle to=$&t_begin
+meas tran charge integ i(vsupply) from=$&t_begin to=$&stop_time
+let leakage = -idle
+let energy = (-charge - leakage * (stop_time - t_begin)) * v(vdd)[0]
+let power_uw = (energy * 48e6 + leakage * v(vdd)[0]) * 1e6
+set power_value = "$&power_uw"
+let ncycles = floor((8.2 * step_estimate + 12p) / 1p)
 if ncycles < 40 or ncycles > 200
   echo "error: step estimate $&step_estimate out of range"
   quit 1
@@ -75,6 +109,9 @@ set cycle_count = "$&ncycles"
 echo sweeping $&ncycles cycles for a step near $&step_estimate s
 destroy all
 
+alterparam period = 560p
+alterparam first = -6p
+reset
 let ncycles = $cycle_count
 let stop_time = lead + ncycles * period + 700p
 tran 1p $&stop_time 0 4p
@@ -164,15 +201,7 @@ let step_ps = vecmax(steps) * 1e12
 let mean_step_ps = transition[8] / 8 * 1e12
 let offset_ps = transition[1] * 1e12
 
-* power at 48 MHz from the charge of all cycles and the leakage before the first edge
-let t_begin = lead - 100p
-let t_end = t_begin + ncycles * period
-let t_idle = lead - 200p
-meas tran idle avg i(vsupply) from=$&t_idle to=$&t_begin
-meas tran charge integ i(vsupply) from=$&t_begin to=$&t_end
-let leakage = -idle
-let per_cycle = -charge / ncycles - leakage * period
-let power_uw = (per_cycle * 48e6 + leakage) * v(vdd)[0] * 1e6
+let power_uw = $power_value
 
 let t1_ps = transition[1] * 1e12
 let t2_ps = transition[2] * 1e12

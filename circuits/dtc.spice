@@ -1,43 +1,26 @@
 * Digitally controlled delay line
 
-* pass stage of a coarse cell, skewed for a fast falling output
-.subckt dtc_pass vdd vss prev pass
-XMn pass prev vss vss sg13_lv_nmos w=3u l=0.28u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-XMp pass prev vdd vdd sg13_lv_pmos w=0.3u l=0.28u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-.ends
-
-* merge gate of a coarse cell, skewed for a fast rising output
-.subckt dtc_merge vdd vss pass entry out
-XMn1 out pass mid vss sg13_lv_nmos w=0.3u l=0.28u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMn2 mid entry vss vss sg13_lv_nmos w=0.3u l=0.28u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMp1 out pass vdd vdd sg13_lv_pmos w=3u l=0.28u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-XMp2 out entry vdd vdd sg13_lv_pmos w=3u l=0.28u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u  $ as XMp1, so the entry edge leaves with the pass edge's slope
-.ends
-
-* entry gate, low only in the entry cell while FREF is high
-.subckt dtc_entry vdd vss fref enable entry
-XMn1 entry fref mid vss sg13_lv_nmos w=4u l=0.35u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMn2 mid enable vss vss sg13_lv_nmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ wide, so its mismatch is a small part of the entry delay
-XMp1 entry fref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMp2 entry enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-.ends
-
 * coarse cell
-* FREF enters where sel is high and up is low; above that the cells are held low
+* out = prev or (fref and enable), where enable = sel and not up, so FREF
+* enters only at the highest selected cell and the cells above it stay low
 .subckt dtc_cell vdd vss fref prev up sel out
-Xpass vdd vss prev pass dtc_pass
-Xentry vdd vss fref enable entry dtc_entry
-Xmerge vdd vss pass entry out dtc_merge
+XMn1 merge prev vss vss sg13_lv_nmos w=5u l=0.28u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMn2 merge enable mid vss sg13_lv_nmos w=5u l=0.25u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ above the FREF device, so FREF does not kick the merge node of other cells
+XMn3 mid fref vss vss sg13_lv_nmos w=3u l=0.25u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMp1 merge prev up_node vdd sg13_lv_pmos w=0.5u l=0.28u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMp2 up_node fref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMp3 up_node enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMn4 out merge vss vss sg13_lv_nmos w=0.8u l=0.28u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMp4 out merge vdd vdd sg13_lv_pmos w=5u l=0.28u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ one pull-up for the pass and the entry edge
 
-* enable = sel and not up, static while FREF runs
+* enable, static while FREF runs
 XMinvn sel_b sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMinvp sel_b sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMnorn1 enable sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMnorn2 enable up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMnorp1 enable sel_b norm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMnorp2 norm up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Cpass pass vss 0.5f  $ wire
-Centry entry vss 0.5f  $ wire
+XMnorp1 enable sel_b nor_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnorp2 nor_mid up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Cmerge merge vss 0.5f  $ wire
 Cout out vss 1.5f  $ wire to the next cell
 .ends
 
@@ -71,10 +54,10 @@ X2 x bottom dtc_caps16
 + fine5 fine4 fine3 fine2 fine1 fine0 fref_dly
 
 * FREF buffer to the 16 entry gates
-XMb1n fref_b fref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMb1p fref_b fref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMb2n fref_i fref_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMb2p fref_i fref_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ sharp FREF edge, so entry gate offsets cost little time
+XMb1n fref_b fref vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMb1p fref_b fref vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMb2n fref_i fref_b vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XMb2p fref_i fref_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u  $ sharp FREF edge, so entry gate offsets cost little time
 Cfref_b fref_b vss 1f  $ wire
 Cfref_i fref_i vss 15f  $ wire along the chain
 
@@ -95,10 +78,6 @@ Xcell3 vdd vss fref_i out4 sel4 sel3 out3 dtc_cell
 Xcell2 vdd vss fref_i out3 sel3 sel2 out2 dtc_cell
 Xcell1 vdd vss fref_i out2 sel2 sel1 out1 dtc_cell
 Xcell0 vdd vss fref_i out1 sel1 sel0 out0 dtc_cell
-
-* copy of a cell held in pass mode, so that cell 0 has the load of the others
-* and the entry edge always meets one pass stage
-Xcell_out vdd vss vss out0 vdd vss chain_out dtc_cell
 
 * wire on each code bit
 Csel15 sel15 vss 1f
@@ -125,8 +104,8 @@ Cfine1 fine1 vss 1f
 Cfine0 fine0 vss 1f
 
 * fine stage
-XMf1n drive_b chain_out vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMf1p drive_b chain_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf1n drive_b out0 vss vss sg13_lv_nmos w=5u l=0.28u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ gate load as the next cell's, so cell 0 steps like the others
+XMf1p drive_b out0 vdd vdd sg13_lv_pmos w=0.5u l=0.28u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMf2n x drive_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMf2p x drive_b vdd vdd sg13_lv_pmos w=7.6u l=0.26u ng=4 ad=1.444p as=2.014p pd=9.12u ps=13.52u  $ sets the fine LSB
 XCx0 x vss cap_cmim w=8u l=8u  $ fixed load, keeps the x edge slow against the output stage

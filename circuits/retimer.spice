@@ -24,6 +24,13 @@ XMnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u
 XMnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends retimer_nand3
 
+.subckt retimer_nor2 a b y vdd vss wn=0.4u wp=1.2u
+XMpa top a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb y b top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_nor2
+
 * y = not (a1 and b1 or a2 and b2), an exclusive OR or NOR when fed both polarities
 .subckt retimer_aoi22 a1 b1 a2 b2 y vdd vss wn=0.4u wp=1.0u
 XMpa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
@@ -94,7 +101,7 @@ Xclock_b ckvd2 clock_b vdd vss retimer_inv wn=0.8u wp=1.6u
 Xclock clock_b clock vdd vss retimer_inv wn=0.8u wp=1.6u
 
 * buffer the snapped edge
-* sized for one flip-flop and six latches
+* sized for one flip-flop and two latches
 Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.4u wp=0.8u
 Xsnap snap_b snap vdd vss retimer_inv wn=0.4u wp=0.8u
 
@@ -140,16 +147,26 @@ Xckr_any ring1_b ring2_b ring3_b ckr_any vdd vss retimer_nand3
 Xckr_mid ckr_any ckr_mid vdd vss retimer_inv wn=0.8u wp=1.6u
 Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
 
-* latch PHV while ckvd2_s is high
+* latch PHV
 * PHV is the count held once the counter has counted the snapped edge itself,
-* with no offset. The latches close on the falling edge of the snapped period,
-* after the ripple count has settled and before the next edge reaches its
-* first bit.
-Xphv5 cnt5 snap snap_b phv5 vdd vss retimer_latch
-Xphv4 cnt4 snap snap_b phv4 vdd vss retimer_latch
-Xphv3 cnt3 snap snap_b phv3 vdd vss retimer_latch
-Xphv2 cnt2 snap snap_b phv2 vdd vss retimer_latch
-Xphv1 cnt1 snap snap_b phv1 vdd vss retimer_latch
+* with no offset. Bit 0 settles first and is latched while ckvd2_s is high,
+* well before the next edge toggles it. The ripple reaches the upper bits up to
+* 600 ps after the edge, so they are latched in the low half of the snapped
+* period, which armed marks, and close on the next rising edge of CKVD2. These
+* gates take ckvd2 itself: the buffered clock lags it by about 120 ps at tt, and
+* the carry of that edge reaches cnt1 about 180 ps after it.
+Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.6u wp=1.2u
+Xarmed snap ckvd2 fast_b armed vdd vss retimer_latch
+Xarmed_b armed armed_b vdd vss retimer_inv
+* each polarity from its own gate, to close both sides of the latches at once
+* sized for five latches
+Xphv_open ckvd2 armed_b phv_open vdd vss retimer_nor2 wn=1u wp=1.2u
+Xphv_open_b fast_b armed phv_open_b vdd vss retimer_nand2 wn=0.6u wp=2u
+Xphv5 cnt5 phv_open phv_open_b phv5 vdd vss retimer_latch
+Xphv4 cnt4 phv_open phv_open_b phv4 vdd vss retimer_latch
+Xphv3 cnt3 phv_open phv_open_b phv3 vdd vss retimer_latch
+Xphv2 cnt2 phv_open phv_open_b phv2 vdd vss retimer_latch
+Xphv1 cnt1 phv_open phv_open_b phv1 vdd vss retimer_latch
 Xphv0 cnt0 snap snap_b phv0 vdd vss retimer_latch
 
 * open the TDC_Q window
@@ -185,4 +202,8 @@ Cckr_mid ckr_mid vss 1f
 Cckr ckr vss 2f
 Cwindow window vss 2f
 Cwindow_b window_b vss 2f
+Cfast_b fast_b vss 0.5f
+Carmed_b armed_b vss 0.5f
+Cphv_open phv_open vss 1.5f
+Cphv_open_b phv_open_b vss 1.5f
 .ends retimer

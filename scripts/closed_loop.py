@@ -39,7 +39,7 @@ BENCH_FIGURES = {
     "dco": figures.DCO_FIGURES + ["fine_p_step_khz_fi64", "max_step_ps"],
     "divider": ["t_ckvd2_ps", "t_cnt_settle_ps", "ckvd2_rise_ps", "cnt_rise_ps", "max_step_ps"],
     "dtc": ["cell_ps", "lsb_ps", "offset_ps", "max_step_ps"],
-    "tdc": ["mean_step_ps", "t5_ps", "t6_ps", "max_step_ps"],
+    "tdc": ["t1_ps", "t5_ps", "t6_ps", "t8_ps", "max_step_ps"],
 }
 
 
@@ -136,7 +136,7 @@ def fit(benches):
     codes = figures.lock_codes(dco, f_dco)
     dtc = benches["dtc"]
     tdc = benches["tdc"]
-    step = tdc["mean_step_ps"] * 1e-12
+    step = (tdc["t8_ps"] - tdc["t1_ps"]) / 7 * 1e-12
     presets = {
         "fcw_int": fcw_code >> FCW_FRACTION_BITS,
         "fcw_frac": fcw_code & (2 ** FCW_FRACTION_BITS - 1),
@@ -255,6 +255,20 @@ Xretimer vdd 0 en ckvd2 ckvd2_s {bus('therm', 8)} {bus('cnt', 6)}
     return body, includes
 
 
+def start_states(supply):
+    """The divider bench's initial states of the dynamic divider and counter, moved into the top."""
+    lines = []
+    for line in (ROOT / "benches" / "divider.sp").read_text().splitlines():
+        if line.lower().startswith(".ic"):
+            line = line.replace("v(x", "v(xtop.x").replace("{vdd}", f"{supply}")
+            if "{" in line:
+                raise RunError(f"cannot move '{line}' into the transistor run")
+            lines.append(line)
+    if not lines:
+        raise RunError("the divider bench sets no initial state")
+    return "\n".join(lines)
+
+
 def transistor_deck(fitted, t_fref_ns, stop_ns, supply, probes, power_from_ns=RESET_NS, tail=8):
     codes = fitted["codes"]
     fine_i = fitted["presets"]["fine_i_init"]
@@ -272,6 +286,7 @@ Xtop vdd 0 fref en {bus('coarse', 5)} {bus('medium', 5)}
 Xradio_p ckv_p 0 cap_cmim w=5.75u l=5.75u
 Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
 .ic v(xtop.tank_p)={supply * 0.5 + 0.3:.4f} v(xtop.tank_n)={supply * 0.5 - 0.3:.4f}
+{start_states(supply)}
 """ + LOGIC + control(stop_ns, supply, probes, "vanalog", power_from_ns)
     del fine_i
     includes = [ROOT / "circuits" / "coil.spice", ROOT / "circuits" / "haisnap_analog.spice",

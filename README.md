@@ -3,10 +3,11 @@
 haisnap is a fractional-N all-digital PLL for the 2.4 GHz radio of a Bluetooth
 Low Energy and IEEE 802.15.4 sensor node, as hard IP on IHP SG13G2. It
 synthesises 2.380 to 2.500 GHz from a 48 MHz reference at 1.2 V. An LC DCO with
-binary capacitor banks is divided by two to CKVD2, a DTC delays the reference by
+binary capacitor banks is divided by two to CKVD2. A DTC delays the reference by
 the accumulated fractional phase, and a snapshot circuit passes the next CKVD2
 edge to a short vernier TDC. The loop logic runs on CKR, the snapped edge
-retimed two CKVD2 periods later.
+retimed two CKVD2 periods later, and steers the DCO's fine banks through a PI
+filter.
 
 ```
  FREF ─► DTC ─► FREF_DLY ─┬─► SNAPSHOT ─► CKVD2_S ─┬─► TDC stop        TDC ─► THERM[7:0]
@@ -19,17 +20,67 @@ retimed two CKVD2 periods later.
 
 ## Results
 
-No figure has been signed off yet. The open rows are listed in
-`signoff/pending`, which CI prints.
+RESULTS_TABLE
+
+## Blocks
+
+Each analog block is one hand-written SPICE subcircuit under `circuits/`, on
+the kit's sg13_lv devices, cap_cmim and rppd, with estimated wire loads. None is
+drawn yet.
+
+| Block | File | Design |
+|---|---|---|
+| dco | `circuits/dco.spice` | Complementary cross-coupled core, 4-bit rppd tail, binary cap_cmim banks: coarse 5 bits, medium 5 bits, fine_i and fine_p 7 bits each on their own series nodes |
+| coil | `circuits/coil.spice` | Pi model of a 4 nH differential coil, Q 10 at 2.44 GHz (not a signed-off cell) |
+| dco_buffer | `circuits/dco_buffer.spice` | DC-coupled inverters on each tank side |
+| divider | `circuits/divider.spice` | Transmission-gate dynamic master-slave divider by two |
+| phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC counter of CKVD2 edges |
+| dtc | `circuits/dtc.spice` | 16 gated two-inverter cells, 6-bit switched-load fine stage |
+| snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge, START through a replica of the whole path |
+| tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops |
+| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV and TDC_Q held for the CKR period |
+
+`circuits/haisnap_analog.spice` connects them for the transistor run.
+
+The loop logic is synthesisable SystemVerilog under `rtl/`: the FCW
+accumulator, the phase detector, DTC control with subtractive dither, the PI
+loop filter with its acquisition gear, the lock detector and a CKR watchdog on
+FREF. The band search, LMS, the register block, the modes and the modulator are
+not built yet, so the closed-loop runs start from preset registers.
+
+## Closed-loop runs
+
+`scripts/closed_loop.py` is the command for both closed-loop runs. At the
+corner it is given it runs the `dco`, `divider`, `dtc` and `tdc` benches, fits
+the stand-ins and the presets from their figures, places the reference with a
+short run to the acquiring CKR edge, and then runs the loop. The settling run
+keeps the DTC, snapshot, TDC and retimer on transistors, with the Verilog-A DCO
+(`behavioural/dco_va.va`) and the XSPICE divider and counter
+(`behavioural/standins.spice`). The transistor run has every analog block on
+transistors with the coil. The logic joins both through d_cosim and Verilator
+(`sim/`).
+
+CPU_TABLE
 
 ## Set-up and tests
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and
-OSDI, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys and the `signoff` command.
-The project's sign-off is `signoff`. The last line of `signoff run` is its
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-check that failed is on `signoff/pending`.
+OSDI, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, Python 3
+and the `signoff` command. The project's sign-off is `signoff`. The last line
+of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every check that failed is on `signoff/pending`.
 
-Run the tests, which is what CI does:
+Run the typical settling run, the main job:
+
+    make settle
+
+Run the tests, which is what CI does (`signoff run signoff/haisnap.toml`
+after the build and the project's own tests):
 
     make test
+
+Other targets: `make check` runs the logic testbenches and the script tests,
+`make transistor` the transistor run at tt, `make open-loop` the settling run
+with the P and I paths held, `make time-slices` times 100 ns of both runs at
+every corner, and `make loop-behavioural` closes the loop on behavioural
+blocks.

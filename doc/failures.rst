@@ -90,3 +90,96 @@ Pushing twice its budget
   -119 MHz/V). Holding the amplitude against the supply (a regulated supply
   or a current-source tail) is the way left. It is not fixed, and the
   supply-jitter row of the model will show it.
+
+Divider and phase counter
+-------------------------
+
+Operating point lost in the dynamic loops
+  The dynamic divider and the TSPC loops have only leakage paths at DC, with
+  an odd number of inversions, so the operating point went mid-rail or NaN.
+  Every bench and run sets the divider's storage nodes and the counter's
+  start state with ``.ic``.
+
+Divider that did not divide
+  The feedback was taken from the dynamic slave node, which shared charge
+  with the master node. It now comes from a driven inverter.
+
+Divider too slow at ss_hot
+  The feedback node also drove the large output buffer, and the divider failed
+  at 3.5 to 4 GHz at ss_hot. A separate feedback inverter, a small first
+  buffer stage and wider pass gates fixed it.
+
+Ripple counter too slow for the retimer
+  Six TSPC stages in ripple settled in 422 ps at tt and 589 ps at ss_hot,
+  after the retimer's first PHV capture point.
+
+Bench loops that never ended
+  ``let`` after ``tran`` writes into the transient plot, so the loop counters
+  in the constant plot kept their old values. The bench returns to the
+  constant plot with ``setplot const``. A loop that ended on a failed
+  ``meas`` voided the run under sign-off, so edges are counted from the
+  vectors first and only events that exist are measured.
+
+Retimer
+-------
+
+Bench over its CPU budget
+  The first retimer used 20-transistor flip-flops everywhere and took 931 s of
+  CPU for a 9-cycle bench. The captured data now use latches, the CKR pulse
+  comes from a 3-stage twisted ring, and the bench covers 4 reference cycles.
+
+Flip-flops that could not be written
+  Always-on weak keepers could not be overdriven through 0.3 um pass gates, so
+  the slave node stalled near 0.6 V and no CKR came out. The keepers are now
+  clocked and switch off during the write.
+
+Late CKR at ss_hot
+  A larger TDC_Q window gate loaded the synchroniser outputs, and one CKR came
+  100 ps late at ss_hot. The gate is back at minimum size.
+
+Stand-ins and co-simulation
+---------------------------
+
+vlnggen shim
+  The stock shim shifts an ``int``, so output bits 32 and up alias bits 0 and
+  up, and it frees the Verilated context on return from set-up, so
+  ``$fopen`` crashed. ``sim/build_cosim.sh`` builds from a patched copy.
+
+Verilog-A DCO phase
+  OpenVAF ignores the initial condition of ``idt``, so the initial phase is
+  added outside it. OpenVAF also crashes on ``ceil()``, so ``-floor(-x)``
+  stands in.
+
+XSPICE time behind the analog time
+  Event delays that summed to a multiple of the 4 ps step landed within
+  rounding of a time point, the step collapsed and d_cosim stopped with
+  "XSPICE time is behind vtime". Every ``adc_bridge`` delay is now 1.37 ps.
+
+Edge jitter from the time grid
+  ``adc_bridge`` added up to one step (4 ps) of jitter on the DCO to divider
+  edge. The Verilog-A DCO bounds its step so that time points land at the same
+  phase in every cycle.
+
+Reference lead that moved with the corner
+  The FREF driver's delay moved the start phase. The closed-loop script now
+  places the reference from a short run to the acquiring CKR edge, so the
+  start error is measured, not assumed.
+
+DTC
+---
+
+No delayed edge in the second wrap cycle
+  The DTC wrap bench finds no FREF_DLY edge in its second reference cycle at
+  every corner. The cells' reset pull-ups are too weak to clear a long path
+  inside the FREF low phase in that bench. Larger reset pull-ups are being
+  tried and are not in this design yet. The row ``dtc_single_edge`` stays on
+  the pending list.
+
+Snapshot and TDC
+----------------
+
+Sweep bench that stops in its edge search
+  The snapshot plus TDC sweep stops with an error ("upper limit 81 should be
+  80") under sign-off at every corner, so the missed-edge region has no figure
+  yet. The rows ``snapshot_miss_region`` and ``snapshot_monotonic`` stay on
+  the pending list.

@@ -20,7 +20,32 @@ filter.
 
 ## Results
 
-RESULTS_TABLE
+The block rows below come from `signoff run signoff/haisnap.toml` on the
+schematics (no block is drawn yet), at tt, ss_hot and ff_cold. Every one of
+them is met. The loop rows (jitter, spurs, settling, bandwidth, supply jitter)
+need the loop model, which is not built yet, and the lock rows need the
+closed-loop runs, which CI does not run yet, so they stand in
+`signoff/pending` with their reasons.
+
+| Figure | Limit | Worst | Corner | Range over corners | Source |
+|---|---|---|---|---|---|
+| Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2782 GHz | ff_cold | 2.1007 to 2.2782 | schematic |
+| Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6553 GHz | ss_hot | 2.6553 to 2.8269 | schematic |
+| Coverage of 2.380 to 2.500 GHz (dco bench) | at least 100 % | 100 % | tt | 100 to 100 | schematic |
+| Least medium-band overlap (dco bench) | at least 30 % | 38.551 % | ss_hot | 38.551 to 44.36 | schematic |
+| Divider and counter exact up to (divider bench) | at least 2.9 GHz | 2.9 GHz | ss_hot | 2.9 to 4 | schematic |
+| DTC range (dtc bench) | at least 840 ps | 892.7 ps | ff_cold | 892.7 to 1673 | schematic |
+| Largest TDC step (tdc bench) | at most 15 ps | 12.02 ps | ss_hot | 7.002 to 12.02 | schematic |
+| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4149.8 ps | ff_cold | 4149.8 to 4197 | schematic |
+| PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1254.8 ps | ff_cold | 1254.8 to 1371.3 | schematic |
+| fine_p step ratio over fine_i (dco bench) | at most 1.1  | 1.0029  | ff_cold | 1.0027 to 1.0029 | schematic |
+| fine_i step ratio (dco bench) | at most 1.1  | 1.0644  | ff_cold | 1.0592 to 1.0644 | schematic |
+
+The loop on behavioural blocks (`make loop-behavioural`: Verilog-A DCO and
+DTC, XSPICE divider, counter, snapshot, TDC and retimer, the Verilated logic)
+locks at tt, ss_hot and ff_cold with the tt stand-in figures, with a worst
+|PHE| of 0.80 TDC step over the last 32 cycles, and gives locked = 0 with the
+loop open. These are behavioural figures, not schematic ones.
 
 ## Blocks
 
@@ -60,7 +85,20 @@ keeps the DTC, snapshot, TDC and retimer on transistors, with the Verilog-A DCO
 transistors with the coil. The logic joins both through d_cosim and Verilator
 (`sim/`).
 
-CPU_TABLE
+Both runs are too slow for CI with the present blocks, because the PSP model
+costs about 13 ms of CPU for each iteration with about 1000 devices, and the
+4 ps step that the DCO bench fixes gives about 375,000 time points in 1.5 us.
+They run as make targets. The CPU times below were measured at tt on this
+machine with other simulations running beside them. ss_hot and ff_cold have not
+been timed yet.
+
+| Run | Part | Simulated | CPU at tt |
+|---|---|---|---|
+| Settling run | first 20 ns | 20 ns | 113 to 134 s |
+| Transistor run | reference placement | 165 ns | 1707 s |
+| Transistor run | 100 ns slice | 100 ns | 1127 s |
+
+No whole settling or transistor run has been recorded yet.
 
 ## Set-up and tests
 

@@ -7,9 +7,9 @@ CONFIG := signoff/haisnap.toml
 BUILD := build
 
 RTL := $(wildcard rtl/*.sv)
-LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop
+LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response
 
-.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices
+.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices run-accuracy
 
 all: build
 
@@ -29,51 +29,65 @@ $(BUILD)/logic/synth.log: $(RTL)
 	mv $@.tmp $@
 
 # Run the project's own tests
+# Every part leaves one result line. A part that crashed or printed no
+# result line counts as one failure.
 check: check-logic check-scripts
-	@cat $(BUILD)/check/*.result | awk '{p += $$1; f += $$3} END {printf "check: %d passed, %d failed\n", p, f; exit f != 0}'
+	@for part in $(LOGIC_TESTS) scripts; do \
+	  line=$$(cat $(BUILD)/check/$$part.result 2>/dev/null); \
+	  echo "$$line" | grep -qE "^[0-9]+ passed, [0-9]+ failed$$" || line="0 passed, 1 failed"; \
+	  echo "$$line"; \
+	done | awk '{p += $$1; f += $$3} END {printf "check: %d passed, %d failed\n", p, f; exit f != 0}'
 
 check-logic: $(RTL)
 	@mkdir -p $(BUILD)/check
 	@for test in $(LOGIC_TESTS); do \
 	  echo "check: $$test"; \
+	  rm -f $(BUILD)/check/$$test.result; \
 	  bench="tb/haisnap_phase_model.sv"; \
 	  [ $$test = tb_reset ] || bench="$$bench tb/haisnap_bench.sv"; \
-	  iverilog -g2012 -o $(BUILD)/check/$$test.vvp $(RTL) $$bench tb/$$test.sv || exit 1; \
+	  iverilog -g2012 -o $(BUILD)/check/$$test.vvp $(RTL) $$bench tb/$$test.sv || continue; \
 	  vvp -n $(BUILD)/check/$$test.vvp > $(BUILD)/check/$$test.log; \
 	  grep -E "^(pass|FAIL)" $(BUILD)/check/$$test.log | grep FAIL; \
 	  tail -n 5 $(BUILD)/check/$$test.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/$$test.result \
-	    || { echo "check: $$test gave no result line"; echo "0 passed, 1 failed" > $(BUILD)/check/$$test.result; }; \
+	    || echo "check: $$test gave no result line"; \
 	  cat $(BUILD)/check/$$test.result; \
 	done
 
 check-scripts:
 	@mkdir -p $(BUILD)/check
 	@echo "check: closed-loop figure readers"
-	@python3 -m unittest tests/test_loop_figures.py 2> $(BUILD)/check/scripts.log; \
-	  status=$$?; tail -n 3 $(BUILD)/check/scripts.log; \
-	  count=$$(grep -oE "^Ran [0-9]+" $(BUILD)/check/scripts.log | grep -oE "[0-9]+"); \
-	  if [ $$status -eq 0 ]; then echo "$$count passed, 0 failed"; else echo "0 passed, $$count failed"; fi > $(BUILD)/check/scripts.result
+	@rm -f $(BUILD)/check/scripts.result
+	@python3 tests/run_tests.py test_loop_figures > $(BUILD)/check/scripts.log 2>&1; \
+	  tail -n 1 $(BUILD)/check/scripts.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/scripts.result \
+	    || echo "check: the script tests gave no result line"; \
+	  tail -n 3 $(BUILD)/check/scripts.log
 
 # Run the whole sign-off
 test: build
 	$(SIGNOFF) run $(CONFIG)
 
-# Closed-loop runs at tt, outside CI because of their CPU time
-LOOP_CONFIG := benches/loop.toml
-
+# Closed-loop runs at tt
+# The settling run is the main job. Both also run in CI at every corner.
 settle: build
-	$(SIGNOFF) sim $(LOOP_CONFIG) settle --corner tt --out build/loop/settle
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out $(BUILD)/loop/settle
 
 transistor: build
-	$(SIGNOFF) sim $(LOOP_CONFIG) transistor --corner tt --out build/loop/transistor
+	$(SIGNOFF) sim $(CONFIG) transistor --corner tt --out $(BUILD)/loop/transistor
 
-# The open loop (P and I paths held) must give locked = 0
+# Fail unless the open loop (P and I paths held) gives locked = 0
 open-loop: build
-	$(SIGNOFF) sim $(LOOP_CONFIG) settle --corner tt -D loop=open --out build/loop/open
+	@mkdir -p $(BUILD)/loop
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt -D loop=open --out $(BUILD)/loop/open | tee $(BUILD)/loop/open.log
+	@grep -qE "^settle tt: .*[:,] locked=0(,|$$)" $(BUILD)/loop/open.log \
+	  || { echo "open-loop: error: the open loop did not give locked = 0"; exit 1; }
 
 # Time 100 ns of each run at every corner
 time-slices: build
-	$(SIGNOFF) sim $(LOOP_CONFIG) settle transistor -D slice=100 -j 2 --out build/loop/slices
+	$(SIGNOFF) sim $(CONFIG) settle transistor -D slice=100 -j 2 --out $(BUILD)/loop/slices
+
+# Compare both runs with 1 ps runs, from their start to five cycles past acquisition
+run-accuracy: build
+	python3 scripts/run_accuracy.py --out $(BUILD)/accuracy
 
 clean:
 	rm -rf $(BUILD)

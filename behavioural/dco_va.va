@@ -20,13 +20,18 @@ module dco_va(fine_i6, fine_i5, fine_i4, fine_i3, fine_i2, fine_i1, fine_i0,
     parameter real phase0 = 0.0;
     parameter real vdd = 1.2 from (0:inf);
     parameter real sharpness = 6.0 from (0:inf);
+    parameter real quiet_sharpness = 6.0 from (0:inf);
     parameter real r_out = 200.0 from (0:inf);
     parameter real c_gate = 2.0e-15 from [0:inf);
     parameter real v_width = 0.02 from (0:inf);
     parameter real sense_start = 4e-12 from [0:inf);
-    parameter real max_step = 4e-12 from (0:inf);
+    parameter real max_step = 8e-12 from (0:inf);
+    parameter real quiet_step = 8e-12 from (0:inf);
+    parameter real window_period = 20.8333e-9 from (0:inf);
+    parameter real window_start = 0.0;
+    parameter real window_length = 20.8333e-9 from (0:inf);
 
-    real code_i, code_p, cap, freq, phase, swing, since, target;
+    real code_i, code_p, cap, freq, phase, swing, since, target, offset, softness;
 
     // Read a bank bit as a smooth step at vdd/2. An event function would
     // compile under OpenVAF and then fire at the wrong time.
@@ -70,11 +75,24 @@ module dco_va(fine_i6, fine_i5, fine_i4, fine_i3, fine_i2, fine_i1, fine_i0,
         target = sense_start - since;
         if (target < 0.05e-12)
             target = target + 1.0 / freq;
+
+        // Take the run's step only in a window around each reference edge
+        // Outside it nothing but CKVD2 moves in the blocks on transistors, so
+        // a longer step costs no accuracy where the phase is measured.
+        offset = $abstime - window_start;
+        offset = offset - window_period * floor(offset / window_period);
+        softness = (offset < window_length) ? sharpness : quiet_sharpness;
+
         // OpenVAF has no ceil(), so -floor(-x) stands in for it
-        $bound_step(target / (-floor(1e-6 - target / max_step)));
+        if (offset < window_length)
+            $bound_step(target / (-floor(1e-6 - target / max_step)));
+        else
+            $bound_step(quiet_step);
 
         // buffered outputs
-        swing = tanh(sharpness * sin(2.0 * `M_PI * phase));
+        // Outside the window a softer edge needs fewer time points. Only the
+        // shape changes, never the sign, so the divider sees the same crossings.
+        swing = tanh(softness * sin(2.0 * `M_PI * phase)) / tanh(softness);
         I(ckv_p) <+ (V(ckv_p) - 0.5 * vdd * (1.0 + swing)) / r_out;
         I(ckv_n) <+ (V(ckv_n) - 0.5 * vdd * (1.0 - swing)) / r_out;
 

@@ -3,10 +3,6 @@
 .subckt divider_standin vdd vss ckv_p ckv_n ckvd2 ckvd2_b
 + t_ckvd2_ps=45 ckvd2_rise_ps=25
 
-* input gate load
-Xload_p ckv_p vss cap_cmim w=1.5u l=1.5u
-Xload_n ckv_n vss cap_cmim w=1.5u l=1.5u
-
 * sense the differential clock
 * The odd 1.37 ps sense delay keeps event times off the 4 ps time grid. An
 * event that lands within rounding of a time point collapses the time step.

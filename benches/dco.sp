@@ -2,6 +2,13 @@ DCO bench
 .include ../circuits/coil.spice
 .options method=trap
 
+* step and lock target
+* The closed-loop script rewrites the max_step line, so it stays a plain .param.
+.param max_step = 8p
+.param f_target = 2.44e9
+.csparam step_limit = {max_step}
+.csparam target = {f_target}
+
 * codes of one run
 .param coarse=0 medium=0 fine_i=0 fine_p=0 tail=8 enable=1 step_vdd=0
 .param supply={vdd+step_vdd}
@@ -30,90 +37,142 @@ Xslave_p vdd_logic ckv_p vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u ng=2 ad=0
 Xradio_p ckv_p vss cap_cmim w=5.7u l=5.7u
 Xradio_n ckv_n vss cap_cmim w=5.7u l=5.7u
 
-* static codes through 2 kOhm
+* static codes through the register block's output resistance, as in the transistor run
 Ven en_drive vss {supply*enable}
-Ren en_drive en 2k
+Xen en_drive en vss rppd w=1u l=0.5u
 Vcoarse4 coarse4_drive vss {supply*(floor(coarse/16)-2*floor(coarse/32))}
-Rcoarse4 coarse4_drive coarse4 2k
+Xcoarse4 coarse4_drive coarse4 vss rppd w=1u l=0.5u
 Vcoarse3 coarse3_drive vss {supply*(floor(coarse/8)-2*floor(coarse/16))}
-Rcoarse3 coarse3_drive coarse3 2k
+Xcoarse3 coarse3_drive coarse3 vss rppd w=1u l=0.5u
 Vcoarse2 coarse2_drive vss {supply*(floor(coarse/4)-2*floor(coarse/8))}
-Rcoarse2 coarse2_drive coarse2 2k
+Xcoarse2 coarse2_drive coarse2 vss rppd w=1u l=0.5u
 Vcoarse1 coarse1_drive vss {supply*(floor(coarse/2)-2*floor(coarse/4))}
-Rcoarse1 coarse1_drive coarse1 2k
+Xcoarse1 coarse1_drive coarse1 vss rppd w=1u l=0.5u
 Vcoarse0 coarse0_drive vss {supply*(coarse-2*floor(coarse/2))}
-Rcoarse0 coarse0_drive coarse0 2k
+Xcoarse0 coarse0_drive coarse0 vss rppd w=1u l=0.5u
 Vmedium4 medium4_drive vss {supply*(floor(medium/16)-2*floor(medium/32))}
-Rmedium4 medium4_drive medium4 2k
+Xmedium4 medium4_drive medium4 vss rppd w=1u l=0.5u
 Vmedium3 medium3_drive vss {supply*(floor(medium/8)-2*floor(medium/16))}
-Rmedium3 medium3_drive medium3 2k
+Xmedium3 medium3_drive medium3 vss rppd w=1u l=0.5u
 Vmedium2 medium2_drive vss {supply*(floor(medium/4)-2*floor(medium/8))}
-Rmedium2 medium2_drive medium2 2k
+Xmedium2 medium2_drive medium2 vss rppd w=1u l=0.5u
 Vmedium1 medium1_drive vss {supply*(floor(medium/2)-2*floor(medium/4))}
-Rmedium1 medium1_drive medium1 2k
+Xmedium1 medium1_drive medium1 vss rppd w=1u l=0.5u
 Vmedium0 medium0_drive vss {supply*(medium-2*floor(medium/2))}
-Rmedium0 medium0_drive medium0 2k
+Xmedium0 medium0_drive medium0 vss rppd w=1u l=0.5u
 Vfine_i6 fine_i6_drive vss {supply*(floor(fine_i/64)-2*floor(fine_i/128))}
-Rfine_i6 fine_i6_drive fine_i6 2k
+Xfine_i6 fine_i6_drive fine_i6 vss rppd w=1u l=0.5u
 Vfine_i5 fine_i5_drive vss {supply*(floor(fine_i/32)-2*floor(fine_i/64))}
-Rfine_i5 fine_i5_drive fine_i5 2k
+Xfine_i5 fine_i5_drive fine_i5 vss rppd w=1u l=0.5u
 Vfine_i4 fine_i4_drive vss {supply*(floor(fine_i/16)-2*floor(fine_i/32))}
-Rfine_i4 fine_i4_drive fine_i4 2k
+Xfine_i4 fine_i4_drive fine_i4 vss rppd w=1u l=0.5u
 Vfine_i3 fine_i3_drive vss {supply*(floor(fine_i/8)-2*floor(fine_i/16))}
-Rfine_i3 fine_i3_drive fine_i3 2k
+Xfine_i3 fine_i3_drive fine_i3 vss rppd w=1u l=0.5u
 Vfine_i2 fine_i2_drive vss {supply*(floor(fine_i/4)-2*floor(fine_i/8))}
-Rfine_i2 fine_i2_drive fine_i2 2k
+Xfine_i2 fine_i2_drive fine_i2 vss rppd w=1u l=0.5u
 Vfine_i1 fine_i1_drive vss {supply*(floor(fine_i/2)-2*floor(fine_i/4))}
-Rfine_i1 fine_i1_drive fine_i1 2k
+Xfine_i1 fine_i1_drive fine_i1 vss rppd w=1u l=0.5u
 Vfine_i0 fine_i0_drive vss {supply*(fine_i-2*floor(fine_i/2))}
-Rfine_i0 fine_i0_drive fine_i0 2k
+Xfine_i0 fine_i0_drive fine_i0 vss rppd w=1u l=0.5u
 Vfine_p6 fine_p6_drive vss {supply*(floor(fine_p/64)-2*floor(fine_p/128))}
-Rfine_p6 fine_p6_drive fine_p6 2k
+Xfine_p6 fine_p6_drive fine_p6 vss rppd w=1u l=0.5u
 Vfine_p5 fine_p5_drive vss {supply*(floor(fine_p/32)-2*floor(fine_p/64))}
-Rfine_p5 fine_p5_drive fine_p5 2k
+Xfine_p5 fine_p5_drive fine_p5 vss rppd w=1u l=0.5u
 Vfine_p4 fine_p4_drive vss {supply*(floor(fine_p/16)-2*floor(fine_p/32))}
-Rfine_p4 fine_p4_drive fine_p4 2k
+Xfine_p4 fine_p4_drive fine_p4 vss rppd w=1u l=0.5u
 Vfine_p3 fine_p3_drive vss {supply*(floor(fine_p/8)-2*floor(fine_p/16))}
-Rfine_p3 fine_p3_drive fine_p3 2k
+Xfine_p3 fine_p3_drive fine_p3 vss rppd w=1u l=0.5u
 Vfine_p2 fine_p2_drive vss {supply*(floor(fine_p/4)-2*floor(fine_p/8))}
-Rfine_p2 fine_p2_drive fine_p2 2k
+Xfine_p2 fine_p2_drive fine_p2 vss rppd w=1u l=0.5u
 Vfine_p1 fine_p1_drive vss {supply*(floor(fine_p/2)-2*floor(fine_p/4))}
-Rfine_p1 fine_p1_drive fine_p1 2k
+Xfine_p1 fine_p1_drive fine_p1 vss rppd w=1u l=0.5u
 Vfine_p0 fine_p0_drive vss {supply*(fine_p-2*floor(fine_p/2))}
-Rfine_p0 fine_p0_drive fine_p0 2k
+Xfine_p0 fine_p0_drive fine_p0 vss rppd w=1u l=0.5u
 Vtail3 tail3_drive vss {supply*(floor(tail/8)-2*floor(tail/16))}
-Rtail3 tail3_drive tail3 2k
+Xtail3 tail3_drive tail3 vss rppd w=1u l=0.5u
 Vtail2 tail2_drive vss {supply*(floor(tail/4)-2*floor(tail/8))}
-Rtail2 tail2_drive tail2 2k
+Xtail2 tail2_drive tail2 vss rppd w=1u l=0.5u
 Vtail1 tail1_drive vss {supply*(floor(tail/2)-2*floor(tail/4))}
-Rtail1 tail1_drive tail1 2k
+Xtail1 tail1_drive tail1 vss rppd w=1u l=0.5u
 Vtail0 tail0_drive vss {supply*(tail-2*floor(tail/2))}
-Rtail0 tail0_drive tail0 2k
+Xtail0 tail0_drive tail0 vss rppd w=1u l=0.5u
 
-* kick the tank near its final amplitude, so that it settles in a few cycles
+* start the tank
+* The .ic holds the tank apart through the operating point, so the coil
+* starts with 0.1 V over its 6.1 Ohm, near its current at full swing. A larger
+* step overshoots, pumps the off switches' drains, and pulls the frequency
+* for tens of ns while they recover.
 .ic v(tank_p)={vdd/2+0.05} v(tank_n)={vdd/2-0.05}
 
 .control
 set noaskquit
 save tank_p tank_n ckv_p ckv_n vdd_dco i(vdco)
 
-* runs: all off, each bit alone, all on, fine steps at mid band, model checks, pushing
-compose run_coarse values 0 1 2 4 8 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 31 16 16 16 16 16 16 16 16 16 16 21 10 16 16
-compose run_medium values 0 0 0 0 0 0 1 2 4 8 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 31 16 16 16 16 16 16 16 16 16 16 11 22 16 16
-compose run_fine_i values 0 0 0 0 0 0 0 0 0 0 0 1 2 4 8 16 32 64 0 0 0 0 0 0 0 127 0 1 63 64 65 126 127 0 64 127 77 30 64 64
-compose run_fine_p values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 4 8 16 32 64 127 64 64 64 64 64 64 64 65 65 65 51 100 64 64
-let runs = length(run_coarse)
-let run_step_vdd = 0*run_coarse
-let run_step_vdd[38] = 0.01
-let run_step_vdd[39] = -0.01
-let frequency = vector(runs)
+* run queue
+* Roles: 0 fit, 1 band top (fine_i 0), 2 band bottom (fine_i 127), 3 lock
+* code, 4 its fine_i neighbour, 5 its fine_p neighbour.
+let capacity = 96
+let run_coarse = 0*vector(capacity)
+let run_medium = 0*vector(capacity)
+let run_fine_i = 0*vector(capacity)
+let run_fine_p = 0*vector(capacity)
+let run_step_vdd = 0*vector(capacity)
+let run_settle = 0*vector(capacity)
+let run_role = 0*vector(capacity)
+let run_band = 0*vector(capacity)
+let frequency = 0*vector(capacity)
+
+* time before the measured periods
+* Lock runs wait longer, because some bias nodes settle with a time constant
+* near 10 ns at ss_hot and move the frequency by up to 10 kHz.
+let settle = 1.5n
+let lock_settle = 20n
+let window = 5n
+
+* first runs, all off and all on
+* The anchor band near the target, its fine codes and each bit's step follow
+* once these two are known.
+let run_settle[0] = settle
+let run_coarse[1] = 31
+let run_medium[1] = 31
+let run_fine_i[1] = 127
+let run_fine_p[1] = 127
+let run_settle[1] = settle
+let runs = 2
+let fixed_runs = 2
+let context_runs = 24
+let anchor_run = 5
+
+* band edges, by band index 32*coarse + medium
+let band = vector(1024)
+let coarse_code = floor(band/32)
+let medium_code = band - 32*coarse_code
+let top_direct = 0*band
+let top_known = 0*band
+let top_queued = 0*band
+let bottom_direct = 0*band
+let bottom_known = 0*band
+let bottom_queued = 0*band
+
+* search state
+let stage = 0
+let bit_on = vector(10)
+let bit_off = vector(10)
+let anchor_bits = vector(10)
+let lock_state = 0
+let lock_tries = 0
+let lock_freq = 0
+let lock_neighbour_freq = 0
+let lock_fine_p_freq = 0
+let step_taken = 0
 let power = 0
 let amplitude = 0
 let duty = 0
-let settle = 2n
-let stop = 7n
 
-* simulate each run and time the rising zero crossings of the tank after it settles
+* simulate each queued run
+* Rising zero crossings of the tank after it settles give the frequency.
+* After the all-off run the window holds eight periods at 0.75 of its
+* frequency, below the all-on run.
 let k = 0
 while k lt runs
   let value = run_coarse[k]
@@ -127,9 +186,21 @@ while k lt runs
   let value = run_step_vdd[k]
   alterparam step_vdd = $&value
   reset
-  tran 1p $&stop 0 4p
+  let stop = run_settle[k] + window
+  tran 1p $&stop 0 $&step_limit
+
+  * take the largest step from the time vector
+  let points = length(time)
+  let t_before = time[0,points-2]
+  let t_after = time[1,points-1]
+  let step = vecmax(t_after - t_before)
+  if step gt step_taken
+    let const.step_taken = step
+  end
+
+  * place each crossing by inverse cubic interpolation over four points, because a straight line errs by 1 fs
   let vd = v(tank_p) - v(tank_n)
-  let last_index = length(vd) - 1
+  let last_index = points - 1
   let v0 = vd[0,last_index-3]
   let v1 = vd[1,last_index-2]
   let v2 = vd[2,last_index-1]
@@ -138,102 +209,543 @@ while k lt runs
   let t1 = time[1,last_index-2]
   let t2 = time[2,last_index-1]
   let t3 = time[3,last_index]
-  let rising = (v1 lt 0) and (v2 ge 0) and (t1 ge settle)
+  let rising = (v1 lt 0) and (v2 ge 0) and (t1 ge run_settle[k])
   let other = 1 - rising
-
-  * place each crossing by inverse cubic interpolation over four points, because a straight line errs by 1 fs
   let t_cross = -t0*v1*v2*v3/((v0 - v1)*(v0 - v2)*(v0 - v3) + other)
   let t_cross = t_cross - t1*v0*v2*v3/((v1 - v0)*(v1 - v2)*(v1 - v3) + other)
   let t_cross = t_cross - t2*v0*v1*v3/((v2 - v0)*(v2 - v1)*(v2 - v3) + other)
   let t_cross = t_cross - t3*v0*v1*v2/((v3 - v0)*(v3 - v1)*(v3 - v2) + other)
   let crossings = mean(rising)*length(rising)
-  if crossings lt 11
-    echo "error: run $&k has fewer than 10 cycles after settling"
+  if crossings lt 9
+    echo "error: run $&k has fewer than 8 cycles after settling"
     quit 1
   end
   let first = vecmin(t_cross*rising + other)
   let last = vecmax(t_cross*rising)
   let const.frequency[k] = (crossings - 1)/(last - first)
-  let value = const.frequency[k]/1e9
-  echo "run $&k at $&value GHz"
+  let ghz = frequency[k]/1e9
+  let code_coarse = run_coarse[k]
+  let code_medium = run_medium[k]
+  let code_fine_i = run_fine_i[k]
+  let code_fine_p = run_fine_p[k]
+  echo "run $&k: coarse $&code_coarse medium $&code_medium fine_i $&code_fine_i fine_p $&code_fine_p, $&ghz GHz"
 
-  * stretch the later runs to hold eleven periods of the lowest band, about 0.8 of the all-off frequency
-  if k eq 0
-    let const.stop = const.settle + 11.5/(0.76*const.frequency[0])
-  end
-
-  * power, amplitude and duty cycle at mid band
-  if k eq 29
-    meas tran supply_current avg i(vdco) from=$&first to=$&last
-    meas tran vd_max max vd from=$&first to=$&last
-    meas tran vd_min min vd from=$&first to=$&last
-    meas tran supply_level avg v(vdd_dco) from=$&first to=$&last
+  * power, amplitude and duty cycle at the anchor band
+  * Averages run over whole periods between tank crossings, and the buffer
+  * output's crossings are interpolated, so no sample grid shows in them.
+  if k eq anchor_run
+    let inside = (t_before ge first) and (t_after le last)
+    let current = i(vdco)
+    let current_mid = (current[0,points-2] + current[1,points-1])/2
+    let span = (t_after - t_before)*inside
+    let supply_current = mean(current_mid*span)/mean(span)
+    let supply_level = mean(v(vdd_dco))
     let const.power = -supply_current*supply_level
+    let in_window = (time ge first) and (time le last)
+    let vd_max = vecmax(vd*in_window - 10*(1 - in_window))
+    let vd_min = vecmin(vd*in_window + 10*(1 - in_window))
     let const.amplitude = (vd_max - vd_min)/2
     let half = supply_level/2
-    meas tran rise_p when v(ckv_p)=$&half td=$&first rise=1
-    meas tran fall_p when v(ckv_p)=$&half td=$&rise_p fall=1
-    meas tran next_p when v(ckv_p)=$&half td=$&rise_p rise=1
-    meas tran rise_n when v(ckv_n)=$&half td=$&first rise=1
-    meas tran fall_n when v(ckv_n)=$&half td=$&rise_n fall=1
-    meas tran next_n when v(ckv_n)=$&half td=$&rise_n rise=1
-    let duty_p = 100*(fall_p - rise_p)/(next_p - rise_p)
-    let duty_n = 100*(fall_n - rise_n)/(next_n - rise_n)
-    let const.duty = duty_p
-    if abs(duty_n - 50) gt abs(duty_p - 50)
-      let const.duty = duty_n
+    let duty_worst = 50
+    foreach side ckv_p ckv_n
+      let level = v($side) - half
+      let a = level[0,points-2]
+      let b = level[1,points-1]
+      let up = (a lt 0) and (b ge 0) and (t_before ge first) and (t_after le last)
+      let t_up = t_before - a*(t_after - t_before)/(b - a + (1 - up))
+      let up_first = vecmin(t_up*up + (1 - up))
+      let up_last = vecmax(t_up*up)
+      if up_last le up_first
+        echo "error: no buffer edges on $side"
+        quit 1
+      end
+      let share = ((a + abs(a))/2 + (b + abs(b))/2)/(abs(a) + abs(b) + 1e-30)
+      let whole = (t_before ge up_first) and (t_after le up_last)
+      let high_time = mean(share*(t_after - t_before)*whole)*(points - 1)
+      let high_time = high_time + vecmin(t_after + (t_after lt up_first)) - up_first
+      let duty_side = 100*high_time/(up_last - up_first)
+      if abs(duty_side - 50) gt abs(duty_worst - 50)
+        let duty_worst = duty_side
+      end
     end
+    let const.duty = duty_worst
+  end
+
+  * keep band edges and lock runs
+  let edge_band = run_band[k]
+  if run_role[k] eq 1
+    let const.top_direct[edge_band] = frequency[k]
+    let const.top_known[edge_band] = 1
+  end
+  if run_role[k] eq 2
+    let const.bottom_direct[edge_band] = frequency[k]
+    let const.bottom_known[edge_band] = 1
+  end
+  if run_role[k] eq 3
+    let const.lock_freq = frequency[k]
+  end
+  if run_role[k] eq 4
+    let const.lock_neighbour_freq = frequency[k]
+  end
+  if run_role[k] eq 5
+    let const.lock_fine_p_freq = frequency[k]
+  end
+  if k eq 0
+    let const.window = 8.5/(0.75*const.frequency[0])
   end
   destroy all
+
+  * plan the next runs once the queue is empty
+  if k eq runs - 1
+    let requests = 0
+    let request_band = 0*vector(32)
+    let request_fine_i = 64 + 0*vector(32)
+    let request_fine_p = 64 + 0*vector(32)
+    let request_step_vdd = 0*vector(32)
+    let request_settle = settle + 0*vector(32)
+    let request_role = 0*vector(32)
+    if stage eq 3
+      * correct fine_i by the measured error over the measured step
+      if lock_state eq 3
+        let lock_state = 4
+      end
+      if lock_state eq 1
+        let lock_step = (lock_freq - lock_neighbour_freq)/(lock_neighbour - lock_code)
+        if lock_step le 0
+          echo "error: fine_i does not lower the frequency at the lock band"
+          quit 1
+        end
+        let lock_error = lock_freq - target
+        let value = lock_error/1e3
+        echo "lock band at fine_i $&lock_code: $&value kHz from the target"
+        let lock_band = 32*lock_coarse + lock_medium
+        if abs(lock_error) le lock_step/2
+          let request_band[0] = lock_band
+          let request_fine_i[0] = lock_code
+          let request_fine_p[0] = 65
+          let request_settle[0] = lock_settle
+          let request_role[0] = 5
+          let requests = 1
+          let lock_state = 3
+        else
+          let lock_tries = lock_tries + 1
+          if lock_tries gt 3
+            echo "error: fine_i is not within half a step of the target after 3 corrections"
+            quit 1
+          end
+          let lock_code = lock_code + floor(lock_error/lock_step + 0.5)
+          if lock_code lt 0
+            echo "error: the lock band cannot reach the target"
+            quit 1
+          end
+          if lock_code gt 127
+            echo "error: the lock band cannot reach the target"
+            quit 1
+          end
+          let lock_neighbour = lock_code + 1
+          if lock_code eq 127
+            let lock_neighbour = 126
+          end
+          let request_band[0] = lock_band
+          let request_fine_i[0] = lock_code
+          let request_settle[0] = lock_settle
+          let request_role[0] = 3
+          let request_band[1] = lock_band
+          let request_fine_i[1] = lock_neighbour
+          let request_settle[1] = lock_settle
+          let request_role[1] = 4
+          let requests = 2
+        end
+      end
+    end
+    if stage eq 1
+      if runs ne context_runs
+        echo "error: the anchor runs do not fill their places"
+        quit 1
+      end
+
+      * fit the band model
+      * In x = (f_all_off/f)^2 the bits add as S, and x = 1 + S + kappa*S^2. Each
+      * bit's S is the step between its two runs, the fine banks' S a quadratic
+      * through fine_i 0, 64 and 127 of the anchor band (both banks are alike), and
+      * kappa makes the model meet the all-on run.
+      let f0 = frequency[0]
+      let x_fixed = (f0/frequency[0,context_runs - 1])^2
+      let x_on = x_fixed[1]
+      let kappa_low = -0.05
+      let kappa_high = 0.1
+      let s_bits = vector(10)
+      let j = -2
+      while j lt 61
+        let kappa = (kappa_low + kappa_high)/2
+        if j eq -2
+          let kappa = kappa_low
+        end
+        if j eq -1
+          let kappa = kappa_high
+        end
+        let s_fixed = 2*(x_fixed - 1)/(1 + sqrt(1 + 4*kappa*(x_fixed - 1)))
+        let b = 0
+        while b lt 10
+          let s_bits[b] = s_fixed[bit_on[b]] - s_fixed[bit_off[b]]
+          let b = b + 1
+        end
+        let fine_64 = s_fixed[anchor_run] - s_fixed[2]
+        let fine_127 = s_fixed[8] - s_fixed[2]
+        let s_on = s_fixed[anchor_run] + 10*mean((1 - anchor_bits)*s_bits) + 2*(fine_127 - fine_64)
+        let residual = 1 + s_on + kappa*s_on^2 - x_on
+        if j eq -2
+          if residual ge 0
+            echo "error: the band model's curvature lies below its bracket"
+            quit 1
+          end
+        end
+        if j eq -1
+          if residual le 0
+            echo "error: the band model's curvature lies above its bracket"
+            quit 1
+          end
+        end
+        if j ge 0
+          if residual gt 0
+            let kappa_high = kappa
+          else
+            let kappa_low = kappa
+          end
+        end
+        let j = j + 1
+      end
+      echo "band model curvature: $&kappa"
+
+      * fine bank S as a quadratic in the code
+      let fine_a = (16129*fine_64 - 4096*fine_127)/512064
+      let fine_b = (64*fine_127 - 127*fine_64)/512064
+
+      * every coarse and medium band at fine_i 0 and fine_p 64
+      let band_s = 0*band + s_fixed[anchor_run] - fine_64 - 10*mean(anchor_bits*s_bits)
+      let b = 0
+      while b lt 5
+        let weight = 2^b
+        let band_s = band_s + (floor(coarse_code/weight) - 2*floor(coarse_code/(2*weight)))*s_bits[b]
+        let band_s = band_s + (floor(medium_code/weight) - 2*floor(medium_code/(2*weight)))*s_bits[5+b]
+        let b = b + 1
+      end
+      let top_model = f0/sqrt(1 + band_s + kappa*band_s^2)
+      let s_edge = band_s + fine_127
+      let bottom_model = f0/sqrt(1 + s_edge + kappa*s_edge^2)
+
+      * request medium 16 of every coarse code in use
+      * Bands in use take their coarse part from these runs rather than from the
+      * coarse bits, whose large steps carry the curvature's error into them.
+      let near_use = (top_model ge 2.378e9) and (bottom_model le 2.502e9)
+      let coarse_first = vecmin(coarse_code + 100*(1 - near_use))
+      let coarse_last = vecmax(coarse_code*near_use)
+      if coarse_last lt coarse_first
+        echo "error: no band lies near 2.380 to 2.500 GHz"
+        quit 1
+      end
+      let coarse_known = 0*vector(32)
+      let j = 0
+      while j lt runs
+        if run_role[j] + abs(run_step_vdd[j]) + abs(run_medium[j] - 16) + abs(run_fine_i[j] - 64) + abs(run_fine_p[j] - 64) eq 0
+          let c = run_coarse[j]
+          let coarse_known[c] = 1
+        end
+        let j = j + 1
+      end
+      let c = coarse_first
+      while c le coarse_last
+        if coarse_known[c] eq 0
+          let request_band[requests] = 32*c + 16
+          let requests = requests + 1
+        end
+        let c = c + 1
+      end
+      echo "coarse codes in use: $&coarse_first to $&coarse_last"
+      let stage = 2
+    end
+    if stage eq 2
+      if requests eq 0
+        * take the coarse part of the bands in use from their medium 16 runs
+        let medium_s = 0*band
+        let b = 0
+        while b lt 5
+          let weight = 2^b
+          let medium_s = medium_s + (floor(medium_code/weight) - 2*floor(medium_code/(2*weight)) - anchor_bits[5+b])*s_bits[5+b]
+          let b = b + 1
+        end
+        let j = 0
+        while j lt runs
+          if run_role[j] + abs(run_step_vdd[j]) + abs(run_medium[j] - 16) + abs(run_fine_i[j] - 64) + abs(run_fine_p[j] - 64) eq 0
+            let x_run = (f0/frequency[j])^2
+            let s_run = 2*(x_run - 1)/(1 + sqrt(1 + 4*kappa*(x_run - 1)))
+            let in_coarse = coarse_code eq run_coarse[j]
+            let band_s = band_s + in_coarse*(s_run + medium_s - fine_64 - band_s)
+          end
+          let j = j + 1
+        end
+        let top_model = f0/sqrt(1 + band_s + kappa*band_s^2)
+        let s_edge = band_s + fine_127
+        let bottom_model = f0/sqrt(1 + s_edge + kappa*s_edge^2)
+
+        * band table, direct edges where simulated
+        * A pair's overlap comes from its runs only when all three of its edges were
+        * simulated, because a pair of mixed edges carries the model's error alone.
+        let top = top_known*top_direct + (1 - top_known)*top_model
+        let bottom = bottom_known*bottom_direct + (1 - bottom_known)*bottom_model
+        let overlap_direct = 100*(top[1,1023] - bottom[0,1022])/(top[0,1022] - bottom[0,1022])
+        let overlap_model = 100*(top_model[1,1023] - bottom_model[0,1022])/(top_model[0,1022] - bottom_model[0,1022])
+        let simulated = top_known[0,1022]*bottom_known[0,1022]*top_known[1,1023]
+        let overlap = simulated*overlap_direct + (1 - simulated)*overlap_model
+        let in_use = (medium_code[0,1022] lt 31) and (top[1,1023] ge 2.38e9) and (bottom[0,1022] le 2.5e9)
+        let overlap_masked = overlap + 1e6*(1 - in_use)
+        let overlap_min = vecmin(overlap_masked)
+        if overlap_min gt 1e5
+          echo "error: no adjacent medium bands lie in 2.380 to 2.500 GHz"
+          quit 1
+        end
+        let worst = vecmin(band[0,1022] + 2000*(overlap_masked gt overlap_min))
+        let pair_coarse = coarse_code[worst]
+        let pair_medium = medium_code[worst]
+
+        echo "worst pair in the model: coarse $&pair_coarse medium $&pair_medium and the next, $&overlap_min %"
+
+        * request the worst adjacent pair and the pairs beside it in its coarse band
+        let pair = worst - 1
+        if worst eq 0
+          let pair = 0
+        end
+        let pair_last = worst + 1
+        while pair le pair_last
+          if pair le 1022
+            if medium_code[pair] lt 31
+              let request_band[requests] = pair
+              let request_fine_i[requests] = 0
+              let request_role[requests] = 1
+              let request_band[requests + 1] = pair
+              let request_fine_i[requests + 1] = 127
+              let request_role[requests + 1] = 2
+              let request_band[requests + 2] = pair + 1
+              let request_fine_i[requests + 2] = 0
+              let request_role[requests + 2] = 1
+              let requests = requests + 3
+            end
+          end
+          let pair = pair + 1
+        end
+
+        * pick the band nearest mid fine_i for the lock target and both range ends
+        let pick_frequency = vector(3)
+        let pick_frequency[0] = target
+        let pick_frequency[1] = 2.38e9
+        let pick_frequency[2] = 2.5e9
+        let pick_band = vector(3)
+        let pick_code = vector(3)
+        let j = 0
+        while j lt 3
+          let x_pick = (f0/pick_frequency[j])^2
+          let s_pick = 2*(x_pick - 1)/(1 + sqrt(1 + 4*kappa*(x_pick - 1)))
+          let rest = s_pick - band_s
+          let discriminant = fine_a^2 + 4*fine_b*rest
+          let reach = discriminant gt 0
+          let code_real = 2*rest/(fine_a + sqrt(discriminant*reach) + (1 - reach))
+          let valid = reach and (code_real ge 0) and (code_real le 127)
+          let distance = abs(code_real - 63.5) + 1000*(1 - valid)
+          let distance_min = vecmin(distance)
+          if distance_min ge 1000
+            let value = pick_frequency[j]/1e9
+            echo "error: no band reaches $&value GHz"
+            quit 1
+          end
+          let pick_band[j] = vecmin(band + 2000*(distance gt distance_min))
+          let pick_code[j] = code_real[pick_band[j]]
+          let j = j + 1
+        end
+
+        * request the bands that cover both range ends
+        let j = 1
+        while j lt 3
+          let request_band[requests] = pick_band[j]
+          let request_fine_i[requests] = 0
+          let request_role[requests] = 1
+          let request_band[requests + 1] = pick_band[j]
+          let request_fine_i[requests + 1] = 127
+          let request_role[requests + 1] = 2
+          let requests = requests + 2
+          let j = j + 1
+        end
+
+        * request the lock code and its fine_i neighbour
+        let lock_coarse = floor(pick_band[0]/32)
+        let lock_medium = pick_band[0] - 32*lock_coarse
+        let lock_code = floor(pick_code[0] + 0.5)
+        let lock_neighbour = lock_code + 1
+        if lock_code eq 127
+          let lock_neighbour = 126
+        end
+        let value = pick_code[0]
+        echo "lock band in the model: coarse $&lock_coarse medium $&lock_medium fine_i $&value"
+        let request_band[requests] = pick_band[0]
+        let request_fine_i[requests] = lock_code
+        let request_settle[requests] = lock_settle
+        let request_role[requests] = 3
+        let request_band[requests + 1] = pick_band[0]
+        let request_fine_i[requests + 1] = lock_neighbour
+        let request_settle[requests + 1] = lock_settle
+        let request_role[requests + 1] = 4
+        let requests = requests + 2
+        let lock_state = 1
+        let stage = 3
+      end
+    end
+    if stage eq 0
+      * place the anchor band, medium 16, near the target
+      * Nominal bank ratios (a medium step 0.0905 and a fine step 0.00123 of a
+      * coarse step) and a curvature of 0.004 place it within about one coarse
+      * code. It stays within coarse 8 to 23, so that the coarse4 step can be taken
+      * around it.
+      let f0 = frequency[0]
+      let kappa = 0.004
+      let x_on = (f0/frequency[1])^2
+      let s_on = 2*(x_on - 1)/(1 + sqrt(1 + 4*kappa*(x_on - 1)))
+      let x_target = (f0/target)^2
+      let s_target = 2*(x_target - 1)/(1 + sqrt(1 + 4*kappa*(x_target - 1)))
+      let coarse_unit = s_on/(31 + 31*0.0905 + 254*0.00123)
+      let anchor_coarse = floor(s_target/coarse_unit - 16*0.0905 - 128*0.00123 + 0.5)
+      if anchor_coarse lt 8
+        let anchor_coarse = 8
+      end
+      if anchor_coarse gt 23
+        let anchor_coarse = 23
+      end
+      let anchor_band = 32*anchor_coarse + 16
+      echo "anchor band: coarse $&anchor_coarse medium 16"
+
+      * request its fine codes, fine_p steps and supply steps
+      compose anchor_fine_i values 0 1 63 64 65 126 127 0 64 127 64 64
+      compose anchor_fine_p values 64 64 64 64 64 64 64 65 65 65 64 64
+      let r = 0
+      while r lt 12
+        let request_band[r] = anchor_band
+        let request_fine_i[r] = anchor_fine_i[r]
+        let request_fine_p[r] = anchor_fine_p[r]
+        let r = r + 1
+      end
+      let request_role[0] = 1
+      let request_role[6] = 2
+      let request_step_vdd[10] = 0.01
+      let request_step_vdd[11] = -0.01
+
+      * request each coarse bit switched, and coarse4 around the anchor
+      * Coarse4 is taken between anchor - 8 and anchor + 8, one of which is the
+      * coarse3 run, so that its step is centred on the bands in use.
+      let b = 0
+      while b lt 4
+        let anchor_bits[b] = floor(anchor_coarse/2^b) - 2*floor(anchor_coarse/2^(b + 1))
+        let request_band[12 + b] = anchor_band + 32*2^b*(1 - 2*anchor_bits[b])
+        let b = b + 1
+      end
+      let anchor_bits[4] = floor(anchor_coarse/16)
+      let request_band[16] = anchor_band + 32*(8 - 16*anchor_bits[4])
+
+      * request each medium bit switched
+      let b = 0
+      while b lt 5
+        let request_band[17 + b] = anchor_band + 2^b*(1 - 2*(floor(16/2^b) - 2*floor(16/2^(b + 1))))
+        let b = b + 1
+      end
+      let requests = 22
+
+      * runs that set each bit's step
+      * Runs 14 to 17 switch coarse0 to coarse3, run 18 is the far end of the
+      * coarse4 step, and runs 19 to 23 switch the medium bits.
+      let b = 0
+      while b lt 4
+        let bit_on[b] = anchor_run + (1 - anchor_bits[b])*(14 + b - anchor_run)
+        let bit_off[b] = 14 + b + (1 - anchor_bits[b])*(anchor_run - 14 - b)
+        let bit_on[5 + b] = 19 + b
+        let bit_off[5 + b] = anchor_run
+        let anchor_bits[5 + b] = 0
+        let b = b + 1
+      end
+      let bit_on[4] = 18 - anchor_bits[4]
+      let bit_off[4] = 17 + anchor_bits[4]
+      let anchor_bits[9] = 1
+      let bit_on[9] = anchor_run
+      let bit_off[9] = 23
+      let stage = 1
+    end
+
+    * queue the requests, each band edge once
+    let r = 0
+    while r lt requests
+      let queue_band = request_band[r]
+      let wanted = 1
+      if request_role[r] eq 1
+        let wanted = 1 - top_queued[queue_band]
+        let top_queued[queue_band] = 1
+      end
+      if request_role[r] eq 2
+        let wanted = 1 - bottom_queued[queue_band]
+        let bottom_queued[queue_band] = 1
+      end
+      if wanted eq 1
+        if runs ge capacity
+          echo "error: the run queue is full"
+          quit 1
+        end
+        let run_coarse[runs] = floor(queue_band/32)
+        let run_medium[runs] = queue_band - 32*floor(queue_band/32)
+        let run_fine_i[runs] = request_fine_i[r]
+        let run_fine_p[runs] = request_fine_p[r]
+        let run_step_vdd[runs] = request_step_vdd[r]
+        let run_settle[runs] = request_settle[r]
+        let run_role[runs] = request_role[r]
+        let run_band[runs] = queue_band
+        let runs = runs + 1
+      end
+      let r = r + 1
+    end
+  end
   let k = k + 1
 end
 
-* band model: capacitance adds in 1/f^2, referred to the coil's 4 nH
-let l_eff = 4n
-let scale = 1/((2*pi)^2*l_eff)
-let u = 1/frequency^2
-let u_off = u[0]
-let du = u - u_off
-let du_fine_i_range = u[32] - u[26]
-let du_fine_p_lsb = u[34] - u[29]
-
-* every coarse and medium band at fine_p 64
-let band = vector(1024)
-let coarse_code = floor(band/32)
-let medium_code = band - 32*coarse_code
-let u_band = u_off + du[24]
-let b = 0
-while b lt 5
-  let weight = 2^b
-  let u_band = u_band + (floor(coarse_code/weight) - 2*floor(coarse_code/(2*weight)))*du[1+b]
-  let u_band = u_band + (floor(medium_code/weight) - 2*floor(medium_code/(2*weight)))*du[6+b]
-  let b = b + 1
+if lock_state ne 4
+  echo "error: the lock search did not finish"
+  quit 1
 end
-let band_high = 1/sqrt(u_band)
-let band_low = 1/sqrt(u_band + du_fine_i_range)
 
-* check the model against the all-on run and two full-code runs
-let error_max = 0
-compose checks values 25 36 37
+* band table, direct edges where simulated
+* A pair's overlap comes from its runs only when all three of its edges were
+* simulated, because a pair of mixed edges carries the model's error alone.
+let top = top_known*top_direct + (1 - top_known)*top_model
+let bottom = bottom_known*bottom_direct + (1 - bottom_known)*bottom_model
+let overlap_direct = 100*(top[1,1023] - bottom[0,1022])/(top[0,1022] - bottom[0,1022])
+let overlap_model = 100*(top_model[1,1023] - bottom_model[0,1022])/(top_model[0,1022] - bottom_model[0,1022])
+let simulated = top_known[0,1022]*bottom_known[0,1022]*top_known[1,1023]
+let overlap = simulated*overlap_direct + (1 - simulated)*overlap_model
+let in_use = (medium_code[0,1022] lt 31) and (top[1,1023] ge 2.38e9) and (bottom[0,1022] le 2.5e9)
+let overlap_masked = overlap + 1e6*(1 - in_use)
+let overlap_min = vecmin(overlap_masked)
+if overlap_min gt 1e5
+  echo "error: no adjacent medium bands lie in 2.380 to 2.500 GHz"
+  quit 1
+end
+let worst = vecmin(band[0,1022] + 2000*(overlap_masked gt overlap_min))
+let pair_coarse = coarse_code[worst]
+let pair_medium = medium_code[worst]
+
+let value = simulated[worst]
+echo "least overlap: coarse $&pair_coarse medium $&pair_medium and the next, simulated $&value"
+
+* list the simulated pairs
 let j = 0
-while j lt 3
-  let run = checks[j]
-  let u_model = u_off
-  let b = 0
-  while b lt 7
-    let weight = 2^b
-    if b lt 5
-      let u_model = u_model + (floor(run_coarse[run]/weight) - 2*floor(run_coarse[run]/(2*weight)))*du[1+b]
-      let u_model = u_model + (floor(run_medium[run]/weight) - 2*floor(run_medium[run]/(2*weight)))*du[6+b]
-    end
-    let u_model = u_model + (floor(run_fine_i[run]/weight) - 2*floor(run_fine_i[run]/(2*weight)))*du[11+b]
-    let u_model = u_model + (floor(run_fine_p[run]/weight) - 2*floor(run_fine_p[run]/(2*weight)))*du[18+b]
-    let b = b + 1
-  end
-  let error_khz = (1/sqrt(u_model) - frequency[run])/1e3
-  echo "model check at run $&run: $&error_khz kHz"
-  if abs(error_khz) gt error_max
-    let error_max = abs(error_khz)
+while j lt 1023
+  if simulated[j]*(medium_code[j] lt 31) eq 1
+    let pair_coarse = coarse_code[j]
+    let pair_medium = medium_code[j]
+    let value = overlap[j]
+    echo "simulated pair, coarse $&pair_coarse medium $&pair_medium and the next: $&value %"
   end
   let j = j + 1
 end
@@ -241,35 +753,52 @@ end
 * coverage of 2.380 to 2.500 GHz in 0.1 MHz bins
 let bin = 2.38e9 + 0.05e6 + 0.1e6*vector(1200)
 let covered = 0*bin
-let n = 0
-while n lt 1024
-  let covered = covered or ((bin ge band_low[n]) and (bin le band_high[n]))
-  let n = n + 1
+let j = 0
+while j lt 1024
+  let covered = covered or ((bin ge bottom[j]) and (bin le top[j]))
+  let j = j + 1
 end
 let coverage = 100*mean(covered)
 
-* least overlap of adjacent medium bands in one coarse band, over the bands in use
-let overlap = 100*(band_high[1,1023] - band_low[0,1022])/(band_high[0,1022] - band_low[0,1022])
-let in_use = (medium_code[0,1022] lt 31) and (band_high[1,1023] ge 2.38e9) and (band_low[0,1022] le 2.5e9)
-let overlap_min = vecmin(overlap + 1e6*(1 - in_use))
+* model against every run at the nominal supply
+* The model serves the bands in use, so the all-off and all-on runs at the
+* ends of the range are echoed but left out of model_error_khz.
+let model_error = 0
+let j = 0
+while j lt runs
+  if run_step_vdd[j] eq 0
+    let code_i = run_fine_i[j]
+    let code_p = run_fine_p[j]
+    let s_run = band_s[32*run_coarse[j] + run_medium[j]] + fine_a*(code_i + code_p) + fine_b*(code_i^2 + code_p^2) - fine_64
+    let error_khz = (f0/sqrt(1 + s_run + kappa*s_run^2) - frequency[j])/1e3
+    echo "model check at run $&j: $&error_khz kHz"
+    if j ge fixed_runs
+      if abs(error_khz) gt model_error
+        let model_error = abs(error_khz)
+      end
+    end
+  end
+  let j = j + 1
+end
 
-* fine steps in kHz
+* fine steps in kHz, anchor band
 let fine_p_steps = vector(3)
-let fine_p_steps[0] = (frequency[26] - frequency[33])/1e3
-let fine_p_steps[1] = (frequency[29] - frequency[34])/1e3
-let fine_p_steps[2] = (frequency[32] - frequency[35])/1e3
+let fine_p_steps[0] = (frequency[2] - frequency[9])/1e3
+let fine_p_steps[1] = (frequency[5] - frequency[10])/1e3
+let fine_p_steps[2] = (frequency[8] - frequency[11])/1e3
 let fine_i_steps = vector(4)
-let fine_i_steps[0] = (frequency[26] - frequency[27])/1e3
-let fine_i_steps[1] = (frequency[28] - frequency[29])/1e3
-let fine_i_steps[2] = (frequency[29] - frequency[30])/1e3
-let fine_i_steps[3] = (frequency[31] - frequency[32])/1e3
+let fine_i_steps[0] = (frequency[2] - frequency[3])/1e3
+let fine_i_steps[1] = (frequency[4] - frequency[5])/1e3
+let fine_i_steps[2] = (frequency[5] - frequency[6])/1e3
+let fine_i_steps[3] = (frequency[7] - frequency[8])/1e3
 echo "fine_i steps at codes 0, 63, 64 and 126 in kHz: $&fine_i_steps"
-let pushing = (frequency[38] - frequency[39])/0.02/1e6
+let pushing = (frequency[12] - frequency[13])/0.02/1e6
 
 * figures
-let value = vecmin(frequency)/1e9
+let nominal = (run_step_vdd eq 0)*(vector(capacity) lt runs)
+let value = vecmin(frequency + 1e12*(1 - nominal))/1e9
 echo "f_low_ghz = $&value"
-let value = vecmax(frequency)/1e9
+let value = vecmax(frequency*nominal)/1e9
 echo "f_high_ghz = $&value"
 echo "coverage_pct = $&coverage"
 echo "medium_overlap_pct = $&overlap_min"
@@ -283,40 +812,56 @@ let value = vecmax(fine_p_steps)/vecmin(fine_p_steps)
 echo "fine_p_step_ratio = $&value"
 let value = vecmax(fine_i_steps)/vecmin(fine_i_steps)
 echo "fine_i_step_ratio = $&value"
-echo "max_step_ps = 4"
+let value = step_taken*1e12
+echo "max_step_ps = $&value"
 let value = power*1e3
 echo "power_mw = $&value"
 echo "amplitude_v = $&amplitude"
 echo "pushing_mhz_per_v = $&pushing"
-echo "model_error_khz = $&error_max"
-let value = frequency[0]/1e9
+echo "model_error_khz = $&model_error"
+echo "lock_coarse = $&lock_coarse"
+echo "lock_medium = $&lock_medium"
+echo "lock_fine_i = $&lock_code"
+let value = (lock_freq - target)/1e3
+echo "lock_freq_error_khz = $&value"
+let value = lock_step/1e3
+echo "fine_i_step_khz_lock = $&value"
+let value = (lock_freq - lock_fine_p_freq)/1e3
+echo "fine_p_step_khz_lock = $&value"
+let value = f0/1e9
 echo "f_all_off_ghz = $&value"
+echo "buffer_duty_pct = $&duty"
+
+* bit capacitances of the band model, referred to the coil's 4 nH
+* Coarse and medium are each bit's S, the linear part of the model. The fine
+* LSBs come straight from the runs of the anchor band.
+let l_eff = 4n
+let scale = 1/((2*pi)^2*l_eff)
 let value = l_eff*1e9
 echo "l_eff_nh = $&value"
-let value = scale*du[1]*1e15
+let value = scale*s_bits[0]/f0^2*1e15
 echo "c_coarse0_ff = $&value"
-let value = scale*du[2]*1e15
+let value = scale*s_bits[1]/f0^2*1e15
 echo "c_coarse1_ff = $&value"
-let value = scale*du[3]*1e15
+let value = scale*s_bits[2]/f0^2*1e15
 echo "c_coarse2_ff = $&value"
-let value = scale*du[4]*1e15
+let value = scale*s_bits[3]/f0^2*1e15
 echo "c_coarse3_ff = $&value"
-let value = scale*du[5]*1e15
+let value = scale*s_bits[4]/f0^2*1e15
 echo "c_coarse4_ff = $&value"
-let value = scale*du[6]*1e15
+let value = scale*s_bits[5]/f0^2*1e15
 echo "c_medium0_ff = $&value"
-let value = scale*du[7]*1e15
+let value = scale*s_bits[6]/f0^2*1e15
 echo "c_medium1_ff = $&value"
-let value = scale*du[8]*1e15
+let value = scale*s_bits[7]/f0^2*1e15
 echo "c_medium2_ff = $&value"
-let value = scale*du[9]*1e15
+let value = scale*s_bits[8]/f0^2*1e15
 echo "c_medium3_ff = $&value"
-let value = scale*du[10]*1e15
+let value = scale*s_bits[9]/f0^2*1e15
 echo "c_medium4_ff = $&value"
-let value = scale*du_fine_i_range/127*1e18
+let value = scale*(1/frequency[8]^2 - 1/frequency[2]^2)/127*1e18
 echo "c_fine_i_lsb_af = $&value"
-let value = scale*du_fine_p_lsb*1e18
+let value = scale*(1/frequency[10]^2 - 1/frequency[5]^2)*1e18
 echo "c_fine_p_lsb_af = $&value"
-echo "buffer_duty_pct = $&duty"
 .endc
 .end

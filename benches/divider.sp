@@ -1,6 +1,15 @@
 Divider and phase counter across the CKV range
 
 .options method=trap
+
+* steps
+* The fit run takes the closed-loop runs' step, and the closed-loop script
+* rewrites its line. The sweep keeps a finer step for the fast inputs.
+.param max_step = 8p
+.param sweep_step = 4p
+.csparam fit_step = {max_step}
+.csparam sweep_limit = {sweep_step}
+
 .param fin=2.44e9
 .param tin={1/fin}
 .param edge=40p
@@ -69,111 +78,140 @@ let half = 0.5*supply
 let low = 0.1*supply
 let high = 0.9*supply
 let cycles = 34
-let fmax = 0
-let intact = 1
-let fitted = 0
-set fit_missed = 1
 save ckv_p ckvd2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut#branch
 
-* input frequencies in GHz, fit figures from the 2.44 GHz run
+* runs: the sweep in GHz, then the fit run at 2.44 GHz
 * Every measure below looks only for events that the waveform has been seen
-* to hold, because a measure that finds nothing voids the run.
-compose plan values 2.0 2.3 2.44 2.6 2.9 3.5 4.0
+* to hold, because a measure that finds nothing voids the run. Measures write
+* to measures.log, so that only the figures print as name = value.
+compose plan values 2.0 2.3 2.44 2.6 2.9 3.5 4.0 2.44
+let fit_point = length(plan) - 1
+let fmax = 0
+let intact = 1
+let sweep_step_taken = 0
+let fit_step_taken = 0
+let fit_done = 0
+let t_ckvd2 = 0
+let cnt_settle = 0
+let ckvd2_rise = 0
+let cnt_rise = 0
+let power = 0
 let point = 0
 while point < length(plan)
-  * run 34 CKVD2 periods from the count 31
-  let ghz = plan[point]
-  let f = ghz*1e9
-  alterparam fin = $&f
-  reset
-  let tin = 1/f
-  let period = 2*tin
-  let tstop = cycles*period + 0.8e-9
-  let reached = 0
-  tran 4p $&tstop 0 4p
-  let reached = time[length(time) - 1]
-  if reached lt tstop*0.999
-    echo "error: the transient at $&ghz GHz stopped at $&reached s"
-    quit 1
+  let run_it = 1
+  if point lt fit_point
+    if intact eq 0
+      let run_it = 0
+    end
   end
+  if run_it eq 1
+    * run 34 CKVD2 periods from the count 31
+    let ghz = plan[point]
+    let f = ghz*1e9
+    alterparam fin = $&f
+    reset
+    let tin = 1/f
+    let period = 2*tin
+    let tstop = cycles*period + 0.8e-9
+    let step_limit = sweep_limit
+    if point eq fit_point
+      let step_limit = fit_step
+    end
+    tran 1p $&tstop 0 $&step_limit
+    let samples = length(time)
+    let reached = time[samples - 1]
+    if reached lt tstop*0.999
+      echo "error: the transient at $&ghz GHz stopped at $&reached s"
+      quit 1
+    end
+    let later = time[1,samples - 1]
+    let step = vecmax(later - time[0,samples - 2])
+    if point eq fit_point
+      let const.fit_step_taken = step
+    else
+      if step gt sweep_step_taken
+        let const.sweep_step_taken = step
+      end
+    end
 
-  * count the CKVD2 rising edges
-  let samples = length(time)
-  let later = time[1,samples - 1]
-  let level = v(ckvd2) gt half
-  let steps = level[1,samples - 1] - level[0,samples - 2]
-  let rises = floor(mean(steps gt 0)*(samples - 1) + 0.5)
+    * count the CKVD2 rising edges
+    let level = v(ckvd2) gt half
+    let steps = level[1,samples - 1] - level[0,samples - 2]
+    let rises = floor(mean(steps gt 0)*(samples - 1) + 0.5)
 
-  * check that each edge lands one period after the first
-  let edges_ok = 1
-  let edge1 = 0
-  if rises lt cycles
-    let edges_ok = 0
-  end
-  if rises ge 1
-    meas tran edge1 when v(ckvd2)=$&half rise=1
-  end
-  let n = 2
-  while n le rises
-    let te = 0
-    meas tran te when v(ckvd2)=$&half rise=$&n
-    if abs(te - edge1 - (n - 1)*period) gt 0.5*tin
+    * check that each edge lands one period after the first
+    let edges_ok = 1
+    let edge1 = 0
+    if rises lt cycles
       let edges_ok = 0
     end
-    let n = n + 1
-  end
+    if rises ge 1
+      meas tran edge1 when v(ckvd2)=$&half rise=1 >> measures.log
+    end
+    let n = 2
+    while n le rises
+      let te = 0
+      meas tran te when v(ckvd2)=$&half rise=$&n >> measures.log
+      if abs(te - edge1 - (n - 1)*period) gt 0.5*tin
+        let edges_ok = 0
+      end
+      let n = n + 1
+    end
 
-  * read the count just before each edge
-  * The count runs 31, 32 ... 63, 0, 1, which takes every bit through both
-  * toggles and both holds, and every carry.
-  let count = (v(cnt0) gt half) + 2*(v(cnt1) gt half) + 4*(v(cnt2) gt half) + 8*(v(cnt3) gt half) + 16*(v(cnt4) gt half) + 32*(v(cnt5) gt half)
-  let errors = 0
-  let expected = 31
-  let n = 0
-  while n le cycles
-    let ts = edge1 + n*period - 10e-12
-    if ts lt 0
-      let ts = 0
+    * read the count just before each edge
+    * The count runs 31, 32 ... 63, 0, 1, which takes every bit through both
+    * toggles and both holds, and every carry.
+    let count = (v(cnt0) gt half) + 2*(v(cnt1) gt half) + 4*(v(cnt2) gt half) + 8*(v(cnt3) gt half) + 16*(v(cnt4) gt half) + 32*(v(cnt5) gt half)
+    let errors = 0
+    let expected = 31
+    let n = 0
+    while n le cycles
+      let ts = edge1 + n*period - 10e-12
+      if ts lt 0
+        let ts = 0
+      end
+      if ts gt reached
+        let ts = reached
+      end
+      let value = -1
+      meas tran value find count at=$&ts >> measures.log
+      if value ne expected
+        let errors = errors + 1
+      end
+      let expected = (expected + 1) % 64
+      let n = n + 1
     end
-    if ts gt reached
-      let ts = reached
+    let ok = edges_ok
+    if errors gt 0
+      let ok = 0
     end
-    let value = -1
-    meas tran value find count at=$&ts
-    if value ne expected
-      let errors = errors + 1
-    end
-    let expected = (expected + 1) % 64
-    let n = n + 1
-  end
-  let ok = edges_ok
-  if errors gt 0
-    let ok = 0
-  end
-  echo "f_in = $&ghz GHz: CKVD2 edges in place $&edges_ok, wrong counts $&errors"
+    let step_ps = step*1e12
+    echo "input $&ghz GHz, largest step $&step_ps ps: CKVD2 edges in place $&edges_ok, wrong counts $&errors"
 
-  if ghz eq 2.44
-    if ok eq 1
+    if point eq fit_point
+      if ok eq 0
+        echo "error: the fit run at 2.44 GHz did not count exactly"
+        quit 1
+      end
+
       * measure CKV to CKVD2 delay and CKVD2 edge at the tenth edge
       let n = 10
       let te = 0
-      meas tran te when v(ckvd2)=$&half rise=$&n
+      meas tran te when v(ckvd2)=$&half rise=$&n >> measures.log
       let tp = 0
-      meas tran tp when v(ckv_p)=$&half rise=last to=$&te
-      let t_ckvd2 = te - tp
+      meas tran tp when v(ckv_p)=$&half rise=last to=$&te >> measures.log
+      let const.t_ckvd2 = te - tp
       let from = te - tin
       let r10 = 0
       let r90 = 0
-      meas tran r10 when v(ckvd2)=$&low rise=1 from=$&from
-      meas tran r90 when v(ckvd2)=$&high rise=1 from=$&from
-      let ckvd2_rise = r90 - r10
+      meas tran r10 when v(ckvd2)=$&low rise=1 from=$&from >> measures.log
+      meas tran r90 when v(ckvd2)=$&high rise=1 from=$&from >> measures.log
+      let const.ckvd2_rise = r90 - r10
 
       * find the latest count crossing after its CKVD2 edge
       let ta = edge1 - 10e-12
       let tb = edge1 + (cycles - 0.5)*period
       let window = (later gt ta)*(later lt tb)
-      let settle = 0
-      let cnt_rise = 0
       let crossings = 0
       foreach bit cnt0 cnt1 cnt2 cnt3 cnt4 cnt5
         let level = v($bit) gt half
@@ -182,88 +220,73 @@ while point < length(plan)
         let j = 1
         while j le flips
           let tc = 0
-          meas tran tc when v($bit)=$&half cross=$&j from=$&ta to=$&tb
+          meas tran tc when v($bit)=$&half cross=$&j from=$&ta to=$&tb >> measures.log
           let tr = 0
-          meas tran tr when v(ckvd2)=$&half rise=last to=$&tc
-          if tc - tr gt settle
-            let settle = tc - tr
+          meas tran tr when v(ckvd2)=$&half rise=last to=$&tc >> measures.log
+          if tc - tr gt cnt_settle
+            let const.cnt_settle = tc - tr
           end
           let j = j + 1
         end
         let crossings = crossings + flips
         let r10 = 0
         let r90 = 0
-        meas tran r10 when v($bit)=$&low rise=1 from=$&ta
-        meas tran r90 when v($bit)=$&high rise=1 from=$&ta
+        meas tran r10 when v($bit)=$&low rise=1 from=$&ta >> measures.log
+        meas tran r90 when v($bit)=$&high rise=1 from=$&ta >> measures.log
         if r90 - r10 gt cnt_rise
-          let cnt_rise = r90 - r10
+          let const.cnt_rise = r90 - r10
         end
       end
-      let missed = 0
       if crossings ne 70
-        let missed = 1
+        echo "error: the fit run saw $&crossings count crossings, not 70"
+        quit 1
       end
 
       * average the supply current over 32 CKVD2 periods
       let from = edge1 + 0.5*period
       let to = from + 32*period
       let idd = 0
-      meas tran idd avg i(vdut) from=$&from to=$&to
-      let power = -idd*supply
-
-      * carry the fit figures past the end of this plot
-      set fit_missed = "$&missed"
-      set fit_t_ckvd2 = "$&t_ckvd2"
-      set fit_settle = "$&settle"
-      set fit_ckvd2_rise = "$&ckvd2_rise"
-      set fit_cnt_rise = "$&cnt_rise"
-      set fit_power = "$&power"
+      meas tran idd avg i(vdut) from=$&from to=$&to >> measures.log
+      let const.power = -idd*supply
+      let const.fit_done = 1
+    else
+      if ok eq 0
+        let const.intact = 0
+      else
+        let const.fmax = f
+      end
     end
   end
-
-  * stop at the first failure once the fit run is done
-  set point_ok = "$&ok"
   setplot const
   destroy all
-  if ghz eq 2.44
-    let fitted = 1
-  end
-  if $point_ok eq 0
-    let intact = 0
-  end
-  if intact eq 1
-    let fmax = f
-  end
-  if intact eq 0
-    if fitted eq 1
-      break
-    end
-  end
   let point = point + 1
 end
 
 * print the figures
-if $fit_missed eq 0
-  let t_ckvd2_ps = $fit_t_ckvd2*1e12
-  let t_cnt_settle_ps = $fit_settle*1e12
-  let ckvd2_rise_ps = $fit_ckvd2_rise*1e12
-  let cnt_rise_ps = $fit_cnt_rise*1e12
-  let power_mw = $fit_power*1e3
-  echo "t_ckvd2_ps = $&t_ckvd2_ps"
-  echo "t_cnt_settle_ps = $&t_cnt_settle_ps"
-  echo "ckvd2_rise_ps = $&ckvd2_rise_ps"
-  echo "cnt_rise_ps = $&cnt_rise_ps"
-  echo "power_mw = $&power_mw"
-else
-  echo "error: the 2.44 GHz run did not count exactly"
+if fit_done eq 0
+  echo "error: the fit run did not finish"
+  quit 1
 end
-if fmax gt 0
-  let f_max_ghz = fmax*1e-9
-  echo "f_max_ghz = $&f_max_ghz"
-else
+if fmax eq 0
   echo "error: the divider or the counter fails at 2.0 GHz"
+  quit 1
 end
-echo "max_step_ps = 4"
+let value = t_ckvd2*1e12
+echo "t_ckvd2_ps = $&value"
+let value = cnt_settle*1e12
+echo "t_cnt_settle_ps = $&value"
+let value = ckvd2_rise*1e12
+echo "ckvd2_rise_ps = $&value"
+let value = cnt_rise*1e12
+echo "cnt_rise_ps = $&value"
+let value = power*1e3
+echo "power_mw = $&value"
+let value = fit_step_taken*1e12
+echo "max_step_ps = $&value"
+let value = fmax*1e-9
+echo "f_max_ghz = $&value"
+let value = sweep_step_taken*1e12
+echo "sweep_max_step_ps = $&value"
 .endc
 
 .end

@@ -38,30 +38,56 @@ Xretimer vdd_retimer 0 en ckvd2 ckvd2_s therm7 therm6 therm5 therm4 therm3 therm
 + cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
 + phv5 phv4 phv3 phv2 phv1 phv0 retimer
 
+* start from a power-up state
+* toggle 1, seen 0, seen_d 1 and the ring at 000 would keep the clock gate shut
+* without its term on seen and seen_d. The enable synchroniser starts low, as
+* either flip-flop high in this state starts one CKR before any snapped edge.
+.ic v(xretimer.toggle)={vdd} v(xretimer.toggle_b)=0
+.ic v(xretimer.seen)=0 v(xretimer.seen_b)={vdd} v(xretimer.seen_d)={vdd} v(xretimer.seen_d_b)=0
+.ic v(xretimer.ring1)=0 v(xretimer.ring1_b)={vdd} v(xretimer.ring2)=0 v(xretimer.ring2_b)={vdd}
+.ic v(xretimer.ring3)=0 v(xretimer.ring3_b)={vdd}
+.ic v(xretimer.en_meta)=0 v(xretimer.en_meta_b)={vdd} v(xretimer.en_sync)=0 v(xretimer.en_sync_b)={vdd}
+
 * drive CKVD2 at 1.22 GHz
-* Edge n crosses mid-rail at 1.02 ns + n * 819.672 ps at the source. run stops the
-* clock twice in a high phase: for standby with en low (edges 60 to 63) and during
-* the CKR pulse of the snapped edge 82, after en has fallen (edges 86 to 88).
-Vckvd2 ckvd2_src 0 pulse(0 {vdd} 1n 40p 40p 369.836p 819.672p)
-Vrun run 0 pwl(0 {vdd} 50344.3p {vdd} 50384.3p 0 52885.2p 0 52925.2p {vdd}
-+ 71696.7p {vdd} 71736.7p 0 73622.9p 0 73662.9p {vdd})
+* Edge n crosses mid-rail at 1.02 ns + n * 819.672 ps at the source. run cuts
+* the high phase of edge 82 short, inside the window of the standby snapped
+* edge 80, and restarts the clock inside the high phase of edge 85.
+.param period=819.672p
+.param stop={1.02n + 82*period + 100p}
+.param restart={1.02n + 85*period + 200p}
+.csparam period={period}
+.csparam restart={restart}
+Vckvd2 ckvd2_src 0 pulse(0 {vdd} 1n 40p 40p 369.836p {period})
+Vrun run 0 pwl(0 {vdd} {stop - 20p} {vdd} {stop + 20p} 0 {restart - 20p} 0 {restart + 20p} {vdd})
 Xckvd2 ckvd2_src run ckvd2 vdd 0 bench_gated_driver
 
 * drive the snapped edges
-* ckvd2_s rises 40 ps after CKVD2 edges 6, 31, 57 and 82 and falls 40 ps after the
-* falling edge of the same period.
-Vckvd2_s ckvd2_s_src 0 pwl(0 0 5958.0p 0 5998.0p {vdd} 6367.9p {vdd} 6407.9p 0
-+ 26449.8p 0 26489.8p {vdd} 26859.7p {vdd} 26899.7p 0 47761.3p 0 47801.3p {vdd} 48171.1p {vdd} 48211.1p 0
-+ 68253.1p 0 68293.1p {vdd} 68663.0p {vdd} 68703.0p 0)
+* ckvd2_s follows CKVD2 edges 4, 29, 55 and 80 for one period, late by the
+* snapshot's own delay at the corner that the supply names: the snapshot
+* passes the rising edge 290 ps late at tt, 400 ps at ss_hot and 210 ps at
+* ff_cold, and the falling edge 20 to 40 ps sooner. The sources lead by what
+* the CKVD2 driver loses to the ckvd2_s driver, so that these delays hold at
+* the retimer's pins.
+.param snap_rise={vdd < 1.17 ? 432p : (vdd > 1.23 ? 225p : 314p)}
+.param snap_fall={vdd < 1.17 ? 392p : (vdd > 1.23 ? 205p : 284p)}
+.param snap_high={409.836p + snap_fall - snap_rise}
+.param snap0={1.02n + 4*period + snap_rise}
+.param snap1={1.02n + 29*period + snap_rise}
+.param snap2={1.02n + 55*period + snap_rise}
+.param snap3={1.02n + 80*period + snap_rise}
+Vckvd2_s ckvd2_s_src 0 pwl(0 0
++ {snap0 - 20p} 0 {snap0 + 20p} {vdd} {snap0 + snap_high - 20p} {vdd} {snap0 + snap_high + 20p} 0
++ {snap1 - 20p} 0 {snap1 + 20p} {vdd} {snap1 + snap_high - 20p} {vdd} {snap1 + snap_high + 20p} 0
++ {snap2 - 20p} 0 {snap2 + 20p} {vdd} {snap2 + snap_high - 20p} {vdd} {snap2 + snap_high + 20p} 0
++ {snap3 - 20p} 0 {snap3 + 20p} {vdd} {snap3 + snap_high - 20p} {vdd} {snap3 + snap_high + 20p} 0)
 Xckvd2_s ckvd2_s_src ckvd2_s vdd 0 bench_driver
 
 * drive the phase count
-* Binary count of the CKVD2 source edges, 1 after edge 0. Bit k moves
-* cnt_first + k cnt_step after the edge in either direction, as in the ripple
-* counter, whose delays on the divider bench these cover at the corner that the
-* supply names: the last bit moves 425 ps after the edge at tt, 600 ps at ss_hot
-* and 320 ps at ff_cold.
-.param period=819.672p
+* Binary count of the CKVD2 source edges, 1 after edge 0, running on through
+* the stop. Bit k moves cnt_first + k cnt_step after the edge in either
+* direction, as in the ripple counter, whose delays on the divider bench these
+* cover at the corner that the supply names: the last bit moves 425 ps after
+* the edge at tt, 600 ps at ss_hot and 320 ps at ff_cold.
 .param cnt_first={vdd < 1.17 ? 140p : (vdd > 1.23 ? 70p : 100p)}
 .param cnt_step={vdd < 1.17 ? 92p : (vdd > 1.23 ? 50p : 65p)}
 Vcnt0 cnt0_src 0 pulse(0 {vdd} {1.02n + cnt_first - 20p} 40p 40p {period - 40p} {2*period})
@@ -85,16 +111,21 @@ Xcnt5 cnt5_src cnt5 vdd 0 bench_driver
 * drive the thermometer word
 * Codes 4, then 6 1 8 0 from the snapped edges on. Bit i moves 200 + 50 i ps after
 * ckvd2_s rises.
-Vtherm0 therm0_src 0 pwl(0 {vdd} 68453.1p {vdd} 68493.1p 0)
-Vtherm1 therm1_src 0 pwl(0 {vdd} 26699.8p {vdd} 26739.8p 0 48011.3p 0 48051.3p {vdd} 68503.1p {vdd} 68543.1p 0)
-Vtherm2 therm2_src 0 pwl(0 {vdd} 26749.8p {vdd} 26789.8p 0 48061.3p 0 48101.3p {vdd} 68553.1p {vdd} 68593.1p 0)
-Vtherm3 therm3_src 0 pwl(0 {vdd} 26799.8p {vdd} 26839.8p 0 48111.3p 0 48151.3p {vdd} 68603.1p {vdd} 68643.1p 0)
-Vtherm4 therm4_src 0 pwl(0 0 6358.0p 0 6398.0p {vdd} 26849.8p {vdd} 26889.8p 0 48161.3p 0 48201.3p {vdd}
-+ 68653.1p {vdd} 68693.1p 0)
-Vtherm5 therm5_src 0 pwl(0 0 6408.0p 0 6448.0p {vdd} 26899.8p {vdd} 26939.8p 0 48211.3p 0 48251.3p {vdd}
-+ 68703.1p {vdd} 68743.1p 0)
-Vtherm6 therm6_src 0 pwl(0 0 48261.3p 0 48301.3p {vdd} 68753.1p {vdd} 68793.1p 0)
-Vtherm7 therm7_src 0 pwl(0 0 48311.3p 0 48351.3p {vdd} 68803.1p {vdd} 68843.1p 0)
+Vtherm0 therm0_src 0 pwl(0 {vdd} {snap3 + 180p} {vdd} {snap3 + 220p} 0)
+Vtherm1 therm1_src 0 pwl(0 {vdd} {snap1 + 230p} {vdd} {snap1 + 270p} 0 {snap2 + 230p} 0 {snap2 +
++ 270p} {vdd} {snap3 + 230p} {vdd} {snap3 + 270p} 0)
+Vtherm2 therm2_src 0 pwl(0 {vdd} {snap1 + 280p} {vdd} {snap1 + 320p} 0 {snap2 + 280p} 0 {snap2 +
++ 320p} {vdd} {snap3 + 280p} {vdd} {snap3 + 320p} 0)
+Vtherm3 therm3_src 0 pwl(0 {vdd} {snap1 + 330p} {vdd} {snap1 + 370p} 0 {snap2 + 330p} 0 {snap2 +
++ 370p} {vdd} {snap3 + 330p} {vdd} {snap3 + 370p} 0)
+Vtherm4 therm4_src 0 pwl(0 0 {snap0 + 380p} 0 {snap0 + 420p} {vdd} {snap1 + 380p} {vdd} {snap1 +
++ 420p} 0 {snap2 + 380p} 0 {snap2 + 420p} {vdd} {snap3 + 380p} {vdd} {snap3 + 420p} 0)
+Vtherm5 therm5_src 0 pwl(0 0 {snap0 + 430p} 0 {snap0 + 470p} {vdd} {snap1 + 430p} {vdd} {snap1 +
++ 470p} 0 {snap2 + 430p} 0 {snap2 + 470p} {vdd} {snap3 + 430p} {vdd} {snap3 + 470p} 0)
+Vtherm6 therm6_src 0 pwl(0 0 {snap2 + 480p} 0 {snap2 + 520p} {vdd} {snap3 + 480p} {vdd} {snap3 +
++ 520p} 0)
+Vtherm7 therm7_src 0 pwl(0 0 {snap2 + 530p} 0 {snap2 + 570p} {vdd} {snap3 + 530p} {vdd} {snap3 +
++ 570p} 0)
 Xtherm0 therm0_src therm0 vdd 0 bench_driver
 Xtherm1 therm1_src therm1 vdd 0 bench_driver
 Xtherm2 therm2_src therm2 vdd 0 bench_driver
@@ -105,13 +136,13 @@ Xtherm6 therm6_src therm6 vdd 0 bench_driver
 Xtherm7 therm7_src therm7 vdd 0 bench_driver
 
 * drive en
-* en rises after the clock has started (0.41 periods after edge 2). It falls 0.4
-* periods before snapped edge 57, so that the synchronised enable falls just as
-* that edge's start would rise, and rises again after the standby stop. Its last
-* fall, 0.63 periods after snapped edge 82, lands the synchronised enable on the
-* very edge that starts CKR.
-Ven en_src 0 pwl(0 0 2975.4p 0 3015.4p {vdd} 47393.4p {vdd} 47433.4p 0 53795.1p 0 53835.1p {vdd}
-+ 68729.5p {vdd} 68769.5p 0)
+* en is high from the start and falls 12.25 periods after snapped edge 29, as
+* the logic lowers it on the falling edge of FREF. The enable synchroniser
+* samples en only while the clock gate is open, so snapped edge 55 still makes
+* a CKR and edge 80 none. The stop comes 40.75 periods after en falls, more
+* than the reference cycle plus ten periods that the logic must leave.
+.param en_fall={1.02n + 41.25*period}
+Ven en_src 0 pwl(0 {vdd} {en_fall - 20p} {vdd} {en_fall + 20p} 0)
 Xen en_src en vdd 0 bench_driver
 
 * load CKR with the clock tree of the logic
@@ -137,12 +168,13 @@ Xload_phv2 phv2 vdd 0 bench_d_input
 Xload_phv1 phv1 vdd 0 bench_d_input
 Xload_phv0 phv0 vdd 0 bench_d_input
 
-.tran 4p 76.9n 0 4p
+.tran 10p 75.2n 0 10p
 
 .control
 save vdd ckr ckvd2 ckvd2_s en vretimer#branch
 + tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0 phv5 phv4 phv3 phv2 phv1 phv0
 + cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 xretimer.snap xretimer.snap_b xretimer.phv_open xretimer.phv_open_b
++ xretimer.clock xretimer.xgate.open
 run
 echo "retimer: transient done, measuring"
 
@@ -151,16 +183,18 @@ let n = length(time)
 let t_before = time[0,n-2]
 let t_after = time[1,n-1]
 let max_step_ps = vecmax(t_after - t_before)*1e12
+let t_end = time[n-1]
 
-* skip the power-up state, which has cleared by CKVD2 edge 5
-let t_start = 5.53n
+* skip the power-up state, which has settled by CKVD2 edge 2
+let t_start = 3n
 let late = t_after gt t_start
 
 * count CKR pulses and snapped edges
-* CKR is counted at a quarter of the supply, so that a runt which never reaches
-* mid-rail still spoils the count.
+* CKR is counted from the start and at a quarter of the supply, so that a
+* pulse out of the power-up state, or a runt which never reaches mid-rail,
+* still spoils the count.
 let ckr_high = v(ckr) gt vhalf/2
-let ckr_up = ckr_high[1,n-1]*(1 - ckr_high[0,n-2])*late
+let ckr_up = ckr_high[1,n-1]*(1 - ckr_high[0,n-2])
 let ckr_count = floor(mean(ckr_up)*(n - 1) + 0.5)
 let snap_high = v(ckvd2_s) gt vhalf
 let snap_up = snap_high[1,n-1]*(1 - snap_high[0,n-2])*late
@@ -168,12 +202,11 @@ let snap_count = floor(mean(snap_up)*(n - 1) + 0.5)
 let ckr_end = v(ckr)[n-1]
 echo "retimer: $&ckr_count CKR pulses for $&snap_count snapped edges"
 
-* expect a CKR for every snapped edge but the one with en low
+* expect a CKR for every snapped edge but the one after en has fallen
 let snaps = 4
 let pulses = 3
-compose snap_of values 0 1 3
-compose phv_expected values 7 32 19
-compose code_expected values 6 1 0
+compose phv_expected values 5 30 56
+compose code_expected values 6 1 8
 let edges_ok = 1
 if ckr_count <> pulses
   let edges_ok = 0
@@ -223,31 +256,47 @@ if edges_ok = 0
   echo "error: CKR pulses or snapped edges are not as driven"
 end
 
-* time the CKR pulses
-* Pulses 0 and 1 run on a steady clock. Pulse 2 starts as en falls and spans
-* the second clock stop.
+* show the snapshot delay that the bench gives
 if edges_ok = 1
+  let from_time = snap_rise[0] - period
+  let clock_edge = -1
+  meas tran clock_edge when v(ckvd2)=$&vhalf rise=1 td=$&from_time
+  if clock_edge < 0
+    let edges_ok = 0
+    echo "error: no CKVD2 edge before the first snapped edge"
+  else
+    let snap_delay_ps = (snap_rise[0] - clock_edge)*1e12
+    echo "retimer: ckvd2_s rises $&snap_delay_ps ps after CKVD2 at the pins"
+  end
+end
+
+* time the CKR pulses
+* Pulse 0 is the first after the power-up state, pulse 2 the last before en
+* falls through the synchroniser.
+if edges_ok = 1
+  let ckr_delay = vector(pulses)
+  let ckr_width = vector(pulses)
   let ckr_delay_ps = 0
   let ckr_high_ps = 1
   let ckr_min_pulse_ps = 1
   let k = 0
   while k < pulses
-    let snap = snap_of[k]
-    let delay = ckr_rise[k] - snap_rise[snap]
-    if delay > ckr_delay_ps
-      let ckr_delay_ps = delay
+    let ckr_delay[k] = ckr_rise[k] - snap_rise[k]
+    if ckr_delay[k] > ckr_delay_ps
+      let ckr_delay_ps = ckr_delay[k]
     end
-    let width = ckr_fall[k] - ckr_rise[k]
-    if width < ckr_min_pulse_ps
-      let ckr_min_pulse_ps = width
+    let ckr_width[k] = ckr_fall[k] - ckr_rise[k]
+    if ckr_width[k] < ckr_min_pulse_ps
+      let ckr_min_pulse_ps = ckr_width[k]
     end
-    if k < 2
-      if width < ckr_high_ps
-        let ckr_high_ps = width
+    if k > 0
+      if ckr_width[k] < ckr_high_ps
+        let ckr_high_ps = ckr_width[k]
       end
     end
-    let width_ps = width*1e12
-    echo "retimer: CKR $&k high for $&width_ps ps"
+    let width_ps = ckr_width[k]*1e12
+    let delay_ps = ckr_delay[k]*1e12
+    echo "retimer: CKR $&k rises $&delay_ps ps after ckvd2_s and is high for $&width_ps ps"
     let k = k + 1
   end
   let ckr_delay_ps = ckr_delay_ps*1e12
@@ -259,6 +308,7 @@ end
 if edges_ok = 1
   let phv_ok = 1
   let tdc_q_ok = 1
+  let first_read_ok = 1
   let k = 0
   while k < pulses
     let at_edge = ckr_rise[k]
@@ -279,6 +329,9 @@ if edges_ok = 1
       if phv_ok = 1
         let phv_ok = 0
       end
+      if k = 0
+        let first_read_ok = 0
+      end
     end
     let code_value = 0
     let weight = 1
@@ -296,6 +349,9 @@ if edges_ok = 1
     if code_value <> 2^code_expected[k] - 1
       if tdc_q_ok = 1
         let tdc_q_ok = 0
+      end
+      if k = 0
+        let first_read_ok = 0
       end
     end
     echo "retimer: CKR $&k reads PHV $&phv_value and TDC_Q $&code_value"
@@ -360,8 +416,7 @@ if edges_ok = 1
   let phv_hold = 1
   let k = 0
   while k < pulses
-    let snap = snap_of[k]
-    let from_time = snap_rise[snap]
+    let from_time = snap_rise[k]
     let first_off = -1
     let second_off = -1
     let upper_off = -1
@@ -422,7 +477,7 @@ if edges_ok = 1
     end
     let settled_ps = (settled - from_time)*1e12
     let upper_ps = (upper_off - from_time)*1e12
-    echo "retimer: CKR $&k count settled $&settled_ps ps after ckvd2_s, upper PHV closed at $&upper_ps ps"
+    echo "retimer: CKR $&k count settled $&settled_ps ps before ckvd2_s, upper PHV closed $&upper_ps ps after it"
     let k = k + 1
   end
   if edges_ok = 0
@@ -432,7 +487,155 @@ if edges_ok = 1
   let phv_hold_ps = phv_hold*1e12
 end
 
-* average supply power over the first reference cycle after warm-up
+* time the clock gate
+* The latched enable must have settled to within a tenth of the supply before
+* every CKVD2 edge that it gates: high for edges 1 to 7 after each snapped
+* edge with a CKR, low again for edge 8, and high for edge 1 of the standby
+* snapped edge, whose window the stop cuts short. Each margin runs from the
+* last crossing of that level before the edge, so a dip that recovers in time
+* counts from its recovery.
+if edges_ok = 1
+  let full = 2*vhalf
+  let open_level = 0.9*full
+  let shut_level = 0.1*full
+  let latched = v(xretimer.xgate.open)
+  let latched_before = latched[0,n-2]
+  let latched_after = latched[1,n-1]
+  let high_turn = ((latched_before gt open_level) ne (latched_after gt open_level))
+  let high_denominator = latched_after - latched_before + 1 - high_turn
+  let high_cross = t_before + (open_level - latched_before)*(t_after - t_before)/high_denominator
+  let low_turn = ((latched_before gt shut_level) ne (latched_after gt shut_level))
+  let low_denominator = latched_after - latched_before + 1 - low_turn
+  let low_cross = t_before + (shut_level - latched_before)*(t_after - t_before)/low_denominator
+  let gate_margin = 1
+  let held = 1
+  let window_end = vector(snaps)
+  let k = 0
+  while k < snaps
+    let from_time = snap_rise[k]
+    let last = 8
+    if k >= pulses
+      let last = 1
+    end
+    let number = 1
+    while number <= last
+      let edge = -1
+      meas tran edge when v(ckvd2)=$&vhalf rise=$&number td=$&from_time
+      if edge < 0
+        let edges_ok = 0
+        let edge = from_time
+      end
+      let level = -99
+      meas tran level find v(xretimer.xgate.open) at=$&edge
+      if level < -90
+        let edges_ok = 0
+      end
+      if number < 8
+        let prior = high_turn*(high_cross lt edge)
+        let settled = vecmax(prior*high_cross)
+        let margin = edge - settled
+        if level < open_level
+          let later = high_turn*(high_cross gt edge)
+          let margin = edge - vecmin(later*high_cross + (1 - later))
+        end
+      else
+        let prior = low_turn*(low_cross lt edge)
+        let settled = vecmax(prior*low_cross)
+        let margin = edge - settled
+        if level > shut_level
+          let later = low_turn*(low_cross gt edge)
+          let margin = edge - vecmin(later*low_cross + (1 - later))
+        end
+        let window_end[k] = edge - period/2
+      end
+      if margin < gate_margin
+        let gate_margin = margin
+      end
+      if number = 1
+        let margin_ps = margin*1e12
+        echo "retimer: gate of snapped edge $&k open $&margin_ps ps before edge 1"
+      end
+      if number > 1
+        if number < 8
+          if margin < held
+            let held = margin
+          end
+        end
+      end
+      if number = 8
+        let margin_ps = margin*1e12
+        echo "retimer: gate of snapped edge $&k shut $&margin_ps ps before edge 8"
+      end
+      let number = number + 1
+    end
+    let k = k + 1
+  end
+  let gate_margin_ps = gate_margin*1e12
+  let held_ps = held*1e12
+  echo "retimer: gate held open $&held_ps ps before edges 2 to 7 at least"
+  if edges_ok = 0
+    echo "error: CKVD2 edges or the latched enable not found"
+  end
+end
+
+* count the gated clock edges
+* Each CKR window must hold exactly edges 1 to 7. The quiet stretches run from
+* the end of each window, or of the power-up activity, to half a period after
+* the next snapped edge, and from the second edge after the restart to the end.
+if edges_ok = 1
+  let clock_high = v(xretimer.clock) gt vhalf
+  let clock_up = clock_high[1,n-1]*(1 - clock_high[0,n-2])
+  let windows_ok = 1
+  let k = 0
+  while k < pulses
+    let inside = (t_after gt snap_rise[k])*(t_after lt window_end[k])
+    let count = floor(mean(clock_up*inside)*(n - 1) + 0.5)
+    echo "retimer: $&count gated clock edges in the window of snapped edge $&k"
+    if count <> 7
+      let windows_ok = 0
+    end
+    let k = k + 1
+  end
+  let powered = -1
+  let restarted = -1
+  meas tran powered when v(ckvd2)=$&vhalf rise=2
+  meas tran restarted when v(ckvd2)=$&vhalf rise=2 td=$&restart
+  if powered < 0
+    let edges_ok = 0
+  end
+  if restarted < 0
+    let edges_ok = 0
+  end
+  let quiet = (t_after gt powered + period/2)*(t_after lt snap_rise[0] + period/2)
+  let k = 0
+  while k < pulses
+    let next = k + 1
+    let quiet = quiet + (t_after gt window_end[k])*(t_after lt snap_rise[next] + period/2)
+    let k = k + 1
+  end
+  let quiet = quiet + (t_after gt restarted + period/2)
+  let clock_toggles_quiet = floor(mean(clock_up*quiet)*(n - 1) + 0.5)
+  let quiet_ns = mean(quiet)*(t_end - time[0])*1e9
+  echo "retimer: $&clock_toggles_quiet gated clock edges in $&quiet_ns ns of quiet stretches"
+  if edges_ok = 0
+    echo "error: CKVD2 did not start or restart"
+  end
+end
+
+* judge the first CKR after the power-up state
+* It must rise and fall with the next one within a quarter period, read right
+* and come with exactly seven gated edges.
+if edges_ok = 1
+  let first_ckr_ok = first_read_ok*windows_ok
+  if abs(ckr_delay[0] - ckr_delay[1]) > period/4
+    let first_ckr_ok = 0
+  end
+  if abs(ckr_width[0] - ckr_width[1]) > period/4
+    let first_ckr_ok = 0
+  end
+end
+
+* average supply power over the first reference cycle
 let power_ok = 0
 if edges_ok = 1
   let from_time = snap_rise[0]
@@ -454,6 +657,9 @@ if edges_ok = 1
   echo "ckr_min_pulse_ps = $&ckr_min_pulse_ps"
   echo "phv_setup_ps = $&phv_setup_ps"
   echo "phv_hold_ps = $&phv_hold_ps"
+  echo "gate_margin_ps = $&gate_margin_ps"
+  echo "clock_toggles_quiet = $&clock_toggles_quiet"
+  echo "first_ckr_ok = $&first_ckr_ok"
   if phv_ok >= 0
     echo "phv_ok = $&phv_ok"
   else

@@ -15,273 +15,305 @@ Xp vdd node vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 Cwire node vss 2f
 .ends snapshot_bench_load
 
-* FREF_DLY runs a little off a CKVD2 period, so that the CKVD2 edge after it
-* moves by step each cycle. The real FREF_DLY period is 20.8 ns; a CKVD2
-* period is enough here because the snapshot and the TDC return to rest
-* within it. CKVD2 runs for two periods before the first FREF_DLY edge to
-* clear whatever state the operating point left in the flip-flops, and
-* every measure skips that time.
-.param ck_period = {1 / 1.22g}
+* FREF_DLY runs a little off one CKVD2 period (two where the snapshot needs
+* longer to reset), so that the CKVD2 edge after it moves by step each cycle.
+* The real FREF_DLY period is 20.8 ns, but the snapshot and the TDC return
+* to rest within a period or two. CKVD2 runs for two periods before the first
+* FREF_DLY edge to clear whatever state the operating point left in the
+* flip-flops, and every measure skips that time. Both sources are sine waves
+* squared up by their drivers, because a pulse source puts four breakpoints
+* in every period and costs about 12% more time points.
+.param ck_period = {1 / 1.19g}
 .param step = 2p
-.param position = 200p
-.param fref_first = 1.7n
+.param position = 500p
+.param fref_first = 1n
+.param multiple = 1
+.param fref_period = {multiple * ck_period - step}
 .csparam ck_period = {ck_period}
 .csparam fref_first = {fref_first}
 
 vsupply vdd 0 {vdd}
 vdrive drive 0 {vdd}
-vfref fref_source 0 pulse(0 {vdd} {fref_first} 50p 50p {ck_period / 2 - 50p} {ck_period - step})
-vckvd2 ck_source 0 pulse(0 {vdd} {fref_first + position - 2 * ck_period} 40p 40p {ck_period / 2 - 40p} {ck_period})
+vfref fref_source 0 sin({vdd / 2} {vdd / 2} {1 / fref_period} 0 0 {-360 * fref_first / fref_period})
+vckvd2 ck_source 0 sin({vdd / 2} {vdd / 2} {1 / ck_period} 0 0 {-360 * (fref_first + position) / ck_period})
 Xfref_driver drive 0 fref_source fref_dly snapshot_bench_driver
 Xckvd2_driver drive 0 ck_source ckvd2 snapshot_bench_driver
 
 Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
 Xtdc vdd 0 start ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tdc
 Xretimer_clock drive 0 ckvd2_s snapshot_bench_load
-Xcapture7 drive 0 therm7 snapshot_bench_load
-Xcapture6 drive 0 therm6 snapshot_bench_load
-Xcapture5 drive 0 therm5 snapshot_bench_load
-Xcapture4 drive 0 therm4 snapshot_bench_load
-Xcapture3 drive 0 therm3 snapshot_bench_load
-Xcapture2 drive 0 therm2 snapshot_bench_load
-Xcapture1 drive 0 therm1 snapshot_bench_load
-Xcapture0 drive 0 therm0 snapshot_bench_load
+* THERM outputs carry the gate and wire capacitance of a retimer latch
+* input as plain capacitors, which keeps 16 devices out of an 80 ns run.
+Ccapture7 therm7 0 4f
+Ccapture6 therm6 0 4f
+Ccapture5 therm5 0 4f
+Ccapture4 therm4 0 4f
+Ccapture3 therm3 0 4f
+Ccapture2 therm2 0 4f
+Ccapture1 therm1 0 4f
+Ccapture0 therm0 0 4f
 
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
 
+* Every meas writes to /dev/null, so that the log holds only the figures
+* printed at the end. Each measure is preset to -1 and checked.
+set largest_step = "0"
+
 * measure one cycle with the edge well after FREF_DLY: the pin offset of the
-* edge position, the skew it gives at the TDC and the TDC step
+* edge position, the skew it gives at the TDC, the TDC step and the reset
 echo measuring the path offset
 alterparam step = 0
-alterparam position = 250p
+alterparam position = 500p
 reset
-let stop_time = fref_first + 1.3n
-tran 1p $&stop_time 0 4p
+let stop_time = fref_first + 1.4n
+tran 1p $&stop_time 0 8p
+let points = length(time)
+let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
+set largest_step = "$&step_ps"
 let half = v(drive)[0] / 2
+let skip = fref_first - 50p
 let t_fref = -1
 let t_ck = -1
 let t_start = -1
 let t_stop = -1
-let skip = fref_first - 50p
 let t_s3 = -1
 let t_s8 = -1
 let t_p2 = -1
 let t_p7 = -1
-meas tran t_fref when v(fref_dly)=$&half rise=1 td=$&skip
-meas tran t_ck when v(ckvd2)=$&half rise=1 td=$&t_fref
-meas tran t_start when v(start)=$&half rise=1 td=$&skip
-meas tran t_stop when v(ckvd2_s)=$&half rise=1 td=$&skip
-meas tran t_s3 when v(xtdc.start_a3)=$&half rise=1 td=$&skip
-meas tran t_s8 when v(xtdc.start_a8)=$&half rise=1 td=$&skip
-meas tran t_p2 when v(xtdc.stop_a2)=$&half rise=1 td=$&skip
-meas tran t_p7 when v(xtdc.stop_a7)=$&half rise=1 td=$&skip
-if t_fref < 0 or t_ck < 0 or t_start < 0 or t_stop < 0 or t_s3 < 0 or t_s8 < 0 or t_p2 < 0 or t_p7 < 0
+let t_free = -1
+meas tran t_fref when v(fref_dly)=$&half rise=1 td=$&skip > /dev/null
+meas tran t_ck when v(ckvd2)=$&half rise=1 td=$&t_fref > /dev/null
+meas tran t_start when v(start)=$&half rise=1 td=$&t_fref > /dev/null
+meas tran t_stop when v(ckvd2_s)=$&half rise=1 td=$&t_ck > /dev/null
+meas tran t_s3 when v(xtdc.start_a3)=$&half rise=1 td=$&t_start > /dev/null
+meas tran t_s8 when v(xtdc.start_a8)=$&half rise=1 td=$&t_start > /dev/null
+meas tran t_p2 when v(xtdc.stop_a2)=$&half rise=1 td=$&t_stop > /dev/null
+meas tran t_p7 when v(xtdc.stop_a7)=$&half rise=1 td=$&t_stop > /dev/null
+meas tran t_free when v(xsnapshot.reset_b)=$&half rise=1 td=$&t_ck > /dev/null
+if t_fref < 0 or t_ck < 0 or t_start < 0 or t_stop < 0 or t_s3 < 0 or t_s8 < 0 or t_p2 < 0 or t_p7 < 0 or t_free < 0
   echo "error: edges of the offset cycle not found"
   quit 1
 end
-let pin_offset = (t_ck - t_fref) - 250p
+let pin_offset = (t_ck - t_fref) - 500p
 let path = (t_ck - t_fref) - (t_stop - t_start)
 let step_estimate = ((t_s8 - t_s3) - (t_p7 - t_p2)) / 5
-let lock_estimate = path + 5.2 * step_estimate - pin_offset
-set lock_source = "$&lock_estimate"
-set offset_value = "$&pin_offset"
+let lock_estimate = path + 5.5 * step_estimate
+let tail = t_free - t_ck
+
+* Space the FREF_DLY edges two periods apart if the reset of the highest
+* position would still be on when the next FREF_DLY edge arrives. The
+* flip-flop needs about 30 ps after the reset ends to take that edge.
+set multiple_value = "1"
+if lock_estimate + 102p + tail + 30p > ck_period
+  set multiple_value = "2"
+end
+let lock_source = lock_estimate - pin_offset
+set lock_source_value = "$&lock_source"
+set pin_offset_value = "$&pin_offset"
+set lock_estimate_value = "$&lock_estimate"
 let path_ps = path * 1e12
-echo edge minus FREF_DLY at the pins less the TDC skew: $&path_ps ps
+let step_estimate_ps = step_estimate * 1e12
+echo edge minus FREF_DLY at the pins less the TDC skew $&path_ps ps, step near $&step_estimate_ps ps
 destroy all
 
-* Sweep downward from 100 ps after the estimated lock point in steps of 2 ps,
-* then, if no edge was missed yet, further down in steps of 5 ps. Below the
-* missed-edge region an edge is passed one period late and its reset then
-* swallows the next FREF_DLY edge, so there only every other position is
-* measured. Each START rise is paired with its FREF_DLY edge and the next
-* CKVD2_S rise.
-set run_first = "$lock_source + 100p"
+* Sweep downward from 100 ps above the estimated lock point to 60 ps below it
+* in steps of 2 ps, then, if no edge was missed yet, further down in steps of
+* 15 ps. Each FREF_DLY edge is paired with the next CKVD2 edge, and with the
+* next CKVD2_S and START rises after the last ones used. An edge that reaches
+* CKVD2_S more than half a period after the CKVD2 edge was passed one period
+* late, and the sweep ends there. The sine sources run from the start, so the
+* first measured edge already follows a full cycle of the same kind.
+set run_first = "$lock_source_value + 100p"
 set run_step = "2p"
 set run_cycles = "81"
-let lock = 0
-let found = 0
 let pass = 1
+let found = 0
 let monotonic = 1
-let miss_end_ps = 1e9
-let miss_end_code = -1
 let last_code = -1
-let ncodes = 0
+let miss_end_code = -1
+let miss_end_position = 0
+let lock = 0
+let snap_offset = 0
 while pass <= 2
   let ncycles = $run_cycles
-  let first = $run_first
   let step_size = $run_step
-  echo sweeping $&ncycles positions downward in steps of $&step_size s
+  let first = $run_first
+  echo sweeping $&ncycles positions downward in steps of $&step_size s, $multiple_value CKVD2 periods apart
   alterparam step = -$run_step
   alterparam position = $&first
+  alterparam multiple = $multiple_value
   reset
-  let stop_time = fref_first + ncycles * (ck_period + step_size) + 1.5n
-  tran 1p $&stop_time 0 4p
+  let stop_time = fref_first + ncycles * ($multiple_value * ck_period + step_size) + 1.4n
+  tran 1p $&stop_time 0 8p
+  let points = length(time)
+  let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
+  if step_ps > $largest_step
+    set largest_step = "$&step_ps"
+  end
   let half = v(drive)[0] / 2
   let skip = fref_first - 50p
-  let pin_offset = $offset_value
-  let fref_rise = vector(ncycles) * 0
-  let ck_rise = vector(ncycles + 2) * 0
-  let start_rise = vector(ncycles) * 0
-  let stop_rise = vector(ncycles) * 0
+  let position = vector(ncycles) * 0
+  let code = vector(ncycles) * 0
+  let offset = vector(ncycles) * 0
+  let measured = 0
+  let last_stop = skip
+  let last_start = skip
 
-  * edge lists
+  * measure each cycle
   let n = 0
-  while n < ncycles
+  let looking = 1
+  while n < ncycles and looking = 1
     let edge = n + 1
-    let t_edge = -1
-    meas tran t_edge when v(fref_dly)=$&half rise=$&edge td=$&skip
-    if t_edge < 0
+    let t_fref = -1
+    let t_ck = -1
+    let t_stop = -1
+    let t_start = -1
+    meas tran t_fref when v(fref_dly)=$&half rise=$&edge td=$&skip > /dev/null
+    if t_fref < 0
       echo "error: FREF_DLY edge $&edge not found"
       quit 1
     end
-    let fref_rise[n] = t_edge
-    let n = n + 1
-  end
-  let n = 0
-  while n < ncycles + 2
-    let edge = n + 1
-    let t_edge = -1
-    meas tran t_edge when v(ckvd2)=$&half rise=$&edge td=$&skip
-    let ck_rise[n] = t_edge
-    let n = n + 1
-  end
-  let nstart = 0
-  let looking = 1
-  while looking = 1 and nstart < ncycles
-    let edge = nstart + 1
-    let t_edge = -1
-    let t_other = -1
-    meas tran t_edge when v(start)=$&half rise=$&edge td=$&skip
-    meas tran t_other when v(ckvd2_s)=$&half rise=$&edge td=$&skip
-    if t_edge < 0 or t_other < 0 or t_other > stop_time - 600p
-      let looking = 0
-    else
-      let start_rise[nstart] = t_edge
-      let stop_rise[nstart] = t_other
-      let nstart = nstart + 1
+    let stop_after = t_fref
+    if last_stop + 10p > stop_after
+      let stop_after = last_stop + 10p
     end
-  end
-
-  * pair each measurement with its reference edge and read the code
-  let position = vector(nstart) * 0
-  let code = vector(nstart) * 0
-  let missed = vector(nstart) * 0
-  let i = 0
-  let m = 0
-  let j = 0
-  while j < nstart
-    while i < ncycles - 1 and fref_rise[i + 1] < start_rise[j]
-      let i = i + 1
+    let start_after = t_fref
+    if last_start + 10p > start_after
+      let start_after = last_start + 10p
     end
-    while m < ncycles + 1 and ck_rise[m] < fref_rise[i]
-      let m = m + 1
+    meas tran t_ck when v(ckvd2)=$&half rise=1 td=$&t_fref > /dev/null
+    meas tran t_stop when v(ckvd2_s)=$&half rise=1 td=$&stop_after > /dev/null
+    meas tran t_start when v(start)=$&half rise=1 td=$&start_after > /dev/null
+    if t_ck < 0 or t_stop < 0 or t_start < 0
+      echo "error: CKVD2, CKVD2_S or START edge after FREF_DLY edge $&edge not found"
+      quit 1
     end
-    if stop_rise[j] - ck_rise[m] > ck_period / 2
-      let missed[j] = 1
-    end
-    let t_read = stop_rise[j] + 590p
-    let count = 0
-    let bit = 0
-    while bit < 8
-      let level = -10
-      meas tran level find v(therm$&bit) at=$&t_read
-      if level < -5
-        echo "error: therm$&bit not read for measurement $&j"
+    let last_stop = t_stop
+    let last_start = t_start
+    if t_stop - t_ck > ck_period / 2
+      if t_ck - t_fref > $lock_estimate_value - 30p
+        echo "error: FREF_DLY edge $&edge was lost, the reset was still on"
         quit 1
       end
-      if level > half
-        let count = count + 1
+      let looking = 0
+      let found = 1
+    else
+      let t_read = t_stop + 590p
+      let count = 0
+      let bit = 0
+      while bit < 8
+        let level = -10
+        meas tran level find v(therm$&bit) at=$&t_read > /dev/null
+        if level < -5
+          echo "error: therm$&bit not read for FREF_DLY edge $&edge"
+          quit 1
+        end
+        if level > half
+          let count = count + 1
+        end
+        let bit = bit + 1
       end
-      let bit = bit + 1
+      let position[measured] = t_ck - t_fref
+      let code[measured] = count
+      let offset[measured] = (t_stop - t_ck) - (t_start - t_fref)
+      let measured = measured + 1
     end
-    let code[j] = count
-    let position[j] = first - i * step_size + pin_offset
-    let j = j + 1
+    let n = n + 1
   end
 
-  * lock point: middle of the snapped positions with code 5, from the first run
+  * lock point and snap offset: middle and mean of the positions with code 5
   if pass = 1
     let low5 = 1
     let high5 = -1
+    let sum5 = 0
+    let count5 = 0
     let j = 0
-    while j < nstart
-      if code[j] = 5 and missed[j] = 0
+    while j < measured
+      if code[j] = 5
         if position[j] > high5
           let high5 = position[j]
         end
         if position[j] < low5
           let low5 = position[j]
         end
+        let sum5 = sum5 + offset[j]
+        let count5 = count5 + 1
       end
       let j = j + 1
     end
-    if high5 < 0
+    if count5 = 0
       echo "error: no position gave code 5"
       quit 1
     end
     let lock = (low5 + high5) / 2
-    set lock_value = "$&lock"
+    let snap_offset = sum5 / count5
   end
 
-  * print, find the end of the missed-edge region, check that codes fall monotonically
+  * print, carry the end of the snapped positions, check that codes fall monotonically
   let j = 0
-  while j < nstart
+  while j < measured
     let relative_ps = (position[j] - lock) * 1e12
     let this = code[j]
-    if missed[j] = 1
-      echo position $&relative_ps ps code $&this edge passed one period late
-      let found = 1
-    else
-      if found = 0
-        echo position $&relative_ps ps code $&this
-        let miss_end_ps = relative_ps
-        let miss_end_code = this
-        if last_code >= 0 and this > last_code
-          let monotonic = 0
-        end
-        let last_code = this
-      end
+    echo position $&relative_ps ps code $&this
+    if last_code >= 0 and this > last_code
+      let monotonic = 0
     end
+    let last_code = this
+    let miss_end_code = this
+    let miss_end_position = position[j]
     let j = j + 1
   end
+  if found = 1
+    let missed_ps = (t_ck - t_fref - lock) * 1e12
+    echo position $&missed_ps ps edge passed one period late
+  end
+  if measured = 0
+    echo "error: no snapped position in pass $&pass"
+    quit 1
+  end
+  set lock_value = "$&lock"
+  set snap_value = "$&snap_offset"
   set found_value = "$&found"
   set monotonic_value = "$&monotonic"
-  set miss_end_value = "$&miss_end_ps"
-  set miss_code_value = "$&miss_end_code"
   set last_value = "$&last_code"
-  let bottom_position = position[nstart - 1]
-  set bottom_value = "$&bottom_position"
+  set miss_code_value = "$&miss_end_code"
+  set miss_position_value = "$&miss_end_position"
   set pass_value = "$&pass"
   destroy all
 
   * carry the results into the next run
   let lock = $lock_value
+  let snap_offset = $snap_value
   let found = $found_value
   let monotonic = $monotonic_value
-  let miss_end_ps = $miss_end_value
-  let miss_end_code = $miss_code_value
   let last_code = $last_value
-  let bottom = $bottom_value
-  let pass = $pass_value
+  let miss_end_code = $miss_code_value
+  let miss_end_position = $miss_position_value
+  let pass = $pass_value + 1
   if found = 1
     let pass = 3
   else
-    let pass = pass + 1
-    let next_first = bottom - $offset_value - 5p
+    let next_first = miss_end_position - $pin_offset_value - 15p
     set run_first = "$&next_first"
-    set run_step = "5p"
-    set run_cycles = "12"
+    set run_step = "15p"
+    set run_cycles = "7"
   end
 end
 if found = 0
   echo "error: no missed edge down to the bottom of the search"
   quit 1
 end
-echo "miss_end_ps = $&miss_end_ps"
+
+let miss_end_ps = (miss_end_position - lock) * 1e12
+let snap_offset_ps = snap_offset * 1e12
+let max_step_ps = $largest_step
 echo "miss_end_code = $&miss_end_code"
+echo "miss_end_ps = $&miss_end_ps"
 echo "monotonic = $&monotonic"
+echo "snap_offset_ps = $&snap_offset_ps"
+echo "max_step_ps = $&max_step_ps"
 .endc
 .end

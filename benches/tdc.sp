@@ -56,7 +56,10 @@ alterparam period = 20.8333n
 alterparam first = 30p
 reset
 let stop_time = lead + 2.5n
-tran 1p $&stop_time 0 4p
+tran 1p $&stop_time 0 8p
+let points = length(time)
+let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
+set largest_step = "$&step_ps"
 let half = v(drive)[0] / 2
 let high = v(drive)[0] * 0.9
 let low = v(drive)[0] * 0.1
@@ -65,11 +68,11 @@ let t_s8 = -1
 let t_p2 = -1
 let t_p7 = -1
 let t_stop = -1
-meas tran t_s3 when v(xdut.start_a3)=$&half rise=1
-meas tran t_s8 when v(xdut.start_a8)=$&half rise=1
-meas tran t_p2 when v(xdut.stop_a2)=$&half rise=1
-meas tran t_p7 when v(xdut.stop_a7)=$&half rise=1
-meas tran t_stop when v(stop)=$&half rise=1
+meas tran t_s3 when v(xdut.start_a3)=$&half rise=1 > /dev/null
+meas tran t_s8 when v(xdut.start_a8)=$&half rise=1 > /dev/null
+meas tran t_p2 when v(xdut.stop_a2)=$&half rise=1 > /dev/null
+meas tran t_p7 when v(xdut.stop_a7)=$&half rise=1 > /dev/null
+meas tran t_stop when v(stop)=$&half rise=1 > /dev/null
 if t_s3 < 0 or t_s8 < 0 or t_p2 < 0 or t_p7 < 0 or t_stop < 0
   echo "error: line edges not found"
   quit 1
@@ -84,7 +87,7 @@ let t_read = t_stop + 590p
 let bit = 0
 while bit < 8
   let level = -10
-  meas tran level find v(therm$&bit) at=$&t_read
+  meas tran level find v(therm$&bit) at=$&t_read > /dev/null
   let held = v(therm$&bit)[last]
   if level < -5 or (level > half) ne (held > half) or (held > low and held < high)
     echo "error: therm$&bit did not hold"
@@ -94,8 +97,14 @@ while bit < 8
 end
 let t_idle = lead - 200p
 let t_begin = lead - 100p
-meas tran idle avg i(vsupply) from=$&t_idle to=$&t_begin
-meas tran charge integ i(vsupply) from=$&t_begin to=$&stop_time
+let idle = 1
+let charge = 1
+meas tran idle avg i(vsupply) from=$&t_idle to=$&t_begin > /dev/null
+meas tran charge integ i(vsupply) from=$&t_begin to=$&stop_time > /dev/null
+if idle > 0 or charge > 0
+  echo "error: supply current not measured"
+  quit 1
+end
 let leakage = -idle
 let energy = (-charge - leakage * (stop_time - t_begin)) * v(vdd)[0]
 let power_uw = (energy * 48e6 + leakage * v(vdd)[0]) * 1e6
@@ -114,7 +123,12 @@ alterparam first = -6p
 reset
 let ncycles = $cycle_count
 let stop_time = lead + ncycles * period + 700p
-tran 1p $&stop_time 0 4p
+tran 1p $&stop_time 0 8p
+let points = length(time)
+let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
+if step_ps > $largest_step
+  set largest_step = "$&step_ps"
+end
 let half = v(drive)[0] / 2
 let high = v(drive)[0] * 0.9
 let low = v(drive)[0] * 0.1
@@ -128,8 +142,8 @@ while n < ncycles
   let edge = n + 1
   let t_start = -1
   let t_stop = -1
-  meas tran t_start when v(start)=$&half rise=$&edge
-  meas tran t_stop when v(stop)=$&half rise=$&edge
+  meas tran t_start when v(start)=$&half rise=$&edge > /dev/null
+  meas tran t_stop when v(stop)=$&half rise=$&edge > /dev/null
   if t_start < 0 or t_stop < 0
     echo "error: edge $&edge of start or stop not found"
     quit 1
@@ -141,7 +155,7 @@ while n < ncycles
   let bit = 0
   while bit < 8
     let level = -10
-    meas tran level find v(therm$&bit) at=$&t_read
+    meas tran level find v(therm$&bit) at=$&t_read > /dev/null
     if level < -5
       echo "error: therm$&bit not read in cycle $&n"
       quit 1
@@ -187,6 +201,10 @@ while k <= 8
     end
     let n = n + 1
   end
+  if found = 0
+    echo "error: transition to code $&k not found"
+    quit 1
+  end
   let k = k + 1
 end
 
@@ -202,6 +220,7 @@ let mean_step_ps = transition[8] / 8 * 1e12
 let offset_ps = transition[1] * 1e12
 
 let power_uw = $power_value
+let max_step_ps = $largest_step
 
 let t1_ps = transition[1] * 1e12
 let t2_ps = transition[2] * 1e12
@@ -215,7 +234,7 @@ echo "step_ps = $&step_ps"
 echo "mean_step_ps = $&mean_step_ps"
 echo "offset_ps = $&offset_ps"
 echo "power_uw = $&power_uw"
-echo "max_step_ps = 4"
+echo "max_step_ps = $&max_step_ps"
 echo "t1_ps = $&t1_ps"
 echo "t2_ps = $&t2_ps"
 echo "t3_ps = $&t3_ps"

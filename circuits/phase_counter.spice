@@ -3,9 +3,11 @@
 .subckt phase_counter vdd vss ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 
 * Each TSPC stage toggles on the rising edge of the complement node below it,
-* which rises as that bit falls. A weak pull-up holds a complement node high
-* while its own clock is low, so the operating point settles at count 0
-* without initial conditions.
+* which rises as that bit falls. Two weak devices a stage give the operating
+* point one full-rail solution without initial conditions (count 0). One holds
+* a high complement node while its clock is low. The other holds the dynamic
+* node low under a high complement node, where it would float while the clock
+* is high. Both are far weaker than the paths they oppose.
 
 * bit 0 on the rising edge of ckvd2
 Xb0_data_p bit0_latch_mid bit0_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ toggles on its own output
@@ -14,12 +16,14 @@ Xb0_data_n bit0_latch bit0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb0_precharge_p bit0_dynamic ckvd2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ precharge has half a period
 Xb0_evaluate_n bit0_dynamic ckvd2 bit0_dynamic_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fast evaluation
 Xb0_select_n bit0_dynamic_mid bit0_latch vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xb0_rise_p bit0_b bit0_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carry edge, clocks the next stage
+Xb0_rise_p bit0_b bit0_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ carry edge, clocks the next stage
 Xb0_hold_clock_n bit0_b ckvd2 bit0_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb0_fall_n bit0_b_mid bit0_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb0_keep_p bit0_b cnt0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, loses to the hold stack
-Xb0_out_n cnt0 bit0_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the route to the retimer
-Xb0_out_p cnt0 bit0_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xb0_clear_n bit0_dynamic bit0_b bit0_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum load on the clock node
+Xb0_clear_limit_n bit0_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, sets the current
+Xb0_out_n cnt0 bit0_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the route to the retimer
+Xb0_out_p cnt0 bit0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 1 on the rising edge of bit0_b, as cnt0 falls
 Xb1_data_p bit1_latch_mid bit1_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -28,12 +32,14 @@ Xb1_data_n bit1_latch bit1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb1_precharge_p bit1_dynamic bit0_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xb1_evaluate_n bit1_dynamic bit0_b bit1_dynamic_mid vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ wider, the clock edge is slower
 Xb1_select_n bit1_dynamic_mid bit1_latch vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-Xb1_rise_p bit1_b bit1_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xb1_rise_p bit1_b bit1_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xb1_hold_clock_n bit1_b bit0_b bit1_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb1_fall_n bit1_b_mid bit1_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb1_keep_p bit1_b cnt1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xb1_out_n cnt1 bit1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xb1_out_p cnt1 bit1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xb1_clear_n bit1_dynamic bit1_b bit1_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb1_clear_limit_n bit1_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb1_out_n cnt1 bit1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xb1_out_p cnt1 bit1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 2
 Xb2_data_p bit2_latch_mid bit2_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -42,12 +48,14 @@ Xb2_data_n bit2_latch bit2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb2_precharge_p bit2_dynamic bit1_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xb2_evaluate_n bit2_dynamic bit1_b bit2_dynamic_mid vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 Xb2_select_n bit2_dynamic_mid bit2_latch vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-Xb2_rise_p bit2_b bit2_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xb2_rise_p bit2_b bit2_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xb2_hold_clock_n bit2_b bit1_b bit2_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb2_fall_n bit2_b_mid bit2_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb2_keep_p bit2_b cnt2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xb2_out_n cnt2 bit2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xb2_out_p cnt2 bit2_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xb2_clear_n bit2_dynamic bit2_b bit2_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb2_clear_limit_n bit2_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb2_out_n cnt2 bit2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xb2_out_p cnt2 bit2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 3
 Xb3_data_p bit3_latch_mid bit3_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -56,12 +64,14 @@ Xb3_data_n bit3_latch bit3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb3_precharge_p bit3_dynamic bit2_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xb3_evaluate_n bit3_dynamic bit2_b bit3_dynamic_mid vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 Xb3_select_n bit3_dynamic_mid bit3_latch vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-Xb3_rise_p bit3_b bit3_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xb3_rise_p bit3_b bit3_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xb3_hold_clock_n bit3_b bit2_b bit3_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb3_fall_n bit3_b_mid bit3_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb3_keep_p bit3_b cnt3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xb3_out_n cnt3 bit3_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xb3_out_p cnt3 bit3_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xb3_clear_n bit3_dynamic bit3_b bit3_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb3_clear_limit_n bit3_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb3_out_n cnt3 bit3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xb3_out_p cnt3 bit3_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 4
 Xb4_data_p bit4_latch_mid bit4_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -70,12 +80,14 @@ Xb4_data_n bit4_latch bit4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb4_precharge_p bit4_dynamic bit3_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xb4_evaluate_n bit4_dynamic bit3_b bit4_dynamic_mid vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 Xb4_select_n bit4_dynamic_mid bit4_latch vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-Xb4_rise_p bit4_b bit4_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xb4_rise_p bit4_b bit4_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xb4_hold_clock_n bit4_b bit3_b bit4_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb4_fall_n bit4_b_mid bit4_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb4_keep_p bit4_b cnt4 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xb4_out_n cnt4 bit4_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xb4_out_p cnt4 bit4_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xb4_clear_n bit4_dynamic bit4_b bit4_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb4_clear_limit_n bit4_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb4_out_n cnt4 bit4_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xb4_out_p cnt4 bit4_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 5
 Xb5_data_p bit5_latch_mid bit5_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -84,10 +96,12 @@ Xb5_data_n bit5_latch bit5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p 
 Xb5_precharge_p bit5_dynamic bit4_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xb5_evaluate_n bit5_dynamic bit4_b bit5_dynamic_mid vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 Xb5_select_n bit5_dynamic_mid bit5_latch vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-Xb5_rise_p bit5_b bit5_dynamic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xb5_rise_p bit5_b bit5_dynamic vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xb5_hold_clock_n bit5_b bit4_b bit5_b_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb5_fall_n bit5_b_mid bit5_dynamic vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xb5_keep_p bit5_b cnt5 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb5_clear_n bit5_dynamic bit5_b bit5_clear_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xb5_clear_limit_n bit5_clear_mid vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xb5_out_n cnt5 bit5_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ sized for the route alone, no stage above
 Xb5_out_p cnt5 bit5_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 

@@ -31,6 +31,15 @@ XMna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd
 XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends retimer_nor2
 
+.subckt retimer_nor3 a b c y vdd vss wn=0.4u wp=1.6u
+XMpa top1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb top2 b top1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpc y c top2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnc y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_nor3
+
 * y = not (a1 and b1 or a2 and b2), an exclusive OR or NOR when fed both polarities
 .subckt retimer_aoi22 a1 b1 a2 b2 y vdd vss wn=0.4u wp=1.0u
 XMpa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
@@ -42,6 +51,20 @@ XMnb1 mid1 b1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34
 XMna2 y a2 mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 XMnb2 mid2 b2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends retimer_aoi22
+
+* y = not (a1 and b1 or a2 and b2 or c)
+.subckt retimer_aoi221 a1 b1 a2 b2 c y vdd vss wn=0.4u wp=1.2u
+XMpa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb1 top b1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpa2 low a2 top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpb2 low b2 top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMpc y c low vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMna1 y a1 mid1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb1 mid1 b1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMna2 y a2 mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnb2 mid2 b2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMnc y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends retimer_aoi221
 
 * Transmission-gate master-slave flip-flop on the rising edge of ck, with
 * clocked feedback so that no write fights a keeper. Both latches are static,
@@ -91,19 +114,76 @@ XMkn1 keep_down q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 Cstore store vss 0.3f
 .ends retimer_latch
 
+* Clock gate, a latch open while ck is low and a NAND on ck, with active-low
+* enables. The latch input is a clocked NAND of the three, so open is high
+* while any of them is low, and the gated clock can only start or stop while
+* ck is low. The clocked devices sit next to open, so enables that move while
+* the latch is shut share no charge with it. open drives the clock NAND itself
+* to save a stage; the coupling of that NAND's switching onto it stays near a
+* tenth of the supply.
+.subckt retimer_clock_gate ck ck_b a_b b_b c_b clock clock_b vdd vss
+
+* NAND input
+* p side 1 um, as it opens the gate after the snapped edge. n side 1 um in a
+* stack of four, as it shuts the gate in the half period after the last ring
+* edge, with a_b next to the clocked device so that the stack below it,
+* discharged while a_b was high, shares no charge with open as the gate opens.
+XMpa up a_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpb up b_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMpc up c_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpck open ck up vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMnck open ck_b down3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMnc down3 c_b down2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMna down2 a_b down1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMnb down1 b_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* keeper at minimum width
+Xopen_b open open_b vdd vss retimer_inv
+XMkp1 keep_up open_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkp2 open ck_b keep_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkn2 open ck keep_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMkn1 keep_down open_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* gated clock
+* The NAND and the inverter drive seven flip-flops, about 15 fF a phase, with ck
+* next to the output so that the gated edge follows CKVD2 by one stage. The
+* p device on open only holds clock_b high while ck is high and the gate is
+* shut, so it has the minimum width.
+XMnck_clock clock_b ck clock_mid vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMnopen_clock clock_mid open vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMpck_clock clock_b ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMpopen_clock clock_b open vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xclock clock_b clock vdd vss retimer_inv wn=0.8u wp=1.6u
+
+* wire
+Copen open vss 0.3f
+Copen_b open_b vss 0.3f
+Cclock_b clock_b vss 4f
+Cclock clock vss 4f
+.ends retimer_clock_gate
+
 .subckt retimer vdd vss en ckvd2 ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
 + phv5 phv4 phv3 phv2 phv1 phv0
 
-* buffer CKVD2
-* sized for seven flip-flops, about 15 fF a phase
-Xclock_b ckvd2 clock_b vdd vss retimer_inv wn=0.8u wp=1.6u
-Xclock clock_b clock vdd vss retimer_inv wn=0.8u wp=1.6u
+* gate CKVD2 for the state flip-flops
+* The gate opens while the toggle differs from seen or seen from seen_d, and
+* while the ring runs. A snapped edge arrives while CKVD2 is high, so the
+* first gated edge is the one after it (edge 1). seen takes the toggle on
+* edge 1 and seen_d on edge 2, the ring runs from edge 2 to edge 7, and the
+* gate shuts while CKVD2 is low after edge 7. The term on seen and seen_d
+* opens the gate from a power-up state with toggle and seen_d equal and seen
+* apart, which would otherwise keep it shut and start the ring on edge 1.
+Xbusy ring3_b ring2_b ring1_b busy vdd vss retimer_nand3 wn=1.2u wp=0.6u
+Xrequest_b toggle seen_d_b toggle_d seen_d request_b vdd vss retimer_aoi22
+Xrun_b window ring1_d busy run_b vdd vss retimer_nor3 wn=0.5u wp=2u
+Xgate_snap_b ckvd2_s gate_snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
+Xgate ckvd2 fast_b gate_snap_b request_b run_b clock clock_b vdd vss retimer_clock_gate
 
 * buffer the snapped edge
 * sized for one flip-flop and two latches
-Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.4u wp=0.8u
-Xsnap snap_b snap vdd vss retimer_inv wn=0.4u wp=0.8u
+Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
+Xsnap snap_b snap vdd vss retimer_inv wn=0.6u wp=1.2u
 
 * synchronise en
 Xen_meta en clock clock_b en_meta en_meta_b vdd vss retimer_dff
@@ -121,12 +201,15 @@ Xseen_d seen clock clock_b seen_d seen_d_b vdd vss retimer_dff
 Xtoken seen seen_d seen_b seen_d_b token vdd vss retimer_aoi22
 
 * gate the start with the synchronised enable
-* en_sync moves only on a CKVD2 edge, so start lasts a whole period or not at all,
-* and a CKR pulse once started always runs to its end. The logic must lower en at
-* least ten CKVD2 periods before the DCO stops, or the last pulse is stretched
-* over the stop. Once en_sync is low and a started pulse has ended, every
-* flip-flop on CKVD2 holds its own input until the next snapped edge, so runt
-* clock pulses from a DCO that starts or stops cannot change any state.
+* en_sync moves only on a gated edge, so start lasts a whole period or not at
+* all, and a CKR pulse once started always runs to its end. The ring reads
+* en_sync on edge 2, and en_sync then holds what en_meta took on edge 7 of the
+* previous snapped edge, so a change of en reaches CKR one reference cycle
+* later. The logic must lower en at least one reference cycle plus ten CKVD2
+* periods before the DCO stops, or the last pulse is stretched over the stop.
+* Once en_sync is low and a started pulse has ended, every flip-flop on the
+* gated clock holds its own input until the next snapped edge, so runt clock
+* pulses from a DCO that starts or stops cannot change any state.
 Xstart_b token en_sync start_b vdd vss retimer_nand2
 
 * time the CKR pulse
@@ -151,17 +234,18 @@ Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
 * PHV is the count held once the counter has counted the snapped edge itself,
 * with no offset. Bit 0 settles first and is latched while ckvd2_s is high,
 * well before the next edge toggles it. The ripple reaches the upper bits up to
-* 600 ps after the edge, so they are latched in the low half of the snapped
-* period, which armed marks, and close on the next rising edge of CKVD2. These
-* gates take ckvd2 itself: the buffered clock lags it by about 120 ps at tt, and
-* the carry of that edge reaches cnt1 about 180 ps after it.
-Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.6u wp=1.2u
-Xarmed snap ckvd2 fast_b armed vdd vss retimer_latch
-Xarmed_b armed armed_b vdd vss retimer_inv
+* 600 ps after the edge, so they are latched while CKVD2 is low and the TDC_Q
+* window is open, and close on edge 1. The window rather than ckvd2_s marks
+* the snapped period, because at ss_hot the snapshot passes the edge about
+* 400 ps late, when CKVD2 may already be low. These gates take ckvd2 itself,
+* because the gated clock lags it by about 100 ps at tt while the carry of
+* edge 1 reaches cnt1 about 180 ps after it.
+* sized for the clock gate and two gates
+Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.8u wp=1.6u
 * each polarity from its own gate, to close both sides of the latches at once
 * sized for five latches
-Xphv_open ckvd2 armed_b phv_open vdd vss retimer_nor2 wn=1u wp=1.2u
-Xphv_open_b fast_b armed phv_open_b vdd vss retimer_nand2 wn=0.6u wp=2u
+Xphv_open ckvd2 snap_b phv_open vdd vss retimer_nor2 wn=1u wp=1.2u
+Xphv_open_b fast_b snap phv_open_b vdd vss retimer_nand2 wn=0.6u wp=2u
 Xphv5 cnt5 phv_open phv_open_b phv5 vdd vss retimer_latch
 Xphv4 cnt4 phv_open phv_open_b phv4 vdd vss retimer_latch
 Xphv3 cnt3 phv_open phv_open_b phv3 vdd vss retimer_latch
@@ -170,40 +254,43 @@ Xphv1 cnt1 phv_open phv_open_b phv1 vdd vss retimer_latch
 Xphv0 cnt0 snap snap_b phv0 vdd vss retimer_latch
 
 * open the TDC_Q window
-* The window opens when the toggle moves and closes when seen follows it on the
-* next rising edge of CKVD2, about a period before CKR rises. The two never move
-* together, so the window has no glitch.
-* sized for eight latches
-Xwindow_b toggle seen_b toggle_d seen window_b vdd vss retimer_aoi22
-Xwindow window_b window vdd vss retimer_inv wn=0.6u wp=1.2u
+* The window opens when the toggle moves and closes when seen follows it on
+* edge 1, about a period before CKR rises. The two never move together, so the
+* window has no glitch.
+* sized for eight latches and the clock gate
+Xwindow_b toggle seen_b toggle_d seen snap window_b vdd vss retimer_aoi221
+Xwindow window_b window vdd vss retimer_inv wn=0.8u wp=1.6u
+Xlatch_b window latch_b vdd vss retimer_inv wn=0.8u wp=1.6u
 
 * latch TDC_Q
-Xtdc_q7 therm7 window window_b tdc_q7 vdd vss retimer_latch
-Xtdc_q6 therm6 window window_b tdc_q6 vdd vss retimer_latch
-Xtdc_q5 therm5 window window_b tdc_q5 vdd vss retimer_latch
-Xtdc_q4 therm4 window window_b tdc_q4 vdd vss retimer_latch
-Xtdc_q3 therm3 window window_b tdc_q3 vdd vss retimer_latch
-Xtdc_q2 therm2 window window_b tdc_q2 vdd vss retimer_latch
-Xtdc_q1 therm1 window window_b tdc_q1 vdd vss retimer_latch
-Xtdc_q0 therm0 window window_b tdc_q0 vdd vss retimer_latch
+Xtdc_q7 therm7 window latch_b tdc_q7 vdd vss retimer_latch
+Xtdc_q6 therm6 window latch_b tdc_q6 vdd vss retimer_latch
+Xtdc_q5 therm5 window latch_b tdc_q5 vdd vss retimer_latch
+Xtdc_q4 therm4 window latch_b tdc_q4 vdd vss retimer_latch
+Xtdc_q3 therm3 window latch_b tdc_q3 vdd vss retimer_latch
+Xtdc_q2 therm2 window latch_b tdc_q2 vdd vss retimer_latch
+Xtdc_q1 therm1 window latch_b tdc_q1 vdd vss retimer_latch
+Xtdc_q0 therm0 window latch_b tdc_q0 vdd vss retimer_latch
 
 * wire
-Cclock_b clock_b vss 4f
-Cclock clock vss 4f
 Csnap_b snap_b vss 2f
 Csnap snap vss 2f
 Cen_meta en_meta vss 0.5f
 Ctoggle toggle vss 1f
 Ctoken token vss 1f
+Cbusy busy vss 0.5f
+Crequest_b request_b vss 0.5f
+Crun_b run_b vss 0.5f
+Cgate_snap_b gate_snap_b vss 0.5f
 Cstart_b start_b vss 1f
 Cring1 ring1 vss 1f
 Cckr_any ckr_any vss 1f
 Cckr_mid ckr_mid vss 1f
 Cckr ckr vss 2f
 Cwindow window vss 2f
-Cwindow_b window_b vss 2f
+Cwindow_b window_b vss 0.5f
+Clatch_b latch_b vss 2f
 Cfast_b fast_b vss 0.5f
-Carmed_b armed_b vss 0.5f
 Cphv_open phv_open vss 1.5f
 Cphv_open_b phv_open_b vss 1.5f
 .ends retimer

@@ -1,14 +1,14 @@
 * Snapshot of one CKVD2 edge
 
-* D flip-flop with D tied high and an active-low asynchronous reset. Its
-* slave node is the output: it falls on the clock edge one gate sooner than q.
+* Flip-flop with D tied high and an active-low asynchronous reset. The slave
+* node is the output, since it falls on the clock edge one gate sooner than q.
 .subckt snapshot_arm vdd vss clock reset_b slave
 Xclock_bn clock_b clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xclock_bp clock_b clock vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xclock_dn clock_d clock_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xclock_dp clock_d clock_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xreset_n reset reset_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xreset_p reset reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xreset_n reset reset_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xreset_p reset reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * master, open while the clock is low
 Xm_pass_n master clock_b vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -38,6 +38,12 @@ Xs_keep_n1 s_kn q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 * short reset pulse while the clock is low leaves the slave armed.
 Xs_reset slave reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* Clear the master node directly on reset. Cleared only through its weak
+* keeper, the master can still be high when a short reset pulse ends, and
+* then the slave arms again while the clock is still high. The 2 um device
+* and the 1/2 um reset inverter clear it 25 ps before the pulse ends at ff_cold.
+Xm_reset master reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * wire
 Cw_clock_b clock_b vss 0.5f
 Cw_clock_d clock_d vss 0.5f
@@ -66,22 +72,21 @@ Xkeep_p2 latched open_n kp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.4
 Xkeep_n2 latched open_p kn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xkeep_n1 kn latched_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-
 * wire
 Cw_armed armed vss 0.3f
 Cw_latched latched vss 0.3f
 Cw_latched_b latched_b vss 0.3f
 .ends snapshot_latch
 
-* pass gate NAND and output driver
+* Pass gate NAND and output driver. The clock input sits next to the output,
+* since it arrives last when an edge is snapped.
 .subckt snapshot_gate vdd vss enable clock gate out
-* the clock input sits next to the output, since it arrives last when the edge is snapped
 Xnand_n1 gate clock nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
 Xnand_n2 nand_mid enable vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
 Xnand_p1 gate clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
 Xnand_p2 gate enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
 
-* output driver, sized for the TDC input and the retimer
+* output driver, 3/6 um for the TDC input and the retimer clock
 Xout_n out gate vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 Xout_p out gate vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 
@@ -101,8 +106,6 @@ Xck_p2 ck_p ck_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd
 * The NAND sees CKVD2 four inverters after the latch shuts, so an enable
 * that gets through the latch reaches the NAND well before the clock does
 * and the snapped edge follows CKVD2 right down to the missed-edge region.
-* The margin also covers the extra delay of an enable caught half way as the
-* latch shuts.
 Xck_n3 ck_d1 ck_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xck_p3 ck_d1 ck_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Xck_n4 ck_d2 ck_d1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -117,54 +120,68 @@ Xarm vdd vss fref_dly reset_b armed_n snapshot_arm
 Xlatch vdd vss armed_n ck_n ck_p enable snapshot_latch
 Xgate vdd vss enable ck_d gate ckvd2_s snapshot_gate
 
-* START path, a copy of the snapped path with its latch held open and its
-* NAND clock input held high, so that START follows FREF_DLY exactly as a
-* late enable would carry CKVD2_S. The copy enable also passes through a
-* copy of the four inverters by which the NAND clock lags the latch, so
-* that an edge caught just as the latch shuts gives a skew near zero.
-Xarm_copy vdd vss fref_dly reset_b armed_copy_n snapshot_arm
-Xlatch_copy vdd vss armed_copy_n vdd vss enable_copy snapshot_latch
-Xlag1_n lag1 enable_copy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xlag1_p lag1 enable_copy vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xlag2_n lag2 lag1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xlag2_p lag2 lag1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xlag3_n lag3 lag2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xlag3_p lag3 lag2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-Xlag4_n enable_late lag3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xlag4_p enable_late lag3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xgate_copy vdd vss enable_late vdd gate_copy start snapshot_gate
+* START path
+* START follows a copy of the latch, held open, on the same flip-flop, then
+* a copy of the four inverters by which the NAND clock lags the latch and a
+* copy of the NAND, so that START follows FREF_DLY exactly as an enable that
+* arrives late carries CKVD2_S.
+Xlatch_copy vdd vss armed_n vdd vss enable_copy snapshot_latch
+Xcopy1_n copy1 enable_copy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcopy1_p copy1 enable_copy vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xcopy2_n copy2 copy1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcopy2_p copy2 copy1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xcopy3_n copy3 copy2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xcopy3_p copy3 copy2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xcopy4_n copy_late copy3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xcopy4_p copy_late copy3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* copy of the lag inverter input on the snapped enable
-Xlag_dummy_n lag_dummy enable vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xlag_dummy_p lag_dummy enable vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-
-* copy of the reset detector input on the copy enable
-Xdetect_dummy_n detect_dummy enable_copy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* copies of the reset detector inputs on the copy enable and copy NAND output
+Xgate_dummy_n gate_dummy gate_copy vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xgate_dummy_p gate_dummy gate_copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdetect_dummy_n detect_dummy enable_copy vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xdetect_dummy_p detect_dummy enable_copy vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* Reset both flip-flops with a low pulse that starts as soon as the latch
-* has shut on an armed enable, the moment the edge is sure to pass, and
-* lasts about three inverter delays. A kit-style flip-flop needs the pulse
-* to be that long to clear its slave. Starting early and staying short
-* frees the flip-flops long before the next FREF_DLY edge; START still stays
-* high until every TDC stage has seen STOP.
-Xdetect_n1 detect ck_p detect_mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xdetect_n2 detect_mid enable vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xdetect_p1 detect ck_p vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* The snapped enable, two inverters on, also holds START. Near the
+* missed-edge region the latch can resolve slowly (about 40 ps for each
+* factor e closer to the edge at tt), and an enable that comes out after the
+* NAND clock delays CKVD2_S. START then waits for that enable too, so the TDC
+* reads code 0 there rather than a high code. In normal operation the
+* snapped enable arrives two inverters before the copy and START follows the
+* copy alone, also when the snapped enable stays high from one FREF_DLY edge
+* to the next.
+Xhold1_n hold1 enable vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xhold1_p hold1 enable vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xhold2_n enable_hold hold1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xhold2_p enable_hold hold1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xgate_copy vdd vss copy_late enable_hold gate_copy start snapshot_gate
+
+* Reset the flip-flop with a low pulse of about 100 ps at tt, started by
+* CKVD2 itself once the latch holds an armed enable. The latch holds the
+* enable, and with it CKVD2_S, until CKVD2 falls. Taking CKVD2 rather than
+* the buffered clock frees the flip-flop about 210 ps after the edge (315 ps
+* at ss_hot), and the cleared flip-flop still reaches the latch input more
+* than 100 ps after the latch has shut. The pulse also starts on the passed
+* edge itself (the NAND output), because an enable that resolves just before
+* CKVD2 falls overlaps CKVD2 too briefly to start it, and the flip-flop
+* would then pass the next edge as well.
+Xdetect_n1 detect ckvd2 detect_mid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xdetect_n2 detect_mid enable vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xdetect_p1 detect ckvd2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xdetect_p2 detect enable vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xpulse_in_n pulse_in detect vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xpulse_in_p pulse_in detect vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xdelay1_n d1 pulse_in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdelay1_p d1 pulse_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xdelay2_n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdelay2_p d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xdelay3_n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdelay3_p d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xpulse_in_n1 pulse_in detect pulse_in_mid vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xpulse_in_n2 pulse_in_mid gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xpulse_in_p1 pulse_in detect vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpulse_in_p2 pulse_in gate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdelay1_n d1 pulse_in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdelay1_p d1 pulse_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xdelay2_n d2 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdelay2_p d2 d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xdelay3_n d3 d2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xdelay3_p d3 d2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 Xpulse_n1 reset_b pulse_in pulse_mid vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
 Xpulse_n2 pulse_mid d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
-Xpulse_p1 reset_b pulse_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xpulse_p2 reset_b d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
+Xpulse_p1 reset_b pulse_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpulse_p2 reset_b d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire, START also carries an estimate of the retimer clock input that CKVD2_S drives
 Cw_ck_n ck_n vss 1f
@@ -177,13 +194,17 @@ Cw_d1 d1 vss 0.3f
 Cw_d2 d2 vss 0.3f
 Cw_d3 d3 vss 0.3f
 Cw_pulse_in pulse_in vss 0.3f
-Cw_reset_b reset_b vss 1.5f
+Cw_reset_b reset_b vss 1f
 Cw_detect detect vss 0.3f
-Cw_lag1 lag1 vss 0.3f
-Cw_lag2 lag2 vss 0.3f
-Cw_lag3 lag3 vss 0.5f
-Cw_enable_late enable_late vss 2f
-Cw_lag_dummy lag_dummy vss 0.3f
+Cw_copy1 copy1 vss 0.3f
+Cw_copy2 copy2 vss 0.3f
+Cw_copy3 copy3 vss 0.5f
+Cw_copy_late copy_late vss 2f
+Cw_hold1 hold1 vss 0.3f
+Cw_enable_hold enable_hold vss 1f
+Cw_detect_dummy detect_dummy vss 0.3f
+Cw_gate_dummy gate_dummy vss 0.3f
+Cw_pulse_in_mid pulse_in_mid vss 0.2f
 Cw_ckvd2_s ckvd2_s vss 3f
 Cw_start start vss 3f
 Xretimer_load start vss cap_cmim w=1.6u l=1.6u

@@ -1,22 +1,26 @@
 * Vernier TDC
 
-* pseudo-differential delay cell, rails swap so out_a always follows in_a
-.subckt tdc_delay vdd vss in_a in_b out_a out_b
+* Pseudo-differential cell. The rails swap at every cell, so out_a rises
+* whenever in_a rises. Four fingers of 2.5/5 um keep the cell near 30 ps at
+* tt, with its fixed loads small beside its own input.
+.subckt tdc_cell vdd vss in_a in_b out_a out_b
 Xa_n out_a in_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
 Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
 Xb_n out_b in_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
 Xb_p out_b in_a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
 
-* weak cross coupling keeps the rails complementary
+* weak cross coupling, 0.3/0.4 um, holds the rails together at little cost in speed
 Xab_n out_b out_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xab_p out_b out_a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xba_n out_a out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xba_p out_a out_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-.ends tdc_delay
+.ends tdc_cell
 
-
-* start cell, strong cross coupling: the start line is not on the latency path
-.subckt tdc_delay_start vdd vss in_a in_b out_a out_b
+* Cell with 1/1.4 um cross coupling, for the whole start line and the first
+* stop cell. It damps the skew that the input split leaves between the rails,
+* which would otherwise alternate from cell to cell and show up as uneven
+* steps. Its extra delay is part of the start stage and sets most of the step.
+.subckt tdc_cell_damped vdd vss in_a in_b out_a out_b
 Xa_n out_a in_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
 Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
 Xb_n out_b in_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
@@ -25,27 +29,28 @@ Xab_n out_b out_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 Xab_p out_b out_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 Xba_n out_a out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xba_p out_a out_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-.ends tdc_delay_start
+.ends tdc_cell_damped
 
-* gate load that slows the start line by one step
+* 0.7 um gate pair on each start rail, trims the step to about 7.5 ps at tt
 .subckt tdc_load vdd vss node
 Xn vss node vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 Xp vdd node vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 .ends tdc_load
 
-* heavier load on the first start cell, sets where code 1 begins
+* 5.8 um gate pair on the first start rails, puts code 1 one step after zero skew
 .subckt tdc_trim vdd vss node
 Xn vss node vss vss sg13_lv_nmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
 Xp vdd node vdd vdd sg13_lv_pmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
 .ends tdc_trim
 
-* clock buffer, one on each stop rail so that both rails carry the same load
+* Clock buffer, one on each stop rail so that both rails carry the same load.
+* 0.6/1.2 um gives the sense amplifier clock (about 5 fF) a sharp edge.
 .subckt tdc_clock_buffer vdd vss in out
 Xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xp out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 .ends tdc_clock_buffer
 
-* StrongARM sense amplifier and set-reset latch
+* StrongARM sense amplifier and set-reset latch, 1.2 um tail and inputs
 .subckt tdc_sense vdd vss clock sample_p sample_n q
 Xtail tail clock vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xin_l drain_l sample_p tail vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -55,9 +60,10 @@ Xcross_nr out_r out_l drain_r vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.3
 Xcross_pl out_l out_r vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xcross_pr out_r out_l vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* always-on link between the input drains: the start rails flip while the
-* clock is high, and without it the side whose input turns off loses its
-* path to the tail and both outputs stall half way
+* Always-on link between the input drains. The start rails flip while the
+* clock is high, and without the link the side whose input turns off loses
+* its path to the tail, both outputs stall half way and the latch keeps its
+* old state over a window of several ps.
 Xshort drain_l vdd drain_r vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * reset while the clock is low
@@ -72,7 +78,8 @@ Xset_p set out_l vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd
 Xreset_n reset out_r vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xreset_p reset out_r vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
-* latch, each side pulled up by its own sense output and down by the other
+* latch, each side pulled up by its own sense output and down by the other;
+* 1.5/1 um drive THERM into a retimer input and its wire
 Xq_p q out_l vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xq_n q reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xqb_p qb out_r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -95,7 +102,7 @@ Cw_q q vss 1f
 
 .subckt tdc vdd vss start stop therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 
-* split each input into two rails, a pass gate matching the inverter
+* split each input into two rails, a pass gate beside the inverter
 Xstart_inv_n start_b0 start vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
 Xstart_inv_p start_b0 start vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
 Xstart_pass_n start_a0 vdd start vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
@@ -105,17 +112,17 @@ Xstop_inv_p stop_b0 stop vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1
 Xstop_pass_n stop_a0 vdd stop vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
 Xstop_pass_p stop_a0 vss stop vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
 
-* start line, one extra cell as the load of the last stage
-Xstart1 vdd vss start_a0 start_b0 start_a1 start_b1 tdc_delay_start
-Xstart2 vdd vss start_a1 start_b1 start_a2 start_b2 tdc_delay_start
-Xstart3 vdd vss start_a2 start_b2 start_a3 start_b3 tdc_delay_start
-Xstart4 vdd vss start_a3 start_b3 start_a4 start_b4 tdc_delay_start
-Xstart5 vdd vss start_a4 start_b4 start_a5 start_b5 tdc_delay_start
-Xstart6 vdd vss start_a5 start_b5 start_a6 start_b6 tdc_delay_start
-Xstart7 vdd vss start_a6 start_b6 start_a7 start_b7 tdc_delay_start
-Xstart8 vdd vss start_a7 start_b7 start_a8 start_b8 tdc_delay_start
-Xstart9 vdd vss start_a8 start_b8 start_a9 start_b9 tdc_delay_start
-Xstart10 vdd vss start_a9 start_b9 start_a10 start_b10 tdc_delay_start
+* start line, the last cell only loads the last sampled node
+Xstart1 vdd vss start_a0 start_b0 start_a1 start_b1 tdc_cell_damped
+Xstart2 vdd vss start_a1 start_b1 start_a2 start_b2 tdc_cell_damped
+Xstart3 vdd vss start_a2 start_b2 start_a3 start_b3 tdc_cell_damped
+Xstart4 vdd vss start_a3 start_b3 start_a4 start_b4 tdc_cell_damped
+Xstart5 vdd vss start_a4 start_b4 start_a5 start_b5 tdc_cell_damped
+Xstart6 vdd vss start_a5 start_b5 start_a6 start_b6 tdc_cell_damped
+Xstart7 vdd vss start_a6 start_b6 start_a7 start_b7 tdc_cell_damped
+Xstart8 vdd vss start_a7 start_b7 start_a8 start_b8 tdc_cell_damped
+Xstart9 vdd vss start_a8 start_b8 start_a9 start_b9 tdc_cell_damped
+Xstart10 vdd vss start_a9 start_b9 start_a10 start_b10 tdc_cell_damped
 
 * step loads
 Xtrim_a vdd vss start_a1 tdc_trim
@@ -140,17 +147,19 @@ Xload_b9 vdd vss start_b9 tdc_load
 Xload_a10 vdd vss start_a10 tdc_load
 Xload_b10 vdd vss start_b10 tdc_load
 
-* stop line
-Xstop1 vdd vss stop_a0 stop_b0 stop_a1 stop_b1 tdc_delay_start
-Xstop2 vdd vss stop_a1 stop_b1 stop_a2 stop_b2 tdc_delay
-Xstop3 vdd vss stop_a2 stop_b2 stop_a3 stop_b3 tdc_delay
-Xstop4 vdd vss stop_a3 stop_b3 stop_a4 stop_b4 tdc_delay
-Xstop5 vdd vss stop_a4 stop_b4 stop_a5 stop_b5 tdc_delay
-Xstop6 vdd vss stop_a5 stop_b5 stop_a6 stop_b6 tdc_delay
-Xstop7 vdd vss stop_a6 stop_b6 stop_a7 stop_b7 tdc_delay
-Xstop8 vdd vss stop_a7 stop_b7 stop_a8 stop_b8 tdc_delay
+* stop line, the last cell only loads the last sampled node
+Xstop1 vdd vss stop_a0 stop_b0 stop_a1 stop_b1 tdc_cell_damped
+Xstop2 vdd vss stop_a1 stop_b1 stop_a2 stop_b2 tdc_cell
+Xstop3 vdd vss stop_a2 stop_b2 stop_a3 stop_b3 tdc_cell
+Xstop4 vdd vss stop_a3 stop_b3 stop_a4 stop_b4 tdc_cell
+Xstop5 vdd vss stop_a4 stop_b4 stop_a5 stop_b5 tdc_cell
+Xstop6 vdd vss stop_a5 stop_b5 stop_a6 stop_b6 tdc_cell
+Xstop7 vdd vss stop_a6 stop_b6 stop_a7 stop_b7 tdc_cell
+Xstop8 vdd vss stop_a7 stop_b7 stop_a8 stop_b8 tdc_cell
 
-* samplers, clocked from the falling stop rail and reading both start rails
+* Samplers. Stage i is clocked from stop node i and reads start node i + 2:
+* the sense amplifier commits about two start cells after its clock edge,
+* so reading two cells further on puts code 1 near one step of skew.
 Xclock0 vdd vss stop_b0 clock0 tdc_clock_buffer
 Xsense0 vdd vss clock0 start_a2 start_b2 therm0 tdc_sense
 Xclock1 vdd vss stop_b1 clock1 tdc_clock_buffer
@@ -167,6 +176,9 @@ Xclock6 vdd vss stop_b6 clock6 tdc_clock_buffer
 Xsense6 vdd vss clock6 start_a8 start_b8 therm6 tdc_sense
 Xclock7 vdd vss stop_b7 clock7 tdc_clock_buffer
 Xsense7 vdd vss clock7 start_a9 start_b9 therm7 tdc_sense
+
+* spare buffers on the rising rails, each into a 1.6 um cmim (about 4 fF)
+* that stands for a sense amplifier clock
 Xspare0 vdd vss stop_a0 spare0 tdc_clock_buffer
 Xdummy0 spare0 vss cap_cmim w=1.6u l=1.6u
 Xspare1 vdd vss stop_a1 spare1 tdc_clock_buffer

@@ -197,4 +197,245 @@ Second review
      - The codes move into the DTC on the falling edge of FREF.
      - ``tb/tb_dtc_hold.sv`` (row ``logic_dtc_hold``) and
        ``benches/dtc_wrap.sp``, a long-delay wrap with the change in the low
-       phase and, for contrast, in the high phase.
+       phase. Its contrast case, with the change in the high phase, is only
+       printed: the DTC with the parallel clear gives one edge there too.
+
+Amended design: retimer clock gate and staged acquisition
+---------------------------------------------------------
+
+Two changes to the design were described here before they were built, and
+then read by a reviewer who had only the specification, the plan and this
+section. What the reviewer found is in the table after the descriptions.
+
+Retimer clock gate
+~~~~~~~~~~~~~~~~~~
+
+The seven flip-flops of the retimer that run on the buffered CKVD2 (two for
+the enable synchroniser, ``seen``, ``seen_d`` and the three ring stages) see
+every CKVD2 edge, although they change state only in the few periods after a
+snapped edge. Their clock is gated as follows.
+
+* A request is high from the snapped edge until ``seen_d`` has taken the new
+  toggle state (``toggle`` differs from ``seen_d``), and a busy term is high
+  while any ring stage is set.
+* The gate enable is request or busy. It passes a latch that is transparent
+  while CKVD2 is low, and the buffered clock is CKVD2 and the latched enable,
+  as in a standard clock-gating cell. The snapped edge arrives while CKVD2 is
+  high, so the first gated rising edge is the one after the snapped edge
+  (edge 1), and no partial pulse can reach the flip-flops.
+* ``seen`` takes the toggle on edge 1 and ``seen_d`` on edge 2. The ring
+  runs 100 110 111 011 001 000 on edges 2 to 7, so CKR is high from edge 2
+  to edge 7 as before. After edge 7 the ring is 000 and the request has
+  fallen, so the gate closes while CKVD2 is low after edge 7.
+* The enable synchroniser samples ``en`` only while the gate is open, so a
+  change of ``en`` reaches the ring one reference cycle later than before.
+  The logic lowers ``en`` one reference cycle plus ten CKVD2 periods before
+  the DCO stops.
+* The snapshot, the PHV latches (on ``ckvd2`` itself) and the toggle
+  flip-flop (on the snapped edge) keep their ungated clocks.
+
+Staged acquisition gear
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The nominal gains are set for a closed-loop bandwidth near 600 kHz with
+damping near 1.0 at tt, from the fine step of about 9.6 kHz a code at CKVD2
+and one reference cycle of latency: Kp 256 and Ki 3 (about 520 kHz and
+1.2 dB, 1.8 dB at 0.6 of the loop gain). These alone do not settle a start
+3 fine_i codes and 20 ps off within the 1.5 us run, so the loop filter starts
+wide and narrows in stages:
+
+* stage 0, the first 16 cycles after the loop closes: Kp times 4 and Ki
+  times 16 (four times the bandwidth, same damping);
+* stage 1, the next 16 cycles: Kp times 2 and Ki times 4;
+* stage 2, from then on: the nominal gains.
+
+At each step down, the share of the P path that falls away, (Kp_old - Kp_new)
+times the PHE of that cycle, is added to the integral in the same cycle, so
+fine_i + fine_p does not jump. The stage counter restarts whenever the loop is
+closed again. The lock detector counts 32 cycles with |PHE| within two TDC
+steps and a phase drift over the window within the drift that 20 kHz at the
+DCO gives in 32 cycles (about 5.5 ps), taken as the difference of the mean
+PHE of the first and last eight cycles of the window. An open loop that drifts
+20 ps in 1.5 us therefore never reads as locked.
+
+The reviewer worked the gate's timing by hand and the gear in a discrete
+loop calculation with one cycle of latency, rounded codes and the dither
+error, over several hundred dither seeds. No circuit was simulated in this
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A-1
+     - Moving the P share into the integral at each step leaves a phase
+       offset that then decays only at Ki/Kp a cycle (85 cycles at the
+       nominal gains). At 0.6 of the loop gain a start 20 ps and 3 codes off
+       still reads -7.3 ps at cycle 68, and with dither 16% of seeds at
+       nominal gain and 95% at 0.6 miss settle.locked.
+     - Misses ``lock_settle``
+     - Stage 0 of 28 cycles at Kp times 4 and Ki times 8, stage 1 of 8
+       cycles at Kp times 2 and Ki times 2. At the last step PHR is realigned
+       by the mean PHE of the last 8 cycles. The reviewer's model then gave
+       1.3 to 2.1% of seeds failing from 0.6 to 1.4 of the loop gain.
+     - ``tb/tb_closed_loop.sv`` at several seeds and loop gains,
+       ``settle`` bench at every corner.
+   * - A-2
+     - The step-down transfer takes the PHE of one cycle, dither included,
+       and moves up to 2.3 codes of noise into fine_i.
+     - Misses ``lock_settle``
+     - Every transfer uses the mean PHE of the last 8 cycles.
+     - As A-1.
+   * - A-3
+     - Ki 3 read as a power-of-two register cannot be set, and Ki 4 peaks
+       2.21 dB at 0.6 of the loop gain.
+     - Misses ``peaking``
+     - None needed in the design: the gain codes are (1 + m/2) 2^s, so 3 is
+       a legal code. The plan's wording was corrected.
+     - ``tb/tb_loop_response.sv`` prints bandwidth and peaking at 0.6, 1.0
+       and 1.4 of the loop gain.
+   * - A-4
+     - Two 8-cycle means 24 cycles apart with a 5.5 ps bar pass an open loop
+       up to 27 kHz off.
+     - Open loop can read as locked
+     - The drift bar is 4.1 ps, 20 kHz at the DCO over 24 cycles.
+     - ``tb/tb_closed_loop.sv`` open cases, ``make open-loop``.
+   * - A-5
+     - A power-up state with toggle = 1, seen = 0 and seen_d = 1 keeps the
+       gate closed, and the next snapped edge starts CKR one period early.
+     - One wrong capture after power-up
+     - The gate also opens while ``seen`` differs from ``seen_d``.
+     - Retimer bench started from that state.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read as a whole, and slices of both closed-loop
+runs were rerun. Each row is a case that was shown, with the fix taken and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL-1
+     - DTC cells cleared by a ripple of about 0.8 ns a cell on the falling
+       FREF, so a long code lost the next FREF edge, and the dtc bench timed
+       only the first edge of a fresh transient.
+     - Blocks lock
+     - FREF-gated clear devices in every cell.
+     - ``dtc_wrap`` bench with a static 16-cell, fine 63 case (row
+       ``dtc_single_edge`` at every corner); the ``dtc`` bench times the
+       second FREF edge at every code.
+   * - FL-2
+     - The snapshot's arming flip-flop could re-arm while FREF_DLY was still
+       high and pass several CKVD2 edges a reference.
+     - Blocks lock
+     - The master node is reset directly.
+     - ``snapshot_pulses`` bench, 48 MHz FREF_DLY of the real duty cycle,
+       row ``snapshot_single_pulse`` at every corner.
+   * - FL-3
+     - Lock codes from a superposition of single-bit runs were 924 kHz off
+       at tt, so the transistor run did not start in lock.
+     - Blocks ``lock_transistor``
+     - Lock codes and the band edges that set the range rows are simulated
+       directly in the ``dco`` bench.
+     - Row ``dco_model_error``; the transistor run prints
+       ``start_freq_error_khz`` on the lock codes before the loop acts, and
+       ``locked`` needs it within 40 kHz.
+   * - FL-4
+     - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
+       23 ps pp of supply jitter from the DCO alone.
+     - Misses ``supply_jitter``
+     - Not fixed yet.
+     - On ``signoff/pending`` (``dco-pushing``).
+   * - FL-5
+     - Kp 384 and Ki 8 gave 851 kHz with latency and 2.09 dB at 0.6 of the
+       loop gain.
+     - Misses ``bandwidth_typical`` and ``peaking``
+     - Kp 256 and Ki 3 with the staged acquisition gear above (A-1 to A-4).
+     - ``tb/tb_loop_response.sv`` at 0.6, 1.0 and 1.4 of the loop gain
+       (rows ``logic_bandwidth_*`` and ``logic_peaking_*``),
+       ``tb/tb_closed_loop.sv`` (row ``logic_closed_loop``).
+   * - FL-6
+     - The snapshot plus TDC sweep read past the end of a vector, because
+       ``and`` in ngspice evaluates both sides.
+     - Leaves DR-3 without a figure
+     - The index test moved inside the loop.
+     - Rows ``snapshot_miss_region`` and ``snapshot_monotonic`` at every
+       corner.
+   * - FL-7
+     - The ripple counter settles in 589 ps at ss_hot against an 800 ps
+       capture window, and the retimer bench drives CKVD2_S 40 ps after CKVD2.
+     - Margin
+     - Not fixed yet.
+     - On ``signoff/pending`` (``phv-capture``).
+   * - FL-8
+     - The TDC step is 12.02 ps at ss_hot against 15 ps, with no room for
+       layout.
+     - Margin
+     - Not fixed yet.
+     - On ``signoff/pending`` (``tdc-step-margin``).
+   * - FL-9
+     - The DCO bench checks one operating point and never starts from
+       ``en``.
+     - Margin
+     - Not fixed yet.
+     - On ``signoff/pending`` (``dco-startup``).
+   * - FL-10
+     - ``make check`` passed when the Python test module crashed.
+     - Check that cannot fail
+     - ``tests/run_tests.py`` prints the result line, and every part of
+       ``make check`` without a result line counts as one failure.
+     - ``make check`` with a test module that does not import gave
+       ``0 passed, 1 failed`` and exit 2.
+   * - FL-11
+     - A swapped TDC polarity gave ``transistor.locked`` = 1.
+     - Check that cannot fail
+     - The first PHE must lie within one step of the planted 2.5 steps, the
+       first correction must have the right sign and |PHE| must fall over
+       the ten cycles.
+     - ``tests/test_loop_figures.py`` (swapped sign, wrong correction,
+       standing error, first error off the planted value).
+   * - FL-12
+     - ``settle.locked`` could read 1 after CKR had stopped.
+     - Check that cannot fail
+     - The run must have every expected CKR cycle and the lock pin high at
+       its end.
+     - ``tests/test_loop_figures.py`` (missing cycles, pin low).
+   * - FL-13
+     - Removing the dither passed every check.
+     - Check that cannot fail
+     - DR-11's own check in the logic testbench.
+     - ``tb/tb_loop_response.sv``: dither spread at least 0.2 code rms and
+       TDC codes over at least two codes in lock; the dither-off case is a
+       listed limit-cycle case.
+   * - FL-14
+     - The lock flag rose with the loop open, and the open-loop targets only
+       printed.
+     - Open loop can read as locked
+     - The lock detector and ``settle.locked`` need a frequency error within
+       20 kHz; ``make open-loop`` and ``make loop-behavioural-open`` fail
+       unless locked = 0.
+     - ``tb/tb_closed_loop.sv`` open cases, ``tests/test_loop_figures.py``
+       (an open loop 40 kHz off within one step is not locked),
+       ``make open-loop``.
+   * - FL-15
+     - ``--x-initial-edge`` was claimed but not passed, the behavioural loop
+       was said to lock at three corners with only tt run, and
+       ``max_step_ps`` was an echoed literal.
+     - Claims with no run
+     - ``sim/build_cosim.sh`` passes ``--x-initial-edge``; the README speaks
+       of tt alone; every bench and run prints the largest step from its
+       own time vector.
+     - Row ``dco_max_step`` and the runs' ``max_step_ps``.

@@ -91,6 +91,27 @@ Pushing twice its budget
   or a current-source tail) is the way left. It is not fixed, and the
   supply-jitter row of the model will show it.
 
+Band model 924 kHz off
+  Every bit was measured alone from all banks off and the bands were built
+  by superposition in 1/f^2, which is not linear in the bank capacitance.
+  The lock codes came out 924 kHz off at tt. The bench now switches each bit
+  around a band near the target, models x = (f_off/f)^2 = 1 + S + kS^2 with
+  k fitted to the all-on run, takes the coarse part of every band in use from
+  its own run, and simulates the lock codes and the worst overlap pairs
+  directly. The largest model error is 21 kHz (ff_cold).
+
+Overlap search that never settled
+  Chasing the worst adjacent medium pair by simulation never converged,
+  because the overlaps are flat to within 0.05% and the model's pick moved
+  every round. The bench simulates the model's pick and its two neighbours.
+
+Tank kick that moved the frequency
+  A start of +-0.3 V on the tank set about 98 mA in the coil through the
+  operating point and pumped the off switches' drains (0.85 V against 1.08 V
+  settled at ss_hot). The frequency then moved by up to 685 kHz over tens of
+  ns. Every run now starts the tank at +-0.05 V, and the lock runs measure
+  after 20 ns, past a slower drift of about 10 kHz at ss_hot.
+
 Divider and phase counter
 -------------------------
 
@@ -161,19 +182,86 @@ Edge jitter from the time grid
   phase in every cycle.
 
 Reference lead that moved with the corner
-  The FREF driver's delay moved the start phase. The closed-loop script now
-  places the reference from a short run to the acquiring CKR edge, so the
-  start error is measured, not assumed.
+  The FREF driver's delay moved the start phase. The deck now places the
+  reference inside the run: it stops in the FREF low phase of the cycle before
+  acquisition, measures that cycle, and moves FREF so that the acquiring cycle
+  starts at the planted lead.
+
+Placement deck read as a circuit
+  ``source`` of a file of control commands replaced the loaded circuit. The
+  placement and report files now start with ``*ng_script``, which ngspice
+  reads as a script.
+
+Stop that fired again on resume
+  ``stop when time > t`` stays true after the stop, so ``resume`` halted at
+  once. The deck deletes the stop before it resumes.
+
+Parameter named like a subcircuit
+  ``.csparam dtc_cell`` failed with "Undefined parameter", because
+  ``dtc_cell`` is also a subcircuit name. The parameter is now ``cell_delay``.
+
+Reference placed from jittery edges
+  The first placement took the CKVD2 period from edges outside the window,
+  where a crossing is seen up to one 40 ps step late. That put 2 ps of error
+  on each period and 10 ps on the placed lead. The period now comes from the
+  snapped edges of two cycles, both inside windows.
+
+Placement after acquisition
+  The first runs placed the reference one cycle after the logic had acquired
+  its phase. The shift moved the snapped edge by one CKVD2 period against the
+  count, and PHE read one cycle off. The logic acquires on the CKR of the
+  sixth FREF edge (edge 5 from 0) once reset is released before the first
+  edge, and the placement now acts in the cycle before.
+
+Trace line without a CKR edge
+  d_cosim calls the logic once at the start, so the trace had one line more
+  than the run had falling CKR edges. The report counts the falling edges in
+  the waveform, and the script drops that line only when the two counts
+  differ by exactly one.
+
+Reserved word in the Verilog-A DCO
+  A variable named ``edge`` stopped OpenVAF, because ``edge`` is a keyword,
+  and the build went on with the old model. It is now ``softness``.
 
 DTC
 ---
 
 No delayed edge in the second wrap cycle
-  The DTC wrap bench finds no FREF_DLY edge in its second reference cycle at
-  every corner. The cells' reset pull-ups are too weak to clear a long path
-  inside the FREF low phase in that bench. Larger reset pull-ups are being
-  tried and are not in this design yet. The row ``dtc_single_edge`` stays on
-  the pending list.
+  The cells cleared by a ripple along the chain, about 0.8 ns a cell on the
+  falling FREF, so a long code could lose the next FREF edge, and the DTC bench
+  timed only the first edge of a fresh transient. Every cell now has its own
+  FREF-gated pull-up on its merge node and all pull-downs share one FREF-gated
+  foot, so all cells clear at once (cell 0 falls 278 ps after FREF at tt, 380
+  ps at ss_hot). The DTC bench times the second FREF edge of every code, and
+  the wrap bench has a static 16-cell, fine 63 case.
+
+Edges counted as not one
+  The wrap bench counted edges as mean times length, which gave 0.999, so
+  every code failed. The count is now rounded.
+
+Supply step lost in the DTC bench
+  ``compose ... 10 -10`` was read as 10 - 10, so both supply runs had no
+  step. The offset is now worked out from the run index.
+
+DTC bench too slow
+  The first two-cycle bench cost about 1100 s of CPU a corner with 14-device
+  cells and inverter code drivers. Leaner cells, fine bits spread over the
+  coarse codes with a least-squares fit, and runs that end just after the
+  second edge bring it to about 200 s.
+
+INL of 5.6 ps from a floating entry node
+  The series entry stack left a node that coupling lifted to 1.24 V, which
+  made the delay depend on earlier codes by 4.5 ps. One entry device fed by a
+  one-stage decoder replaced the stack (INL 0.37 ps at tt).
+
+Late first edge from a floating foot
+  The first edge came about 6 ps later than in steady state, because the
+  shared foot floated between edges. A precharge device holds it.
+
+Range short at ff_cold
+  The leaner cell gave 854 ps against 840 ps with little margin. The pass and
+  output devices were lengthened to 0.3 and 0.28 um (908 ps, fine range 1.31
+  cells).
 
 Snapshot and TDC
 ----------------

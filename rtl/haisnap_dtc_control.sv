@@ -1,7 +1,8 @@
 // DTC control
 
 module haisnap_dtc_control #(
-  parameter bit DITHER = 1'b1
+  parameter bit          DITHER    = 1'b1,
+  parameter logic [15:0] LFSR_SEED = 16'hACE1
 ) (
   input  logic        ckr,
   input  logic        fref,
@@ -15,8 +16,6 @@ module haisnap_dtc_control #(
   output logic [15:0] dtc_sel,
   output logic [5:0]  dtc_fine
 );
-
-  localparam logic [15:0] LFSR_SEED = 16'hACE1;
 
   logic [15:0] lfsr;
   logic [15:0] lfsr_next;

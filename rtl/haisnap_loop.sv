@@ -1,7 +1,8 @@
 // haisnap loop logic
 
 module haisnap_loop #(
-  parameter bit DITHER = 1'b1
+  parameter bit          DITHER      = 1'b1,
+  parameter logic [15:0] DITHER_SEED = 16'hACE1    // never zero
 ) (
   input  logic        ckr,
   input  logic        fref,
@@ -35,6 +36,9 @@ module haisnap_loop #(
   logic [15:0] dither;
   logic        ckr_missing;
   logic        lock_held;
+  logic        realign;
+  logic signed [18:0] phase_mean;
+  logic signed [18:0] phase_trim;
 
   // Release reset on each clock
   haisnap_reset_sync u_reset_ckr (
@@ -61,30 +65,35 @@ module haisnap_loop #(
   assign acquired = startup == 2'd3;
 
   haisnap_fcw_accumulator u_accumulator (
-    .ckr       (ckr),
-    .rst_n     (rst_ckr_n),
-    .acquire   (acquire),
-    .phv       (phv),
-    .fcw       (fcw),
-    .phase_int (phase_int),
-    .frac_lead (frac_lead)
+    .ckr        (ckr),
+    .rst_n      (rst_ckr_n),
+    .acquire    (acquire),
+    .realign    (realign),
+    .phase_mean (phase_mean),
+    .phv        (phv),
+    .fcw        (fcw),
+    .phase_int  (phase_int),
+    .frac_lead  (frac_lead),
+    .phase_trim (phase_trim)
   );
 
   haisnap_phase_detector u_detector (
-    .ckr       (ckr),
-    .rst_n     (rst_ckr_n),
-    .acquire   (acquire),
-    .tdc_q     (tdc_q),
-    .phv       (phv),
-    .phase_int (phase_int),
-    .dither    (dither),
-    .tdc_gain  (tdc_gain),
-    .lock_code (lock_code),
-    .phe       (phe)
+    .ckr        (ckr),
+    .rst_n      (rst_ckr_n),
+    .acquire    (acquire),
+    .tdc_q      (tdc_q),
+    .phv        (phv),
+    .phase_int  (phase_int),
+    .phase_trim (phase_trim),
+    .dither     (dither),
+    .tdc_gain   (tdc_gain),
+    .lock_code  (lock_code),
+    .phe        (phe)
   );
 
   haisnap_dtc_control #(
-    .DITHER (DITHER)
+    .DITHER    (DITHER),
+    .LFSR_SEED (DITHER_SEED)
   ) u_dtc (
     .ckr        (ckr),
     .fref       (fref),
@@ -108,7 +117,9 @@ module haisnap_loop #(
     .i_gain      (i_gain),
     .fine_i_init (fine_i_init),
     .fine_i      (fine_i),
-    .fine_p      (fine_p)
+    .fine_p      (fine_p),
+    .realign     (realign),
+    .phase_mean  (phase_mean)
   );
 
   haisnap_ckr_watchdog u_watchdog (

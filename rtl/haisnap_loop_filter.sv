@@ -1,8 +1,6 @@
 // Loop filter
 
-module haisnap_loop_filter #(
-  parameter int ACQUIRE_CYCLES = 16
-) (
+module haisnap_loop_filter (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               enable,
@@ -11,92 +9,123 @@ module haisnap_loop_filter #(
   input  logic [4:0]         i_gain,
   input  logic [6:0]         fine_i_init,
   output logic [6:0]         fine_i,
-  output logic [6:0]         fine_p
+  output logic [6:0]         fine_p,
+  output logic               realign,
+  output logic signed [18:0] phase_mean     // CKVD2 periods, Q6.13
 );
 
-  localparam logic [17:0] INTEGRAL_RESET = {7'd64, 11'h400};
+  // Acquisition gear, in filter updates after the loop closes
+  localparam logic [5:0] WIDE_END   = 6'd28;
+  localparam logic [5:0] NARROW_END = 6'd36;
+  localparam logic [5:0] MEAN_START = WIDE_END - 6'd8;
 
-  logic signed [32:0] p_scaled;
-  logic signed [32:0] i_scaled;
-  logic signed [21:0] p_codes;
-  logic signed [22:0] p_code_next;
-  logic [17:0]        integral;
-  logic [17:0]        integral_preset;
-  logic signed [33:0] integral_sum;
-  logic [17:0]        integral_next;
-  logic [4:0]         p_gear;
-  logic [4:0]         i_gear;
+  localparam logic [20:0] HALF_CODE = 21'h02000;
+
   logic [5:0]         gear_count;
   logic               wide;
-  logic               shift_down;
-  logic signed [32:0] p_handover;
+  logic               narrow;
+  logic               first_step;
+  logic               last_step;
+  logic [4:0]         p_gear;
+  logic [4:0]         i_gear;
+  logic [4:0]         p_narrow;
+  logic signed [18:0] phase_sum;
+  logic signed [19:0] error;
+  logic signed [36:0] p_scaled;
+  logic signed [36:0] i_scaled;
+  logic signed [36:0] handover;
+  logic signed [22:0] p_codes;
+  logic signed [23:0] p_code_next;
+  logic [20:0]        integral;
+  logic signed [37:0] integral_sum;
+  logic [20:0]        integral_next;
+  logic signed [14:0] remainder;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [32:0] p_rounded;    // low bits fall away in rounding
+  logic signed [36:0] p_rounded;    // low bits fall away in rounding
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // Scale PHE (Q6.10) by a gain code {m, s}, (1 + m/2) * 2^s, to fine codes Q22.11
-  // Gain design: the fine step is near 10 kHz at CKVD2 and T_ref = 20.83 ns.
-  // A 600 kHz bandwidth needs alpha = 2 pi 600 kHz T_ref = 0.079, so
-  // Kp = alpha / (10 kHz T_ref) = 380, coded as 384 = {1, 8}. Damping 1.0
-  // needs rho = alpha^2 / 4 = 1.56e-3, so Ki = rho / (10 kHz T_ref) = 7.5,
-  // coded as 8 = {0, 3}.
-  function automatic logic signed [32:0] scale(input logic signed [15:0] error,
+  // Scale an error (Q6.13) by a gain code {m, s}, (1 + m/2) 2^s, to fine codes Q23.14
+  // Nominal gains: Kp 256 {0, 8}, Ki 3 {1, 1}. With 9.6 kHz a code at CKVD2 and
+  // one reference cycle of latency they give about 520 kHz and 1.2 dB of peaking.
+  function automatic logic signed [36:0] scale(input logic signed [19:0] value,
                                                  input logic [4:0] code);
-    logic signed [17:0] weighted;
-    weighted = error * $signed({1'b0, code[4] ? 2'd3 : 2'd2});
-    return 33'(weighted) <<< code[3:0];
+    logic signed [21:0] weighted;
+    weighted = value * $signed({1'b0, code[4] ? 2'd3 : 2'd2});
+    return 37'(weighted) <<< code[3:0];
   endfunction
 
-  function automatic logic [3:0] raise(input logic [3:0] shift, input logic [3:0] by);
+  function automatic logic [4:0] raise(input logic [4:0] code, input logic [3:0] by);
     logic [4:0] sum;
-    sum = {1'b0, shift} + {1'b0, by};
-    return sum[4] ? 4'hF : sum[3:0];
+    sum = {1'b0, code[3:0]} + {1'b0, by};
+    return {code[4], sum[4] ? 4'hF : sum[3:0]};
   endfunction
 
-  // Run acquisition at twice the bandwidth, same damping
-  // Kp doubles and Ki quadruples for the first cycles after the loop closes, which
-  // settles a 20 ps, 60 kHz start inside 1.5 us. At the shift down the P path's
-  // share that falls away moves into the integral, so the DCO code does not jump.
-  assign wide       = (gear_count < 6'(ACQUIRE_CYCLES));
-  assign shift_down = (gear_count == 6'(ACQUIRE_CYCLES));
-  assign p_gear     = wide ? {p_gain[4], raise(p_gain[3:0], 4'd1)} : p_gain;
-  assign i_gear     = wide ? {i_gain[4], raise(i_gain[3:0], 4'd2)} : i_gain;
-  assign p_handover = shift_down ? scale(phe, p_gain) : 33'sd0;
+  // Select the stage
+  // Stage 0 runs Kp x4 and Ki x8, stage 1 Kp x2 and Ki x2, then the nominal gains.
+  assign wide       = gear_count < WIDE_END;
+  assign narrow     = !wide && gear_count < NARROW_END;
+  assign first_step = gear_count == WIDE_END;
+  assign last_step  = gear_count == NARROW_END;
+  assign realign    = enable && last_step;
 
-  assign p_scaled = scale(phe, p_gear);
-  assign i_scaled = scale(phe, i_gear) + p_handover;
+  assign p_narrow = raise(p_gain, 4'd1);
+  assign p_gear   = wide ? raise(p_gain, 4'd2) : narrow ? p_narrow : p_gain;
+  assign i_gear   = wide ? raise(i_gain, 4'd3) : narrow ? raise(i_gain, 4'd1) : i_gain;
 
-  // Set fine_p = 64 - round(Kp * PHE)
-  // A rising code lowers the DCO frequency, and a late DCO (PHE > 0) must speed up.
-  assign p_rounded   = p_scaled + 33'sd1024;
-  assign p_codes     = $signed(p_rounded[32:11]);
-  assign p_code_next = 23'sd64 - p_codes;
+  // Hand the P share that falls away at a step to the integral
+  // Both steps move Kp x2 times the 8-cycle mean, which at the first step is
+  // (4 - 2) Kp and at the last the whole stage-1 share, because there the mean
+  // also leaves the phase reference. A single PHE would carry its dither along.
+  // The sum of eight Q6.10 values is their mean in Q6.13.
+  assign phase_mean = phase_sum;
+  assign handover   = (first_step || last_step) ? scale(20'(phase_sum), p_narrow) : 37'sd0;
 
-  // Subtract Ki * PHE from the integral (Q7.11) and clamp it to the bank
-  assign integral_preset = {fine_i_init, 11'h400};
-  assign integral_sum    = $signed({16'd0, integral}) - 34'(i_scaled);
-  assign integral_next   = (integral_sum < 0)         ? 18'h00000 :
-                           (integral_sum > 34'sh3FFFF) ? 18'h3FFFF : integral_sum[17:0];
+  // Take the mean out of the PHE that is already in flight
+  assign error = {phe[15], phe, 3'b000} - (last_step ? 20'(phase_sum) : 20'sd0);
 
-  // Hold fine_p at its centre and the integral at the preset's centre while open
+  assign p_scaled = scale(error, p_gear);
+  assign i_scaled = scale(error, i_gear) + handover;
+
+  // Subtract Ki PHE from the integral (Q7.14) and clamp it to the bank
+  assign integral_sum  = $signed({17'd0, integral}) - 38'(i_scaled);
+  assign integral_next = (integral_sum < 0)          ? 21'h000000 :
+                         (integral_sum > 38'sh1FFFFF) ? 21'h1FFFFF : integral_sum[20:0];
+
+  // Set fine_p = 64 - round(Kp PHE - remainder)
+  // fine_i takes the integral rounded, and fine_p carries what rounding left
+  // (-0.5 to 0.5 code), so the I path is not a whole-code staircase that the
+  // P path must offset with a standing phase error. A rising code lowers the
+  // DCO frequency, and a late DCO (PHE > 0) must speed up.
+  assign remainder     = $signed({1'b0, integral_next[13:0]}) - 15'sd8192;
+  assign p_rounded   = p_scaled - 37'(remainder) + 37'sd8192;
+  assign p_codes     = p_rounded[36:14];
+  assign p_code_next = 24'sd64 - 24'(p_codes);
+
+  // Hold fine_p at its centre and the integral at the preset while open
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       fine_p     <= 7'd64;
-      integral   <= INTEGRAL_RESET;
-      gear_count <= 6'd0;
+      integral   <= {7'd64, 14'd0} | HALF_CODE;
+      gear_count <= '0;
+      phase_sum  <= '0;
     end else if (enable) begin
-      if (gear_count <= 6'(ACQUIRE_CYCLES)) gear_count <= gear_count + 6'd1;
+      if (gear_count <= NARROW_END) gear_count <= gear_count + 6'd1;
+      if (gear_count == MEAN_START || gear_count == WIDE_END)
+        phase_sum <= 19'(phe);
+      else if (gear_count < NARROW_END)
+        phase_sum <= phase_sum + 19'(phe);
       if (p_code_next < 0)        fine_p <= 7'd0;
       else if (p_code_next > 127) fine_p <= 7'd127;
       else                        fine_p <= p_code_next[6:0];
       integral <= integral_next;
     end else begin
       fine_p     <= 7'd64;
-      integral   <= integral_preset;
-      gear_count <= 6'd0;
+      integral   <= {fine_i_init, 14'd0} | HALF_CODE;
+      gear_count <= '0;
+      phase_sum  <= '0;
     end
   end
 
-  assign fine_i = integral[17:11];
+  assign fine_i = integral[20:14];
 
 endmodule

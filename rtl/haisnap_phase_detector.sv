@@ -7,6 +7,7 @@ module haisnap_phase_detector (
   input  logic [7:0]         tdc_q,
   input  logic [5:0]         phv,
   input  logic [5:0]         phase_int,
+  input  logic signed [18:0] phase_trim,   // Q6.13
   input  logic [15:0]        dither,
   input  logic [15:0]        tdc_gain,
   input  logic [3:0]         lock_code,
@@ -42,7 +43,7 @@ module haisnap_phase_detector (
   // The dither delayed FREF_DLY, so the snapped edge came that much nearer
   // and the TDC read that much less. Adding it back removes it.
   assign tdc_term   = steps * $signed({1'b0, tdc_gain});
-  assign error_fine = {cycles, 16'd0} + tdc_term + {6'd0, dither};
+  assign error_fine = {cycles, 16'd0} + tdc_term + {6'd0, dither} - {phase_trim, 3'b000};
 
   // Round to Q6.10
   assign error_rounded = error_fine + 22'd32;

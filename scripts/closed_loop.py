@@ -2,43 +2,54 @@
 # Closed-loop runs
 
 import argparse
-import math
 import os
 import pathlib
 import re
-import shutil
+import resource
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop_figures as figures  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-COSIM_LIB = BUILD / "sim" / "loop_cosim.so"
-DCO_OSDI = BUILD / "behavioural" / "dco_va.osdi"
+BENCHES = ROOT / "benches"
+COSIM_LIB = ROOT / "build" / "sim" / "loop_cosim.so"
+DCO_OSDI = ROOT / "build" / "behavioural" / "dco_va.osdi"
 
 FREF_HZ = 48e6
 CHANNEL_HZ = 2440e6
 FCW_FRACTION_BITS = 19
-MAX_STEP_PS = 4
 LOCK_CODE = 5
-P_GAIN = 0b11000       # Kp = 1.5 * 2^8 = 384
-I_GAIN = 0b00011       # Ki = 2^3 = 8
-PRESET_OFFSET = 3      # fine_i codes off the fitted lock code
-SETTLE_LEAD_PS = 20.0  # reference ahead of the lock point
-LATE_STEPS = 2.5       # transistor run, DCO late by this many TDC steps
-RESET_NS = 30.0
-ACQUIRE_CKR = 5        # CKR edge after reset release on which phase is acquired
+P_GAIN = 0b01000        # Kp = 2^8 = 256
+I_GAIN = 0b10001        # Ki = 1.5 * 2^1 = 3
+PRESET_OFFSET = 3       # fine_i codes off the lock code in the settling run
+SETTLE_LEAD_PS = 20.0   # reference ahead of the lock point in the settling run
+LATE_STEPS = 2.5        # DCO late by this many TDC steps in the transistor run
+TAIL_CODE = 8
+T_RESET_NS = 1.0
+T_FREF_NS = 2.0
+# FREF edge, counted from 0, whose cycle the logic acquires: two CKR edges for
+# the reset synchroniser, two to step the start-up counter, one more to load
+ACQUIRE_EDGE = 5
+CKR_FALL_NS = 9.0       # latest CKR fall after its FREF edge, at every corner
 SETTLE_NS = 1500.0
 TRANSISTOR_CYCLES = 10
+WINDOW_LEAD_NS = 0.3
+WINDOW_NS = 3.3
+QUIET_STEP_PS = 40.0
+QUIET_SHARPNESS = 1.0
+FREQUENCY_LIMIT_KHZ = 20.0
+# A start this far off drifts half a TDC step in the ten cycles
+START_LIMIT_KHZ = 40.0
 
+DCO_FIGURES = ["lock_coarse", "lock_medium", "lock_fine_i", "lock_freq_error_khz",
+               "fine_i_step_khz_lock", "fine_p_step_khz_lock", "l_eff_nh", "max_step_ps"]
 BENCH_FIGURES = {
-    "dco": figures.DCO_FIGURES + ["fine_p_step_khz_fi64", "max_step_ps"],
+    "dco": DCO_FIGURES,
     "divider": ["t_ckvd2_ps", "t_cnt_settle_ps", "ckvd2_rise_ps", "cnt_rise_ps", "max_step_ps"],
-    "dtc": ["cell_ps", "lsb_ps", "offset_ps", "max_step_ps"],
+    "dtc": ["cell_ps", "lsb_ps", "max_step_ps"],
     "tdc": ["t1_ps", "t5_ps", "t6_ps", "t8_ps", "max_step_ps"],
 }
 
@@ -51,22 +62,39 @@ def say(message):
     print(f"closed_loop: {message}", flush=True)
 
 
-def bus(name, width):
-    return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
-
-
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RunError("run this script as a signoff command bench; missing " + ", ".join(missing))
     return {name: os.environ[name] for name in names}
 
 
-def run_ngspice(folder, deck_text, osdi=None):
-    """Write run.sp in folder, run ngspice in batch mode, and return its log."""
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def deck_text(path, env, max_step_ps=None):
+    """A deck as signoff would run it: title, the corner's header and cells, then the deck,
+    with paths relative to benches/ made absolute."""
+    lines = path.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^(\s*(?:\.include|source)\s+)(\.\./\S+)(.*)$", line, re.IGNORECASE)
+        if match:
+            line = match.group(1) + str((path.parent / match.group(2)).resolve()) + match.group(3)
+        if max_step_ps is not None and re.match(r"^\.param\s+max_step\s*=", line):
+            line = f".param max_step = {max_step_ps}p"
+        body.append(line)
+    head = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + body) + "\n"
+
+
+def run_ngspice(folder, text, osdi=None):
+    """Run one deck in batch mode in its own folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
+    (folder / "run.sp").write_text(text)
     init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     if not init.is_file():
         raise RunError(f"no .spiceinit at {init}")
@@ -76,282 +104,173 @@ def run_ngspice(folder, deck_text, osdi=None):
     lines += "set num_threads=1\n"
     (folder / ".spiceinit").write_text(lines)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    started = time.process_time()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    cpu = resource_cpu()
     (folder / "run.log").write_text(result.stdout)
     if result.returncode != 0:
-        raise RunError(f"ngspice failed in {folder} (exit {result.returncode})")
+        raise RunError(f"ngspice failed in {folder} (exit {result.returncode}), see run.log")
     for line in result.stdout.splitlines():
-        if re.match(r"^\s*(error|Error)\b", line) and "no error" not in line:
+        if re.match(r"^\s*error\b", line, re.IGNORECASE):
             raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
-    del started
-    return result.stdout, cpu
+    return result.stdout
 
 
-def resource_cpu():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def assemble(title, body, header, netlist, includes=()):
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in includes]
-    return "\n".join(lines) + "\n" + body
-
-
-def bench_deck(name, header, netlist):
-    """A block bench as signoff runs it, with relative includes made absolute."""
-    path = ROOT / "benches" / f"{name}.sp"
-    text = path.read_text().splitlines()
-    body = []
-    for line in text[1:]:
-        match = re.match(r"^(\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
-        if match and not os.path.isabs(match.group(2)):
-            line = match.group(1) + str((path.parent / match.group(2)).resolve()) + match.group(3)
-        body.append(line)
-    return assemble(text[0], "\n".join(body) + "\n", header, netlist)
-
-
-def run_benches(names, env, folder):
+def run_benches(names, env, folder, max_step_ps):
     results = {}
     for name in names:
         say(f"block bench {name}")
-        log, _ = run_ngspice(folder / name, bench_deck(name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        log = run_ngspice(folder / name, deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
         results[name] = figures.read_figures(log, BENCH_FIGURES[name])
-        if results[name]["max_step_ps"] != MAX_STEP_PS:
-            raise RunError(f"bench {name} used a {results[name]['max_step_ps']} ps step, not {MAX_STEP_PS}")
+        taken = results[name]["max_step_ps"]
+        if abs(taken - max_step_ps) > 0.01 * max_step_ps:
+            raise RunError(f"bench {name} took {taken} ps as its largest step, not {max_step_ps} ps")
     return results
 
 
-def fit(benches):
-    """Channel, lock codes and logic presets from the block benches of this corner."""
+def fit(mode, benches, loop_open, max_step_ps):
+    """Lock codes, stand-in and logic presets from this corner's block benches."""
     fcw_code = round(CHANNEL_HZ / (2 * FREF_HZ) * 2 ** FCW_FRACTION_BITS)
     fcw = fcw_code / 2 ** FCW_FRACTION_BITS
     f_dco = 2 * FREF_HZ * fcw
-    period_v = 1 / (f_dco / 2)
-    dco = benches["dco"]
-    codes = figures.lock_codes(dco, f_dco)
-    dtc = benches["dtc"]
-    tdc = benches["tdc"]
+    period_v = 2 / f_dco
+    dco, dtc, tdc = benches["dco"], benches["dtc"], benches["tdc"]
     step = (tdc["t8_ps"] - tdc["t1_ps"]) / 7 * 1e-12
+    lock_ps = 0.5 * (tdc["t5_ps"] + tdc["t6_ps"])
+    fine_i = int(dco["lock_fine_i"])
     presets = {
         "fcw_int": fcw_code >> FCW_FRACTION_BITS,
         "fcw_frac": fcw_code & (2 ** FCW_FRACTION_BITS - 1),
         "p_gain": P_GAIN,
         "i_gain": I_GAIN,
-        "loop_on": 1,
+        "loop_on": 0 if loop_open else 1,
         "dtc_k": round(period_v / (dtc["lsb_ps"] * 1e-12)),
         "dtc_r": round(dtc["cell_ps"] / dtc["lsb_ps"] * 16),
         "tdc_gain": round(step / period_v * 65536),
         "lock_code": LOCK_CODE,
-        "fine_i_init": round(codes["fine_i"]),
+        "fine_i_init": fine_i + PRESET_OFFSET if mode == "settle" else fine_i,
     }
     if not 0 < presets["dtc_k"] < 1024 or not 0 < presets["dtc_r"] < 2048:
         raise RunError(f"DTC presets out of range: K {presets['dtc_k']}, R {presets['dtc_r']}")
-    # Lock point: the middle of code 5, from the TDC bench's transitions
-    lock_ps = 0.5 * (tdc["t5_ps"] + tdc["t6_ps"])
-    return {"fcw": fcw, "f_dco": f_dco, "period_v": period_v, "codes": codes, "presets": presets,
-            "step": step, "lock_ps": lock_ps}
+    if not 0 <= presets["fine_i_init"] <= 127:
+        raise RunError(f"fine_i preset {presets['fine_i_init']} is off the bank")
+    lead_ps = SETTLE_LEAD_PS if mode == "settle" else LATE_STEPS * step * 1e12
+    place_time = T_FREF_NS * 1e-9 + (ACQUIRE_EDGE - 1) / FREF_HZ
+    params = {
+        "fref_hz": FREF_HZ,
+        "t_fref": T_FREF_NS * 1e-9,
+        "t_reset": T_RESET_NS * 1e-9,
+        "place_time": place_time,
+        "t_place": place_time + 0.5 / FREF_HZ + 2e-9,
+        "place_target": (lock_ps + lead_ps) * 1e-12,
+        "fref_period": 1 / FREF_HZ,
+        "period_v": period_v,
+        "cell_delay": dtc["cell_ps"] * 1e-12,
+        "lsb_delay": dtc["lsb_ps"] * 1e-12,
+        "max_step": max_step_ps * 1e-12,
+        "coarse": int(dco["lock_coarse"]),
+        "medium": int(dco["lock_medium"]),
+        "tail": TAIL_CODE,
+        "acquire_edge": ACQUIRE_EDGE,
+        "window_start": (T_FREF_NS - WINDOW_LEAD_NS) * 1e-9,
+        "window_length": WINDOW_NS * 1e-9 if mode == "settle" else 1 / FREF_HZ,
+    }
+    if mode == "settle":
+        params.update(settle_fit(dco, benches["divider"], fine_i, max_step_ps))
+    return {"fcw": fcw, "f_dco": f_dco, "period_v": period_v, "step": step, "lock_ps": lock_ps,
+            "lead_ps": lead_ps, "presets": presets, "params": params, "fine_i": fine_i}
 
 
-def write_presets(folder, presets):
+def settle_fit(dco, divider, fine_i, max_step_ps):
+    """The Verilog-A DCO on the measured lock frequency and fine steps, fine_p at 64."""
+    inductance = dco["l_eff_nh"] * 1e-9
+    f_lock = CHANNEL_HZ + dco["lock_freq_error_khz"] * 1e3
+    c_lock = 1 / ((2 * 3.141592653589793 * f_lock) ** 2 * inductance)
+    # df/f = -dC/(2C), so one code's capacitance is 2 C df/f
+    c_fine_i = 2 * c_lock * dco["fine_i_step_khz_lock"] * 1e3 / f_lock
+    c_fine_p = 2 * c_lock * dco["fine_p_step_khz_lock"] * 1e3 / f_lock
+    if c_fine_i <= 0 or c_fine_p <= 0:
+        raise RunError("the fine steps at the lock codes must lower the frequency")
+    return {
+        "l_eff": inductance,
+        "c_base": c_lock - fine_i * c_fine_i - 64 * c_fine_p,
+        "c_fine_i": c_fine_i,
+        "c_fine_p": c_fine_p,
+        "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12,
+        "quiet_sharpness": QUIET_SHARPNESS,
+        "t_ckvd2_ps": divider["t_ckvd2_ps"],
+        "ckvd2_rise_ps": divider["ckvd2_rise_ps"],
+        "t_cnt_settle_ps": divider["t_cnt_settle_ps"],
+        "cnt_rise_ps": divider["cnt_rise_ps"],
+    }
+
+
+def write_inputs(folder, fitted, t_stop, supply):
+    """loop.param for the deck and loop_presets.txt for the logic."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop_presets.txt").write_text("".join(f"{value} {name}\n" for name, value in presets.items()))
-
-
-def code_sources(prefix, name, value, width, supply):
-    lines = []
-    for bit in range(width):
-        level = supply if value >> bit & 1 else 0
-        lines.append(f"V{prefix}{bit} {name}{bit} 0 {level}")
-    return lines
-
-
-DRIVER = """
-.subckt loop_driver_inv a y vdd vss wn=0.5u wp=1u
-XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
-XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-.ends loop_driver_inv
-
-.subckt loop_driver in out vdd vss
-Xfirst in mid vdd vss loop_driver_inv wn=0.5u wp=1u
-Xsecond mid out vdd vss loop_driver_inv wn=1u wp=2u
-.ends loop_driver
-"""
-
-
-def stimulus(t_fref_ns, supply):
-    """Reference, reset and static controls, each through a kit driver or a resistor."""
-    half_period = 0.5 / FREF_HZ
-    return f"""
-* supplies
-Vanalog vdd 0 {supply}
-Vdrive vdd_drive 0 {supply}
-
-* reference, 48 MHz with 50 ps edges through a two-inverter driver
-Vfref fref_source 0 pulse(0 {supply} {t_fref_ns}n 50p 50p {half_period - 50e-12} {1 / FREF_HZ})
-Xfref fref_source fref vdd_drive 0 loop_driver
-
-* reset released at {RESET_NS} ns
-Vreset reset_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {supply})
-Xreset reset_source rst_n vdd_drive 0 loop_driver
-
-* enable through the register block's output resistance
-Ven en_source 0 {supply}
-Ren en_source en 2k
-"""
-
-
-def static_codes(name, value, width, supply):
-    lines = []
-    for bit in range(width):
-        level = supply if value >> bit & 1 else 0
-        lines.append(f"V{name}{bit} {name}{bit}_source 0 {level}")
-        lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} 2k")
-    return "\n".join(lines)
-
-
-LOGIC = """
-* loop logic, Verilated, with its bridges
-Xlogic vdd_drive 0 ckr fref rst_n {tdc_q} {phv}
-+ {fine_i} {fine_p}
-+ {dtc_sel}
-+ {dtc_fine} lock settled loop_logic
-""".format(tdc_q=bus("tdc_q", 8), phv=bus("phv", 6), fine_i=bus("fine_i", 7), fine_p=bus("fine_p", 7),
-           dtc_sel=bus("dtc_sel", 16), dtc_fine=bus("dtc_fine", 6))
-
-
-def settle_deck(fitted, benches, t_fref_ns, stop_ns, supply, probes, power_from_ns=RESET_NS):
-    dco = benches["dco"]
-    divider = benches["divider"]
-    codes = fitted["codes"]
-    c_base = figures.band_capacitance(dco, codes["coarse"], codes["medium"])
-    body = DRIVER + stimulus(t_fref_ns, supply) + f"""
-* DCO stand-in, fitted to the dco bench at coarse {codes['coarse']}, medium {codes['medium']}
-Ndco {bus('fine_i', 7)} {bus('fine_p', 7)} ckv_p ckv_n dco_fit
-.model dco_fit dco_va l_eff={dco['l_eff_nh'] * 1e-9} c_base={c_base} c_fine_i={dco['c_fine_i_lsb_af'] * 1e-18}
-+ c_fine_p={dco['c_fine_p_lsb_af'] * 1e-18} phase0=0 vdd={supply}
-Xradio_p ckv_p 0 cap_cmim w=5.75u l=5.75u
-Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
-
-* divider and counter stand-ins, fitted to the divider bench
-Xdivider vdd 0 ckv_p ckv_n ckvd2 ckvd2_b divider_standin
-+ t_ckvd2_ps={divider['t_ckvd2_ps']} ckvd2_rise_ps={divider['ckvd2_rise_ps']}
-Xcounter vdd 0 ckvd2 {bus('cnt', 6)} counter_standin
-+ t_cnt_settle_ps={divider['t_cnt_settle_ps']} cnt_rise_ps={divider['cnt_rise_ps']}
-
-* DTC, snapshot, TDC and retimer on transistors
-Xdtc vdd 0 fref {bus('dtc_sel', 16)}
-+ {bus('dtc_fine', 6)} fref_dly dtc
-Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
-Xtdc vdd 0 start ckvd2_s {bus('therm', 8)} tdc
-Xretimer vdd 0 en ckvd2 ckvd2_s {bus('therm', 8)} {bus('cnt', 6)}
-+ ckr {bus('tdc_q', 8)} {bus('phv', 6)} retimer
-""" + LOGIC + control(stop_ns, supply, probes, "vanalog", power_from_ns)
-    includes = [ROOT / "behavioural" / "standins.spice", ROOT / "sim" / "loop_logic.spice"]
-    return body, includes
-
-
-def start_states(supply):
-    """The divider bench's initial states of the dynamic divider and counter, moved into the top."""
-    lines = []
-    for line in (ROOT / "benches" / "divider.sp").read_text().splitlines():
-        if line.lower().startswith(".ic"):
-            line = line.replace("v(x", "v(xtop.x").replace("{vdd}", f"{supply}")
-            if "{" in line:
-                raise RunError(f"cannot move '{line}' into the transistor run")
-            lines.append(line)
-    if not lines:
-        raise RunError("the divider bench sets no initial state")
-    return "\n".join(lines)
-
-
-def transistor_deck(fitted, t_fref_ns, stop_ns, supply, probes, power_from_ns=RESET_NS, tail=8):
-    codes = fitted["codes"]
-    fine_i = fitted["presets"]["fine_i_init"]
-    body = DRIVER + stimulus(t_fref_ns, supply) + f"""
-* bank and tail codes held by the register block
-{static_codes('coarse', codes['coarse'], 5, supply)}
-{static_codes('medium', codes['medium'], 5, supply)}
-{static_codes('tail', tail, 4, supply)}
-
-* every analog block on transistors, with the coil
-Xtop vdd 0 fref en {bus('coarse', 5)} {bus('medium', 5)}
-+ {bus('fine_i', 7)} {bus('fine_p', 7)} {bus('tail', 4)}
-+ {bus('dtc_sel', 16)} {bus('dtc_fine', 6)}
-+ ckr {bus('tdc_q', 8)} {bus('phv', 6)} ckv_p ckv_n haisnap_analog
-Xradio_p ckv_p 0 cap_cmim w=5.75u l=5.75u
-Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
-.ic v(xtop.tank_p)={supply * 0.5 + 0.3:.4f} v(xtop.tank_n)={supply * 0.5 - 0.3:.4f}
-{start_states(supply)}
-""" + LOGIC + control(stop_ns, supply, probes, "vanalog", power_from_ns)
-    del fine_i
-    includes = [ROOT / "circuits" / "coil.spice", ROOT / "circuits" / "haisnap_analog.spice",
-                ROOT / "sim" / "loop_logic.spice"]
-    return body, includes
-
-
-def control(stop_ns, supply, probes, supply_source, power_from_ns):
-    """Transient, then the waveforms that place the reference, and the analog supply's power."""
-    lines = [".options method=trap", ".control", "set noaskquit",
-             f"save {' '.join(probes)} v(rst_n) i({supply_source})",
-             f"tran 1p {stop_ns}n 0 {MAX_STEP_PS}p", "rusage time"]
-    if probes:
-        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata edges.txt {' '.join(probes)} v(rst_n)"]
-    lines += [f"let supply_current = 0",
-             f"meas tran supply_current avg i({supply_source}) from={power_from_ns}n to={stop_ns}n",
-             f"echo \"supply_current_a = $&supply_current\"",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, deck, includes, presets, osdi, title):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("loop_trace.txt", "edges.txt", "run.log"):
+    params = dict(fitted["params"], t_stop=t_stop, supply=supply)
+    lines = ["* Written by scripts/closed_loop.py from this corner's block benches"]
+    for name, value in params.items():
+        lines.append(f".param {name} = {value!r}")
+        lines.append(f".csparam {name} = {{{name}}}")
+    (folder / "loop.param").write_text("\n".join(lines) + "\n")
+    (folder / "loop_presets.txt").write_text(
+        "".join(f"{value} {name}\n" for name, value in fitted["presets"].items()))
+    for stale in ("loop_trace.txt", "intervals.txt"):
         (folder / stale).unlink(missing_ok=True)
-    write_presets(folder, presets)
     link = folder / "loop_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM_LIB)
-    env = environment()
-    text = assemble(title, deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], includes)
-    before = resource_cpu()
-    log, after = run_ngspice(folder, text, osdi)
-    return log, after - before
 
 
-def place_reference(mode, fitted, benches, presets, target_ps, folder, supply):
-    """Run to the acquiring CKR edge, then move FREF so that START leads the snapped edge by target_ps."""
-    t_fref = 2.0
-    stop_ns = RESET_NS + (ACQUIRE_CKR + 1.5) / FREF_HZ * 1e9
+def judge(mode, fitted, log, rows, t_stop):
+    """Print the run's figures and whether it locked."""
+    run = figures.read_figures(log, ["lock_end_v", "start_edges", "place_shift_ps",
+                                     "place_t_fref_ns", "ckr_falls", "start_ckvd2_mhz",
+                                     "largest_step_ps", "largest_window_step_ps"])
+
+    # Drop the trace line of d_cosim's start, which has no CKR edge behind it
+    extra = len(rows) - int(run["ckr_falls"])
+    if extra not in (0, 1):
+        raise RunError(f"{len(rows)} trace lines against {int(run['ckr_falls'])} falling CKR edges")
+    rows = rows[extra:]
+    # Every FREF edge that leaves time for its CKR must have made one
+    t_first = run["place_t_fref_ns"] * 1e-9
+    stop_after = int((t_stop - CKR_FALL_NS * 1e-9 - t_first) * FREF_HZ) + 1
+    edges = int((t_stop - t_first) * FREF_HZ) + 1
+    count_right = stop_after <= len(rows) <= edges
+    step_cycles = fitted["presets"]["tdc_gain"] / 65536.0
+    period_ps = fitted["period_v"] * 1e12
+    acquired = ACQUIRE_EDGE
+    if len(rows) <= acquired:
+        raise RunError(f"{len(rows)} CKR cycles, the acquisition needs {acquired + 1}")
+    first = rows[acquired]
+    print(f"first_phe_ps = {first['phe'] * period_ps:.2f}")
+    print(f"planted_ps = {fitted['lead_ps']:.2f}")
+    print(f"cycles = {len(rows)}")
+    print(f"largest_step_ps = {run['largest_step_ps']:g}")
+    print(f"max_step_ps = {run['largest_window_step_ps']:g}")
+    print(f"expected_cycles = {stop_after}")
     if mode == "settle":
-        probes = ["v(ckr)", "v(start)", "v(ckvd2_s)", "v(ckvd2)"]
-        deck, includes = settle_deck(fitted, benches, t_fref, stop_ns, supply, probes)
+        result = figures.settle_result(rows, step_cycles, FREF_HZ, count_right,
+                                       run["lock_end_v"] > 0.5 * float(os.environ["SIGNOFF_VDD"]),
+                                       FREQUENCY_LIMIT_KHZ)
+        print(f"locked = {result['locked']}")
+        print(f"residual_steps = {result['residual_steps']:.3f}")
+        print(f"freq_error_khz = {abs(result['frequency_khz']):.2f}")
+        print(f"codes_spanned = {result['codes_spanned']}")
+        if result["lock_cycle"] is not None:
+            print(f"lock_time_us = {result['lock_cycle'] / FREF_HZ * 1e6 + T_FREF_NS / 1e3:.3f}")
     else:
-        probes = ["v(ckr)", "v(xtop.start)", "v(xtop.ckvd2_s)", "v(xtop.ckvd2)"]
-        deck, includes = transistor_deck(fitted, t_fref, stop_ns, supply, probes)
-    say(f"{mode}: placing the reference, {stop_ns:.0f} ns")
-    _, cpu = simulate(folder, deck, includes, presets, DCO_OSDI if mode == "settle" else None,
-                      f"haisnap {mode} run, reference placement")
-    waves = figures.read_waveforms((folder / "edges.txt").read_text())
-    times = waves[list(waves)[0]]
-    half = supply / 2
-    ckr, start, stop, ckvd2 = (figures.rising_crossings(times, waves[probe], half) for probe in probes)
-    release = figures.rising_crossings(times, waves["v(rst_n)"], half)
-    if len(release) != 1:
-        raise RunError(f"reset released {len(release)} times in the placement run")
-    interval, ckr_time = figures.acquisition_interval(ckr, start, stop, release[0], ACQUIRE_CKR)
-    ckr_edges = sum(1 for time in ckr if time <= ckr_time)
-    periods = [later - earlier for earlier, later in zip(ckvd2, ckvd2[1:]) if later < ckr_time]
-    if len(periods) < 20:
-        raise RunError("too few CKVD2 edges to measure the DCO frequency")
-    period = sum(periods[-20:]) / 20
-    shift = figures.wrap(interval - target_ps * 1e-12, fitted["period_v"])
-    return {"t_fref": t_fref + shift * 1e9, "interval_ps": interval * 1e12, "ckr_edges": ckr_edges,
-            "ckr_time": ckr_time + shift, "f_dco_measured": 2 / period, "cpu": cpu}
+        result = figures.transistor_result(rows[acquired:], step_cycles, LATE_STEPS, TRANSISTOR_CYCLES)
+        frequency_khz = 2 * run["start_ckvd2_mhz"] * 1e3 - fitted["f_dco"] / 1e3
+        started = abs(frequency_khz) <= START_LIMIT_KHZ
+        print(f"start_freq_error_khz = {abs(frequency_khz):.2f}")
+        print(f"locked = {int(result['locked'] and started and count_right)}")
+        print(f"count_errors = {result['count_errors']}")
+        print(f"first_phe_steps = {result['first_phe_steps']:.2f}")
+        print(f"error_falls = {result['error_falls']}")
+        power = figures.read_figures(log, ["analog_power_mw"])["analog_power_mw"]
+        print(f"power_mw = {power:.3f}")
 
 
 def main(argv=None):
@@ -359,7 +278,12 @@ def main(argv=None):
     parser.add_argument("mode", choices=["settle", "transistor"])
     parser.add_argument("--loop", choices=["closed", "open"], default="closed",
                         help="open holds the P and I paths (loop_on = 0)")
-    parser.add_argument("--slice-ns", type=float, default=0.0, help="run only this long, to time the run (0: the whole run)")
+    parser.add_argument("--slice-ns", type=float, default=0.0,
+                        help="run only this long and print the CPU time (0: the whole run)")
+    parser.add_argument("--max-step-ps", type=float, default=8.0,
+                        help="maximum step of the run and of the benches that fit it")
+    parser.add_argument("--cycles-after-acquisition", type=int, default=0,
+                        help="stop this many reference cycles after acquisition (0: the whole run)")
     args = parser.parse_args(argv)
 
     env = environment()
@@ -368,76 +292,39 @@ def main(argv=None):
     for needed in [COSIM_LIB] + ([DCO_OSDI] if args.mode == "settle" else []):
         if not needed.is_file():
             raise RunError(f"{needed} is missing; run make build first")
+    cpu_before = children_cpu()
 
-    # Run the block benches this corner needs
+    # Fit this corner's presets from its block benches
     names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["dco", "dtc", "tdc"]
-    benches = run_benches(names, env, work / "benches")
-    fitted = fit(benches)
-    presets = dict(fitted["presets"])
-    step_ps = fitted["step"] * 1e12
-    codes = fitted["codes"]
-    say(f"lock codes coarse {codes['coarse']} medium {codes['medium']} fine_i {codes['fine_i']:.2f}; "
-        f"K {presets['dtc_k']} R {presets['dtc_r']} tdc_gain {presets['tdc_gain']}")
+    benches = run_benches(names, env, work / "benches", args.max_step_ps)
+    fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps)
+    presets = fitted["presets"]
+    say(f"lock codes coarse {fitted['params']['coarse']} medium {fitted['params']['medium']} "
+        f"fine_i {fitted['fine_i']}; K {presets['dtc_k']} R {presets['dtc_r']} "
+        f"tdc_gain {presets['tdc_gain']}; fine_i preset {presets['fine_i_init']}")
 
-    # Start off lock: fine_i 3 codes high (DCO slow) and the reference 20 ps ahead,
-    # or, for the transistor run, lock codes and the DCO 2.5 TDC steps late
+    # Run the deck
     if args.mode == "settle":
-        presets["fine_i_init"] = round(codes["fine_i"]) + PRESET_OFFSET
-        target_ps = fitted["lock_ps"] + SETTLE_LEAD_PS
+        t_stop = SETTLE_NS * 1e-9
     else:
-        target_ps = fitted["lock_ps"] + LATE_STEPS * step_ps
-    if args.loop == "open":
-        presets["loop_on"] = 0
-    placement = place_reference(args.mode, fitted, benches, presets, target_ps, work / args.mode / "place", supply)
-    say(f"placement: START to snapped edge {placement['interval_ps']:.1f} ps, FREF moved to "
-        f"{placement['t_fref']:.4f} ns, acquisition on CKR edge {placement['ckr_edges']}")
-
-    # Run the loop
-    if args.mode == "settle":
-        stop_ns = SETTLE_NS
-        judged_from_ns = RESET_NS
-    else:
-        stop_ns = placement["ckr_time"] * 1e9 + TRANSISTOR_CYCLES / FREF_HZ * 1e9 + 2.0
-        judged_from_ns = placement["ckr_time"] * 1e9
+        t_stop = T_FREF_NS * 1e-9 + (ACQUIRE_EDGE + TRANSISTOR_CYCLES - 1) / FREF_HZ + CKR_FALL_NS * 1e-9
+    if args.cycles_after_acquisition:
+        t_stop = T_FREF_NS * 1e-9 + (ACQUIRE_EDGE + args.cycles_after_acquisition) / FREF_HZ + CKR_FALL_NS * 1e-9
     if args.slice_ns:
-        stop_ns = args.slice_ns
-    if args.mode == "settle":
-        deck, includes = settle_deck(fitted, benches, placement["t_fref"], stop_ns, supply, [], judged_from_ns)
-    else:
-        deck, includes = transistor_deck(fitted, placement["t_fref"], stop_ns, supply, [], judged_from_ns)
-    say(f"{args.mode}: {stop_ns:.0f} ns")
-    log, cpu = simulate(work / args.mode / "run", deck, includes, presets,
-                        DCO_OSDI if args.mode == "settle" else None, f"haisnap {args.mode} run")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"placement_cpu_s = {placement['cpu']:.1f}")
+        t_stop = args.slice_ns * 1e-9
+    folder = work / args.mode
+    write_inputs(folder, fitted, t_stop, supply)
+    say(f"{args.mode} run to {t_stop * 1e9:.0f} ns")
+    log = run_ngspice(folder, deck_text(BENCHES / f"{args.mode}.sp", env),
+                      DCO_OSDI if args.mode == "settle" else None)
+    print(f"cpu_s = {children_cpu() - cpu_before:.1f}")
     if args.slice_ns:
-        print(f"slice_ns = {stop_ns:.0f}")
         return 0
 
-    # Judge the cycles from the trace
-    rows = figures.read_cycle_log((work / args.mode / "run" / "loop_trace.txt").read_text())
-    step_cycles = presets["tdc_gain"] / 65536.0
-    acquired = placement["ckr_edges"] - 1
-    first = rows[acquired]
-    print(f"first_phe_ps = {first['phe'] * fitted['period_v'] * 1e12:.2f}")
-    print(f"first_code = {first['code']}")
-    print(f"freq_error_khz = {(placement['f_dco_measured'] - fitted['f_dco']) / 1e3:.1f}")
-    print(f"max_step_ps = {MAX_STEP_PS}")
-    if args.mode == "settle":
-        result = figures.settle_result(rows, step_cycles)
-        print(f"locked = {result['locked']}")
-        print(f"residual_steps = {result['residual_steps']:.3f}")
-        print(f"cycles = {len(rows)}")
-        if result["lock_cycle"] is not None:
-            lock_us = (placement["t_fref"] * 1e-9 + result["lock_cycle"] / FREF_HZ) * 1e6
-            print(f"lock_time_us = {lock_us:.3f}")
-    else:
-        result = figures.transistor_result(rows[acquired:], step_cycles, TRANSISTOR_CYCLES)
-        current = figures.read_figures(log, ["supply_current_a"])["supply_current_a"]
-        print(f"locked = {result['locked']}")
-        print(f"count_errors = {result['count_errors']}")
-        print(f"correction_sign_right = {result['correction_sign_right']}")
-        print(f"power_mw = {-current * supply * 1e3:.3f}")
+    # Judge the cycles
+    rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
+    figures.read_intervals((folder / "intervals.txt").read_text())
+    judge(args.mode, fitted, log, rows, t_stop)
     return 0
 
 

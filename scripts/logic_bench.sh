@@ -27,7 +27,20 @@ run tb_phase_detector phase_detector_failures
 run tb_dtc_hold dtc_hold_failures
 run tb_watchdog watchdog_failures
 run tb_closed_loop closed_loop_failures
+run tb_loop_response loop_response_failures
 run tb_reset reset_failures
+
+# Print the bandwidth and peaking at each loop gain
+for gain in 0.6 1.0 1.4; do
+  line=$(grep -E "^loop gain $gain: bandwidth [0-9.]+ kHz, peaking -?[0-9.]+ dB$" "$out/tb_loop_response.log" || true)
+  if [ -z "$line" ]; then
+    echo "logic_bench: error: no response figures at loop gain $gain" >&2
+    exit 1
+  fi
+  tag=g${gain/./}
+  echo "response_bandwidth_khz_$tag = $(echo "$line" | awk '{print $5}')"
+  echo "response_peaking_db_$tag = $(echo "$line" | awk '{print $8}')"
+done
 
 # Print the unknown outputs after reset
 unknowns=$(grep -E "^reset_unknowns = [0-9]+$" "$out/tb_reset.log" | awk '{print $3}')

@@ -15,6 +15,9 @@ $(LOOP_COSIM_LIB): sim/loop_cosim.sv sim/build_cosim.sh $(LOOP_RTL)
 loop-behavioural: $(BEHAVIOURAL_OSDI) $(LOOP_COSIM_LIB)
 	sim/run_loop.sh tt build/loop_behavioural/tt
 
-# The open loop (P and I gains at zero) must not lock.
+# Fail unless the open loop (P and I gains at zero) gives locked = 0
 loop-behavioural-open: $(BEHAVIOURAL_OSDI) $(LOOP_COSIM_LIB)
-	sim/run_loop.sh tt build/loop_behavioural/tt_open loop_on=0 p_gain=0 i_gain=0
+	@mkdir -p build/loop_behavioural
+	sim/run_loop.sh tt build/loop_behavioural/tt_open loop_on=0 p_gain=0 i_gain=0 | tee build/loop_behavioural/open.log
+	@grep -q "^locked = 0$$" build/loop_behavioural/open.log \
+	  || { echo "loop-behavioural-open: error: the open loop did not give locked = 0"; exit 1; }

@@ -37,7 +37,7 @@ printf 'set sourcepath = ( %s/shim $sourcepath )\nset num_threads=1\n' "$out" > 
 echo "build_cosim: building $out/loop_cosim.so"
 cd "$out"
 rm -rf _obj_dir .so loop_cosim.so
-ngspice vlnggen -- --build-jobs 1 -Wno-fatal --top-module loop_cosim \
+ngspice vlnggen -- --build-jobs 1 -Wno-fatal --x-initial-edge --top-module loop_cosim \
     -y "$root/rtl" +libext+.sv "$root/sim/loop_cosim.sv" > vlnggen.log 2>&1 || true
 if [ ! -f .so ]; then
     tail -n 30 vlnggen.log >&2

@@ -3,7 +3,9 @@
 `timescale 1ns/1fs
 
 module haisnap_bench #(
-  parameter bit DITHER = 1'b1
+  parameter bit          DITHER      = 1'b1,
+  parameter logic [15:0] DITHER_SEED = 16'hACE1,
+  parameter real         KV_GHZ      = 9.6e-6
 ) (
   input  logic        rst_n,
   input  logic [23:0] fcw,
@@ -28,9 +30,9 @@ module haisnap_bench #(
   logic        lock;
   logic signed [15:0] phe;
 
-  haisnap_loop #(.DITHER(DITHER)) dut (.*);
+  haisnap_loop #(.DITHER(DITHER), .DITHER_SEED(DITHER_SEED)) dut (.*);
 
-  haisnap_phase_model model (
+  haisnap_phase_model #(.KV_GHZ(KV_GHZ)) model (
     .fref     (fref),
     .ckr      (ckr),
     .tdc_q    (tdc_q),
@@ -41,9 +43,11 @@ module haisnap_bench #(
     .fine_p   (fine_p)
   );
 
-  // Record PHE (TDC codes), lock and the DCO phase after every CKR edge from acquisition on
-  real phe_codes [0:1023];
-  bit  lock_log  [0:1023];
+  // Record PHE and the dither (TDC codes), the TDC code and lock after every CKR edge from acquisition on
+  real phe_codes  [0:1023];
+  real dither_log [0:1023];
+  int  code_log   [0:1023];
+  bit  lock_log   [0:1023];
   int  samples = 0;
 
   function automatic real in_codes(input logic signed [15:0] value);
@@ -53,8 +57,10 @@ module haisnap_bench #(
   always @(posedge ckr) begin
     #0.5;
     if (dut.acquired && samples < 1024) begin
-      phe_codes[samples] = in_codes(phe);
-      lock_log[samples]  = lock;
+      phe_codes[samples]  = in_codes(phe);
+      dither_log[samples] = real'(dut.dither) / real'(tdc_gain);
+      code_log[samples]   = $countones(tdc_q);
+      lock_log[samples]   = lock;
       samples++;
     end
   end
@@ -80,6 +86,47 @@ module haisnap_bench #(
     real sum = 0.0;
     for (int i = first; i <= last; i++) sum += (phe_codes[i] - centre) ** 2;
     return $sqrt(sum / real'(last - first + 1));
+  endfunction
+
+  // DCO frequency error at the DCO (kHz) from the least-squares slope of PHE
+  // A rising PHE is a late, slow DCO, so the error is negative.
+  function automatic real frequency_khz(input int first, input int last, input real fref_ghz);
+    real centre = real'(first + last) / 2.0;
+    real level  = mean(first, last);
+    real num = 0.0;
+    real den = 0.0;
+    for (int i = first; i <= last; i++) begin
+      num += (real'(i) - centre) * (phe_codes[i] - level);
+      den += (real'(i) - centre) ** 2;
+    end
+    return -num / den * (real'(tdc_gain) / 65536.0) * fref_ghz * 2.0e6;
+  endfunction
+
+  // Spread of the dither and span of the TDC codes over a span of samples
+  function automatic real dither_spread(input int first, input int last);
+    real centre = 0.0;
+    real sum = 0.0;
+    for (int i = first; i <= last; i++) centre += dither_log[i];
+    centre = centre / real'(last - first + 1);
+    for (int i = first; i <= last; i++) sum += (dither_log[i] - centre) ** 2;
+    return $sqrt(sum / real'(last - first + 1));
+  endfunction
+
+  function automatic int code_span(input int first, input int last);
+    int low  = 8;
+    int high = 0;
+    for (int i = first; i <= last; i++) begin
+      if (code_log[i] < low)  low  = code_log[i];
+      if (code_log[i] > high) high = code_log[i];
+    end
+    return high - low + 1;
+  endfunction
+
+  // First sample from which lock stays high to the given one, -1 if none
+  function automatic int lock_start(input int last);
+    int first = -1;
+    for (int i = last; i >= 0 && lock_log[i]; i--) first = i;
+    return first;
   endfunction
 
   // Amplitude of one DFT bin over 96 samples, in codes

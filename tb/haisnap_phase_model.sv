@@ -5,7 +5,7 @@
 module haisnap_phase_model #(
   parameter real  FREF_GHZ     = 0.048,
   parameter real  TDC_STEP_NS  = 0.009,
-  parameter real  KV_GHZ       = 10.0e-6,   // CKVD2 shift for one fine code
+  parameter real  KV_GHZ       = 9.6e-6,    // CKVD2 shift for one fine code
   parameter int   COUNT_OFFSET = 37
 ) (
   output logic        fref,
@@ -27,12 +27,19 @@ module haisnap_phase_model #(
   bit  ckr_enable   = 1'b1;
   bit  align_next   = 1'b0;     // set the next residue to residue_ns
   real residue_ns   = 0.0495;
+  real ref_delay_ns = 0.0;      // fixed FREF delay, at least the modulation amplitude
+  real pm_amplitude_ns = 0.0;   // sinusoidal FREF phase modulation, off at 0
+  real pm_cycles    = 0.0;      // its period in reference cycles
+  int  pm_start     = 0;        // its first reference cycle
 
   // Observations, read by the testbench
   int  cycle        = 0;
   int  code         = 0;
   real residue      = 0.0;      // snapped edge minus FREF_DLY, ns
   int  bad_dtc_code = 0;
+  real ref_shift_ns = 0.0;      // this cycle's FREF shift, delay excluded
+  real dco_phase    = 0.0;      // DCO phase at this cycle's unshifted FREF edge
+  event sampled;
 
   // DCO phase in CKVD2 cycles, linear between code changes
   real phase_base   = 0.0;
@@ -80,7 +87,7 @@ module haisnap_phase_model #(
   endfunction
 
   initial begin
-    real t_ref, delay_ns, phase_dly, period;
+    real t_nominal, t_ref, delay_ns, phase_dly, period;
     longint edge_index;
     int n;
 
@@ -92,6 +99,17 @@ module haisnap_phase_model #(
     retune();
 
     forever begin
+      // Sample the DCO on the unshifted grid, then shift FREF
+      // No code moves between the last CKR edge and this instant, so the
+      // phase is exact.
+      t_nominal    = $realtime;
+      dco_phase    = phase_at(t_nominal);
+      ref_shift_ns = 0.0;
+      if (pm_amplitude_ns != 0.0 && cycle >= pm_start)
+        ref_shift_ns = pm_amplitude_ns * $sin(2.0 * 3.14159265358979 * real'(cycle - pm_start) / pm_cycles);
+      -> sampled;
+      #(ref_delay_ns + ref_shift_ns);
+
       // Rise FREF and delay it in the DTC
       t_ref = $realtime;
       fref  = 1'b1;
@@ -130,7 +148,7 @@ module haisnap_phase_model #(
       // Fall FREF at half the reference period
       #(0.5 / FREF_GHZ - ($realtime - t_ref));
       fref = 1'b0;
-      #(1.0 / FREF_GHZ - ($realtime - t_ref));
+      #(1.0 / FREF_GHZ - ($realtime - t_nominal));
       cycle++;
     end
   end

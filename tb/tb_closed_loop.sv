@@ -1,110 +1,194 @@
-// Closed-loop test with the phase model
+// Closed-loop settling test with the phase model
 
 `timescale 1ns/1fs
 
 module tb_closed_loop;
 
-  localparam logic [23:0] FCW      = 24'(25 * 524288 + 10923);
-  localparam real         TV_NS    = 1.0 / 1.2010;
-  localparam real         STEP_NS  = 0.009;
-  localparam logic [15:0] TDC_GAIN = 16'(int'(STEP_NS / TV_NS * 65536.0 + 0.5));
-  localparam real         LOCK_NS  = 5.5 * STEP_NS;
-  localparam real         LEAD_NS  = 0.020;     // DCO early (PHE < 0) or late
-  localparam real         OFFSET   = 30.0e-6;    // 60 kHz at the DCO, in GHz at CKVD2
-  localparam int          CYCLES   = 72;
-  localparam int          JUDGED   = 32;
+  localparam logic [23:0] FCW       = 24'(25 * 524288 + 10923);
+  localparam real         FREF_GHZ  = 0.048;
+  localparam real         TV_NS     = 1.0 / 1.2010;
+  localparam real         STEP_NS   = 0.009;
+  localparam logic [15:0] TDC_GAIN  = 16'(int'(STEP_NS / TV_NS * 65536.0 + 0.5));
+  localparam real         LOCK_NS   = 5.5 * STEP_NS;
+  localparam real         LEAD_NS   = 0.020;      // DCO early (PHE < 0) or late
+  localparam int          OFF_CODES = 3;          // fine_i preset off the lock code
+  localparam real         KV_GHZ    = 9.6e-6;     // nominal fine step at CKVD2
+  localparam int          CYCLES    = 72;         // the 1.5 us settling run
+  localparam int          JUDGED    = 32;
+  localparam real         LIMIT_KHZ = 20.0;
+  localparam int          RECORD    = 200;        // open loop and lock figures run on
+
+  // Loop gains 0.6, 1.0 and 1.4, four dither seeds, four starts
+  localparam int          GAINS  = 3;
+  localparam int          SEEDS  = 4;
+  localparam int          STARTS = 4;
+  localparam int          CASES  = GAINS * SEEDS * STARTS;
+  localparam logic [63:0] SEED_LIST = {16'hE25B, 16'h7A3C, 16'h1D0F, 16'hACE1};
 
   logic rst_n;
 
-  int passed = 0;
-  int failed = 0;
+  int passed   = 0;
+  int failed   = 0;
+  int finished = 0;
+  string misses [$];
 
-  // Kp = 384 {1, 8}, Ki = 8 {0, 3}
-  `define BENCH(NAME, LOOP) \
-    haisnap_bench NAME ( \
-      .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(LOOP), \
-      .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5), \
-      .fine_i_init(7'd64) \
+  // Figures of every closed case, filled when its run ends
+  real   worst    [CASES];
+  real   drift    [CASES];
+  bit    flag     [CASES];
+  int    lock_at  [CASES];
+  int    fine_end [CASES];
+  real   spread   [CASES];
+  int    span     [CASES];
+  string label    [CASES];
+
+  function automatic string start_name(input int start);
+    return {start / 2 == 0 ? "late " : "early", start % 2 == 0 ? " fast" : " slow"};
+  endfunction
+
+  // Closed cases: start fine_i 3 codes off and the DCO 20 ps off the lock point
+  for (genvar g = 0; g < GAINS; g++) begin : gain
+    for (genvar d = 0; d < SEEDS; d++) begin : seed
+      for (genvar k = 0; k < STARTS; k++) begin : start
+        localparam int  INDEX = (g * SEEDS + d) * STARTS + k;
+        localparam real SCALE = 0.6 + 0.4 * g;
+        localparam int  SHIFT = (k % 2 == 0) ? OFF_CODES : -OFF_CODES;
+        localparam real LEAD  = (k / 2 == 0) ? LEAD_NS : -LEAD_NS;
+
+        haisnap_bench #(.DITHER_SEED(SEED_LIST[16 * d +: 16]), .KV_GHZ(KV_GHZ * SCALE)) bench (
+          .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
+          .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+          .fine_i_init(7'd64)
+        );
+
+        // Place the lock code so that fine_i 64 is fast (SHIFT > 0) or slow
+        initial begin
+          label[INDEX] = $sformatf("gain %.1f seed %h %s", SCALE, SEED_LIST[16 * d +: 16], start_name(k));
+          bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
+          bench.model.fine_i_ref = 64 + SHIFT;
+          wait (rst_n === 1'b0);
+          bench.align_acquisition(LOCK_NS + LEAD);
+          bench.wait_samples(RECORD);
+          worst[INDEX]    = bench.peak(CYCLES - JUDGED, CYCLES - 1);
+          drift[INDEX]    = bench.frequency_khz(CYCLES - JUDGED, CYCLES - 1, FREF_GHZ);
+          flag[INDEX]     = bench.lock_log[CYCLES - 1];
+          lock_at[INDEX]  = bench.lock_start(CYCLES - 1);
+          fine_end[INDEX] = bench.fine_i;
+          spread[INDEX]   = bench.dither_spread(CYCLES, RECORD - 1);
+          span[INDEX]     = bench.code_span(CYCLES, RECORD - 1);
+          finished++;
+        end
+      end
+    end
+  end
+
+  // Open cases: P and I held, fine_i 3 codes off, never locked
+  int open_locks [STARTS];
+  int open_first [STARTS];
+
+  for (genvar k = 0; k < STARTS; k++) begin : open
+    localparam int  SHIFT = (k % 2 == 0) ? OFF_CODES : -OFF_CODES;
+    localparam real LEAD  = (k / 2 == 0) ? LEAD_NS : -LEAD_NS;
+
+    haisnap_bench bench (
+      .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
+      .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+      .fine_i_init(7'd64)
     );
 
-  // Every sign of the start error, closed, and the DCO-early starts open
-  `BENCH(early_fast, 1'b1)
-  `BENCH(early_slow, 1'b1)
-  `BENCH(late_fast,  1'b1)
-  `BENCH(late_slow,  1'b1)
-  `BENCH(open_fast,  1'b0)
-  `BENCH(open_slow,  1'b0)
+    initial begin
+      bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
+      bench.model.fine_i_ref = 64 + SHIFT;
+      wait (rst_n === 1'b0);
+      bench.align_acquisition(LOCK_NS + LEAD);
+      bench.wait_samples(RECORD);
+      open_locks[k] = 0;
+      open_first[k] = -1;
+      for (int i = RECORD - 1; i >= 0; i--)
+        if (bench.lock_log[i]) begin
+          open_locks[k]++;
+          open_first[k] = i;
+        end
+      finished++;
+    end
+  end
+
+  // Dither off at nominal gain, kept to show the limit cycle
+  haisnap_bench #(.DITHER(1'b0)) plain (
+    .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
+    .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
+    .fine_i_init(7'd64)
+  );
+
+  initial begin
+    plain.model.set_dco(real'(FCW) / 524288.0, 0.0);
+    plain.model.fine_i_ref = 64 + OFF_CODES;
+    wait (rst_n === 1'b0);
+    plain.align_acquisition(LOCK_NS + LEAD_NS);
+    plain.wait_samples(RECORD);
+    finished++;
+  end
 
   task automatic check(input string name, input bit ok, input string detail);
     if (ok) passed++;
-    else    failed++;
-    $display("%s  %-40s %s", ok ? "pass" : "FAIL", name, detail);
+    else begin
+      failed++;
+      misses.push_back(name);
+    end
+    $display("%s  %-44s %s", ok ? "pass" : "FAIL", name, detail);
   endtask
 
-  // Locked: lock set at the end and |PHE| within one code over the last cycles
-  `define VERDICT(NAME, EXPECT) \
-    begin \
-      real worst; \
-      bit  flag; \
-      bit  locked; \
-      worst  = NAME.peak(CYCLES - JUDGED, CYCLES - 1); \
-      flag   = NAME.lock_log[CYCLES - 1]; \
-      locked = flag && worst <= 1.0; \
-      check({`"NAME`", EXPECT ? " locks" : " stays unlocked"}, locked == EXPECT, \
-            $sformatf("lock %0d, peak |PHE| %.2f codes over the last %0d, fine_i %0d", \
-                      flag, worst, JUDGED, NAME.fine_i)); \
-    end
-
-  // Print one bench's PHE trace, eight cycles a line
-  `define TRACE(NAME) \
-    begin \
-      string line; \
-      $display("%s PHE (codes) and lock by cycle:", `"NAME`"); \
-      for (int i = 0; i < CYCLES; i += 8) begin \
-        line = $sformatf("  %2d:", i); \
-        for (int j = i; j < i + 8; j++) \
-          line = {line, $sformatf(" %6.2f%s", NAME.phe_codes[j], NAME.lock_log[j] ? "L" : " ")}; \
-        $display("%s", line); \
-      end \
-    end
-
-  `define START(NAME, SIGN_OFFSET, SIGN_LEAD) \
-    begin \
-      NAME.model.set_dco(real'(FCW) / 524288.0, SIGN_OFFSET * OFFSET); \
-      NAME.align_acquisition(LOCK_NS + SIGN_LEAD * LEAD_NS); \
-    end
-
   initial begin
-    $display("closed-loop test, DCO 60 kHz off, 20 ps off the lock point, %0d cycles", CYCLES);
-    $display("Kp 384, Ki 8; fast and slow are the DCO's offset, early and late its start phase");
+    int    index;
+    string detail;
 
-    // Reset and start every bench off frequency and off the lock point
+    $display("closed-loop test: Kp 256, Ki 3, staged acquisition, %0d cycles judged on the last %0d",
+             CYCLES, JUDGED);
+    $display("starts fine_i %0d codes off (fast or slow DCO) and %.0f ps off (late or early DCO)",
+             OFF_CODES, LEAD_NS * 1000.0);
+    $display("%0d closed cases (loop gain 0.6, 1.0, 1.4 by %0d seeds by %0d starts), %0d open, 1 without dither",
+             CASES, SEEDS, STARTS, STARTS);
+
+    // Reset every bench, then run them together
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
-    fork
-      `START(early_fast,  1.0, -1.0)
-      `START(early_slow, -1.0, -1.0)
-      `START(late_fast,   1.0,  1.0)
-      `START(late_slow,  -1.0,  1.0)
-      `START(open_fast,   1.0, -1.0)
-      `START(open_slow,  -1.0, -1.0)
-    join
+    $display("running %0d cycles from acquisition", RECORD);
+    wait (finished == CASES + STARTS + 1);
+    #1;
 
-    $display("running %0d cycles from acquisition", CYCLES);
-    early_fast.wait_samples(CYCLES);
+    // Judge the settling as the settling run does
+    $display("settling: lock at the end, |PHE| <= 1 code and |f error| <= %.0f kHz over cycles %0d to %0d",
+             LIMIT_KHZ, CYCLES - JUDGED, CYCLES - 1);
+    for (int i = 0; i < CASES; i++)
+      check({label[i], " settles"},
+            flag[i] && worst[i] <= 1.0 && (drift[i] <= LIMIT_KHZ && drift[i] >= -LIMIT_KHZ),
+            $sformatf("lock %0d from %0d, peak %.2f codes, %6.1f kHz, fine_i %0d",
+                      flag[i], lock_at[i], worst[i], drift[i], fine_end[i]));
 
-    `TRACE(early_fast)
-    `TRACE(early_slow)
-    `TRACE(late_fast)
-    `TRACE(late_slow)
-    `VERDICT(early_fast, 1'b1)
-    `VERDICT(early_slow, 1'b1)
-    `VERDICT(late_fast,  1'b1)
-    `VERDICT(late_slow,  1'b1)
-    `VERDICT(open_fast,  1'b0)
-    `VERDICT(open_slow,  1'b0)
+    // Open loop must never read as locked
+    for (int k = 0; k < STARTS; k++) begin
+      if (open_first[k] < 0) detail = $sformatf("no lock in %0d cycles", RECORD);
+      else detail = $sformatf("%0d of %0d cycles locked from %0d", open_locks[k], RECORD, open_first[k]);
+      check({"open ", start_name(k), " never locks"}, open_locks[k] == 0, detail);
+    end
 
+    // Dither keeps the TDC a linear quantiser in lock
+    for (int k = 0; k < STARTS; k++) begin
+      index = (1 * SEEDS + 0) * STARTS + k;
+      check({label[index], " dither >= 0.2 code rms"}, spread[index] >= 0.2,
+            $sformatf("%.3f codes rms over cycles %0d to %0d", spread[index], CYCLES, RECORD - 1));
+      check({label[index], " TDC spans >= 2 codes"}, span[index] >= 2,
+            $sformatf("%0d codes", span[index]));
+    end
+    $display("list  dither off, limit-cycle case: dither %.3f code rms, TDC spans %0d code(s), PHE %.3f code rms, lock %0d",
+             plain.dither_spread(CYCLES, RECORD - 1), plain.code_span(CYCLES, RECORD - 1),
+             plain.deviation(CYCLES, RECORD - 1), plain.lock_log[RECORD - 1]);
+
+    if (misses.size() != 0) begin
+      $display("listed misses:");
+      foreach (misses[i]) $display("  %s", misses[i]);
+    end
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);
     $finish;

@@ -17,20 +17,20 @@ module tb_phase_detector;
   int failed = 0;
 
   haisnap_bench #(.DITHER(1'b1)) bench_on (
-    .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
+    .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
     .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );
 
   haisnap_bench #(.DITHER(1'b0)) bench_off (
-    .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
+    .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
     .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );
 
   // A cell of 42.23 fine LSBs, as the DTC bench gives, with R = 42.25 in Q7.4
   haisnap_bench #(.DITHER(1'b1)) bench_cell (
-    .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b0),
+    .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
     .dtc_k(10'd480), .dtc_r(11'd676), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );

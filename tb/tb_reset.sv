@@ -86,8 +86,8 @@ module tb_reset;
     // Drive the inputs and release reset
     #8;
     fcw         = 24'(25 * 524288 + 10923);
-    p_gain      = 5'b11000;
-    i_gain      = 5'b00011;
+    p_gain      = 5'b01000;
+    i_gain      = 5'b10001;
     loop_on     = 1'b1;
     dtc_k       = 10'd480;
     dtc_r       = 11'd560;

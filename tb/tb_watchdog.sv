@@ -15,7 +15,7 @@ module tb_watchdog;
   int failed = 0;
 
   haisnap_bench bench (
-    .rst_n, .fcw(FCW), .p_gain(5'b11000), .i_gain(5'b00011), .loop_on(1'b1),
+    .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
     .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
     .fine_i_init(7'd64)
   );

@@ -60,11 +60,18 @@ class CycleLog(unittest.TestCase):
             figures.read_cycle_log("# header only\n")
 
 
+FREF = 48e6
+
+
+def settle(rows, count_right=True, pin_high=True):
+    return figures.settle_result(rows, STEP, FREF, count_right, pin_high, 20.0)
+
+
 class SettleResult(unittest.TestCase):
-    def test_locked_ramp(self):
+    def test_locked_decay(self):
         phes = [2 * STEP * math.exp(-k / 8) for k in range(72)]
         rows = figures.read_cycle_log(cycle_log(phes, [0] * 20 + [1] * 52))
-        result = figures.settle_result(rows, STEP)
+        result = settle(rows)
         self.assertEqual(result["locked"], 1)
         self.assertEqual(result["lock_cycle"], 20)
 
@@ -73,118 +80,129 @@ class SettleResult(unittest.TestCase):
         for place in (40, 71):
             phes = [0.0] * 72
             phes[place] = 1.5 * STEP
-            rows = figures.read_cycle_log(cycle_log(phes, [1] * 72))
-            self.assertEqual(figures.settle_result(rows, STEP)["locked"], 0)
+            self.assertEqual(settle(figures.read_cycle_log(cycle_log(phes, [1] * 72)))["locked"], 0)
 
     def test_negative_error_counts(self):
         phes = [0.0] * 72
         phes[60] = -1.2 * STEP
-        rows = figures.read_cycle_log(cycle_log(phes, [1] * 72))
-        self.assertEqual(figures.settle_result(rows, STEP)["locked"], 0)
+        self.assertEqual(settle(figures.read_cycle_log(cycle_log(phes, [1] * 72)))["locked"], 0)
 
-    def test_flag_low_at_end_is_not_locked(self):
+    def test_flag_or_pin_low_at_end_is_not_locked(self):
         rows = figures.read_cycle_log(cycle_log([0.0] * 72, [1] * 71 + [0]))
-        self.assertEqual(figures.settle_result(rows, STEP)["locked"], 0)
+        self.assertEqual(settle(rows)["locked"], 0)
+        rows = figures.read_cycle_log(cycle_log([0.0] * 72, [1] * 72))
+        self.assertEqual(settle(rows, pin_high=False)["locked"], 0)
+
+    def test_missing_cycles_are_not_locked(self):
+        rows = figures.read_cycle_log(cycle_log([0.0] * 72, [1] * 72))
+        self.assertEqual(settle(rows, count_right=False)["locked"], 0)
+
+    def test_drift_inside_one_step_is_not_locked(self):
+        # An open loop 40 kHz fast drifts 1.2 steps over the last 32 cycles,
+        # centred so that |PHE| stays within 0.6 step
+        drift = -40e3 / (2 * FREF)
+        phes = [drift * (k - 56) for k in range(72)]
+        result = settle(figures.read_cycle_log(cycle_log(phes, [1] * 72)))
+        self.assertEqual(result["locked"], 0)
+        self.assertAlmostEqual(result["frequency_khz"], 40.0, delta=0.01)
 
     def test_short_record_fails(self):
         rows = figures.read_cycle_log(cycle_log([0.0] * 20, [1] * 20))
         with self.assertRaises(figures.FigureError):
-            figures.settle_result(rows, STEP)
+            settle(rows)
+
+
+class FrequencyError(unittest.TestCase):
+    def test_known_slope_and_sign(self):
+        # A DCO 20 kHz slow falls behind by 20e3 / (2 f_ref) CKVD2 periods a cycle
+        late = 20e3 / (2 * FREF)
+        self.assertAlmostEqual(figures.frequency_error_khz([late * k for k in range(32)], FREF), -20.0)
+        self.assertAlmostEqual(figures.frequency_error_khz([-late * k for k in range(32)], FREF), 20.0)
+
+    def test_too_short_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.frequency_error_khz([0.1], FREF)
+
+
+def transistor(phes, fine_p):
+    rows = figures.read_cycle_log(cycle_log(phes, [0] * len(phes), fine_p))
+    return figures.transistor_result(rows, STEP, 2.5)
 
 
 class TransistorResult(unittest.TestCase):
     def test_late_dco_speeds_up(self):
-        phes = [2.5 * STEP] + [2.0 * STEP] * 9
-        rows = figures.read_cycle_log(cycle_log(phes, [0] * 10, [64] + [54] * 9))
-        result = figures.transistor_result(rows, STEP)
+        phes = [2.5 * STEP * 0.8 ** k for k in range(10)]
+        result = transistor(phes, [64] + [54] * 9)
         self.assertEqual(result["locked"], 1)
         self.assertEqual(result["correction_sign_right"], 1)
+        self.assertEqual(result["error_falls"], 1)
 
     def test_wrong_sign_fails(self):
-        phes = [2.5 * STEP] * 10
-        rows = figures.read_cycle_log(cycle_log(phes, [0] * 10, [64] + [74] * 9))
-        self.assertEqual(figures.transistor_result(rows, STEP)["locked"], 0)
-        phes = [-2.5 * STEP] * 10
-        rows = figures.read_cycle_log(cycle_log(phes, [0] * 10, [64] + [54] * 9))
-        self.assertEqual(figures.transistor_result(rows, STEP)["locked"], 0)
+        # A swapped TDC reads the planted lateness as early and diverges
+        phes = [-2.5 * STEP * 1.1 ** k for k in range(10)]
+        result = transistor(phes, [64] + [74] * 9)
+        self.assertEqual(result["locked"], 0)
+        self.assertEqual(result["error_falls"], 0)
+
+    def test_wrong_correction_fails(self):
+        phes = [2.5 * STEP * 0.8 ** k for k in range(10)]
+        self.assertEqual(transistor(phes, [64] + [74] * 9)["locked"], 0)
+
+    def test_error_that_stays_fails(self):
+        self.assertEqual(transistor([2.5 * STEP] * 10, [64] + [54] * 9)["locked"], 0)
+
+    def test_first_error_off_the_planted_fails(self):
+        phes = [4.0 * STEP * 0.8 ** k for k in range(10)]
+        self.assertEqual(transistor(phes, [64] + [54] * 9)["locked"], 0)
 
     def test_count_error_fails(self):
-        phes = [2.5 * STEP] * 10
-        phes[6] = 1.0 + 2.5 * STEP
-        rows = figures.read_cycle_log(cycle_log(phes, [0] * 10, [64] + [54] * 9))
-        result = figures.transistor_result(rows, STEP)
+        phes = [2.5 * STEP * 0.8 ** k for k in range(10)]
+        phes[6] += 1.0
+        result = transistor(phes, [64] + [54] * 9)
         self.assertEqual(result["count_errors"], 1)
         self.assertEqual(result["locked"], 0)
 
 
-class LockCodes(unittest.TestCase):
+def intervals_text(values):
+    return "* cycle start_s interval_s\n" + "".join(
+        f"{k} {k * 20.8e-9:.6e} {value:.6e}\n" for k, value in enumerate(values))
+
+
+class RunComparison(unittest.TestCase):
     def setUp(self):
-        self.dco = {"f_all_off_ghz": 2.72, "l_eff_nh": 4.0, "c_fine_i_lsb_af": 17.0,
-                    "c_fine_p_lsb_af": 17.0}
-        for bit in range(5):
-            self.dco[f"c_coarse{bit}_ff"] = 14.0 * 2 ** bit
-            self.dco[f"c_medium{bit}_ff"] = 1.3 * 2 ** bit
+        self.values = [50e-12 + 1e-12 * math.sin(k) for k in range(12)]
+        self.rows = figures.read_cycle_log(cycle_log([0.01 * math.sin(k) for k in range(12)], [0] * 12))
 
-    def test_codes_hit_target(self):
-        codes = figures.lock_codes(self.dco, 2.44e9)
-        frequency = figures.dco_frequency(self.dco, codes["coarse"], codes["medium"], codes["fine_i"], 64)
-        self.assertAlmostEqual(frequency / 2.44e9, 1.0, places=9)
-        self.assertTrue(30 <= codes["fine_i"] <= 97)
+    def test_offset_is_removed(self):
+        shifted = [value + 2e-12 for value in self.values]
+        result = figures.compare_runs((figures.read_intervals(intervals_text(self.values)), self.rows),
+                                      (figures.read_intervals(intervals_text(shifted)), self.rows),
+                                      STEP, 4, 9)
+        self.assertEqual(result["cycles"], 6)
+        self.assertAlmostEqual(result["offset_s"], 2e-12, delta=1e-18)
+        self.assertLess(result["interval_error_s"], 1e-17)
 
-    def test_frequency_falls_with_code(self):
-        low = figures.dco_frequency(self.dco, 3, 5, 64, 64)
-        high = figures.dco_frequency(self.dco, 3, 5, 64, 63)
-        self.assertGreater(high, low)
-        capacitance = 1 / ((2 * math.pi * low) ** 2 * 4e-9)
-        expected = low / 2 * 17e-18 / capacitance
-        self.assertAlmostEqual((high - low) / expected, 1.0, places=3)
+    def test_one_cycle_off_is_seen_in_either_order(self):
+        moved = list(self.values)
+        moved[7] += 0.5e-12
+        for pair in ((self.values, moved), (moved, self.values)):
+            result = figures.compare_runs(*[(figures.read_intervals(intervals_text(v)), self.rows)
+                                            for v in pair], STEP, 4, 9)
+            self.assertAlmostEqual(result["interval_error_s"], 0.5e-12 * 5 / 6, delta=1e-16)
 
-    def test_unreachable_fails(self):
+    def test_missing_cycles_fail(self):
         with self.assertRaises(figures.FigureError):
-            figures.lock_codes(self.dco, 3.5e9)
+            figures.compare_runs((figures.read_intervals(intervals_text(self.values[:8])), self.rows),
+                                 (figures.read_intervals(intervals_text(self.values)), self.rows),
+                                 STEP, 4, 9)
 
-
-class Waveforms(unittest.TestCase):
-    def test_reads_columns(self):
-        columns = figures.read_waveforms("time v(ckr)\n0 0\n1e-9 1.2\n")
-        self.assertEqual(columns["v(ckr)"], [0.0, 1.2])
-
-    def test_truncated_or_garbled_fails(self):
+    def test_garbled_intervals_fail(self):
         with self.assertRaises(figures.FigureError):
-            figures.read_waveforms("time v(ckr)\n0 0\n1e-9\n")
+            figures.read_intervals("1 2e-9\n")
         with self.assertRaises(figures.FigureError):
-            figures.read_waveforms("time v(ckr)\n0 0\n1e-9 x\n")
+            figures.read_intervals("1 2e-9 x\n")
         with self.assertRaises(figures.FigureError):
-            figures.read_waveforms("time v(ckr)\n")
-
-    def test_crossings_of_a_sine(self):
-        times = [index * 1e-12 for index in range(3501)]
-        values = [0.6 + 0.6 * math.sin(2 * math.pi * 1e9 * time) for time in times]
-        crossings = figures.rising_crossings(times, values, 0.6)
-        # Rising through the middle at 1, 2 and 3 ns (not at 0, where it starts on the level)
-        self.assertEqual(len(crossings), 3)
-        for expected, found in zip([1e-9, 2e-9, 3e-9], crossings):
-            self.assertAlmostEqual(found, expected, delta=1e-15)
-
-    def test_falling_edges_are_not_counted(self):
-        crossings = figures.rising_crossings([0, 1, 2, 3], [1.2, 0.0, 0.0, 1.2], 0.6)
-        self.assertEqual(crossings, [2.5])
-
-    def test_acquisition_interval(self):
-        ckr = [5e-9, 25e-9, 45e-9, 65e-9]
-        start = [1.0e-9, 21.0e-9, 41.0e-9, 61.0e-9]
-        stop = [1.05e-9, 21.06e-9, 41.07e-9, 61.08e-9]
-        interval, when = figures.acquisition_interval(ckr, start, stop, 10e-9, 2)
-        self.assertAlmostEqual(interval, 70e-12, delta=1e-18)
-        self.assertEqual(when, 45e-9)
-        with self.assertRaises(figures.FigureError):
-            figures.acquisition_interval(ckr, start, stop, 10e-9, 4)
-
-    def test_wrap(self):
-        self.assertAlmostEqual(figures.wrap(0.7, 1.0), -0.3)
-        self.assertAlmostEqual(figures.wrap(-0.7, 1.0), 0.3)
-        self.assertAlmostEqual(figures.wrap(0.2, 1.0), 0.2)
-        self.assertAlmostEqual(figures.wrap(2.2, 1.0), 0.2)
+            figures.read_intervals("* header only\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,62 @@
+Settling run CPU time
+=====================
+
+The settling run must take at most 60 minutes of CPU a corner, block benches
+included. Each attempt below was timed on a slice of the run at tt
+(``--slice-ns``), with four to six other simulations running on the same
+8-core machine, and projected to the whole 1.5 us run from its time points,
+its Newton iterations and its CPU time per iteration. About 1130 PSP devices
+sit in the DTC, snapshot, TDC and retimer, and each iteration costs 13 to
+14 ms of device evaluation.
+
+Attempt 1: step window
+----------------------
+
+The Verilog-A DCO bounds the step to 8 ps (the benches' step) from 0.3 ns
+before each FREF edge to 3 ns after it, and to 20 ps elsewhere, with the time
+points locked to its crossings. ``xtrtol`` is 7 and the solver is KLU.
+
+A 120 ns slice took 6978 time points (58 a ns), 30495 iterations (4.4 a point)
+and 13.3 ms an iteration: 3.4 s of CPU a simulated ns, about 5100 s for the
+run.
+
+Attempt 2: softer edges and a longer quiet step
+-----------------------------------------------
+
+Outside the window the stand-in DCO's output is a plain sine (tanh sharpness 1
+instead of 6), and the step bound is 40 ps without the crossing grid, because
+a crossing seen one step late there costs no accuracy. The window starts
+0.8 ns before FREF, to cover the reference placement's shift of up to half a
+CKVD2 period.
+
+A 130 ns slice with seven windows took 7898 time points (61 a ns), 34244
+iterations (4.3 a point) and 13.9 ms an iteration: 3.7 s a ns, about 5500 s.
+The time points per reference cycle did not fall (about 1250 against 1200).
+
+A study of the stand-ins alone, without the blocks on transistors, showed
+why. Outside the window the stand-in DCO takes 27 points a ns, the divider
+stand-in adds 20 and the counter stand-in 12. The divider's and counter's
+``dac_bridge`` ramps each set two breakpoints an edge, and after each
+breakpoint ngspice restarts at a tenth of the step and needs four to six
+points to grow back. A longer quiet step therefore buys nothing while the
+ramps are there.
+
+Attempt 3: window that follows the placement, no loads on the stand-in DCO
+--------------------------------------------------------------------------
+
+The window now moves with the reference when the deck places it, so it can
+start 0.3 ns before FREF. The radio and divider input capacitors on the
+stand-in DCO's output were removed, because its output follows the phase
+whatever the load and they only added time points.
+
+A 130 ns slice took 7726 time points, 33787 iterations and 12.8 ms an
+iteration: 3.3 s a ns, about 5000 s for the run with its benches.
+
+Result
+------
+
+Three attempts did not bring the settling run under 60 minutes of CPU. The
+floor is set by the stand-ins' ramp breakpoints outside the window, which
+no simulator setting removes, and by the device count of the blocks that the
+run must keep on transistors. The run takes longer than its budget, and CI
+stays under 100 minutes on 8 cores because the corners run side by side.

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# Closed-loop run accuracy against a 1 ps step
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import loop_figures as figures  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ACQUIRE_CYCLE = 4
+CYCLES_PAST = 5
+INTERVAL_LIMIT_PS = 0.2
+PHE_LIMIT_STEPS = 1.0
+
+
+def say(message):
+    print(f"run_accuracy: {message}", flush=True)
+
+
+def start(mode, step_ps, out):
+    """Start one run through signoff, from its start to past the compared cycles."""
+    command = ["signoff", "sim", "signoff/haisnap.toml", mode, "--corner", "tt", "--out", str(out),
+               "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 2}"]
+    say(" ".join(command))
+    log = open(out.with_suffix(".log"), "w")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+
+
+def read_run(out, mode):
+    folder = out / "spec" / mode / "tt" / mode
+    intervals = figures.read_intervals((folder / "intervals.txt").read_text())
+    rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
+    presets = dict(line.split()[::-1] for line in (folder / "loop_presets.txt").read_text().splitlines())
+    return intervals, rows, int(presets["tdc_gain"]) / 65536.0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="compare the closed-loop runs with 1 ps runs")
+    parser.add_argument("--out", default="build/accuracy")
+    args = parser.parse_args()
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Run both modes at the CI step and at 1 ps, side by side
+    runs = {(mode, step): out / f"{mode}_{step}ps" for mode in ("settle", "transistor") for step in (8, 1)}
+    processes = {key: start(key[0], key[1], folder) for key, folder in runs.items()}
+    failed = [key for key, process in processes.items() if process.wait() != 0]
+    if failed:
+        say(f"error: runs failed: {failed}")
+        return 1
+
+    # Compare each cycle's START to CKVD2_S interval and PHE
+    status = 0
+    for mode in ("settle", "transistor"):
+        reference = read_run(runs[(mode, 1)], mode)
+        test = read_run(runs[(mode, 8)], mode)
+        result = figures.compare_runs(reference[:2], test[:2], reference[2],
+                                      ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST)
+        if result["cycles"] < CYCLES_PAST + 1:
+            say(f"error: {mode} compared {result['cycles']} cycles, fewer than acquisition and {CYCLES_PAST} more")
+            status = 1
+        good = (result["interval_error_s"] * 1e12 <= INTERVAL_LIMIT_PS
+                and result["phe_error_steps"] <= PHE_LIMIT_STEPS)
+        print(f"{mode}: {result['cycles']} cycles, mean offset {result['offset_s'] * 1e12:.3f} ps, "
+              f"largest interval error {result['interval_error_s'] * 1e12:.3f} ps "
+              f"(limit {INTERVAL_LIMIT_PS}), largest PHE error {result['phe_error_steps']:.2f} steps "
+              f"(limit {PHE_LIMIT_STEPS}): {'within' if good else 'OUTSIDE'}")
+        status |= 0 if good else 1
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, figures.FigureError) as error:
+        print(f"run_accuracy: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -59,8 +59,8 @@ set noaskquit
 
 * Two runs of two reference cycles each. At 1.19 GHz the CKVD2 edge moves
 * by 0.21 of a period from one cycle to the next, at 1.25 GHz by 0.04, so
-* the four cycles put FREF_DLY just ahead of a CKVD2 edge, near lock, and
-* twice inside the CKVD2 high phase.
+* the four cycles put FREF_DLY too close ahead of a CKVD2 edge to snap it,
+* near lock, and twice inside the CKVD2 high phase.
 set most = "0"
 set fewest = "1000"
 set largest_step = "0"

@@ -18,11 +18,11 @@ Cwire node vss 2f
 * FREF_DLY runs a little off one CKVD2 period (two where the snapshot needs
 * longer to reset), so that the CKVD2 edge after it moves by step each cycle.
 * The real FREF_DLY period is 20.8 ns, but the snapshot and the TDC return
-* to rest within a period or two. CKVD2 runs for two periods before the first
-* FREF_DLY edge to clear whatever state the operating point left in the
-* flip-flops, and every measure skips that time. Both sources are sine waves
-* squared up by their drivers, because a pulse source puts four breakpoints
-* in every period and costs about 12% more time points.
+* to rest within a period or two. Both sources are sine waves squared up by
+* their drivers, because a pulse source puts four breakpoints in every period
+* and costs about 12% more time points. They run from the start, and every
+* measure skips the first nanosecond, in which a full cycle clears whatever
+* state the operating point left in the flip-flops.
 .param ck_period = {1 / 1.19g}
 .param step = 2p
 .param position = 500p
@@ -42,6 +42,7 @@ Xckvd2_driver drive 0 ck_source ckvd2 snapshot_bench_driver
 Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
 Xtdc vdd 0 start ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tdc
 Xretimer_clock drive 0 ckvd2_s snapshot_bench_load
+
 * THERM outputs carry the gate and wire capacitance of a retimer latch
 * input as plain capacitors, which keeps 16 devices out of an 80 ns run.
 Ccapture7 therm7 0 4f
@@ -62,11 +63,13 @@ set noaskquit
 * printed at the end. Each measure is preset to -1 and checked.
 set largest_step = "0"
 
-* measure one cycle with the edge well after FREF_DLY: the pin offset of the
-* edge position, the skew it gives at the TDC, the TDC step and the reset
+* measure one cycle with the edge well after FREF_DLY, two periods after the
+* last one: the pin offset of the edge position, the skew it gives at the
+* TDC, the TDC step and the reset
 echo measuring the path offset
 alterparam step = 0
 alterparam position = 500p
+alterparam multiple = 2
 reset
 let stop_time = fref_first + 1.4n
 tran 1p $&stop_time 0 8p

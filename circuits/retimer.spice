@@ -114,20 +114,20 @@ XMkn1 keep_down q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 Cstore store vss 0.3f
 .ends retimer_latch
 
-* Clock gate, a latch open while ck is low and a NAND on ck, with active-low
-* enables. The latch input is a clocked NAND of the three, so open is high
-* while any of them is low, and the gated clock can only start or stop while
-* ck is low. The clocked devices sit next to open, so enables that move while
-* the latch is shut share no charge with it. open drives the clock NAND itself
-* to save a stage; the coupling of that NAND's switching onto it stays near a
-* tenth of the supply.
+* Clock gate with active-low enables: a latch open while ck is low, then a
+* NAND on ck. The latch input is a clocked NAND of the three enables, so open
+* is high while any of them is low, and the gated clock can only start or stop
+* while ck is low. The clocked devices sit next to open, so enables that move
+* while the latch is shut share no charge with it. open drives the clock NAND
+* itself to save a stage, and the NAND couples less than 90 mV back onto it.
 .subckt retimer_clock_gate ck ck_b a_b b_b c_b clock clock_b vdd vss
 
 * NAND input
-* p side 1 um, as it opens the gate after the snapped edge. n side 1 um in a
-* stack of four, as it shuts the gate in the half period after the last ring
-* edge, with a_b next to the clocked device so that the stack below it,
-* discharged while a_b was high, shares no charge with open as the gate opens.
+* a_b opens the gate half a period or less before edge 1, so its p device is
+* 2 um and ck's 1.5 um. b_b and c_b only hold the gate open. The n stack must
+* shut the gate in the half period after edge 7, so it is 1.5 um, except
+* 1.2 um on ck_b to keep the load on fast_b down. c_b, the last to rise then,
+* sits next to the clocked device.
 XMpa up a_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMpb up b_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMpc up c_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -167,21 +167,40 @@ Cclock clock vss 4f
 + phv5 phv4 phv3 phv2 phv1 phv0
 
 * gate CKVD2 for the state flip-flops
-* The gate opens while the toggle differs from seen or seen from seen_d, and
-* while the ring runs. A snapped edge arrives while CKVD2 is high, so the
-* first gated edge is the one after it (edge 1). seen takes the toggle on
-* edge 1 and seen_d on edge 2, the ring runs from edge 2 to edge 7, and the
-* gate shuts while CKVD2 is low after edge 7. The term on seen and seen_d
-* opens the gate from a power-up state with toggle and seen_d equal and seen
-* apart, which would otherwise keep it shut and start the ring on edge 1.
+* The gate is open from the snapped edge until the ring has run. A snapped edge
+* arrives while CKVD2 is high, so the first gated edge is the one after it
+* (edge 1). seen takes the toggle on edge 1 and seen_d on edge 2, the ring runs
+* from edge 2 to edge 7, and the gate shuts while CKVD2 is low after edge 7.
+* Five terms hold it open, one after another:
+*   ckvd2_s from the snapped edge, because the toggle would open the gate too
+*   late for edge 1 at ss_hot, where the snapshot passes the edge 400 ps late
+*   request (the toggle differs from seen_d) up to edge 2
+*   window (the toggle differs from seen) up to edge 1
+*   ring1_d from edge 1 while a CKR is due, so that the ring holds the gate
+*   before request falls on edge 2
+*   busy (any ring stage set) up to edge 7, and out of any power-up state
+* request and window together are high unless the toggle, seen and seen_d all
+* agree, so they also cover seen differing from seen_d. A power-up state with
+* the toggle and seen_d equal and seen apart therefore opens the gate and
+* settles, rather than keeping it shut until a snapped edge starts the ring on
+* edge 1. In standby ring1_d stays low and the gate shuts after edge 2.
+
+* hold the gate while the ring runs
+* busy has its own NAND so that CKR keeps its timing, with ring3_b, the last
+* to rise, next to the output
 Xbusy ring3_b ring2_b ring1_b busy vdd vss retimer_nand3 wn=1.2u wp=0.6u
 Xrequest_b toggle seen_d_b toggle_d seen_d request_b vdd vss retimer_aoi22
+* 2 um p stack with busy next to the output, as it shuts the gate
 Xrun_b window ring1_d busy run_b vdd vss retimer_nor3 wn=0.5u wp=2u
+
+* open the gate on the snapped edge
+* own inverter, so that the gate does not wait for the loaded snap buffer
 Xgate_snap_b ckvd2_s gate_snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
 Xgate ckvd2 fast_b gate_snap_b request_b run_b clock clock_b vdd vss retimer_clock_gate
 
 * buffer the snapped edge
-* sized for one flip-flop and two latches
+* sized for the toggle flip-flop, the bit 0 latch, the upper PHV gates and the
+* window
 Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
 Xsnap snap_b snap vdd vss retimer_inv wn=0.6u wp=1.2u
 
@@ -195,7 +214,7 @@ Xtoggle_d toggle toggle_d vdd vss retimer_inv
 
 * carry the toggle into the CKVD2 domain
 * The toggle moves an insertion delay plus a clock-to-output delay after the
-* snapped edge, so seen takes it on the next rising edge of CKVD2.
+* snapped edge, so seen takes it on edge 1.
 Xseen toggle clock clock_b seen seen_b vdd vss retimer_dff
 Xseen_d seen clock clock_b seen_d seen_d_b vdd vss retimer_dff
 Xtoken seen seen_d seen_b seen_d_b token vdd vss retimer_aoi22
@@ -203,9 +222,9 @@ Xtoken seen seen_d seen_b seen_d_b token vdd vss retimer_aoi22
 * gate the start with the synchronised enable
 * en_sync moves only on a gated edge, so start lasts a whole period or not at
 * all, and a CKR pulse once started always runs to its end. The ring reads
-* en_sync on edge 2, and en_sync then holds what en_meta took on edge 7 of the
-* previous snapped edge, so a change of en reaches CKR one reference cycle
-* later. The logic must lower en at least one reference cycle plus ten CKVD2
+* en_sync on edge 2, and en_sync then holds what en_meta took on the last gated
+* edge after the previous snapped edge, so a change of en reaches CKR one
+* reference cycle later. The logic must lower en at least one reference cycle plus ten CKVD2
 * periods before the DCO stops, or the last pulse is stretched over the stop.
 * Once en_sync is low and a started pulse has ended, every flip-flop on the
 * gated clock holds its own input until the next snapped edge, so runt clock
@@ -234,11 +253,11 @@ Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
 * PHV is the count held once the counter has counted the snapped edge itself,
 * with no offset. Bit 0 settles first and is latched while ckvd2_s is high,
 * well before the next edge toggles it. The ripple reaches the upper bits up to
-* 600 ps after the edge, so they are latched while CKVD2 is low and the TDC_Q
-* window is open, and close on edge 1. The window rather than ckvd2_s marks
-* the snapped period, because at ss_hot the snapshot passes the edge about
-* 400 ps late, when CKVD2 may already be low. These gates take ckvd2 itself,
-* because the gated clock lags it by about 100 ps at tt while the carry of
+* 600 ps after the edge, so they are latched while ckvd2_s is high and CKVD2 is
+* low, and close on edge 1 or as ckvd2_s falls, whichever is first. ckvd2_s
+* falls 190 to 360 ps after CKVD2 does, through the snapshot, so it stays high
+* until the count has settled at every corner. These gates take ckvd2 itself,
+* because the gated clock lags it by about 110 ps at tt while the carry of
 * edge 1 reaches cnt1 about 180 ps after it.
 * sized for the clock gate and two gates
 Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.8u wp=1.6u
@@ -254,10 +273,12 @@ Xphv1 cnt1 phv_open phv_open_b phv1 vdd vss retimer_latch
 Xphv0 cnt0 snap snap_b phv0 vdd vss retimer_latch
 
 * open the TDC_Q window
-* The window opens when the toggle moves and closes when seen follows it on
-* edge 1, about a period before CKR rises. The two never move together, so the
-* window has no glitch.
-* sized for eight latches and the clock gate
+* The window opens on the snapped edge, stays open while the toggle differs
+* from seen, and closes when seen follows it on edge 1, about a period before
+* CKR rises. The toggle moves while ckvd2_s is still high and seen only after
+* it has fallen, so the window has no glitch. Opening on the snapped edge
+* rather than on the toggle gives the latches time to follow THERM at ss_hot.
+* window and latch_b sized for eight latches each
 Xwindow_b toggle seen_b toggle_d seen snap window_b vdd vss retimer_aoi221
 Xwindow window_b window vdd vss retimer_inv wn=0.8u wp=1.6u
 Xlatch_b window latch_b vdd vss retimer_inv wn=0.8u wp=1.6u

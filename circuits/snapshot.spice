@@ -123,8 +123,8 @@ Xgate vdd vss enable ck_d gate ckvd2_s snapshot_gate
 * START path
 * START follows a copy of the latch, held open, on the same flip-flop, then
 * a copy of the four inverters by which the NAND clock lags the latch and a
-* copy of the NAND, so that START follows FREF_DLY exactly as an enable that
-* arrives late carries CKVD2_S.
+* copy of the NAND, so that START follows FREF_DLY as CKVD2_S would follow an
+* enable that arrives late.
 Xlatch_copy vdd vss armed_n vdd vss enable_copy snapshot_latch
 Xcopy1_n copy1 enable_copy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xcopy1_p copy1 enable_copy vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -158,7 +158,7 @@ Xgate_copy vdd vss copy_late enable_hold gate_copy start snapshot_gate
 * Reset the flip-flop with a low pulse of about 100 ps at tt, started by
 * CKVD2 itself once the latch holds an armed enable. The latch holds the
 * enable, and with it CKVD2_S, until CKVD2 falls. Taking CKVD2 rather than
-* the buffered clock frees the flip-flop about 210 ps after the edge (315 ps
+* the buffered clock frees the flip-flop about 220 ps after the edge (310 ps
 * at ss_hot), and the cleared flip-flop still reaches the latch input more
 * than 100 ps after the latch has shut. The pulse also starts on the passed
 * edge itself (the NAND output), because an enable that resolves just before

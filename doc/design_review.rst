@@ -310,7 +310,8 @@ review.
        gate closed, and the next snapped edge starts CKR one period early.
      - One wrong capture after power-up
      - The gate also opens while ``seen`` differs from ``seen_d``.
-     - Retimer bench started from that state.
+     - Retimer bench started from that state, row ``retimer_first_ckr``;
+       rows ``retimer_gate_margin`` and ``retimer_quiet_clock``.
 
 Review of the first loop
 ------------------------
@@ -343,7 +344,8 @@ the test or run that covers it.
      - Blocks lock
      - The master node is reset directly.
      - ``snapshot_pulses`` bench, 48 MHz FREF_DLY of the real duty cycle,
-       row ``snapshot_single_pulse`` at every corner.
+       rows ``snapshot_single_pulse_max`` and ``snapshot_single_pulse_min``
+       at every corner.
    * - FL-3
      - Lock codes from a superposition of single-bit runs were 924 kHz off
        at tt, so the transistor run did not start in lock.

@@ -31,11 +31,30 @@ Dither added with the wrong sign
 Settling too slow for the 1.5 us run
   With the gains at their 600 kHz, damping 1.0 values, a start 20 ps and
   60 kHz off left up to 1.26 codes of phase error over the last 32 of 72
-  cycles in the closed-loop logic test (early and slow start). The loop filter
-  now runs the first 16 cycles after the loop closes at twice the bandwidth
-  with the same damping (Kp doubled, Ki quadrupled) and moves the P path's
-  share into the integral when it shifts down. All four start cases then
-  pass, with a worst of 0.81 codes.
+  cycles. A first gear ran the first 16 cycles at twice the bandwidth and
+  moved the P path's share into the integral at the shift. Its review showed
+  that a single-cycle transfer and a phase offset left at the step decay only
+  at Ki/Kp a cycle. The gear now has two stages (28 cycles at 4 Kp and 8 Ki,
+  8 cycles at 2 Kp and 2 Ki), transfers the mean PHE of the last 8 cycles
+  and realigns PHR by it at the last step. All 48 settling cases of
+  ``tb/tb_closed_loop.sv`` pass.
+
+Settling misses at about 2% of dither seeds
+  Where stage 1 is still slewing at the last step, the integral is left up to
+  2 codes off and the offset decays slowly. In a sweep of 32 seeds outside the
+  project 7 of 384 cases missed (peak |PHE| 1.08 to 1.17 codes, one without a
+  lock flag). This is not fixed.
+
+Open loop locking up to about 30 kHz off
+  The drift reading of the lock detector has about 1.3 ps rms of noise
+  against its 4.07 ps bar, so an open loop 20 to 30 kHz off raised lock for
+  some seeds. At 35 kHz and above it never did. This stays a limit, and
+  ``settle.locked`` checks 20 kHz on its own.
+
+Response flattened at small modulation
+  fine_i applied only whole codes of the integral, so the P path held a
+  standing phase offset and the low tones read up to 0.6 dB under the linear
+  design. fine_p now carries the integral's rounding remainder.
 
 Verilator two-state start
   In Verilator the resets driven by the reset synchronisers never fired from a
@@ -157,6 +176,28 @@ Flip-flops that could not be written
 Late CKR at ss_hot
   A larger TDC_Q window gate loaded the synchroniser outputs, and one CKR came
   100 ps late at ss_hot. The gate is back at minimum size.
+
+Retimer missing its capture windows with the real snapshot delay
+  The retimer bench drove CKVD2_S 40 ps after CKVD2, but the snapshot passes
+  the edge 290 ps late at tt (400 ps at ss_hot). With that delay the armed
+  latch never opened the upper PHV latches. The upper PHV bits are now latched
+  while CKVD2_S is high and CKVD2 is low, and the bench drives CKVD2_S at the
+  measured snapshot delay of each corner.
+
+Clock gate late for the first edge
+  The gate enable came 33 ps before edge 1 at tt through the toggle and
+  comparison path, so CKR came a period late. CKVD2_S now opens the gate
+  directly.
+
+Clock gate shut late at ss_hot
+  A five-high PMOS stack closed the gate 25 ps late. The enables are now
+  active low on an NMOS stack, with a faster busy gate, and the request and
+  the first ring stage overlap by construction, so the enable never dips
+  between edges 1 and 2.
+
+TDC_Q missed code 1 at ss_hot
+  The window node drove too many latches. The window now opens on the
+  snapped edge and the latch enables come from their own inverters.
 
 Stand-ins and co-simulation
 ---------------------------

@@ -20,32 +20,7 @@ filter.
 
 ## Results
 
-The block rows below come from `signoff run signoff/haisnap.toml` on the
-schematics (no block is drawn yet), at tt, ss_hot and ff_cold. Every one of
-them is met. The loop rows (jitter, spurs, settling, bandwidth, supply jitter)
-need the loop model, which is not built yet, and the lock rows need the
-closed-loop runs, which CI does not run yet, so they stand in
-`signoff/pending` with their reasons.
-
-| Figure | Limit | Worst | Corner | Range over corners | Source |
-|---|---|---|---|---|---|
-| Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2782 GHz | ff_cold | 2.1007 to 2.2782 | schematic |
-| Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6553 GHz | ss_hot | 2.6553 to 2.8269 | schematic |
-| Coverage of 2.380 to 2.500 GHz (dco bench) | at least 100 % | 100 % | tt | 100 to 100 | schematic |
-| Least medium-band overlap (dco bench) | at least 30 % | 38.551 % | ss_hot | 38.551 to 44.36 | schematic |
-| Divider and counter exact up to (divider bench) | at least 2.9 GHz | 2.9 GHz | ss_hot | 2.9 to 4 | schematic |
-| DTC range (dtc bench) | at least 840 ps | 892.7 ps | ff_cold | 892.7 to 1673 | schematic |
-| Largest TDC step (tdc bench) | at most 15 ps | 12.02 ps | ss_hot | 7.002 to 12.02 | schematic |
-| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4149.8 ps | ff_cold | 4149.8 to 4197 | schematic |
-| PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1254.8 ps | ff_cold | 1254.8 to 1371.3 | schematic |
-| fine_p step ratio over fine_i (dco bench) | at most 1.1  | 1.0029  | ff_cold | 1.0027 to 1.0029 | schematic |
-| fine_i step ratio (dco bench) | at most 1.1  | 1.0644  | ff_cold | 1.0592 to 1.0644 | schematic |
-
-The loop on behavioural blocks (`make loop-behavioural`: Verilog-A DCO and
-DTC, XSPICE divider, counter, snapshot, TDC and retimer, the Verilated logic)
-locks at tt, ss_hot and ff_cold with the tt stand-in figures, with a worst
-|PHE| of 0.80 TDC step over the last 32 cycles, and gives locked = 0 with the
-loop open. These are behavioural figures, not schematic ones.
+RESULTS_TABLE
 
 ## Blocks
 
@@ -59,46 +34,56 @@ drawn yet.
 | coil | `circuits/coil.spice` | Pi model of a 4 nH differential coil, Q 10 at 2.44 GHz (not a signed-off cell) |
 | dco_buffer | `circuits/dco_buffer.spice` | DC-coupled inverters on each tank side |
 | divider | `circuits/divider.spice` | Transmission-gate dynamic master-slave divider by two |
-| phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC counter of CKVD2 edges |
-| dtc | `circuits/dtc.spice` | 16 gated two-inverter cells, 6-bit switched-load fine stage |
-| snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge, START through a replica of the whole path |
+| phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC ripple counter of CKVD2 edges |
+| dtc | `circuits/dtc.spice` | 16 gated cells with a parallel clear on the falling FREF, unused cells held off, 6-bit switched-load fine stage |
+| snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge and cannot re-arm while FREF_DLY is high, START through a replica of the whole path |
 | tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops |
-| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV and TDC_Q held for the CKR period |
+| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV and TDC_Q held for the CKR period, ring clocked only from the snapped edge until CKR has fallen |
 
 `circuits/haisnap_analog.spice` connects them for the transistor run.
 
 The loop logic is synthesisable SystemVerilog under `rtl/`: the FCW
 accumulator, the phase detector, DTC control with subtractive dither, the PI
-loop filter with its acquisition gear, the lock detector and a CKR watchdog on
-FREF. The band search, LMS, the register block, the modes and the modulator are
-not built yet, so the closed-loop runs start from preset registers.
+loop filter, the lock detector and a CKR watchdog on FREF. The nominal gains
+are Kp 256 and Ki 3, near 520 kHz and 1.2 dB of peaking with the measured fine
+step. After the loop closes, the filter runs 28 cycles at 4 Kp and 8 Ki and 8
+cycles at 2 Kp and 2 Ki, moving the mean P share of the last 8 cycles into the
+integral at each step and realigning PHR at the last. Lock needs 32 cycles
+within two TDC steps and a phase drift under 20 kHz at the DCO. The band search,
+LMS, the register block, the modes and the modulator are not built yet, so the
+closed-loop runs start from preset registers.
 
 ## Closed-loop runs
 
-`scripts/closed_loop.py` is the command for both closed-loop runs. At the
-corner it is given it runs the `dco`, `divider`, `dtc` and `tdc` benches, fits
-the stand-ins and the presets from their figures, places the reference with a
-short run to the acquiring CKR edge, and then runs the loop. The settling run
-keeps the DTC, snapshot, TDC and retimer on transistors, with the Verilog-A DCO
-(`behavioural/dco_va.va`) and the XSPICE divider and counter
-(`behavioural/standins.spice`). The transistor run has every analog block on
-transistors with the coil. The logic joins both through d_cosim and Verilator
-(`sim/`).
+Both runs are plain ngspice decks, `benches/settle.sp` and
+`benches/transistor.sp`, which you can rerun by hand in a folder that holds
+their two input files. `scripts/closed_loop.py` is the signoff command of both
+benches: at the corner it is given it runs the block benches that the run
+needs at the run's 8 ps step, fits the lock codes, the stand-ins and the logic
+presets from their figures, writes `loop.param` and `loop_presets.txt`, runs
+the deck and judges the cycles. The logic joins both decks through d_cosim and
+Verilator (`sim/`).
 
-Both runs are too slow for CI with the present blocks, because the PSP model
-costs about 13 ms of CPU for each iteration with about 1000 devices, and the
-4 ps step that the DCO bench fixes gives about 375,000 time points in 1.5 us.
-They run as make targets. The CPU times below were measured at tt on this
-machine with other simulations running beside them. ss_hot and ff_cold have not
-been timed yet.
-
-| Run | Part | Simulated | CPU at tt |
+| Run | On transistors | Stand-ins | Start |
 |---|---|---|---|
-| Settling run | first 20 ns | 20 ns | 113 to 134 s |
-| Transistor run | reference placement | 165 ns | 1707 s |
-| Transistor run | 100 ns slice | 100 ns | 1127 s |
+| Settling | DTC, snapshot, TDC, retimer | Verilog-A DCO (`behavioural/dco_va.va`), XSPICE divider and counter (`behavioural/standins.spice`) | fine_i 3 codes above the lock code, reference 20 ps ahead, 1.5 us |
+| Transistor | every analog block and the coil | none | lock codes from the `dco` bench, DCO 2.5 TDC steps late, ten cycles from acquisition |
 
-No whole settling or transistor run has been recorded yet.
+The logic acquires its phase on the sixth FREF edge. Each deck stops in the
+FREF low phase of the cycle before, measures that cycle's START to CKVD2_S
+interval and CKVD2 period, reads the DTC code of both cycles, and moves FREF
+so that the acquiring cycle starts at the planted error. The settling run takes
+the 8 ps step only in a window from 0.3 ns before each FREF edge to 3 ns after
+it, and up to 40 ps elsewhere, where only CKVD2 moves.
+
+`settle.locked` is 1 when every expected CKR cycle came, the lock pin is high
+at the end, and over the last 32 cycles |PHE| stays within one TDC step and the
+frequency error within 20 kHz. `transistor.locked` is 1 when the DCO starts
+within 40 kHz of the channel on the lock codes, every cycle counts right, the
+first PHE lies within one step of the planted 2.5 steps, the first correction
+has the right sign and |PHE| falls over the ten cycles.
+
+CPU_TABLE
 
 ## Set-up and tests
 
@@ -108,7 +93,8 @@ and the `signoff` command. The project's sign-off is `signoff`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every check that failed is on `signoff/pending`.
 
-Run the typical settling run, the main job:
+Run the typical settling run, the main job (about an hour and a half of one
+core):
 
     make settle
 
@@ -119,6 +105,7 @@ after the build and the project's own tests):
 
 Other targets: `make check` runs the logic testbenches and the script tests,
 `make transistor` the transistor run at tt, `make open-loop` the settling run
-with the P and I paths held, `make time-slices` times 100 ns of both runs at
-every corner, and `make loop-behavioural` closes the loop on behavioural
-blocks.
+with the P and I paths held (it fails unless locked = 0), `make time-slices`
+times 100 ns of both runs at every corner, `make run-accuracy` compares both
+runs with 1 ps runs, and `make loop-behavioural` closes the loop on behavioural
+blocks at tt.

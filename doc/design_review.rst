@@ -40,7 +40,8 @@ stands in ``signoff/pending``.
      - Blocks lock
      - START through a replica of the whole snapshot path, lock at code 5 of 8.
      - ``benches/snapshot_tdc.sp``, a sweep from -60 to +100 ps in 2 ps
-       steps that prints the code where the missed-edge region ends.
+       steps that prints the code where the missed-edge region ends (rows
+       ``snapshot_miss_region`` and ``snapshot_monotonic``).
    * - DR-4
      - fine_p and fine_i shared one series node, so the fine_p step ran from
        40 to 13 kHz across fine_i.
@@ -94,11 +95,14 @@ stands in ``signoff/pending``.
      - The settling run started inside the lock window and would pass with the
        loop open.
      - ``lock_settle`` could pass open
-     - fine_i preset 3 codes off, locked needs |PHE| at most 1 step over the
-       last 32 cycles, the transistor run starts 2 to 3 steps late.
-     - ``make open-loop`` must give locked = 0. The loop on behavioural
-       blocks gave locked = 0 open and 1 closed at tt. The open settling run
-       on transistors is not recorded yet.
+     - fine_i preset 3 codes off, the reference placed 20 ps ahead at the
+       acquiring cycle, locked needs |PHE| at most 1 step and a frequency
+       error within 20 kHz over the last 32 cycles, the transistor run starts
+       2.5 steps late.
+     - ``make open-loop`` fails unless locked = 0. It has not been run on
+       the present blocks yet (it is a whole settling run). The open cases of
+       ``tb/tb_closed_loop.sv`` never lock, and ``make loop-behavioural-open``
+       (behavioural blocks, tt, the present logic) gave locked = 0 and exit 0.
    * - DR-13
      - Retimer outputs sampled on the CKR edge that captures them is a hold
        race.
@@ -113,9 +117,11 @@ stands in ``signoff/pending``.
    * - DR-15
      - Trapezoidal integration shifts an LC oscillator by (wh)^2/12.
      - Erodes ``lock_transistor``
-     - The DCO bench and every run use the same 4 ps maximum step.
-     - ``dco`` bench prints ``max_step_ps``; the transistor run prints its
-       first-cycle frequency error.
+     - The benches that fit a run use the run's 8 ps maximum step.
+     - Rows ``dco_max_step``, ``dtc_max_step``, ``tdc_max_step`` and
+       ``divider_max_step`` read the largest step from each transient's time
+       vector; the transistor run prints its frequency error on the lock
+       codes before the loop acts.
 
 Found in this project
 ---------------------
@@ -165,9 +171,12 @@ the plan as it stood.
        PSP devices, and needs about 375,000 time points at the 4 ps step, so
        it takes hours of CPU a corner, far over its 20-minute budget.
      - ``lock_settle`` cannot run in CI
-     - Not fixed. The runs are make targets outside CI, and CI keeps the rows
-       on the pending list.
-     - ``make time-slices`` times 100 ns of each run.
+     - A window of small steps around each FREF edge, a longer step
+       elsewhere, the reference placed inside the run, and a DTC and a
+       retimer clock with fewer switching devices. The runs now run in CI at
+       every corner, and the settling run still takes more than its 60
+       minutes (``doc/attempts/settle_cpu.rst``).
+     - ``cpu_s`` printed by both runs at every corner in CI.
 
 Second review
 -------------

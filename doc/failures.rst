@@ -264,6 +264,40 @@ Reserved word in the Verilog-A DCO
   A variable named ``edge`` stopped OpenVAF, because ``edge`` is a keyword,
   and the build went on with the old model. It is now ``softness``.
 
+Planted lateness at the top of the TDC
+  The transistor run plants the DCO 2.5 TDC steps late. With the lock point
+  in the middle of code 5, that is 18.6 ps above it at tt, and the top of
+  code 7 is only 19.4 ps above it, so a placement error under 1 ps read the
+  TDC saturated (first PHE 3.98 steps at tt, 4.07 at ff_cold). The loop
+  corrected, but the run is judged not locked. Not mended yet: a planted
+  lateness of 2 steps keeps 4 ps from either code edge.
+
+Start frequency read too coarsely
+  The transistor run reads the DCO frequency on the lock codes from 19 CKVD2
+  periods at the 8 ps step. A crossing interpolated between 8 ps points errs
+  by a few tenths of a ps, about 50 kHz at the DCO over that span, so the
+  40 kHz bar cannot be judged (tt read 60 kHz against -8.9 kHz in the DCO
+  bench). Not mended yet.
+
+Report stopped on a missing parameter
+  The run report masks the steps inside the windows with the quiet step,
+  which only the settling run defined, so both transistor runs that ended
+  stopped in their report. Both runs now define it.
+
+Count slip at ss_hot after acquisition
+  In the settling run at ss_hot the first count after acquisition was 22
+  cycles off and the loop railed. The counter stand-in settles 583 ps after
+  its edge at ss_hot, and the retimer's PHV capture was changed for the real
+  snapshot delay without a bench driven by the real divider, counter and
+  snapshot (FL-7). Not mended yet.
+
+Transistor run held at the TDC's top at ss_hot
+  At ss_hot the TDC read saturated late for all ten cycles while fine_p sat
+  at its low rail, pushing the DCO faster, and the count slipped in the last
+  cycle. The frequency read on the lock codes before the loop acted came out
+  1.26 MHz above the channel, which does not agree with that push. The cause
+  is not known yet.
+
 DTC
 ---
 

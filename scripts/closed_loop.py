@@ -173,6 +173,7 @@ def fit(mode, benches, loop_open, max_step_ps):
         "acquire_edge": ACQUIRE_EDGE,
         "window_start": (T_FREF_NS - WINDOW_LEAD_NS) * 1e-9,
         "window_length": WINDOW_NS * 1e-9 if mode == "settle" else 1 / FREF_HZ,
+        "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12 if mode == "settle" else max_step_ps * 1e-12,
     }
     if mode == "settle":
         params.update(settle_fit(dco, benches["divider"], fine_i, max_step_ps))
@@ -195,7 +196,6 @@ def settle_fit(dco, divider, fine_i, max_step_ps):
         "c_base": c_lock - fine_i * c_fine_i - 64 * c_fine_p,
         "c_fine_i": c_fine_i,
         "c_fine_p": c_fine_p,
-        "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12,
         "quiet_sharpness": QUIET_SHARPNESS,
         "t_ckvd2_ps": divider["t_ckvd2_ps"],
         "ckvd2_rise_ps": divider["ckvd2_rise_ps"],

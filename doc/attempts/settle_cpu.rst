@@ -56,7 +56,11 @@ Result
 ------
 
 Three attempts did not bring the settling run under 60 minutes of CPU. The
-floor is set by the stand-ins' ramp breakpoints outside the window, which
-no simulator setting removes, and by the device count of the blocks that the
-run must keep on transistors. The run takes longer than its budget, and CI
-stays under 100 minutes on 8 cores because the corners run side by side.
+floor is set by the stand-ins' ramp breakpoints outside the window, which no
+simulator setting removes, and by the device count of the blocks that the
+run must keep on transistors. With its block benches the run takes about
+100 minutes of CPU at tt. With the six closed-loop runs sharing the 8 cores of
+CI it needs about 110 minutes of wall time, so its bench time-out of 85
+minutes ends it in CI, which keeps CI under 100 minutes, and its rows stand on
+the pending list. The next ways in are a counter stand-in whose outputs move
+only around the snapped edge and fewer devices on the blocks' CKVD2 paths.

@@ -20,7 +20,48 @@ filter.
 
 ## Results
 
-RESULTS_TABLE
+The rows below come from `signoff run signoff/haisnap.toml` in CI on a
+clean clone, at tt, ss_hot and ff_cold, on the schematics (no block is drawn
+yet). Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
+|---|---|---|---|---|---|
+| Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2764 GHz | ff_cold | 2.1845, 2.0993, 2.2764 | schematic |
+| Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6524 GHz | ss_hot | 2.7384, 2.6524, 2.8236 | schematic |
+| Coverage of 2.380 to 2.500 GHz (dco bench) | at least 100 % | 100 % | all | 100, 100, 100 | schematic |
+| Least medium-band overlap (dco bench) | at least 30 % | 37.92 % | ss_hot | 41.54, 37.92, 44.42 | schematic |
+| Band model against direct runs (dco bench) | at most 50 kHz | 21.38 kHz | ff_cold | 15.36, 7.49, 21.38 | schematic |
+| Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | -8.91 kHz | tt | -8.91, 1.57, -0.86 | schematic |
+| fine_p step ratio over fine_i (dco bench) | at most 1.1 | 1.0035 | tt | 1.0035, 1.0029, 1.0030 | schematic |
+| fine_i step ratio (dco bench) | at most 1.1 | 1.065 | ff_cold | 1.0633, 1.0586, 1.0650 | schematic |
+| Divider and counter exact up to (divider bench) | at least 2.9 GHz | 2.9 GHz | ss_hot | 4, 2.9, 4 | schematic |
+| DTC range (dtc bench, second FREF edge) | at least 840 ps | 908.4 ps | ff_cold | 1247.6, 1698.2, 908.4 | schematic |
+| DTC fine range (dtc bench) | at least 1.2 cells | 1.31 cells | ff_cold | 1.49, 1.65, 1.31 | schematic |
+| DTC INL after the fit (dtc bench) | at most 2 ps | 0.485 ps | ff_cold | 0.373, 0.483, 0.485 | schematic |
+| FREF_DLY edges a cycle, wrap and 16-cell cases (dtc_wrap bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
+| Largest TDC step (tdc bench) | at most 15 ps | 12.07 ps | ss_hot | 9.07, 12.07, 7.12 | schematic |
+| CKVD2_S and START pulses a reference (snapshot_pulses bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
+| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4159.9 ps | ff_cold | 4194.2, 4245.9, 4159.9 | schematic |
+| PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1119.8 ps | ff_cold | 1121.8, 1139.6, 1119.8 | schematic |
+| Retimer clock-gate margin (retimer bench) | at least 50 ps | 119.5 ps | ss_hot | 261.9, 119.5, 299.1 | schematic |
+| Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
+| Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
+
+The closed-loop rows come from the same CI run on this machine. None of them
+is met yet.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Settling run locked at tt | 1 | no figure: the run was still going at its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 to cycle 34 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Settling run locked at ss_hot | 1 | no figure: the first count after acquisition was 22 cycles off | settling run |
+| Transistor run locked at tt | 1 | 0: the first PHE read the TDC saturated (3.98 steps against the planted 2.5), the start frequency read 60 kHz off; counts right and \|PHE\| falling to 0 | transistor run |
+| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles | transistor run |
+| Transistor run locked at ff_cold | 1 | 0: first PHE 4.07 steps, then counts right and converges | transistor run |
+| Analog power at tt | at most 20 mW | 3.49 mW | transistor run, schematic |
+
+The snapshot plus TDC sweep (rows `snapshot_miss_region` and
+`snapshot_monotonic`) still stops at tt and ss_hot and reads non-monotonic
+codes at ff_cold in this landing, so DR-3 has no figure yet.
 
 ## Blocks
 
@@ -83,7 +124,17 @@ within 40 kHz of the channel on the lock codes, every cycle counts right, the
 first PHE lies within one step of the planted 2.5 steps, the first correction
 has the right sign and |PHE| falls over the ten cycles.
 
-CPU_TABLE
+Both runs take more CPU than their budgets. The settling run takes about
+3.3 s of CPU a simulated ns (1.5 us, about 5000 s) plus about 850 s of block
+benches at tt, against 60 minutes. Three attempts are recorded in
+`doc/attempts/settle_cpu.rst`: the floor is set by the stand-ins' ramp
+breakpoints outside the window and by the device count of the blocks on
+transistors. With six closed-loop runs sharing 8 cores it needs about 110
+minutes of wall time, so its bench time-out of 85 minutes ends it in CI and
+its rows stand on `signoff/pending`. The transistor run took about 60 minutes
+of wall time at tt with its benches in the same CI run, against 40 minutes of
+CPU. Its CPU time was not printed in that run because its report stopped on a
+missing parameter, since mended.
 
 ## Set-up and tests
 

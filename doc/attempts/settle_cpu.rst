@@ -61,6 +61,7 @@ simulator setting removes, and by the device count of the blocks that the
 run must keep on transistors. With its block benches the run takes about
 100 minutes of CPU at tt. With the six closed-loop runs sharing the 8 cores of
 CI it needs about 110 minutes of wall time, so its bench time-out of 85
-minutes ends it in CI, which keeps CI under 100 minutes, and its rows stand on
-the pending list. The next ways in are a counter stand-in whose outputs move
+minutes ends it in CI, so that CI can end within about 90 minutes, and its
+rows stand on the pending list. A whole CI run with this time-out has not been
+timed on this machine yet. The next ways in are a counter stand-in whose outputs move
 only around the snapped edge and fewer devices on the blocks' CKVD2 paths.

@@ -428,7 +428,7 @@ the test or run that covers it.
      - Removing the dither passed every check.
      - Check that cannot fail
      - DR-11's own check in the logic testbench.
-     - ``tb/tb_loop_response.sv``: dither spread at least 0.2 code rms and
+     - ``tb/tb_closed_loop.sv``: dither spread at least 0.2 code rms and
        TDC codes over at least two codes in lock; the dither-off case is a
        listed limit-cycle case.
    * - FL-14

@@ -47,16 +47,19 @@ yet). Rows that are not met stand in `signoff/pending` with their reasons.
 | Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
 | Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
 
-The closed-loop rows come from the same CI run on this machine. None of them
-is met yet.
+The closed-loop rows come from the same CI run on this machine. In that run
+the transistor runs' report stopped on a missing parameter (since mended), so
+their `locked` values below were found by applying the project's judge to the
+traces and logs that those runs wrote, and the transistor run at ff_cold was
+still running when this was written. None of the lock rows is met yet.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Settling run locked at tt | 1 | no figure: the run was still going at its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 to cycle 34 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Settling run locked at tt | 1 | no figure: the run needs about 110 minutes of wall time in CI, over its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 to cycle 34 | settling run, transistor DTC, snapshot, TDC and retimer |
 | Settling run locked at ss_hot | 1 | no figure: the first count after acquisition was 22 cycles off | settling run |
 | Transistor run locked at tt | 1 | 0: the first PHE read the TDC saturated (3.98 steps against the planted 2.5), the start frequency read 60 kHz off; counts right and \|PHE\| falling to 0 | transistor run |
-| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles | transistor run |
-| Transistor run locked at ff_cold | 1 | 0: first PHE 4.07 steps, then counts right and converges | transistor run |
+| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles, count slip in the last | transistor run |
+| Transistor run at ff_cold | 1 | not judged: first PHE 4.07 steps (saturated), then counts right and converges as far as its trace went | transistor run |
 | Analog power at tt | at most 20 mW | 3.49 mW | transistor run, schematic |
 
 The snapshot plus TDC sweep (rows `snapshot_miss_region` and

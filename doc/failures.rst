@@ -293,8 +293,9 @@ Count slip at ss_hot after acquisition
 
 Transistor run held at the TDC's top at ss_hot
   At ss_hot the TDC read saturated late for all ten cycles while fine_p sat
-  at its low rail, pushing the DCO faster, and the count slipped in the last
-  cycle. The frequency read on the lock codes before the loop acted came out
+  at its low rail, pushing the DCO faster. The run had one falling CKR edge
+  more than its FREF edges allow, and the count slipped after the ten
+  cycles. The frequency read on the lock codes before the loop acted came out
   1.26 MHz above the channel, which does not agree with that push. The cause
   is not known yet.
 

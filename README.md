@@ -58,7 +58,7 @@ still running when this was written. None of the lock rows is met yet.
 | Settling run locked at tt | 1 | no figure: the run needs about 110 minutes of wall time in CI, over its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 to cycle 34 | settling run, transistor DTC, snapshot, TDC and retimer |
 | Settling run locked at ss_hot | 1 | no figure: the first count after acquisition was 22 cycles off | settling run |
 | Transistor run locked at tt | 1 | 0: the first PHE read the TDC saturated (3.98 steps against the planted 2.5), the start frequency read 60 kHz off; counts right and \|PHE\| falling to 0 | transistor run |
-| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles, count slip in the last | transistor run |
+| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles, one CKR more than FREF edges and a count slip after the ten cycles | transistor run |
 | Transistor run at ff_cold | 1 | not judged: first PHE 4.07 steps (saturated), then counts right and converges as far as its trace went | transistor run |
 | Analog power at tt | at most 20 mW | 3.49 mW | transistor run, schematic |
 

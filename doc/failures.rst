@@ -343,7 +343,19 @@ Snapshot and TDC
 ----------------
 
 Sweep bench that stops in its edge search
-  The snapshot plus TDC sweep stops with an error ("upper limit 81 should be
-  80") under sign-off at every corner, so the missed-edge region has no figure
-  yet. The rows ``snapshot_miss_region`` and ``snapshot_monotonic`` stay on
-  the pending list.
+  The first sweep read past the end of a vector, because ``and`` in ngspice
+  evaluates both sides. Its replacement in this landing still stops at tt
+  (no missed edge found down to -86 ps) and at ss_hot (edges of its offset
+  cycle not found), and reads non-monotonic codes at ff_cold, so the rows
+  ``snapshot_miss_region`` and ``snapshot_monotonic`` stay on the pending
+  list. A rewrite that pairs each FREF_DLY edge with the next CKVD2_S and
+  START, reads THERM 760 ps after CKVD2_S and drops the first cycle ran at
+  every corner outside CI, with a snapshot whose START waits on the snapped
+  enable. It is not in this landing, because it was not run in CI.
+
+Snapshot re-arming with a short reset
+  With a reset pulse of about 100 ps and the master cleared only through its
+  keeper, an intermediate snapshot passed every CKVD2 edge while FREF_DLY
+  was high (7 CKVD2_S pulses in 6 ns at every corner). The master is now
+  cleared directly during reset, and the pulse bench counts one CKVD2_S and
+  one START a reference at every corner.

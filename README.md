@@ -55,7 +55,7 @@ still running when this was written. None of the lock rows is met yet.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Settling run locked at tt | 1 | no figure: the run needs about 110 minutes of wall time in CI, over its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 to cycle 34 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Settling run locked at tt | 1 | no figure: the run needs about 110 minutes of wall time in CI, over its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 on and the lock flag rose at cycle 49, as far as the run had gone | settling run, transistor DTC, snapshot, TDC and retimer |
 | Settling run locked at ss_hot | 1 | no figure: the first count after acquisition was 22 cycles off | settling run |
 | Transistor run locked at tt | 1 | 0: the first PHE read the TDC saturated (3.98 steps against the planted 2.5), the start frequency read 60 kHz off; counts right and \|PHE\| falling to 0 | transistor run |
 | Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles, one CKR more than FREF edges and a count slip after the ten cycles | transistor run |

@@ -20,9 +20,10 @@ filter.
 
 ## Results
 
-The rows below come from `signoff run signoff/haisnap.toml` in CI on a
-clean clone, at tt, ss_hot and ff_cold, on the schematics (no block is drawn
-yet). Rows that are not met stand in `signoff/pending` with their reasons.
+The rows below come from one run of `.ci/run` (`signoff run
+signoff/haisnap.toml`) on a clean clone on this machine, at tt, ss_hot and
+ff_cold, on the schematics (no block is drawn yet). Later changes touched only
+the closed-loop report, the settling run's time-out and documents. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|

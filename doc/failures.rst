@@ -262,7 +262,7 @@ Trace line without a CKR edge
 
 Reserved word in the Verilog-A DCO
   A variable named ``edge`` stopped OpenVAF, because ``edge`` is a keyword,
-  and the build went on with the old model. It is now ``softness``.
+  and a hand-run compile left the old model in place. It is now ``softness``.
 
 Planted lateness at the top of the TDC
   The transistor run plants the DCO 2.5 TDC steps late. With the lock point

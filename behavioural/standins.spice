@@ -33,8 +33,16 @@ Xout_b ckvd2_b_src ckvd2_b vss rppd w=1u l=0.5u
 .ends divider_standin
 
 
-.subckt counter_standin vdd vss ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
-+ t_cnt_settle_ps=250 cnt_rise_ps=30
+.subckt counter_standin vdd vss ckvd2 fref cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
++ t_cnt_settle_ps=250 cnt_rise_ps=30 fref_hz=48e6 window_open_ns=1 window_close_ns=6
+
+* Only the retimer reads the count: its PHV latches close by the CKVD2 edge
+* after the snapped edge, at most about 3.5 ns after FREF rises. The outputs
+* follow the count from window_open_ns before each FREF rise to
+* window_close_ns after it, so they have settled before the earliest snapped
+* edge, and hold otherwise, where each output edge would only cost the run
+* Newton iterations: about 6% of the settling run's at tt, with a window from
+* FREF to 6 ns after it.
 
 * input gate load
 Xload ckvd2 vss cap_cmim w=1.5u l=1.5u
@@ -58,8 +66,31 @@ Abit5 high bit4_b NULL NULL bit5 bit5_b counter_stage
 + set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 + t_load=1f clk_load=1f set_load=1f reset_load=1f
 
+* window: FREF inverted and delayed twice, for a reference at half duty
+* The first copy is high up to window_close_ns after each FREF rise, the
+* second from window_open_ns before it.
+Aref [fref] [ref] counter_sense
+Aclose ref close counter_close
+.model counter_close d_inverter rise_delay={window_close_ns*1e-9} fall_delay={window_close_ns*1e-9}
++ input_load=1f
+Aopen ref open counter_open
+.model counter_open d_inverter rise_delay={0.5/fref_hz - window_open_ns*1e-9}
++ fall_delay={0.5/fref_hz - window_open_ns*1e-9} input_load=1f
+Awindow [close open] window counter_window
+.model counter_window d_and rise_delay=1p fall_delay=1p input_load=1f
+
+* output latches, open in the window
+Ahold5 bit5 window NULL NULL held5 NULL counter_hold
+Ahold4 bit4 window NULL NULL held4 NULL counter_hold
+Ahold3 bit3 window NULL NULL held3 NULL counter_hold
+Ahold2 bit2 window NULL NULL held2 NULL counter_hold
+Ahold1 bit1 window NULL NULL held1 NULL counter_hold
+Ahold0 bit0 window NULL NULL held0 NULL counter_hold
+.model counter_hold d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0
++ rise_delay=1p fall_delay=1p data_load=1f enable_load=1f set_load=1f reset_load=1f
+
 * output drivers
-Adrive [bit5 bit4 bit3 bit2 bit1 bit0] [cnt5_src cnt4_src cnt3_src cnt2_src cnt1_src cnt0_src] counter_drive
+Adrive [held5 held4 held3 held2 held1 held0] [cnt5_src cnt4_src cnt3_src cnt2_src cnt1_src cnt0_src] counter_drive
 .model counter_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise={cnt_rise_ps/0.8*1e-12} t_fall={cnt_rise_ps/0.8*1e-12}
 Xout5 cnt5_src cnt5 vss rppd w=1u l=0.5u

@@ -20,8 +20,8 @@ Ndco fine_i6 fine_i5 fine_i4 fine_i3 fine_i2 fine_i1 fine_i0
 * divider and counter stand-ins
 Xdivider vdd 0 ckv_p ckv_n ckvd2 ckvd2_b divider_standin
 + t_ckvd2_ps={t_ckvd2_ps} ckvd2_rise_ps={ckvd2_rise_ps}
-Xcounter vdd 0 ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 counter_standin
-+ t_cnt_settle_ps={t_cnt_settle_ps} cnt_rise_ps={cnt_rise_ps}
+Xcounter vdd 0 ckvd2 fref cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 counter_standin
++ t_cnt_settle_ps={t_cnt_settle_ps} cnt_rise_ps={cnt_rise_ps} fref_hz={fref_hz}
 Xckvd2_b_load ckvd2_b 0 cap_cmim w=1.5u l=1.5u
 
 * DTC, snapshot, TDC and retimer on transistors

@@ -25,7 +25,7 @@ Cwire node vss 2f
 * state the operating point left in the flip-flops.
 .param ck_period = {1 / 1.19g}
 .param step = 2p
-.param position = 500p
+.param position = 430p
 .param fref_first = 1n
 .param multiple = 1
 .param fref_period = {multiple * ck_period - step}
@@ -63,15 +63,18 @@ set noaskquit
 * printed at the end. Each measure is preset to -1 and checked.
 set largest_step = "0"
 
-* measure one cycle with the edge well after FREF_DLY, two periods after the
-* last one: the pin offset of the edge position, the skew it gives at the
-* TDC, the TDC step and the reset
+* Measure one cycle with the edge 430 ps after FREF_DLY: the pin offset of
+* the edge position, the skew it gives at the TDC, the TDC step and the
+* reset. At 430 ps the enable is ready well before the edge at every corner,
+* and the reset of the cycle before is over before FREF_DLY rises. The
+* sources keep the sweep's frequencies, because the drivers' delay follows
+* the slope of the sine.
 echo measuring the path offset
 alterparam step = 0
-alterparam position = 500p
-alterparam multiple = 2
+alterparam position = 430p
+alterparam multiple = 1
 reset
-let stop_time = fref_first + 1.4n
+let stop_time = fref_first + 1.6n
 tran 1p $&stop_time 0 8p
 let points = length(time)
 let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
@@ -100,17 +103,17 @@ if t_fref < 0 or t_ck < 0 or t_start < 0 or t_stop < 0 or t_s3 < 0 or t_s8 < 0 o
   echo "error: edges of the offset cycle not found"
   quit 1
 end
-let pin_offset = (t_ck - t_fref) - 500p
+let pin_offset = (t_ck - t_fref) - 430p
 let path = (t_ck - t_fref) - (t_stop - t_start)
 let step_estimate = ((t_s8 - t_s3) - (t_p7 - t_p2)) / 5
-let lock_estimate = path + 5.5 * step_estimate
+let lock_estimate = path + 4.8 * step_estimate
 let tail = t_free - t_ck
 
 * Space the FREF_DLY edges two periods apart if the reset of the highest
 * position would still be on when the next FREF_DLY edge arrives. The
 * flip-flop needs about 30 ps after the reset ends to take that edge.
 set multiple_value = "1"
-if lock_estimate + 102p + tail + 30p > ck_period
+if lock_estimate + 106p + tail + 30p > ck_period
   set multiple_value = "2"
 end
 let lock_source = lock_estimate - pin_offset
@@ -122,16 +125,21 @@ let step_estimate_ps = step_estimate * 1e12
 echo edge minus FREF_DLY at the pins less the TDC skew $&path_ps ps, step near $&step_estimate_ps ps
 destroy all
 
-* Sweep downward from 100 ps above the estimated lock point to 60 ps below it
+* Sweep downward from 104 ps above the estimated lock point to 62 ps below it
 * in steps of 2 ps, then, if no edge was missed yet, further down in steps of
 * 15 ps. Each FREF_DLY edge is paired with the next CKVD2 edge, and with the
 * next CKVD2_S and START rises after the last ones used. An edge that reaches
 * CKVD2_S more than half a period after the CKVD2 edge was passed one period
-* late, and the sweep ends there. The sine sources run from the start, so the
-* first measured edge already follows a full cycle of the same kind.
-set run_first = "$lock_source_value + 100p"
+* late, and the sweep ends there. THERM is read 760 ps after CKVD2_S, because
+* a sampler that sees a skew right at its threshold can take more than 600 ps
+* to settle at ss_hot, and the next CKVD2_S reaches the first sampler about
+* 880 ps after the last. Every run starts one step early and drops
+* its first measurement, which at ss_hot still follows the operating point.
+* The 2 ps sweep is a little wider than -60 to +100 ps because the estimate
+* can be off by a few picoseconds.
+set run_first = "$lock_source_value + 106p"
 set run_step = "2p"
-set run_cycles = "81"
+set run_cycles = "84"
 let pass = 1
 let found = 0
 let monotonic = 1
@@ -141,7 +149,7 @@ let miss_end_position = 0
 let lock = 0
 let snap_offset = 0
 while pass <= 2
-  let ncycles = $run_cycles
+  let ncycles = $run_cycles + 1
   let step_size = $run_step
   let first = $run_first
   echo sweeping $&ncycles positions downward in steps of $&step_size s, $multiple_value CKVD2 periods apart
@@ -204,25 +212,27 @@ while pass <= 2
       let looking = 0
       let found = 1
     else
-      let t_read = t_stop + 590p
-      let count = 0
-      let bit = 0
-      while bit < 8
-        let level = -10
-        meas tran level find v(therm$&bit) at=$&t_read > /dev/null
-        if level < -5
-          echo "error: therm$&bit not read for FREF_DLY edge $&edge"
-          quit 1
+      if n > 0
+        let t_read = t_stop + 760p
+        let count = 0
+        let bit = 0
+        while bit < 8
+          let level = -10
+          meas tran level find v(therm$&bit) at=$&t_read > /dev/null
+          if level < -5
+            echo "error: therm$&bit not read for FREF_DLY edge $&edge"
+            quit 1
+          end
+          if level > half
+            let count = count + 1
+          end
+          let bit = bit + 1
         end
-        if level > half
-          let count = count + 1
-        end
-        let bit = bit + 1
+        let position[measured] = t_ck - t_fref
+        let code[measured] = count
+        let offset[measured] = (t_stop - t_ck) - (t_start - t_fref)
+        let measured = measured + 1
       end
-      let position[measured] = t_ck - t_fref
-      let code[measured] = count
-      let offset[measured] = (t_stop - t_ck) - (t_start - t_fref)
-      let measured = measured + 1
     end
     let n = n + 1
   end
@@ -273,8 +283,8 @@ while pass <= 2
     let missed_ps = (t_ck - t_fref - lock) * 1e12
     echo position $&missed_ps ps edge passed one period late
   end
-  if measured = 0
-    echo "error: no snapped position in pass $&pass"
+  if measured = 0 and pass = 1
+    echo "error: no snapped position in the 2 ps sweep"
     quit 1
   end
   set lock_value = "$&lock"
@@ -299,10 +309,10 @@ while pass <= 2
   if found = 1
     let pass = 3
   else
-    let next_first = miss_end_position - $pin_offset_value - 15p
+    let next_first = miss_end_position - $pin_offset_value
     set run_first = "$&next_first"
     set run_step = "15p"
-    set run_cycles = "7"
+    set run_cycles = "6"
   end
 end
 if found = 0

@@ -23,6 +23,9 @@ Cwire d vss 2f
 .param period = 560p
 .param lead = 300p
 .csparam first = {first}
+* the step of the closed-loop runs; scripts/closed_loop.py sets it for its fits
+.param max_step = 8p
+.csparam max_step = {max_step}
 .csparam period = {period}
 .csparam lead = {lead}
 
@@ -56,7 +59,7 @@ alterparam period = 20.8333n
 alterparam first = 30p
 reset
 let stop_time = lead + 2.5n
-tran 1p $&stop_time 0 8p
+tran 1p $&stop_time 0 $&max_step
 let points = length(time)
 let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
 set largest_step = "$&step_ps"
@@ -123,7 +126,7 @@ alterparam first = -6p
 reset
 let ncycles = $cycle_count
 let stop_time = lead + ncycles * period + 700p
-tran 1p $&stop_time 0 8p
+tran 1p $&stop_time 0 $&max_step
 let points = length(time)
 let step_ps = vecmax(time[1, points - 1] - time[0, points - 2]) * 1e12
 if step_ps > $largest_step

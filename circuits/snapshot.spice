@@ -35,20 +35,26 @@ Xs_keep_n2 slave clock_b s_kn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as
 Xs_keep_n1 s_kn q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Pull the slave node high directly on reset. Through the keeper alone a
-* short reset pulse while the clock is low leaves the slave armed.
-Xs_reset slave reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* short reset pulse while the clock is low leaves the slave armed. At 2 um
+* it clears the slave, which carries both latch inputs, inside the pulse at
+* ss_hot.
+Xs_reset slave reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Clear the master node directly on reset. Cleared only through its weak
-* keeper, the master can still be high when a short reset pulse ends, and
-* then the slave arms again while the clock is still high. The 2 um device
-* and the 1/2 um reset inverter clear it 25 ps before the pulse ends at ff_cold.
-Xm_reset master reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Clear the master node directly on reset while the clock is high. Cleared
+* only through its weak keeper, the master can still be high when a short
+* reset pulse ends, and then the slave arms again while the clock is still
+* high. While the clock is low the master is left loaded, so that the
+* flip-flop takes the next clock edge about 40 ps after the reset ends. The
+* 2 um pair clears the master about 17 ps before the pulse ends at ff_cold.
+Xm_reset master reset m_reset vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xm_reset_clock m_reset clock_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire
 Cw_clock_b clock_b vss 0.5f
 Cw_clock_d clock_d vss 0.5f
 Cw_master master vss 0.3f
 Cw_master_b master_b vss 0.3f
+Cw_m_reset m_reset vss 0.2f
 Cw_slave slave vss 0.3f
 Cw_q q vss 0.5f
 .ends snapshot_arm
@@ -135,9 +141,7 @@ Xcopy3_p copy3 copy2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544
 Xcopy4_n copy_late copy3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xcopy4_p copy_late copy3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* copies of the reset detector inputs on the copy enable and copy NAND output
-Xgate_dummy_n gate_dummy gate_copy vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xgate_dummy_p gate_dummy gate_copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* copy of the reset detector input on the copy enable
 Xdetect_dummy_n detect_dummy enable_copy vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xdetect_dummy_p detect_dummy enable_copy vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
@@ -160,18 +164,15 @@ Xgate_copy vdd vss copy_late enable_hold gate_copy start snapshot_gate
 * enable, and with it CKVD2_S, until CKVD2 falls. Taking CKVD2 rather than
 * the buffered clock frees the flip-flop about 220 ps after the edge (310 ps
 * at ss_hot), and the cleared flip-flop still reaches the latch input more
-* than 100 ps after the latch has shut. The pulse also starts on the passed
-* edge itself (the NAND output), because an enable that resolves just before
-* CKVD2 falls overlaps CKVD2 too briefly to start it, and the flip-flop
-* would then pass the next edge as well.
+* than 100 ps after the latch has shut. An enable that resolves within about
+* 0.1 ps of the missed-edge boundary comes out just as CKVD2 falls, too late
+* to start the pulse, and the next edge then passes as well.
 Xdetect_n1 detect ckvd2 detect_mid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xdetect_n2 detect_mid enable vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xdetect_p1 detect ckvd2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xdetect_p2 detect enable vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xpulse_in_n1 pulse_in detect pulse_in_mid vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xpulse_in_n2 pulse_in_mid gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xpulse_in_p1 pulse_in detect vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpulse_in_p2 pulse_in gate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xpulse_in_n pulse_in detect vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xpulse_in_p pulse_in detect vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xdelay1_n d1 pulse_in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xdelay1_p d1 pulse_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xdelay2_n d2 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -203,8 +204,6 @@ Cw_copy_late copy_late vss 2f
 Cw_hold1 hold1 vss 0.3f
 Cw_enable_hold enable_hold vss 1f
 Cw_detect_dummy detect_dummy vss 0.3f
-Cw_gate_dummy gate_dummy vss 0.3f
-Cw_pulse_in_mid pulse_in_mid vss 0.2f
 Cw_ckvd2_s ckvd2_s vss 3f
 Cw_start start vss 3f
 Xretimer_load start vss cap_cmim w=1.6u l=1.6u

@@ -362,8 +362,9 @@ the test or run that covers it.
      - Lock codes and the band edges that set the range rows are simulated
        directly in the ``dco`` bench.
      - Row ``dco_model_error``; the transistor run prints
-       ``start_freq_error_khz`` on the lock codes before the loop acts, and
-       ``locked`` needs it within 40 kHz.
+       ``start_freq_error_khz`` on the lock codes before the loop acts, as
+       the least-squares period of about 65 CKVD2 periods over which the
+       logic holds the codes, and ``locked`` needs it within 40 kHz.
    * - FL-4
      - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
        23 ps pp of supply jitter from the DCO alone.
@@ -382,9 +383,11 @@ the test or run that covers it.
      - The snapshot plus TDC sweep read past the end of a vector, because
        ``and`` in ngspice evaluates both sides.
      - Leaves DR-3 without a figure
-     - The index test moved inside the loop.
+     - The sweep pairs each FREF_DLY edge with the next CKVD2_S and START
+       and reads THERM 760 ps after CKVD2_S; the snapshot's START goes
+       through the shared flip-flop with a replica latch.
      - Rows ``snapshot_miss_region`` and ``snapshot_monotonic`` at every
-       corner.
+       corner, with ``snapshot_tdc_max_step`` holding the bench to 8 ps.
    * - FL-7
      - The ripple counter settles in 589 ps at ss_hot against an 800 ps
        capture window, and the retimer bench drives CKVD2_S 40 ps after CKVD2.
@@ -413,9 +416,11 @@ the test or run that covers it.
    * - FL-11
      - A swapped TDC polarity gave ``transistor.locked`` = 1.
      - Check that cannot fail
-     - The first PHE must lie within one step of the planted 2.5 steps, the
+     - The first PHE must lie within one step of the planted lateness, the
        first correction must have the right sign and |PHE| must fall over
-       the ten cycles.
+       the ten cycles. The planted lateness is 2.0 steps: with the logic's
+       lock code 5 of 8, 2.5 steps sat on the TDC's top threshold and read
+       saturated.
      - ``tests/test_loop_figures.py`` (swapped sign, wrong correction,
        standing error, first error off the planted value).
    * - FL-12

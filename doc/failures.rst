@@ -268,21 +268,41 @@ Planted lateness at the top of the TDC
   The transistor run plants the DCO 2.5 TDC steps late. With the lock point
   in the middle of code 5, that is 18.6 ps above it at tt, and the top of
   code 7 is only 19.4 ps above it, so a placement error under 1 ps read the
-  TDC saturated (first PHE 3.98 steps at tt, 4.07 at ff_cold). The loop
-  corrected, but the run is judged not locked. Not mended yet: a planted
-  lateness of 2 steps keeps 4 ps from either code edge.
+  TDC saturated (first PHE 3.98 steps at tt, 4.07 at ff_cold). Planting 2.0
+  steps above the TDC bench's centre of code 5 still read 8 ones at tt
+  (first PHE 3.98 steps, transistor run of this landing outside CI): the
+  logic adds the DTC's dither back into PHE, and in lock the loop held its
+  intervals about 5 ps below that centre, so the bench's centre is not the
+  logic's zero. Fix: the placement aims one step lower, and the judge reads
+  the lateness on the logic's own scale, from the acquiring cycle's interval
+  against the mean interval and PHE of the last four cycles, and requires it
+  to lie between 1.5 and 3 steps.
 
 Start frequency read too coarsely
-  The transistor run reads the DCO frequency on the lock codes from 19 CKVD2
+  The transistor run read the DCO frequency on the lock codes from 19 CKVD2
   periods at the 8 ps step. A crossing interpolated between 8 ps points errs
   by a few tenths of a ps, about 50 kHz at the DCO over that span, so the
-  40 kHz bar cannot be judged (tt read 60 kHz against -8.9 kHz in the DCO
-  bench). Not mended yet.
+  40 kHz bar could not be judged (tt read 60 kHz against -8.9 kHz in the DCO
+  bench). Fix: the span now runs over the whole time that the logic holds the
+  lock codes, from the CKR that loads the fine_i preset to the FREF edge
+  after acquisition (64 periods at tt), and the period is the least-squares
+  slope of every rising crossing against its count; the judge stops if the
+  codes moved inside the span. At tt it read 0.06 kHz.
 
 Report stopped on a missing parameter
   The run report masks the steps inside the windows with the quiet step,
   which only the settling run defined, so both transistor runs that ended
   stopped in their report. Both runs now define it.
+
+Settling run held at the TDC's top with a one-input divider sense
+  To save Newton iterations the divider stand-in sensed ``ckv_p`` against
+  vdd/2 rather than the difference of both outputs. On fixed codes both
+  senses put the divider's edges at the same times, but in the settling run
+  at tt the trace parted at cycle 7 (TDC 8 against 7), the TDC then read
+  saturated for 25 cycles while the loop drove fine_i down a code a cycle,
+  and the loop had not settled by cycle 44. The cause was not found, so the
+  differential sense is back; a 200 ns slice with it follows the landed run
+  cycle for cycle.
 
 Count slip at ss_hot after acquisition
   In the settling run at ss_hot the first count after acquisition was 22
@@ -295,9 +315,14 @@ Transistor run held at the TDC's top at ss_hot
   At ss_hot the TDC read saturated late for all ten cycles while fine_p sat
   at its low rail, pushing the DCO faster. The run had one falling CKR edge
   more than its FREF edges allow, and the count slipped after the ten
-  cycles. The frequency read on the lock codes before the loop acted came out
-  1.26 MHz above the channel, which does not agree with that push. The cause
-  is not known yet.
+  cycles. With the snapshot of this landing the run at ss_hot (outside CI)
+  did the same: the START to CKVD2_S interval stayed at 238 to 240 ps in
+  every cycle after the placement, whatever the placement and the loop did,
+  so CKVD2_S followed START there rather than the CKVD2 edge after FREF_DLY,
+  and the DCO on the lock codes ran 240 kHz above the channel over 64
+  periods. The snapshot plus TDC sweep, driven by ideal CKVD2 edges, does not
+  show this. The cause is not known yet; a snapshot bench driven by the real
+  divider at ss_hot is the next step.
 
 DTC
 ---
@@ -344,14 +369,21 @@ Snapshot and TDC
 
 Sweep bench that stops in its edge search
   The first sweep read past the end of a vector, because ``and`` in ngspice
-  evaluates both sides. Its replacement in this landing still stops at tt
-  (no missed edge found down to -86 ps) and at ss_hot (edges of its offset
-  cycle not found), and reads non-monotonic codes at ff_cold, so the rows
-  ``snapshot_miss_region`` and ``snapshot_monotonic`` stay on the pending
-  list. A rewrite that pairs each FREF_DLY edge with the next CKVD2_S and
-  START, reads THERM 760 ps after CKVD2_S and drops the first cycle ran at
-  every corner outside CI, with a snapshot whose START waits on the snapped
-  enable. It is not in this landing, because it was not run in CI.
+  evaluates both sides. Its first replacement still stopped at tt (no missed
+  edge found down to -86 ps) and at ss_hot (edges of its offset cycle not
+  found), and read non-monotonic codes at ff_cold; which of its edge
+  pairings went wrong was not traced. Fix: the sweep was rewritten so that
+  each FREF_DLY edge is paired with the next CKVD2_S and START, THERM is read
+  760 ps after CKVD2_S, and the first cycle is dropped. With that bench the snapshot's START goes through
+  the shared flip-flop with its replica latch, and the master is cleared
+  directly only while the clock is high. The sweep then gave miss_end_code
+  0 and monotonic 1 at tt in a signoff sim run on this machine (missed-edge
+  region down to -94.2 ps). In a run at ss_hot outside CI the 2 ps sweep
+  began at -56.7 ps, not -60 ps, because the snapshot's own delay shifts the
+  positions that it reaches.
+  An enable that resolves within about 0.1 ps of the missed-edge boundary
+  still lets the next edge pass as well; the sweep's 2 ps grid does not land
+  there.
 
 Snapshot re-arming with a short reset
   With a reset pulse of about 100 ps and the master cleared only through its
@@ -359,3 +391,10 @@ Snapshot re-arming with a short reset
   was high (7 CKVD2_S pulses in 6 ns at every corner). The master is now
   cleared directly during reset, and the pulse bench counts one CKVD2_S and
   one START a reference at every corner.
+
+TDC bench that ignored the fitting step
+  The closed-loop script runs the block benches at the run's step by
+  rewriting each deck's ``max_step`` parameter, but the tdc bench wrote 8 ps
+  into its ``tran`` lines, so a 1 ps fit for ``make run-accuracy`` ran the
+  TDC at 8 ps and the script stopped on its step check. The bench now takes
+  ``max_step`` (8 ps unless set), and its figures at tt are unchanged.

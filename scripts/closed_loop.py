@@ -2,10 +2,12 @@
 # Closed-loop runs
 
 import argparse
+import concurrent.futures
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -26,7 +28,16 @@ P_GAIN = 0b01000        # Kp = 2^8 = 256
 I_GAIN = 0b10001        # Ki = 1.5 * 2^1 = 3
 PRESET_OFFSET = 3       # fine_i codes off the lock code in the settling run
 SETTLE_LEAD_PS = 20.0   # reference ahead of the lock point in the settling run
-LATE_STEPS = 2.5        # DCO late by this many TDC steps in the transistor run
+# DCO late by this many TDC steps in the transistor run, on the logic's PHE
+# scale. The logic's lock code is 5 of 8, so the TDC reads 2 steps late at
+# most before it saturates. The placement aims one step lower: the logic adds
+# the DTC's dither back into PHE (half a step on average), and in the
+# transistor run at tt the loop settled with its intervals about 5 ps below the
+# TDC bench's centre of code 5.
+LATE_STEPS = 2.0
+PLACE_BELOW_STEPS = 1.0
+# The measured lateness must lie in this range, in steps on the PHE scale
+PLANTED_RANGE = (1.5, 3.0)
 TAIL_CODE = 8
 T_RESET_NS = 1.0
 T_FREF_NS = 2.0
@@ -34,6 +45,8 @@ T_FREF_NS = 2.0
 # the reset synchroniser, two to step the start-up counter, one more to load
 ACQUIRE_EDGE = 5
 CKR_FALL_NS = 9.0       # latest CKR fall after its FREF edge, at every corner
+# CKR edges, counted like FREF edges, whose codes the start-frequency span holds
+SPAN_CKR_EDGES = (ACQUIRE_EDGE - 2, ACQUIRE_EDGE - 1, ACQUIRE_EDGE)
 SETTLE_NS = 1500.0
 TRANSISTOR_CYCLES = 10
 WINDOW_LEAD_NS = 0.3
@@ -59,7 +72,9 @@ class RunError(Exception):
 
 
 def say(message):
-    print(f"closed_loop: {message}", flush=True)
+    # One write a line, so that the bench threads' lines never interleave
+    sys.stdout.write(f"closed_loop: {message}\n")
+    sys.stdout.flush()
 
 
 def environment():
@@ -68,11 +83,6 @@ def environment():
     if missing:
         raise RunError("run this script as a signoff command bench; missing " + ", ".join(missing))
     return {name: os.environ[name] for name in names}
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def deck_text(path, env, max_step_ps=None):
@@ -92,7 +102,7 @@ def deck_text(path, env, max_step_ps=None):
 
 
 def run_ngspice(folder, text, osdi=None):
-    """Run one deck in batch mode in its own folder and return its log."""
+    """Run one deck in batch mode in its own folder; return its log and its CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
@@ -104,27 +114,71 @@ def run_ngspice(folder, text, osdi=None):
     lines += "set num_threads=1\n"
     (folder / ".spiceinit").write_text(lines)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise RunError(f"ngspice failed in {folder} (exit {result.returncode}), see run.log")
-    for line in result.stdout.splitlines():
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, also while other benches run beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise RunError(f"ngspice failed in {folder} (exit {process.returncode}), see run.log")
+    for line in log.splitlines():
         if re.match(r"^\s*error\b", line, re.IGNORECASE):
             raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
-    return result.stdout
+    return log, cpu
 
 
-def run_benches(names, env, folder, max_step_ps):
-    results = {}
-    for name in names:
+def fit_folder(env, max_step_ps):
+    """Folder for the block benches that fit the closed-loop runs of one corner.
+    The settling and transistor runs of one signoff run share it, so each bench
+    runs once a corner; it lies in that run's own output, which signoff empties
+    at every run, and its name is a digest of the corner, the cells and the step."""
+    digest = hashlib.sha1()
+    digest.update(pathlib.Path(env["SIGNOFF_HEADER"]).read_bytes())
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    # The netlist's comment lines name the bench that asked for it
+    digest.update("\n".join(line for line in netlist.splitlines() if not line.startswith("*")).encode())
+    for name in sorted(BENCH_FIGURES):
+        digest.update((BENCHES / f"{name}.sp").read_bytes())
+    digest.update(f"{max_step_ps:g}".encode())
+    work = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
+    return work.parent.parent / "loop_fits" / digest.hexdigest()[:16]
+
+
+def shared_bench(name, env, shared, max_step_ps):
+    """Run one block bench, or read it when the other closed-loop run of this
+    corner ran it; return its log and the CPU seconds it took."""
+    shared.mkdir(parents=True, exist_ok=True)
+    folder = shared / name
+    with open(shared / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "cpu_s"
+        if done.is_file():
+            say(f"block bench {name} read from {folder}")
+            return (folder / "run.log").read_text(), float(done.read_text())
         say(f"block bench {name}")
-        log = run_ngspice(folder / name, deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
+        log, cpu = run_ngspice(folder, deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
+        done.write_text(f"{cpu:.1f}\n")
+        return log, cpu
+
+
+def run_benches(names, env, max_step_ps):
+    """The block benches that fit a run, side by side, one ngspice thread each."""
+    shared = fit_folder(env, max_step_ps)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        futures = {name: pool.submit(shared_bench, name, env, shared, max_step_ps) for name in names}
+        outcomes = {name: future.result() for name, future in futures.items()}
+    results = {}
+    cpu = 0.0
+    for name, (log, bench_cpu) in outcomes.items():
         results[name] = figures.read_figures(log, BENCH_FIGURES[name])
         taken = results[name]["max_step_ps"]
         if abs(taken - max_step_ps) > 0.01 * max_step_ps:
             raise RunError(f"bench {name} took {taken} ps as its largest step, not {max_step_ps} ps")
-    return results
+        cpu += bench_cpu
+    return results, cpu
 
 
 def fit(mode, benches, loop_open, max_step_ps):
@@ -153,7 +207,7 @@ def fit(mode, benches, loop_open, max_step_ps):
         raise RunError(f"DTC presets out of range: K {presets['dtc_k']}, R {presets['dtc_r']}")
     if not 0 <= presets["fine_i_init"] <= 127:
         raise RunError(f"fine_i preset {presets['fine_i_init']} is off the bank")
-    lead_ps = SETTLE_LEAD_PS if mode == "settle" else LATE_STEPS * step * 1e12
+    lead_ps = SETTLE_LEAD_PS if mode == "settle" else (LATE_STEPS - PLACE_BELOW_STEPS) * step * 1e12
     place_time = T_FREF_NS * 1e-9 + (ACQUIRE_EDGE - 1) / FREF_HZ
     params = {
         "fref_hz": FREF_HZ,
@@ -171,6 +225,7 @@ def fit(mode, benches, loop_open, max_step_ps):
         "medium": int(dco["lock_medium"]),
         "tail": TAIL_CODE,
         "acquire_edge": ACQUIRE_EDGE,
+        "ckr_fall": CKR_FALL_NS * 1e-9,
         "window_start": (T_FREF_NS - WINDOW_LEAD_NS) * 1e-9,
         "window_length": WINDOW_NS * 1e-9 if mode == "settle" else 1 / FREF_HZ,
         "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12 if mode == "settle" else max_step_ps * 1e-12,
@@ -222,10 +277,10 @@ def write_inputs(folder, fitted, t_stop, supply):
     link.symlink_to(COSIM_LIB)
 
 
-def judge(mode, fitted, log, rows, t_stop):
+def judge(mode, fitted, log, rows, intervals, t_stop):
     """Print the run's figures and whether it locked."""
     run = figures.read_figures(log, ["lock_end_v", "start_edges", "place_shift_ps",
-                                     "place_t_fref_ns", "ckr_falls", "start_ckvd2_mhz",
+                                     "place_t_fref_ns", "ckr_falls", "start_ckvd2_mhz", "start_periods",
                                      "largest_step_ps", "largest_window_step_ps"])
 
     # Drop the trace line of d_cosim's start, which has no CKR edge behind it
@@ -245,7 +300,7 @@ def judge(mode, fitted, log, rows, t_stop):
         raise RunError(f"{len(rows)} CKR cycles, the acquisition needs {acquired + 1}")
     first = rows[acquired]
     print(f"first_phe_ps = {first['phe'] * period_ps:.2f}")
-    print(f"planted_ps = {fitted['lead_ps']:.2f}")
+    print(f"place_lead_ps = {fitted['lead_ps']:.2f}")
     print(f"cycles = {len(rows)}")
     print(f"largest_step_ps = {run['largest_step_ps']:g}")
     print(f"max_step_ps = {run['largest_window_step_ps']:g}")
@@ -261,11 +316,20 @@ def judge(mode, fitted, log, rows, t_stop):
         if result["lock_cycle"] is not None:
             print(f"lock_time_us = {result['lock_cycle'] / FREF_HZ * 1e6 + T_FREF_NS / 1e3:.3f}")
     else:
-        result = figures.transistor_result(rows[acquired:], step_cycles, LATE_STEPS, TRANSISTOR_CYCLES)
+        planted = figures.planted_lateness(intervals, rows[:acquired + TRANSISTOR_CYCLES], acquired,
+                                           fitted["step"], step_cycles)
+        planted_right = PLANTED_RANGE[0] <= planted <= PLANTED_RANGE[1]
+        result = figures.transistor_result(rows[acquired:], step_cycles, planted, TRANSISTOR_CYCLES)
+        # The start frequency counts only if the codes held over its span
+        held = [(rows[edge]["fine_i"], rows[edge]["fine_p"]) for edge in SPAN_CKR_EDGES]
+        if any(codes != (fitted["presets"]["fine_i_init"], 64) for codes in held):
+            raise RunError(f"the DCO codes moved inside the start-frequency span: {held}")
         frequency_khz = 2 * run["start_ckvd2_mhz"] * 1e3 - fitted["f_dco"] / 1e3
         started = abs(frequency_khz) <= START_LIMIT_KHZ
         print(f"start_freq_error_khz = {abs(frequency_khz):.2f}")
-        print(f"locked = {int(result['locked'] and started and count_right)}")
+        print(f"start_periods = {int(run['start_periods'])}")
+        print(f"planted_steps = {planted:.2f}")
+        print(f"locked = {int(result['locked'] and started and count_right and planted_right)}")
         print(f"count_errors = {result['count_errors']}")
         print(f"first_phe_steps = {result['first_phe_steps']:.2f}")
         print(f"error_falls = {result['error_falls']}")
@@ -292,11 +356,10 @@ def main(argv=None):
     for needed in [COSIM_LIB] + ([DCO_OSDI] if args.mode == "settle" else []):
         if not needed.is_file():
             raise RunError(f"{needed} is missing; run make build first")
-    cpu_before = children_cpu()
 
     # Fit this corner's presets from its block benches
     names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["dco", "dtc", "tdc"]
-    benches = run_benches(names, env, work / "benches", args.max_step_ps)
+    benches, bench_cpu = run_benches(names, env, args.max_step_ps)
     fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps)
     presets = fitted["presets"]
     say(f"lock codes coarse {fitted['params']['coarse']} medium {fitted['params']['medium']} "
@@ -315,16 +378,23 @@ def main(argv=None):
     folder = work / args.mode
     write_inputs(folder, fitted, t_stop, supply)
     say(f"{args.mode} run to {t_stop * 1e9:.0f} ns")
-    log = run_ngspice(folder, deck_text(BENCHES / f"{args.mode}.sp", env),
-                      DCO_OSDI if args.mode == "settle" else None)
-    print(f"cpu_s = {children_cpu() - cpu_before:.1f}")
+    log, run_cpu = run_ngspice(folder, deck_text(BENCHES / f"{args.mode}.sp", env),
+                               DCO_OSDI if args.mode == "settle" else None)
+    # The run's CPU with that of the benches that fit it, whichever run simulated them
+    print(f"bench_cpu_s = {bench_cpu:.1f}")
+    print(f"run_cpu_s = {run_cpu:.1f}")
+    print(f"cpu_s = {bench_cpu + run_cpu:.1f}")
     if args.slice_ns:
+        return 0
+    if args.cycles_after_acquisition:
+        say(f"part run of {args.cycles_after_acquisition} cycles past acquisition: its trace and "
+            f"intervals are in {folder}, and it is not judged")
         return 0
 
     # Judge the cycles
     rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
-    figures.read_intervals((folder / "intervals.txt").read_text())
-    judge(args.mode, fitted, log, rows, t_stop)
+    intervals = figures.read_intervals((folder / "intervals.txt").read_text())
+    judge(args.mode, fitted, log, rows, intervals, t_stop)
     return 0
 
 

@@ -109,6 +109,23 @@ def transistor_result(rows, step_cycles, planted_steps, cycles=10):
             "first_phe_steps": first_steps, "error_falls": error_falls}
 
 
+def planted_lateness(intervals, rows, first, step_s, step_cycles, last=4):
+    """The acquiring cycle's lateness in TDC steps on the logic's own PHE scale:
+    its START to CKVD2_S interval less the mean interval of the last cycles,
+    plus their mean PHE. The logic adds the DTC's dither back into PHE, so the
+    interval at which PHE is zero is read from the run, not from the TDC bench.
+    intervals are (cycle, start, interval) and rows the trace from cycle 0."""
+    by_cycle = {cycle: interval for cycle, _, interval in intervals if interval >= 0}
+    tail = list(range(len(rows) - last, len(rows)))
+    needed = [first] + tail
+    missing = [cycle for cycle in needed if cycle not in by_cycle]
+    if tail[0] <= first or missing:
+        raise FigureError(f"no interval for cycles {missing or needed} of the planted lateness")
+    lock_interval = sum(by_cycle[cycle] for cycle in tail) / last
+    lock_phe = sum(rows[cycle]["phe"] for cycle in tail) / last
+    return (by_cycle[first] - lock_interval) / step_s + lock_phe / step_cycles
+
+
 def read_intervals(text):
     """Read the run's START to CKVD2_S intervals: cycle, START time and interval (s)."""
     rows = []

@@ -12,7 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_figures as figures  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-ACQUIRE_CYCLE = 4
+# FREF edge whose cycle the logic acquires (scripts/closed_loop.py)
+ACQUIRE_CYCLE = 5
 CYCLES_PAST = 5
 INTERVAL_LIMIT_PS = 0.2
 PHE_LIMIT_STEPS = 1.0
@@ -22,10 +23,11 @@ def say(message):
     print(f"run_accuracy: {message}", flush=True)
 
 
-def start(mode, step_ps, out):
-    """Start one run through signoff, from its start to past the compared cycles."""
-    command = ["signoff", "sim", "signoff/haisnap.toml", mode, "--corner", "tt", "--out", str(out),
-               "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 2}"]
+def start(step_ps, out):
+    """Start both runs at one step through signoff, from their start to past the
+    compared cycles. In one signoff run they share the block benches that fit them."""
+    command = ["signoff", "sim", "signoff/haisnap.toml", "settle", "transistor", "--corner", "tt",
+               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
     say(" ".join(command))
     log = open(out.with_suffix(".log"), "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
@@ -35,6 +37,12 @@ def read_run(out, mode):
     folder = out / "spec" / mode / "tt" / mode
     intervals = figures.read_intervals((folder / "intervals.txt").read_text())
     rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
+    # The trace's first line is d_cosim's start, with no CKR edge behind it
+    falls = figures.read_figures((folder / "run.log").read_text(), ["ckr_falls"])["ckr_falls"]
+    extra = len(rows) - int(falls)
+    if extra not in (0, 1):
+        raise figures.FigureError(f"{len(rows)} trace lines against {int(falls)} falling CKR edges")
+    rows = rows[extra:]
     presets = dict(line.split()[::-1] for line in (folder / "loop_presets.txt").read_text().splitlines())
     return intervals, rows, int(presets["tdc_gain"]) / 65536.0
 
@@ -47,12 +55,13 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     # Run both modes at the CI step and at 1 ps, side by side
-    runs = {(mode, step): out / f"{mode}_{step}ps" for mode in ("settle", "transistor") for step in (8, 1)}
-    processes = {key: start(key[0], key[1], folder) for key, folder in runs.items()}
-    failed = [key for key, process in processes.items() if process.wait() != 0]
+    folders = {step: out / f"step_{step}ps" for step in (8, 1)}
+    processes = {step: start(step, folder) for step, folder in folders.items()}
+    failed = [step for step, process in processes.items() if process.wait() != 0]
     if failed:
-        say(f"error: runs failed: {failed}")
+        say(f"error: runs failed at steps (ps) {failed}")
         return 1
+    runs = {(mode, step): folder for step, folder in folders.items() for mode in ("settle", "transistor")}
 
     # Compare each cycle's START to CKVD2_S interval and PHE
     status = 0

@@ -205,5 +205,32 @@ class RunComparison(unittest.TestCase):
             figures.read_intervals("* header only\n")
 
 
+class PlantedLateness(unittest.TestCase):
+    """Lateness on the logic's PHE scale, from the run's own intervals."""
+    STEP_S = 7.4e-12
+
+    def test_known_lateness(self):
+        # Acquiring cycle 5 at 50 ps; the loop settles at 33 ps with PHE 0.1 step
+        values = [20e-12] * 5 + [50e-12] + [40e-12] * 5 + [33e-12] * 4
+        rows = figures.read_cycle_log(cycle_log([0.0] * 11 + [0.1 * STEP] * 4, [0] * 15))
+        late = figures.planted_lateness(figures.read_intervals(intervals_text(values)), rows,
+                                        5, self.STEP_S, STEP)
+        self.assertAlmostEqual(late, 17e-12 / self.STEP_S + 0.1, delta=1e-9)
+
+    def test_missing_interval_fails(self):
+        values = [20e-12] * 5 + [-1] + [40e-12] * 9
+        rows = figures.read_cycle_log(cycle_log([0.0] * 15, [0] * 15))
+        with self.assertRaises(figures.FigureError):
+            figures.planted_lateness(figures.read_intervals(intervals_text(values)), rows,
+                                     5, self.STEP_S, STEP)
+
+    def test_too_short_fails(self):
+        values = [20e-12] * 7
+        rows = figures.read_cycle_log(cycle_log([0.0] * 7, [0] * 7))
+        with self.assertRaises(figures.FigureError):
+            figures.planted_lateness(figures.read_intervals(intervals_text(values)), rows,
+                                     5, self.STEP_S, STEP)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -52,6 +52,63 @@ whatever the load and they only added time points.
 A 130 ns slice took 7726 time points, 33787 iterations and 12.8 ms an
 iteration: 3.3 s a ns, about 5000 s for the run with its benches.
 
+Attempt 4: Newton iterations of the stand-ins, and shared block benches
+----------------------------------------------------------------------
+
+The CPU time follows the Newton iterations, not the time points: the device
+load takes 92% of the run, once an iteration. Each variant below reran the
+first 200 ns of the settling run at tt with the presets that CI had fitted,
+placement included, and its iterations were counted (its CPU seconds moved
+by 10% with the machine's load alone, 13.6 to 14.9 ms an iteration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant, 200 ns at tt
+     - Time points
+     - Iterations
+   * - Settling run as landed
+     - 11734
+     - 51283
+   * - Counter stand-in's outputs held outside a window from FREF to 6 ns
+       after it
+     - 10716
+     - 48847 (-4.7%)
+   * - The same with ``vntol`` at 10 uV
+     - 10719
+     - 48399 (-5.6%)
+   * - Divider stand-in sensing ``ckv_p`` alone at vdd/2
+     - 11673
+     - 45698 (-10.9%)
+   * - Both the one-input sense and the counter window
+     - 10658
+     - 42929 (-16.3%)
+
+The stand-ins alone (no block on transistors, no logic) showed where the
+iterations go. The Verilog-A DCO with its windows takes 25175 iterations in
+200 ns. The divider's differential input bridge adds 10603 iterations with
+no time point more, and a one-input bridge on ``ckv_p`` at vdd/2 only 2829;
+with the DCO alone on fixed codes both put the divider's edges at the same
+times. A longer quiet step (80 or 120 ps) took 8 to 14% fewer time points
+and no fewer iterations, and a sharper or softer DCO output changed them by
+under 8%.
+
+The one-input sense was not kept. In the 200 ns slice its trace parted from
+the landed run's at cycle 7 (TDC code 8 against 7), and in a whole settling
+run at tt the TDC then stayed saturated for 25 cycles while the loop drove
+fine_i down by one code a cycle; with the differential sense the same slice
+follows the landed run, cycle for cycle. Why the sense changes the loop was
+not found. The counter window is kept (``behavioural/standins.spice``): its
+slice follows the landed run cycle for cycle, and it runs from 1 ns before
+each FREF rise to 6 ns after it, which covers the retimer's PHV latches at
+every corner.
+
+The settling and transistor runs of one corner now also share their block
+benches: the first run to need a bench simulates it, the other reads it, and
+each run's ``cpu_s`` still counts the benches that fit it. The benches run
+side by side, one ngspice thread each, which takes their wall time at tt
+from about 18 minutes to about 5.
+
 Result
 ------
 

@@ -42,6 +42,8 @@ the closed-loop report, the settling run's time-out and documents. Rows that are
 | FREF_DLY edges a cycle, wrap and 16-cell cases (dtc_wrap bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
 | Largest TDC step (tdc bench) | at most 15 ps | 12.07 ps | ss_hot | 9.07, 12.07, 7.12 | schematic |
 | CKVD2_S and START pulses a reference (snapshot_pulses bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
+| TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | see below | | | schematic |
+| TDC codes monotonic over the sweep (snapshot_tdc bench) | 1 | see below | | | schematic |
 | Shortest CKR pulse (retimer bench) | at least 3361 ps | 4159.9 ps | ff_cold | 4194.2, 4245.9, 4159.9 | schematic |
 | PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1119.8 ps | ff_cold | 1121.8, 1139.6, 1119.8 | schematic |
 | Retimer clock-gate margin (retimer bench) | at least 50 ps | 119.5 ps | ss_hot | 261.9, 119.5, 299.1 | schematic |
@@ -64,8 +66,11 @@ still running when this was written. None of the lock rows is met yet.
 | Analog power at tt | at most 20 mW | 3.49 mW | transistor run, schematic |
 
 The snapshot plus TDC sweep (rows `snapshot_miss_region` and
-`snapshot_monotonic`) still stops at tt and ss_hot and reads non-monotonic
-codes at ff_cold in this landing, so DR-3 has no figure yet.
+`snapshot_monotonic`, DR-3) was rebuilt after that CI run, with the snapshot's
+START through the shared flip-flop. In a `signoff sim` run of the sweep at tt
+on this machine it gave code 0 after the missed-edge region (which reached
+down to -94.2 ps) and monotonic codes; its figures at ss_hot and ff_cold come
+from the CI run of this landing.
 
 ## Blocks
 
@@ -112,21 +117,36 @@ Verilator (`sim/`).
 | Run | On transistors | Stand-ins | Start |
 |---|---|---|---|
 | Settling | DTC, snapshot, TDC, retimer | Verilog-A DCO (`behavioural/dco_va.va`), XSPICE divider and counter (`behavioural/standins.spice`) | fine_i 3 codes above the lock code, reference 20 ps ahead, 1.5 us |
-| Transistor | every analog block and the coil | none | lock codes from the `dco` bench, DCO 2.5 TDC steps late, ten cycles from acquisition |
+| Transistor | every analog block and the coil | none | lock codes from the `dco` bench, DCO about 2 TDC steps late, ten cycles from acquisition |
 
 The logic acquires its phase on the sixth FREF edge. Each deck stops in the
 FREF low phase of the cycle before, measures that cycle's START to CKVD2_S
 interval and CKVD2 period, reads the DTC code of both cycles, and moves FREF
 so that the acquiring cycle starts at the planted error. The settling run takes
 the 8 ps step only in a window from 0.3 ns before each FREF edge to 3 ns after
-it, and up to 40 ps elsewhere, where only CKVD2 moves.
+it, and up to 40 ps elsewhere, where only CKVD2 moves. Its counter
+stand-in's outputs follow the count from 1 ns before each FREF rise to 6 ns
+after it and hold otherwise, because only the retimer's PHV latches read
+them, inside that window.
+
+The block benches that fit a run are simulated side by side, one ngspice
+thread each. The settling and transistor runs of one corner in one signoff
+run share them: the first run to need a bench simulates it, and the other
+reads its result. Each run's `cpu_s` counts its own deck and every bench that
+fits it.
 
 `settle.locked` is 1 when every expected CKR cycle came, the lock pin is high
 at the end, and over the last 32 cycles |PHE| stays within one TDC step and the
 frequency error within 20 kHz. `transistor.locked` is 1 when the DCO starts
 within 40 kHz of the channel on the lock codes, every cycle counts right, the
-first PHE lies within one step of the planted 2.5 steps, the first correction
-has the right sign and |PHE| falls over the ten cycles.
+acquiring cycle was placed 1.5 to 3 TDC steps late, the first PHE lies within
+one step of that lateness, the first correction has the right sign and |PHE|
+falls over the ten cycles. The start frequency is the least-squares period of
+the about 65 CKVD2 periods over which the logic holds the lock codes, before
+the loop acts. The lateness is read on the logic's own PHE scale: the acquiring
+cycle's START to CKVD2_S interval less the mean interval of the last four
+cycles, plus their mean PHE, because the logic adds the DTC's dither back into
+PHE and its zero therefore lies off the TDC bench's centre of code 5.
 
 Both runs take more CPU than their budgets. The settling run takes about
 3.3 s of CPU a simulated ns (1.5 us, about 5000 s) plus about 850 s of block

@@ -98,9 +98,9 @@ stands in ``signoff/pending``.
      - fine_i preset 3 codes off, the reference placed 20 ps ahead at the
        acquiring cycle, locked needs |PHE| at most 1 step and a frequency
        error within 20 kHz over the last 32 cycles, the transistor run starts
-       2.5 steps late.
-     - ``make open-loop`` fails unless locked = 0. It has not been run on
-       the present blocks yet (it is a whole settling run). The open cases of
+       about 2 steps late (1.5 to 3 steps on the logic's PHE scale).
+     - ``make open-loop`` fails unless locked = 0; its runs on the present
+       blocks are recorded under FL-14 below. The open cases of
        ``tb/tb_closed_loop.sv`` never lock, and ``make loop-behavioural-open``
        (behavioural blocks, tt, the present logic) gave locked = 0 and exit 0.
    * - DR-13
@@ -418,9 +418,10 @@ the test or run that covers it.
      - Check that cannot fail
      - The first PHE must lie within one step of the planted lateness, the
        first correction must have the right sign and |PHE| must fall over
-       the ten cycles. The planted lateness is 2.0 steps: with the logic's
-       lock code 5 of 8, 2.5 steps sat on the TDC's top threshold and read
-       saturated.
+       the ten cycles. The planted lateness is read on the logic's own PHE
+       scale from the run's intervals and must lie between 1.5 and 3 steps:
+       with the logic's lock code 5 of 8, 2.5 steps above the TDC bench's
+       centre of code 5 sat on the top threshold and read saturated.
      - ``tests/test_loop_figures.py`` (swapped sign, wrong correction,
        standing error, first error off the planted value).
    * - FL-12
@@ -445,7 +446,11 @@ the test or run that covers it.
        unless locked = 0.
      - ``tb/tb_closed_loop.sv`` open cases, ``tests/test_loop_figures.py``
        (an open loop 40 kHz off within one step is not locked),
-       ``make open-loop``.
+       ``make open-loop``. A first ``make open-loop`` on this landing ran at
+       the lowest priority beside CI: its trace reached cycle 53 with the
+       lock flag low in every cycle and the TDC saturated, then the run met
+       its 100-minute time-out, printed no ``locked``, and the target failed,
+       as it must without locked = 0.
    * - FL-15
      - ``--x-initial-edge`` was claimed but not passed, the behavioural loop
        was said to lock at three corners with only tt run, and

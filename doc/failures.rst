@@ -305,24 +305,37 @@ Settling run held at the TDC's top with a one-input divider sense
   cycle for cycle.
 
 Count slip at ss_hot after acquisition
-  In the settling run at ss_hot the first count after acquisition was 22
-  cycles off and the loop railed. The counter stand-in settles 583 ps after
-  its edge at ss_hot, and the retimer's PHV capture was changed for the real
-  snapshot delay without a bench driven by the real divider, counter and
-  snapshot (FL-7). Not mended yet.
+  In the settling run at ss_hot of the first loop's CI run the first count
+  after acquisition was 22 cycles off and the loop railed. The counter
+  stand-in settles 583 ps after its edge at ss_hot, and the retimer's PHV
+  capture was changed for the real snapshot delay without a bench driven by
+  the real divider, counter and snapshot (FL-7). In this landing's CI run the
+  settling run at ss_hot failed otherwise (below). Not mended yet.
 
-Transistor run held at the TDC's top at ss_hot
-  At ss_hot the TDC read saturated late for all ten cycles while fine_p sat
-  at its low rail, pushing the DCO faster. The run had one falling CKR edge
-  more than its FREF edges allow, and the count slipped after the ten
-  cycles. With the snapshot of this landing the run at ss_hot (outside CI)
-  did the same: the START to CKVD2_S interval stayed at 238 to 240 ps in
-  every cycle after the placement, whatever the placement and the loop did,
-  so CKVD2_S followed START there rather than the CKVD2 edge after FREF_DLY,
-  and the DCO on the lock codes ran 240 kHz above the channel over 64
-  periods. The snapshot plus TDC sweep, driven by ideal CKVD2 edges, does not
-  show this. The cause is not known yet; a snapshot bench driven by the real
-  divider at ss_hot is the next step.
+Both runs held at the TDC's top at ss_hot
+  At ss_hot the TDC read saturated late for all ten cycles of the transistor
+  run while fine_p sat at its low rail, and the run had more falling CKR
+  edges than its FREF edges allow. With the snapshot of this landing both
+  runs at ss_hot did the same in CI: the START to CKVD2_S interval stayed at
+  one value in every cycle after the placement (238 to 240 ps in the
+  transistor run, 275 ps in the settling run), whatever the placement and
+  the loop did, so CKVD2_S followed START there rather than the CKVD2 edge
+  after FREF_DLY. The settling run's fine_i went to 0 and it had 71 CKR
+  cycles of 72. As the settling run's divider is a stand-in with fitted
+  edges, the real divider is not the cause; the DTC's FREF_DLY edge at ss_hot
+  and the snapshot are left. The snapshot plus TDC sweep, driven by ideal
+  FREF_DLY and CKVD2 edges, does not show it. Not mended yet: a snapshot bench
+  driven by the DTC at ss_hot is the next step.
+
+Transistor run off frequency at ss_hot and ff_cold
+  On the lock codes that the dco bench found by direct runs at the same 8 ps
+  step, the transistor run's DCO ran 240 kHz (ss_hot) and 300 kHz (ff_cold)
+  off the channel over 64 CKVD2 periods before the loop acted, against
+  0.06 kHz at tt; at ff_cold the loop then did not bring |PHE| down in the
+  ten cycles. The dco bench loads the buffer with a replica of the divider's
+  input gates, where the run has the real divider and counter, and its radio
+  capacitors are 5.7 um squares against 5.75 um in the run; which difference
+  moves the frequency at those corners was not found. Not mended yet.
 
 DTC
 ---

@@ -106,19 +106,20 @@ every corner.
 The settling and transistor runs of one corner now also share their block
 benches: the first run to need a bench simulates it, the other reads it, and
 each run's ``cpu_s`` still counts the benches that fit it. The benches run
-side by side, one ngspice thread each, which takes their wall time at tt
-from about 18 minutes to about 5.
+side by side, one ngspice thread each, which took their wall time at tt in
+CI from about 18 minutes to 7.5.
 
 Result
 ------
 
-Three attempts did not bring the settling run under 60 minutes of CPU. The
-floor is set by the stand-ins' ramp breakpoints outside the window, which no
-simulator setting removes, and by the device count of the blocks that the
-run must keep on transistors. With its block benches the run takes about
-100 minutes of CPU at tt. With the six closed-loop runs sharing the 8 cores of
-CI it needs about 110 minutes of wall time, so its bench time-out of 85
-minutes ends it in CI, so that CI can end within about 90 minutes, and its
-rows stand on the pending list. A whole CI run with this time-out has not been
-timed on this machine yet. The next ways in are a counter stand-in whose outputs move
-only around the snapped edge and fewer devices on the blocks' CKVD2 paths.
+Four attempts did not bring the settling run under 60 minutes of CPU. Its
+CPU follows its Newton iterations, which the stand-ins' events and the
+window of 8 ps steps set, times the device count of the blocks that the run
+must keep on transistors. In the CI run of this landing (a clean clone on
+this machine, 8 cores) the settling run took 5453 s of CPU at tt with its
+benches (837.6 s of benches, 4615.4 s of deck), 5422 s at ss_hot and 5852 s
+at ff_cold, and ``.ci/run`` took 99 minutes of wall time. Under the
+exception for this case the run's time-out is 100 minutes. The ways left are
+fewer devices in the retimer (370) and the TDC (416), which are two thirds
+of the devices on transistors, and finding why the one-input divider sense
+changes the loop, which would save another 11% of the iterations.

@@ -21,9 +21,10 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` (`signoff run
-signoff/haisnap.toml`) on a clean clone on this machine, at tt, ss_hot and
-ff_cold, on the schematics (no block is drawn yet). Later changes touched only
-the closed-loop report, the settling run's time-out and documents. Rows that are not met stand in `signoff/pending` with their reasons.
+signoff/haisnap.toml`) on a clean clone of this landing's closed-loop commit
+on this machine, at tt, ss_hot and ff_cold, on the schematics (no block is
+drawn yet). It ended SIGNOFF OPEN after 99 minutes of wall time on 8 cores.
+Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
@@ -42,35 +43,38 @@ the closed-loop report, the settling run's time-out and documents. Rows that are
 | FREF_DLY edges a cycle, wrap and 16-cell cases (dtc_wrap bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
 | Largest TDC step (tdc bench) | at most 15 ps | 12.07 ps | ss_hot | 9.07, 12.07, 7.12 | schematic |
 | CKVD2_S and START pulses a reference (snapshot_pulses bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
-| TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | see below | | | schematic |
-| TDC codes monotonic over the sweep (snapshot_tdc bench) | 1 | see below | | | schematic |
+| TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 | schematic |
+| TDC codes monotonic over the sweep (snapshot_tdc bench) | 1 | 1 | all | 1, 1, 1 | schematic |
 | Shortest CKR pulse (retimer bench) | at least 3361 ps | 4159.9 ps | ff_cold | 4194.2, 4245.9, 4159.9 | schematic |
 | PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1119.8 ps | ff_cold | 1121.8, 1139.6, 1119.8 | schematic |
 | Retimer clock-gate margin (retimer bench) | at least 50 ps | 119.5 ps | ss_hot | 261.9, 119.5, 299.1 | schematic |
 | Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
 | Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
 
-The closed-loop rows come from the same CI run on this machine. In that run
-the transistor runs' report stopped on a missing parameter (since mended), so
-their `locked` values below were found by applying the project's judge to the
-traces and logs that those runs wrote, and the transistor run at ff_cold was
-still running when this was written. None of the lock rows is met yet.
+The closed-loop rows come from the same CI run. `cpu_s` is the CPU time of
+the run's deck and of the block benches that fit it.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| Settling run locked at tt | 1 | no figure: the run needs about 110 minutes of wall time in CI, over its 85-minute time-out; \|PHE\| stayed within 4 ps from cycle 14 on and the lock flag rose at cycle 49, as far as the run had gone | settling run, transistor DTC, snapshot, TDC and retimer |
-| Settling run locked at ss_hot | 1 | no figure: the first count after acquisition was 22 cycles off | settling run |
-| Transistor run locked at tt | 1 | 0: the first PHE read the TDC saturated (3.98 steps against the planted 2.5), the start frequency read 60 kHz off; counts right and \|PHE\| falling to 0 | transistor run |
-| Transistor run locked at ss_hot | 1 | 0: TDC saturated and fine_p at its rail for ten cycles, one CKR more than FREF edges and a count slip after the ten cycles | transistor run |
-| Transistor run at ff_cold | 1 | not judged: first PHE 4.07 steps (saturated), then counts right and converges as far as its trace went | transistor run |
-| Analog power at tt | at most 20 mW | 3.49 mW | transistor run, schematic |
+| Figure | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 0 | 1 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Lock flag from (settling run) | | 1.044 us | none | 0.919 us | settling run |
+| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.54 steps, 0.15 kHz | not locked | 0.91 steps, 0.79 kHz | settling run |
+| Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 0 | 0 | transistor run |
+| Start frequency on the lock codes, off the channel | 40 kHz | 0.06 kHz | 240.06 kHz | 300.06 kHz | transistor run, 64 CKVD2 periods |
+| Planted lateness and first PHE | within 1 step | 1.82 and 2.04 steps | 4.37 and 4.02 steps | 2.12 and 1.96 steps | transistor run |
+| Analog power (`power_analog`) | at most 20 mW | 3.489 mW | 2.697 mW | 4.308 mW | transistor run, schematic |
+| Settling run `cpu_s` | 3600 s | 5453 s | 5422 s | 5852 s | settling run |
+| Transistor run `cpu_s` | 2400 s | 2768 s | 2650 s | 3273 s | transistor run |
 
-The snapshot plus TDC sweep (rows `snapshot_miss_region` and
-`snapshot_monotonic`, DR-3) was rebuilt after that CI run, with the snapshot's
-START through the shared flip-flop. In a `signoff sim` run of the sweep at tt
-on this machine it gave code 0 after the missed-edge region (which reached
-down to -94.2 ps) and monotonic codes; its figures at ss_hot and ff_cold come
-from the CI run of this landing.
+At ss_hot both runs keep the START to CKVD2_S interval at one value (275 ps
+in the settling run, 238 to 240 ps in the transistor run) in every cycle after
+the placement, whatever the loop does, so the TDC reads saturated and the loop
+drives the DCO to a rail. The transistor run at ff_cold starts 300 kHz off the
+channel and its error does not fall over the ten cycles. Neither cause is
+known yet; both stand on `signoff/pending`.
+
+The snapshot plus TDC sweep (DR-3) ends its missed-edge region at -94.2,
+-133.2 and -62.0 ps of CKVD2 against FREF_DLY at tt, ss_hot and ff_cold.
 
 ## Blocks
 
@@ -148,17 +152,15 @@ cycle's START to CKVD2_S interval less the mean interval of the last four
 cycles, plus their mean PHE, because the logic adds the DTC's dither back into
 PHE and its zero therefore lies off the TDC bench's centre of code 5.
 
-Both runs take more CPU than their budgets. The settling run takes about
-3.3 s of CPU a simulated ns (1.5 us, about 5000 s) plus about 850 s of block
-benches at tt, against 60 minutes. Three attempts are recorded in
-`doc/attempts/settle_cpu.rst`: the floor is set by the stand-ins' ramp
-breakpoints outside the window and by the device count of the blocks on
-transistors. With six closed-loop runs sharing 8 cores it needs about 110
-minutes of wall time, so its bench time-out of 85 minutes ends it in CI and
-its rows stand on `signoff/pending`. The transistor run took about 60 minutes
-of wall time at tt with its benches in the same CI run, against 40 minutes of
-CPU. Its CPU time was not printed in that run because its report stopped on a
-missing parameter, since mended.
+Both runs take more CPU than their budgets (60 minutes for the settling run
+and 40 for the transistor run, block benches included). The settling run's
+four recorded attempts (`doc/attempts/settle_cpu.rst`) found that its CPU
+follows its Newton iterations, which the stand-ins' events and the window of
+8 ps steps set, and by the exception for that case it may take longer while
+`.ci/run` stays under 100 minutes: its time-out is 100 minutes, and in the CI
+run above it took 5453 s of CPU at tt (91 minutes) and CI ended after 99
+minutes. The transistor run took 2768 s at tt, of which the five reference
+cycles of lead-in for the logic's reset and acquisition are a third.
 
 ## Set-up and tests
 
@@ -168,8 +170,8 @@ and the `signoff` command. The project's sign-off is `signoff`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every check that failed is on `signoff/pending`.
 
-Run the typical settling run, the main job (about an hour and a half of one
-core):
+Run the typical settling run, the main job (about 90 minutes of CPU: four
+block benches side by side for a few minutes, then one ngspice thread):
 
     make settle
 

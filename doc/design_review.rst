@@ -451,6 +451,7 @@ the test or run that covers it.
        lock flag low in every cycle and the TDC saturated, then the run met
        its 100-minute time-out, printed no ``locked``, and the target failed,
        as it must without locked = 0.
+       A second run at normal priority ran all 72 cycles with the lock flag high in 0 of them and gave locked = 0 (frequency error 2.7 kHz over the last 32 cycles), and the target passed.
    * - FL-15
      - ``--x-initial-edge`` was claimed but not passed, the behavioural loop
        was said to lock at three corners with only tt run, and

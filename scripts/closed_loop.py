@@ -181,7 +181,7 @@ def run_benches(names, env, max_step_ps):
     return results, cpu
 
 
-def fit(mode, benches, loop_open, max_step_ps):
+def fit(mode, benches, loop_open, max_step_ps, window):
     """Lock codes, stand-in and logic presets from this corner's block benches."""
     fcw_code = round(CHANNEL_HZ / (2 * FREF_HZ) * 2 ** FCW_FRACTION_BITS)
     fcw = fcw_code / 2 ** FCW_FRACTION_BITS
@@ -209,6 +209,9 @@ def fit(mode, benches, loop_open, max_step_ps):
         raise RunError(f"fine_i preset {presets['fine_i_init']} is off the bank")
     lead_ps = SETTLE_LEAD_PS if mode == "settle" else (LATE_STEPS - PLACE_BELOW_STEPS) * step * 1e12
     place_time = T_FREF_NS * 1e-9 + (ACQUIRE_EDGE - 1) / FREF_HZ
+    # The settling run takes the maximum step only around each FREF edge, unless told
+    # to take it over the whole period (the reference of make run-accuracy)
+    windowed = mode == "settle" and window == "fref"
     params = {
         "fref_hz": FREF_HZ,
         "t_fref": T_FREF_NS * 1e-9,
@@ -227,8 +230,8 @@ def fit(mode, benches, loop_open, max_step_ps):
         "acquire_edge": ACQUIRE_EDGE,
         "ckr_fall": CKR_FALL_NS * 1e-9,
         "window_start": (T_FREF_NS - WINDOW_LEAD_NS) * 1e-9,
-        "window_length": WINDOW_NS * 1e-9 if mode == "settle" else 1 / FREF_HZ,
-        "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12 if mode == "settle" else max_step_ps * 1e-12,
+        "window_length": WINDOW_NS * 1e-9 if windowed else 1 / FREF_HZ,
+        "quiet_step": max(QUIET_STEP_PS, max_step_ps) * 1e-12 if windowed else max_step_ps * 1e-12,
     }
     if mode == "settle":
         params.update(settle_fit(dco, benches["divider"], fine_i, max_step_ps))
@@ -346,6 +349,8 @@ def main(argv=None):
                         help="run only this long and print the CPU time (0: the whole run)")
     parser.add_argument("--max-step-ps", type=float, default=8.0,
                         help="maximum step of the run and of the benches that fit it")
+    parser.add_argument("--window", choices=["fref", "whole"], default="fref",
+                        help="settling run: the maximum step only around each FREF edge, or everywhere")
     parser.add_argument("--cycles-after-acquisition", type=int, default=0,
                         help="stop this many reference cycles after acquisition (0: the whole run)")
     args = parser.parse_args(argv)
@@ -360,7 +365,7 @@ def main(argv=None):
     # Fit this corner's presets from its block benches
     names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["dco", "dtc", "tdc"]
     benches, bench_cpu = run_benches(names, env, args.max_step_ps)
-    fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps)
+    fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps, args.window)
     presets = fitted["presets"]
     say(f"lock codes coarse {fitted['params']['coarse']} medium {fitted['params']['medium']} "
         f"fine_i {fitted['fine_i']}; K {presets['dtc_k']} R {presets['dtc_r']} "

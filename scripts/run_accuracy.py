@@ -23,11 +23,13 @@ def say(message):
     print(f"run_accuracy: {message}", flush=True)
 
 
-def start(step_ps, out):
+def start(step_ps, window, out):
     """Start both runs at one step through signoff, from their start to past the
-    compared cycles. In one signoff run they share the block benches that fit them."""
-    command = ["signoff", "sim", "signoff/haisnap.toml", "settle", "transistor", "--corner", "tt",
-               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
+    compared cycles. In one signoff run they share the block benches that fit them.
+    signoff/accuracy.toml is signoff/haisnap.toml with longer time-outs."""
+    command = ["signoff", "sim", "signoff/accuracy.toml", "settle", "transistor", "--corner", "tt",
+               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}",
+               "-D", f"window={window}"]
     say(" ".join(command))
     log = open(out.with_suffix(".log"), "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
@@ -54,9 +56,11 @@ def main():
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # Run both modes at the CI step and at 1 ps, side by side
+    # Run both modes at the CI settings and at 1 ps, side by side. The settling run's
+    # reference takes 1 ps over the whole period, not only around the FREF edges.
     folders = {step: out / f"step_{step}ps" for step in (8, 1)}
-    processes = {step: start(step, folder) for step, folder in folders.items()}
+    windows = {8: "fref", 1: "whole"}
+    processes = {step: start(step, windows[step], folder) for step, folder in folders.items()}
     failed = [step for step, process in processes.items() if process.wait() != 0]
     if failed:
         say(f"error: runs failed at steps (ps) {failed}")

@@ -23,16 +23,27 @@ def say(message):
     print(f"run_accuracy: {message}", flush=True)
 
 
-def start(step_ps, window, out):
+def start(step_ps, out):
     """Start both runs at one step through signoff, from their start to past the
     compared cycles. In one signoff run they share the block benches that fit them.
     signoff/accuracy.toml is signoff/haisnap.toml with longer time-outs."""
     command = ["signoff", "sim", "signoff/accuracy.toml", "settle", "transistor", "--corner", "tt",
-               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}",
-               "-D", f"window={window}"]
+               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
     say(" ".join(command))
     log = open(out.with_suffix(".log"), "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+
+
+def check_run(out, mode):
+    """signoff sim exits 1 for these runs, because a part run prints no row
+    figures, so each run's own log must show that it reached its end."""
+    log = out / "spec" / mode / "tt" / "command.log"
+    if not log.is_file():
+        raise figures.FigureError(f"{log} is missing")
+    text = log.read_text()
+    if f"part run of {CYCLES_PAST + 1} cycles past acquisition" not in text:
+        last = text.strip().splitlines()[-1:] or ["(empty)"]
+        raise figures.FigureError(f"the {mode} run in {out} did not reach its end: {last[0]}")
 
 
 def read_run(out, mode):
@@ -52,19 +63,23 @@ def read_run(out, mode):
 def main():
     parser = argparse.ArgumentParser(description="compare the closed-loop runs with 1 ps runs")
     parser.add_argument("--out", default="build/accuracy")
+    parser.add_argument("--compare-only", action="store_true",
+                        help="compare the runs already in --out without running them again")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # Run both modes at the CI settings and at 1 ps, side by side. The settling run's
-    # reference takes 1 ps over the whole period, not only around the FREF edges.
+    # Run both modes at the CI settings and at 1 ps, side by side. The settling run
+    # keeps its windows around the FREF edges and their 40 ps quiet step at both:
+    # with 1 ps over the whole period it takes about 25 times the time points.
     folders = {step: out / f"step_{step}ps" for step in (8, 1)}
-    windows = {8: "fref", 1: "whole"}
-    processes = {step: start(step, windows[step], folder) for step, folder in folders.items()}
-    failed = [step for step, process in processes.items() if process.wait() != 0]
-    if failed:
-        say(f"error: runs failed at steps (ps) {failed}")
-        return 1
+    if not args.compare_only:
+        processes = {step: start(step, folder) for step, folder in folders.items()}
+        for process in processes.values():
+            process.wait()
+    for folder in folders.values():
+        for mode in ("settle", "transistor"):
+            check_run(folder, mode)
     runs = {(mode, step): folder for step, folder in folders.items() for mode in ("settle", "transistor")}
 
     # Compare each cycle's START to CKVD2_S interval and PHE

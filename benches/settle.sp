@@ -39,7 +39,7 @@ Xretimer vdd 0 en ckvd2 ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1
 set noaskquit
 * XSPICE devices force trtol to 1, which sets a step of a few ps on every quiet ramp
 set xtrtol=7
-save start ckvd2_s ckvd2 fref ckr lock rst_n
+save start ckvd2_s ckvd2 fref_dly fref ckr lock rst_n
 + dtc_sel15 dtc_sel14 dtc_sel13 dtc_sel12 dtc_sel11 dtc_sel10 dtc_sel9 dtc_sel8
 + dtc_sel7 dtc_sel6 dtc_sel5 dtc_sel4 dtc_sel3 dtc_sel2 dtc_sel1 dtc_sel0
 + dtc_fine5 dtc_fine4 dtc_fine3 dtc_fine2 dtc_fine1 dtc_fine0

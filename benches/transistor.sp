@@ -62,7 +62,7 @@ Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
 .options method=trap klu
 .control
 set noaskquit
-save xtop.start xtop.ckvd2_s xtop.ckvd2 ckr lock rst_n i(vanalog)
+save xtop.start xtop.ckvd2_s xtop.ckvd2 xtop.fref_dly ckr lock rst_n i(vanalog)
 + dtc_sel15 dtc_sel14 dtc_sel13 dtc_sel12 dtc_sel11 dtc_sel10 dtc_sel9 dtc_sel8
 + dtc_sel7 dtc_sel6 dtc_sel5 dtc_sel4 dtc_sel3 dtc_sel2 dtc_sel1 dtc_sel0
 + dtc_fine5 dtc_fine4 dtc_fine3 dtc_fine2 dtc_fine1 dtc_fine0
@@ -76,12 +76,14 @@ end
 let start = v(xtop.start)
 let ckvd2_s = v(xtop.ckvd2_s)
 let ckvd2 = v(xtop.ckvd2)
+let fref_dly = v(xtop.fref_dly)
 source ../benches/loop_place.ngs
 let window_origin = window_start + shift
 resume
 let start = v(xtop.start)
 let ckvd2_s = v(xtop.ckvd2_s)
 let ckvd2 = v(xtop.ckvd2)
+let fref_dly = v(xtop.fref_dly)
 source ../benches/loop_report.ngs
 
 * analog supply power from the acquiring cycle on

@@ -283,7 +283,7 @@ def write_inputs(folder, fitted, t_stop, supply):
 def judge(mode, fitted, log, rows, intervals, t_stop):
     """Print the run's figures and whether it locked."""
     run = figures.read_figures(log, ["lock_end_v", "start_edges", "place_shift_ps",
-                                     "place_t_fref_ns", "ckr_falls", "start_ckvd2_mhz", "start_periods",
+                                     "place_t_fref_ns", "ckr_falls", "start_ckvd2_offset_khz", "start_periods",
                                      "largest_step_ps", "largest_window_step_ps"])
 
     # Drop the trace line of d_cosim's start, which has no CKR edge behind it
@@ -327,7 +327,8 @@ def judge(mode, fitted, log, rows, intervals, t_stop):
         held = [(rows[edge]["fine_i"], rows[edge]["fine_p"]) for edge in SPAN_CKR_EDGES]
         if any(codes != (fitted["presets"]["fine_i_init"], 64) for codes in held):
             raise RunError(f"the DCO codes moved inside the start-frequency span: {held}")
-        frequency_khz = 2 * run["start_ckvd2_mhz"] * 1e3 - fitted["f_dco"] / 1e3
+        # CKVD2 is the DCO frequency halved, and the offset is from f_dco / 2
+        frequency_khz = 2 * run["start_ckvd2_offset_khz"]
         started = abs(frequency_khz) <= START_LIMIT_KHZ
         print(f"start_freq_error_khz = {abs(frequency_khz):.2f}")
         print(f"start_periods = {int(run['start_periods'])}")

@@ -364,7 +364,10 @@ the test or run that covers it.
      - Row ``dco_model_error``; the transistor run prints
        ``start_freq_error_khz`` on the lock codes before the loop acts, as
        the least-squares period of about 65 CKVD2 periods over which the
-       logic holds the codes, and ``locked`` needs it within 40 kHz.
+       logic holds the codes (printed as its offset in kHz, since ``echo``
+       keeps six digits), and ``locked`` needs it within 40 kHz. At ff_cold
+       the run reads about 300 kHz high because it takes shorter steps than
+       the bench (on ``signoff/pending``).
    * - FL-4
      - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
        23 ps pp of supply jitter from the DCO alone.
@@ -391,7 +394,9 @@ the test or run that covers it.
    * - FL-7
      - The ripple counter settles in 589 ps at ss_hot against an 800 ps
        capture window, and the retimer bench drives CKVD2_S 40 ps after CKVD2.
-     - Margin
+       Both closed-loop runs at ss_hot slip whole CKVD2 periods after
+       acquisition once the placement is mended (``doc/failures.rst``).
+     - Blocks ``lock_settle`` and ``lock_transistor`` at ss_hot
      - Not fixed yet.
      - On ``signoff/pending`` (``phv-capture``).
    * - FL-8

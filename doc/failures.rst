@@ -287,7 +287,10 @@ Start frequency read too coarsely
   lock codes, from the CKR that loads the fine_i preset to the FREF edge
   after acquisition (64 periods at tt), and the period is the least-squares
   slope of every rising crossing against its count; the judge stops if the
-  codes moved inside the span. At tt it read 0.06 kHz.
+  codes moved inside the span. At tt it read 0.06 kHz. ngspice's ``echo``
+  prints six digits, so the frequency in MHz came out in steps of 10 kHz
+  at CKVD2 (20 kHz at the DCO); the report now prints its offset from the
+  channel's CKVD2 frequency in kHz.
 
 Report stopped on a missing parameter
   The run report masks the steps inside the windows with the quiet step,
@@ -312,30 +315,63 @@ Count slip at ss_hot after acquisition
   the real divider, counter and snapshot (FL-7). In this landing's CI run the
   settling run at ss_hot failed otherwise (below). Not mended yet.
 
-Both runs held at the TDC's top at ss_hot
-  At ss_hot the TDC read saturated late for all ten cycles of the transistor
-  run while fine_p sat at its low rail, and the run had more falling CKR
-  edges than its FREF edges allow. With the snapshot of this landing both
-  runs at ss_hot did the same in CI: the START to CKVD2_S interval stayed at
-  one value in every cycle after the placement (238 to 240 ps in the
-  transistor run, 275 ps in the settling run), whatever the placement and
-  the loop did, so CKVD2_S followed START there rather than the CKVD2 edge
-  after FREF_DLY. The settling run's fine_i went to 0 and it had 71 CKR
-  cycles of 72. As the settling run's divider is a stand-in with fitted
-  edges, the real divider is not the cause; the DTC's FREF_DLY edge at ss_hot
-  and the snapshot are left. The snapshot plus TDC sweep, driven by ideal
-  FREF_DLY and CKVD2 edges, does not show it. Not mended yet: a snapshot bench
-  driven by the DTC at ss_hot is the next step.
+START held at ss_hot, and a placement that trusted it
+  At ss_hot the TDC read saturated late in every cycle of both runs after the
+  placement, with the START to CKVD2_S interval at one value (238 to 240 ps
+  in the transistor run, 275 ps in the settling run). Cause: when FREF_DLY
+  arrives while CKVD2 is high, the snapshot's latch holds the enable until
+  CKVD2 falls, and START waits for that enable, so START then follows the
+  CKVD2 fall and the interval is the same at every phase. The placement
+  predicted the acquiring cycle's START from the START of the cycle before,
+  which at ss_hot was held (1144 ps after FREF_DLY, against 749 ps in the
+  cycles that were not), so it moved the reference by the wrong amount and
+  left it in the held half. Fix: the placement measures START's delay after
+  FREF_DLY in the five cycles up to the measured one, and when the measured
+  cycle's START came more than 10 ps later than the least of them, it
+  predicts START from FREF_DLY and that least delay. At tt and ff_cold the
+  measured cycle was not held and the placement is unchanged (same
+  reference times in 112 ns slices of the settling runs, and of the
+  transistor run at tt). At ss_hot the acquiring cycle now reads 66.6 ps in
+  the transistor run, and the loop then fails otherwise (below).
 
-Transistor run off frequency at ss_hot and ff_cold
-  On the lock codes that the dco bench found by direct runs at the same 8 ps
-  step, the transistor run's DCO ran 240 kHz (ss_hot) and 300 kHz (ff_cold)
-  off the channel over 64 CKVD2 periods before the loop acted, against
-  0.06 kHz at tt; at ff_cold the loop then did not bring |PHE| down in the
-  ten cycles. The dco bench loads the buffer with a replica of the divider's
-  input gates, where the run has the real divider and counter, and its radio
-  capacitors are 5.7 um squares against 5.75 um in the run; which difference
-  moves the frequency at those corners was not found. Not mended yet.
+Count slips at ss_hot after acquisition
+  With the placement mended, both runs at ss_hot acquire on a placed
+  interval and then slip whole CKVD2 periods: in the transistor run the PHE
+  reads 0.05 cycles and then 1.04 cycles, in the settling run 0.04, then
+  -5.98 cycles two cycles after acquisition and +26.05 cycles later, and
+  each slip drives the fine banks to a rail. This is the PHV capture margin
+  of FL-7 (the ripple counter settles in about 580 ps at ss_hot against an
+  800 ps capture window). Not mended yet.
+
+One CKR at power-up at ss_hot
+  In the transistor run at ss_hot the retimer's ring leaves the operating
+  point in a state that runs one CKR pulse, which falls at 2.67 ns, after
+  the logic's reset has been released at 1 ns. The logic traces it, so that
+  run had 16 CKR cycles for 15 FREF edges and the judge's rows were one
+  cycle off: the span that the start frequency checks then held a code
+  change. Starting the retimer at rest with .ic removed the extra row at
+  ss_hot, but at tt it moved the logic's sequence one CKR earlier against
+  FREF (the placement read the DTC codes of the next cycle), for reasons not
+  traced, so it was not kept. The wake sequence must hold the logic in reset
+  until the retimer has settled, three CKVD2 periods after the DCO starts.
+
+Transistor run off frequency at ff_cold
+  On the lock codes that the dco bench found at the 8 ps step, the
+  transistor run's DCO ran 300 kHz off the channel at ff_cold over 64
+  CKVD2 periods before the loop acted (240 kHz at ss_hot, 0.06 kHz at tt).
+  Runs of 130 ns outside CI, on the same codes, measured the tank's
+  frequency in windows of 5 to 50 ns. The DCO with the real divider,
+  counter and radio load alone was within 4 kHz of the channel at ff_cold
+  (6 kHz at ss_hot, 13 kHz at tt), and the transistor deck at
+  ss_hot within 6 kHz from 50 to 100 ns, so the 240 kHz at ss_hot came from
+  the span holding a code change (above). The transistor deck at ff_cold
+  ran 270 to 340 kHz high from 20 ns on. The trapezoidal rule lowers an
+  oscillator's frequency by about (w h)^2/12, some 3 MHz at 2.44 GHz and
+  8 ps, so the frequency follows the step: the DCO with the divider alone
+  read +348 kHz at a 7.5 ps maximum step and +671 kHz at 7 ps. The
+  transistor run at ff_cold takes 5303 rejected time points against 97 at
+  tt, and its mean step is 7.5 ps against 7.95 ps. Not mended yet: the
+  run's DCO must take the step that its fit took, or the fit the run's.
 
 DTC
 ---

@@ -21,8 +21,7 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` (`signoff run
-signoff/haisnap.toml`) on a clean clone of this landing's closed-loop commit
-on this machine, at tt, ss_hot and ff_cold, on the schematics (no block is
+signoff/haisnap.toml`) on a clean clone of commit 74c3286 on this machine, at tt, ss_hot and ff_cold, on the schematics (no block is
 drawn yet). It ended SIGNOFF OPEN after 99 minutes of wall time on 8 cores.
 Rows that are not met stand in `signoff/pending` with their reasons.
 
@@ -66,12 +65,17 @@ the run's deck and of the block benches that fit it.
 | Settling run `cpu_s` | 3600 s | 5453 s | 5422 s | 5852 s | settling run |
 | Transistor run `cpu_s` | 2400 s | 2768 s | 2650 s | 3273 s | transistor run |
 
-At ss_hot both runs keep the START to CKVD2_S interval at one value (275 ps
-in the settling run, 238 to 240 ps in the transistor run) in every cycle after
-the placement, whatever the loop does, so the TDC reads saturated and the loop
-drives the DCO to a rail. The transistor run at ff_cold starts 300 kHz off the
-channel and its error does not fall over the ten cycles. Neither cause is
-known yet; both stand on `signoff/pending`.
+At ss_hot both runs of that CI run kept the START to CKVD2_S interval at one
+value after the placement (275 ps in the settling run, 238 to 240 ps in the
+transistor run): FREF_DLY arrived while CKVD2 was high, the snapshot's START
+then waits for CKVD2 to fall, and the placement had trusted such a held
+START. The placement now predicts START from FREF_DLY in that case; with it,
+both runs at ss_hot acquire on a placed interval and then slip whole CKVD2
+periods (the PHV capture margin of FL-7). The transistor run at ff_cold starts
+300 kHz off the channel because it takes shorter steps than the dco bench that
+fitted its codes, and the trapezoidal rule's frequency error, about 3 MHz at
+8 ps, falls with the step. Both stand on `signoff/pending`, and
+`doc/failures.rst` gives the runs behind them.
 
 The snapshot plus TDC sweep (DR-3) ends its missed-edge region at -94.2,
 -133.2 and -62.0 ps of CKVD2 against FREF_DLY at tt, ss_hot and ff_cold.

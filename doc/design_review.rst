@@ -394,7 +394,7 @@ the test or run that covers it.
    * - FL-7
      - The ripple counter settles in 589 ps at ss_hot against an 800 ps
        capture window, and the retimer bench drives CKVD2_S 40 ps after CKVD2.
-       Both closed-loop runs at ss_hot slip whole CKVD2 periods after
+       The settling run at ss_hot slips whole CKVD2 periods after
        acquisition once the placement is mended (``doc/failures.rst``).
      - Blocks ``lock_settle`` and ``lock_transistor`` at ss_hot
      - Not fixed yet.

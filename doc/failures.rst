@@ -335,25 +335,33 @@ START held at ss_hot, and a placement that trusted it
   the transistor run, and the loop then fails otherwise (below).
 
 Count slips at ss_hot after acquisition
-  With the placement mended, both runs at ss_hot acquire on a placed
-  interval and then slip whole CKVD2 periods: in the transistor run the PHE
-  reads 0.05 cycles and then 1.04 cycles, in the settling run 0.04, then
-  -5.98 cycles two cycles after acquisition and +26.05 cycles later, and
-  each slip drives the fine banks to a rail. This is the PHV capture margin
-  of FL-7 (the ripple counter settles in about 580 ps at ss_hot against an
-  800 ps capture window). Not mended yet.
+  With the placement mended, the settling run at ss_hot acquires on a placed
+  interval and then slips whole CKVD2 periods: its PHE reads 0.04 cycles,
+  then -5.98 cycles two cycles after acquisition and +26.05 cycles later,
+  and each slip drives the fine banks to a rail. This is the PHV capture
+  margin of FL-7 (the ripple counter settles in about 580 ps at ss_hot
+  against an 800 ps capture window). The transistor run at ss_hot reads
+  0.05 cycles and then 1.04 cycles; there the logic also runs one CKR early
+  against the placement (below), and the two causes were not separated.
+  Not mended yet.
 
-One CKR at power-up at ss_hot
-  In the transistor run at ss_hot the retimer's ring leaves the operating
-  point in a state that runs one CKR pulse, which falls at 2.67 ns, after
-  the logic's reset has been released at 1 ns. The logic traces it, so that
-  run had 16 CKR cycles for 15 FREF edges and the judge's rows were one
-  cycle off: the span that the start frequency checks then held a code
-  change. Starting the retimer at rest with .ic removed the extra row at
-  ss_hot, but at tt it moved the logic's sequence one CKR earlier against
-  FREF (the placement read the DTC codes of the next cycle), for reasons not
-  traced, so it was not kept. The wake sequence must hold the logic in reset
-  until the retimer has settled, three CKVD2 periods after the DCO starts.
+CKR from the operating point
+  The transistor run starts from an operating point in which the retimer's
+  ring stands at 111, so CKR is high from the start, with the toggle and
+  both flip-flops that carry it high. What follows depends on the corner.
+  At tt (and in effect at ff_cold) the gated clock stays shut, CKR stays high
+  until the first snapped edge's pulse ends at about 8 ns, and the logic,
+  still in reset when CKR rose, loses that first CKR. At ss_hot the gated
+  clock runs at power-up and the ring falls to 000 at 2.67 ns, so the logic
+  takes the first snapped edge's CKR as well: its sequence is one CKR
+  earlier against FREF than at tt, the trace has one more row (16 CKR cycles
+  for 15 FREF edges), and the judge's rows, set by the runs at tt, were one
+  cycle off. Starting the retimer at rest with .ic (ring 000, toggle and
+  carriers low) gave the ss_hot sequence at tt too, where the placement then
+  read the DTC codes of the cycle after the acquiring one; it was not kept,
+  since the acquiring edge, the placement and the judge's rows would all
+  have to move with it. Not mended yet. The wake sequence must hold the logic
+  in reset until the retimer has settled after the DCO starts.
 
 Transistor run off frequency at ff_cold
   On the lock codes that the dco bench found at the 8 ps step, the

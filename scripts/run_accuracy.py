@@ -89,6 +89,13 @@ def main():
         test = read_run(runs[(mode, 8)], mode)
         result = figures.compare_runs(reference[:2], test[:2], reference[2],
                                       ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST)
+        # each compared cycle, intervals in ps and PHE in TDC steps of the 1 ps run
+        print(f"{mode}: cycle, interval at 1 ps and at 8 ps (ps), PHE at 1 ps and at 8 ps (steps)")
+        for cycle in range(ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST + 1):
+            values = [next(interval for number, _, interval in run[0] if number == cycle) * 1e12
+                      for run in (reference, test)]
+            steps = [run[1][cycle]["phe"] / reference[2] for run in (reference, test)]
+            print(f"{mode}: {cycle} {values[0]:.2f} {values[1]:.2f} {steps[0]:.2f} {steps[1]:.2f}")
         if result["cycles"] < CYCLES_PAST + 1:
             say(f"error: {mode} compared {result['cycles']} cycles, fewer than acquisition and {CYCLES_PAST} more")
             status = 1

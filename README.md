@@ -70,10 +70,11 @@ value after the placement (275 ps in the settling run, 238 to 240 ps in the
 transistor run): FREF_DLY arrived while CKVD2 was high, the snapshot's START
 then waits for CKVD2 to fall, and the placement had trusted such a held
 START. The placement now predicts START from FREF_DLY in that case; with it,
-both runs at ss_hot acquire on a placed interval and then slip whole CKVD2
-periods (the PHV capture margin of FL-7). The transistor run at ff_cold starts
-300 kHz off the channel because it takes shorter steps than the dco bench that
-fitted its codes, and the trapezoidal rule's frequency error, about 3 MHz at
+the settling run at ss_hot acquires on a placed interval and then slips whole
+CKVD2 periods (the PHV capture margin of FL-7), and in the transistor run at
+ss_hot the retimer's operating point gives the logic one more CKR than at tt.
+The transistor run at ff_cold starts 300 kHz off the channel because it takes
+shorter steps than the dco bench that fitted its codes, and the trapezoidal rule's frequency error, about 3 MHz at
 8 ps, falls with the step. Both stand on `signoff/pending`, and
 `doc/failures.rst` gives the runs behind them.
 

@@ -1,0 +1,162 @@
+Closed-loop run accuracy
+========================
+
+The settling and transistor runs in CI take an 8 ps maximum step, and the
+settling run takes it only in windows around each FREF edge (0.3 ns before
+to 3 ns after), with a 40 ps step elsewhere. ``make run-accuracy`` checks
+what those settings cost. It runs both closed-loop runs at tt from their
+start to six cycles past acquisition, once at the CI settings and once at a
+1 ps maximum step, each with block benches fitted at its own step, and
+compares the cycles from acquisition (FREF edge 5) to five cycles past it.
+The START to CKVD2_S intervals must agree within 0.2 ps once their mean
+offset over those cycles is removed, and the PHE within one TDC step. A run
+with fewer than six compared cycles fails the check.
+
+Result
+------
+
+The one run of ``make run-accuracy`` so far compared six cycles of each run.
+Both runs are outside the interval bound, and the settling run is outside
+the PHE bound as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mean offset
+     - Largest interval error (limit 0.2 ps)
+     - Largest PHE error (limit 1 step)
+   * - Settling run
+     - 0.950 ps
+     - 1.750 ps
+     - 1.08 steps
+   * - Transistor run
+     - 0.450 ps
+     - 2.050 ps
+     - 0.97 steps
+
+Cycle by cycle, with the intervals in ps and the PHE in TDC steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - FREF edge
+     - Interval, 1 ps
+     - Interval, 8 ps
+     - PHE, 1 ps
+     - PHE, 8 ps
+   * - Settling run
+     - 5
+     - 59.00
+     - 59.10
+     - 3.99
+     - 3.99
+   * - Settling run
+     - 6
+     - 52.00
+     - 52.80
+     - 2.91
+     - 2.91
+   * - Settling run
+     - 7
+     - 47.40
+     - 48.90
+     - 2.91
+     - 2.91
+   * - Settling run
+     - 8
+     - 45.80
+     - 48.30
+     - 1.29
+     - 2.37
+   * - Settling run
+     - 9
+     - 39.90
+     - 41.50
+     - 1.83
+     - 1.83
+   * - Settling run
+     - 10
+     - 43.50
+     - 42.70
+     - 1.08
+     - 1.08
+   * - Transistor run
+     - 5
+     - 46.60
+     - 46.40
+     - 2.05
+     - 2.05
+   * - Transistor run
+     - 6
+     - 39.60
+     - 40.20
+     - 1.83
+     - 1.83
+   * - Transistor run
+     - 7
+     - 36.60
+     - 37.80
+     - 0.86
+     - 0.86
+   * - Transistor run
+     - 8
+     - 36.70
+     - 38.60
+     - 0.32
+     - 1.29
+   * - Transistor run
+     - 9
+     - 34.20
+     - 35.00
+     - 0.86
+     - 0.86
+   * - Transistor run
+     - 10
+     - 39.00
+     - 37.40
+     - 1.08
+     - 0.11
+
+The two steps do not fit the same blocks. At 1 ps the dco bench picks
+medium band 6 for the channel, against band 4 at 8 ps, because the
+trapezoidal rule lowers the DCO's frequency by about 3 MHz at 8 ps, and the
+DTC and TDC presets differ in their last digit (R 675 against 676, TDC gain
+594 against 595). Part of each difference is therefore the fit, not the
+run's own step. The report prints each interval to three or four
+significant digits, which is 0.1 ps at these intervals.
+
+How the run was made
+--------------------
+
+Every run was at tt with the schematics, on this machine, with other
+simulations sharing its 8 cores. ``signoff/accuracy.toml`` is
+``signoff/haisnap.toml`` with four times its time-outs, since the 1 ps
+transistor run alone takes hours. The figures above come from commit 98f5e48
+of the scripts with the decks of commit 560673b, whose placement at tt
+matches that of the later decks (same reference times in 112 ns slices).
+
+The 1 ps settling run first took 1 ps over the whole reference period
+(``--window whole``). It was stopped after 33 minutes of CPU, because it
+needs about 25 times the time points of the windowed run, some five hours.
+It was run again with its windows at 1 ps and the 40 ps step outside them,
+by running ``scripts/closed_loop.py`` in the folder of that signoff run with
+its environment, and it reused the 1 ps block benches of that run. The
+comparison then read both folders with ``--compare-only``.
+
+.. list-table:: CPU time (s)
+   :header-rows: 1
+
+   * - Part
+     - 8 ps
+     - 1 ps
+   * - Block benches (dco, divider, dtc, tdc)
+     - 917
+     - 4366
+   * - Settling run, to six cycles past acquisition
+     - 790
+     - 2048
+   * - Transistor run, to six cycles past acquisition
+     - 1755
+     - 11964

@@ -50,8 +50,14 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 | Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
 | Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
 
-The closed-loop rows come from the same CI run. `cpu_s` is the CPU time of
-the run's deck and of the block benches that fit it.
+The closed-loop rows come from the same CI run, except the start frequency:
+that run printed it in MHz to six digits, which rounds to 20 kHz at the DCO,
+and the row gives the offset that the CI run of commit 25e4a2f printed in kHz.
+That later run met `lock_settle_typical`, `lock_transistor_typical` and
+`power_analog` with the same figures as above, but took 105 minutes, because
+other simulations shared the machine for part of it, and its settling run at
+ff_cold reached the 100-minute time-out. `cpu_s` is the CPU time of the run's
+deck and of the block benches that fit it.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -59,7 +65,7 @@ the run's deck and of the block benches that fit it.
 | Lock flag from (settling run) | | 1.044 us | none | 0.919 us | settling run |
 | \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.54 steps, 0.15 kHz | not locked | 0.91 steps, 0.79 kHz | settling run |
 | Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 0 | 0 | transistor run |
-| Start frequency on the lock codes, off the channel | 40 kHz | 0.06 kHz | 240.06 kHz | 300.06 kHz | transistor run, 64 CKVD2 periods |
+| Start frequency on the lock codes, off the channel | 40 kHz | 3.99 kHz | 264.66 kHz | 298.52 kHz | transistor run, 64 CKVD2 periods, CI run of commit 25e4a2f |
 | Planted lateness and first PHE | within 1 step | 1.82 and 2.04 steps | 4.37 and 4.02 steps | 2.12 and 1.96 steps | transistor run |
 | Analog power (`power_analog`) | at most 20 mW | 3.489 mW | 2.697 mW | 4.308 mW | transistor run, schematic |
 | Settling run `cpu_s` | 3600 s | 5453 s | 5422 s | 5852 s | settling run |
@@ -189,5 +195,5 @@ Other targets: `make check` runs the logic testbenches and the script tests,
 `make transistor` the transistor run at tt, `make open-loop` the settling run
 with the P and I paths held (it fails unless locked = 0), `make time-slices`
 times 100 ns of both runs at every corner, `make run-accuracy` compares both
-runs with 1 ps runs, and `make loop-behavioural` closes the loop on behavioural
-blocks at tt.
+runs with 1 ps runs (its result is in `doc/run_accuracy.rst`), and
+`make loop-behavioural` closes the loop on behavioural blocks at tt.

@@ -381,6 +381,15 @@ Transistor run off frequency at ff_cold
   tt, and its mean step is 7.5 ps against 7.95 ps. Not mended yet: the
   run's DCO must take the step that its fit took, or the fit the run's.
 
+Closed-loop runs outside the 1 ps bound
+  ``make run-accuracy`` found the 8 ps runs at tt up to 1.75 ps (settling run)
+  and 2.05 ps (transistor run) away from the 1 ps runs in their START to
+  CKVD2_S intervals once the mean offset is removed, against 0.2 ps, and the
+  settling run one TDC code away at one cycle. The 1 ps fit picks another
+  medium band, because the trapezoidal rule's frequency error at 8 ps is
+  about 3 MHz, so the two runs do not simulate the same codes. Not mended
+  yet; the numbers are in ``doc/run_accuracy.rst``.
+
 DTC
 ---
 

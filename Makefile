@@ -7,7 +7,7 @@ CONFIG := signoff/haisnap.toml
 BUILD := build
 
 RTL := $(wildcard rtl/*.sv)
-LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response
+LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
 
 .PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices run-accuracy
 
@@ -31,23 +31,25 @@ $(BUILD)/logic/synth.log: $(RTL)
 # Run the project's own tests
 # Every part leaves one result line. A part that crashed or printed no
 # result line counts as one failure.
+# A failed case quoted as "part: case" in signoff/pending is a listed miss.
 check: check-logic check-scripts
-	@for part in $(LOGIC_TESTS) scripts; do \
-	  line=$$(cat $(BUILD)/check/$$part.result 2>/dev/null); \
-	  echo "$$line" | grep -qE "^[0-9]+ passed, [0-9]+ failed$$" || line="0 passed, 1 failed"; \
-	  echo "$$line"; \
-	done | awk '{p += $$1; f += $$3} END {printf "check: %d passed, %d failed\n", p, f; exit f != 0}'
+	@python3 scripts/check_summary.py $(BUILD)/check signoff/pending $(LOGIC_TESTS) scripts
 
 check-logic: $(RTL)
 	@mkdir -p $(BUILD)/check
 	@for test in $(LOGIC_TESTS); do \
 	  echo "check: $$test"; \
 	  rm -f $(BUILD)/check/$$test.result; \
-	  bench="tb/haisnap_phase_model.sv"; \
-	  [ $$test = tb_reset ] || bench="$$bench tb/haisnap_bench.sv"; \
-	  iverilog -g2012 -o $(BUILD)/check/$$test.vvp $(RTL) $$bench tb/$$test.sv || continue; \
-	  vvp -n $(BUILD)/check/$$test.vvp > $(BUILD)/check/$$test.log; \
-	  grep -E "^(pass|FAIL)" $(BUILD)/check/$$test.log | grep FAIL; \
+	  if [ $$test = planted ]; then \
+	    scripts/planted_logic.sh $(BUILD)/planted > $(BUILD)/check/$$test.log 2>&1; \
+	    grep -E "(fails|error)" $(BUILD)/check/$$test.log; \
+	  else \
+	    bench="tb/haisnap_phase_model.sv"; \
+	    [ $$test = tb_reset ] || bench="$$bench tb/haisnap_bench.sv"; \
+	    iverilog -g2012 -o $(BUILD)/check/$$test.vvp $(RTL) $$bench tb/$$test.sv || continue; \
+	    vvp -n $(BUILD)/check/$$test.vvp > $(BUILD)/check/$$test.log; \
+	    grep -E "^(pass|FAIL)" $(BUILD)/check/$$test.log | grep FAIL; \
+	  fi; \
 	  tail -n 5 $(BUILD)/check/$$test.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/$$test.result \
 	    || echo "check: $$test gave no result line"; \
 	  cat $(BUILD)/check/$$test.result; \
@@ -57,7 +59,7 @@ check-scripts:
 	@mkdir -p $(BUILD)/check
 	@echo "check: closed-loop figure readers"
 	@rm -f $(BUILD)/check/scripts.result
-	@python3 tests/run_tests.py test_loop_figures > $(BUILD)/check/scripts.log 2>&1; \
+	@python3 tests/run_tests.py test_loop_figures test_report_counts test_report_deck test_closed_loop test_check_summary test_edge_senses > $(BUILD)/check/scripts.log 2>&1; \
 	  tail -n 1 $(BUILD)/check/scripts.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/scripts.result \
 	    || echo "check: the script tests gave no result line"; \
 	  tail -n 3 $(BUILD)/check/scripts.log

@@ -27,11 +27,9 @@ Xdco vdd_dco vss tank_p tank_n en coarse4 coarse3 coarse2 coarse1 coarse0
 + tail3 tail2 tail1 tail0 dco
 Xbuffer vdd_dco vss tank_p tank_n ckv_p ckv_n dco_buffer
 
-* divider input replica, a master gate passing a low and a slave gate passing a high
-Xmaster_n vss ckv_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xmaster_p vss ckv_n vss vdd_logic sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-Xslave_n vdd_logic ckv_n vdd_logic vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xslave_p vdd_logic ckv_p vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+* divider and phase counter, as in the analog top
+Xdivider vdd_logic vss ckv_p ckv_n ckvd2 ckvd2_b divider
+Xcounter vdd_logic vss ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 phase_counter
 
 * radio load
 Xradio_p ckv_p vss cap_cmim w=5.7u l=5.7u
@@ -104,6 +102,11 @@ Xtail0 tail0_drive tail0 vss rppd w=1u l=0.5u
 * for tens of ns while they recover.
 .ic v(tank_p)={vdd/2+0.05} v(tank_n)={vdd/2-0.05}
 
+* start the divider and counter as the transistor run does
+.ic v(xdivider.master)={vdd} v(xdivider.slave)={vdd}
+.ic v(xcounter.bit0_b)=0 v(xcounter.bit1_b)=0 v(xcounter.bit2_b)=0
+.ic v(xcounter.bit3_b)=0 v(xcounter.bit4_b)=0 v(xcounter.bit5_b)={vdd}
+
 .control
 set noaskquit
 save tank_p tank_n ckv_p ckv_n vdd_dco i(vdco)
@@ -165,6 +168,8 @@ let lock_freq = 0
 let lock_neighbour_freq = 0
 let lock_fine_p_freq = 0
 let step_taken = 0
+let lock_mean_step = 0
+let lock_shortened = 0
 let power = 0
 let amplitude = 0
 let duty = 0
@@ -223,6 +228,13 @@ while k lt runs
   let first = vecmin(t_cross*rising + other)
   let last = vecmax(t_cross*rising)
   let const.frequency[k] = (crossings - 1)/(last - first)
+
+  * steps over the counted periods
+  * The trapezoidal rule lowers the tank frequency with the square of the
+  * step, so a run that takes these lock codes must take the same steps.
+  let counted = (t_before ge first) and (t_after le last)
+  let run_mean_step = mean((t_after - t_before)*counted)/mean(counted)
+  let run_shortened = 100*mean(((t_after - t_before) lt 0.99*step_limit)*counted)/mean(counted)
   let ghz = frequency[k]/1e9
   let code_coarse = run_coarse[k]
   let code_medium = run_medium[k]
@@ -283,6 +295,8 @@ while k lt runs
   end
   if run_role[k] eq 3
     let const.lock_freq = frequency[k]
+    let const.lock_mean_step = run_mean_step
+    let const.lock_shortened = run_shortened
   end
   if run_role[k] eq 4
     let const.lock_neighbour_freq = frequency[k]
@@ -828,6 +842,9 @@ let value = lock_step/1e3
 echo "fine_i_step_khz_lock = $&value"
 let value = (lock_freq - lock_fine_p_freq)/1e3
 echo "fine_p_step_khz_lock = $&value"
+let value = lock_mean_step*1e12
+echo "mean_step_ps = $&value"
+echo "shortened_step_pct = $&lock_shortened"
 let value = f0/1e9
 echo "f_all_off_ghz = $&value"
 echo "buffer_duty_pct = $&duty"

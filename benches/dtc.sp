@@ -13,7 +13,7 @@ DTC delay, range and linearity
 Vsupply vdd 0 {vdd}
 Vdtc vdd_dtc 0 {vdd}
 
-* kit inverters for drivers and loads
+* kit inverters for the FREF driver
 .subckt bench_inv vdd vss in out
 XMn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -79,11 +79,12 @@ Rfine0 fine0_drive fine0 2k
 Xdtc vdd_dtc 0 fref sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + fine5 fine4 fine3 fine2 fine1 fine0 fref_dly dtc
 
-* replica of the snapshot's arming flip-flop and START path inputs
-Xarm vdd 0 fref_dly arm_clk bench_inv2
-Xstart vdd 0 fref_dly start_clk bench_inv2
-Carm arm_clk 0 2f  $ wire
-Cstart start_clk 0 2f  $ wire
+* snapshot on FREF_DLY
+* CKVD2 is held low, because only the arming flip-flop's clock input loads
+* FREF_DLY and a running CKVD2 would multiply the time points.
+Vckvd2 ckvd2_rest 0 0
+Rckvd2 ckvd2_rest ckvd2 2k
+Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
 Cfref_dly fref_dly 0 5f  $ wire to the snapshot
 
 .control

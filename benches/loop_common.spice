@@ -23,12 +23,16 @@ Xfref fref_source fref vdd_drive 0 loop_driver
 Vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset + 50p} {vdd})
 Xreset reset_source rst_n vdd_drive 0 loop_driver
 
-* enable through the register block's output resistance
+* DCO enable through the register block's output resistance
 Ven en_source 0 {vdd}
 Xen_out en_source en 0 rppd w=1u l=0.5u
 
+* retimer enable, raised at t_ckr_en once CKVD2 runs
+Vckr_en ckr_en_source 0 pwl(0 0 {t_ckr_en} 0 {t_ckr_en + 50p} {vdd})
+Xckr_en ckr_en_source ckr_en vdd_drive 0 loop_driver
+
 * loop logic, Verilated, with its bridges
-Xlogic vdd_drive 0 ckr fref rst_n tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
+Xlogic vdd_drive 0 ckr fref rst_n therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + phv5 phv4 phv3 phv2 phv1 phv0 fine_i6 fine_i5 fine_i4 fine_i3 fine_i2 fine_i1 fine_i0
 + fine_p6 fine_p5 fine_p4 fine_p3 fine_p2 fine_p1 fine_p0
 + dtc_sel15 dtc_sel14 dtc_sel13 dtc_sel12 dtc_sel11 dtc_sel10 dtc_sel9 dtc_sel8

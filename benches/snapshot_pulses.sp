@@ -8,17 +8,6 @@ Xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps
 Xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.76u
 .ends pulses_bench_driver
 
-* retimer clock input: its two-inverter buffer into a flip-flop and two latches
-.subckt pulses_bench_clock vdd vss node
-Xn1 mid node vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xp1 mid node vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xn2 out mid vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xp2 out mid vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cmid mid vss 2f
-Cout out vss 6f
-Cwire node vss 2f
-.ends pulses_bench_clock
-
 * FREF_DLY at 48 MHz, high for 10.4 ns. CKVD2 is a sine wave squared up by
 * its driver, which saves the four breakpoints a pulse source puts in every
 * period. It runs from the start, so the snapshot leaves its power-up state
@@ -40,17 +29,32 @@ Xckvd2_driver drive 0 ck_source ckvd2 pulses_bench_driver
 
 Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
 Xtdc vdd 0 start ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tdc
-Xretimer_clock drive 0 ckvd2_s pulses_bench_clock
 
-* THERM outputs carry the gate and wire capacitance of a retimer latch input
-Ccapture7 therm7 0 4f
-Ccapture6 therm6 0 4f
-Ccapture5 therm5 0 4f
-Ccapture4 therm4 0 4f
-Ccapture3 therm3 0 4f
-Ccapture2 therm2 0 4f
-Ccapture1 therm1 0 4f
-Ccapture0 therm0 0 4f
+* retimer on CKVD2 and CKVD2_S
+* Its enable rises through a driver once CKVD2 runs, and the count inputs sit
+* at 0 through the counter's output resistance.
+ven en_source 0 pwl(0 0 0.3n 0 0.35n {vdd})
+Xen_driver drive 0 en_source en pulses_bench_driver
+vcount count_rest 0 0
+Rcount count_rest count 2k
+Xretimer drive 0 en ckvd2 ckvd2_s count count count count count count ckr phv5 phv4 phv3 phv2 phv1 phv0 retimer
+
+* logic inputs and clock tree, loaded as in sim/loop_logic.spice
+Xckr_tree ckr 0 cap_cmim w=5.75u l=5.75u
+Xphv5_load phv5 0 cap_cmim w=1.4u l=1.4u
+Xphv4_load phv4 0 cap_cmim w=1.4u l=1.4u
+Xphv3_load phv3 0 cap_cmim w=1.4u l=1.4u
+Xphv2_load phv2 0 cap_cmim w=1.4u l=1.4u
+Xphv1_load phv1 0 cap_cmim w=1.4u l=1.4u
+Xphv0_load phv0 0 cap_cmim w=1.4u l=1.4u
+Xtherm7_load therm7 0 cap_cmim w=1.4u l=1.4u
+Xtherm6_load therm6 0 cap_cmim w=1.4u l=1.4u
+Xtherm5_load therm5 0 cap_cmim w=1.4u l=1.4u
+Xtherm4_load therm4 0 cap_cmim w=1.4u l=1.4u
+Xtherm3_load therm3 0 cap_cmim w=1.4u l=1.4u
+Xtherm2_load therm2 0 cap_cmim w=1.4u l=1.4u
+Xtherm1_load therm1 0 cap_cmim w=1.4u l=1.4u
+Xtherm0_load therm0 0 cap_cmim w=1.4u l=1.4u
 
 .options method=trap klu
 

@@ -8,13 +8,6 @@ Xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps
 Xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.76u
 .ends snapshot_bench_driver
 
-* one TSPC input of the retimer and its wire
-.subckt snapshot_bench_load vdd vss node
-Xn vss node vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp vdd node vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Cwire node vss 2f
-.ends snapshot_bench_load
-
 * FREF_DLY runs a little off one CKVD2 period (two where the snapshot needs
 * longer to reset), so that the CKVD2 edge after it moves by step each cycle.
 * The real FREF_DLY period is 20.8 ns, but the snapshot and the TDC return
@@ -41,18 +34,32 @@ Xckvd2_driver drive 0 ck_source ckvd2 snapshot_bench_driver
 
 Xsnapshot vdd 0 fref_dly ckvd2 ckvd2_s start snapshot
 Xtdc vdd 0 start ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tdc
-Xretimer_clock drive 0 ckvd2_s snapshot_bench_load
 
-* THERM outputs carry the gate and wire capacitance of a retimer latch
-* input as plain capacitors, which keeps 16 devices out of an 80 ns run.
-Ccapture7 therm7 0 4f
-Ccapture6 therm6 0 4f
-Ccapture5 therm5 0 4f
-Ccapture4 therm4 0 4f
-Ccapture3 therm3 0 4f
-Ccapture2 therm2 0 4f
-Ccapture1 therm1 0 4f
-Ccapture0 therm0 0 4f
+* retimer on CKVD2 and CKVD2_S
+* Its enable rises through a driver once CKVD2 runs, and the count inputs sit
+* at 0 through the counter's output resistance.
+ven en_source 0 pwl(0 0 0.3n 0 0.35n {vdd})
+Xen_driver drive 0 en_source en snapshot_bench_driver
+vcount count_rest 0 0
+Rcount count_rest count 2k
+Xretimer drive 0 en ckvd2 ckvd2_s count count count count count count ckr phv5 phv4 phv3 phv2 phv1 phv0 retimer
+
+* logic inputs and clock tree, loaded as in sim/loop_logic.spice
+Xckr_tree ckr 0 cap_cmim w=5.75u l=5.75u
+Xphv5_load phv5 0 cap_cmim w=1.4u l=1.4u
+Xphv4_load phv4 0 cap_cmim w=1.4u l=1.4u
+Xphv3_load phv3 0 cap_cmim w=1.4u l=1.4u
+Xphv2_load phv2 0 cap_cmim w=1.4u l=1.4u
+Xphv1_load phv1 0 cap_cmim w=1.4u l=1.4u
+Xphv0_load phv0 0 cap_cmim w=1.4u l=1.4u
+Xtherm7_load therm7 0 cap_cmim w=1.4u l=1.4u
+Xtherm6_load therm6 0 cap_cmim w=1.4u l=1.4u
+Xtherm5_load therm5 0 cap_cmim w=1.4u l=1.4u
+Xtherm4_load therm4 0 cap_cmim w=1.4u l=1.4u
+Xtherm3_load therm3 0 cap_cmim w=1.4u l=1.4u
+Xtherm2_load therm2 0 cap_cmim w=1.4u l=1.4u
+Xtherm1_load therm1 0 cap_cmim w=1.4u l=1.4u
+Xtherm0_load therm0 0 cap_cmim w=1.4u l=1.4u
 
 .options method=trap klu
 
@@ -108,29 +115,37 @@ let path = (t_ck - t_fref) - (t_stop - t_start)
 let step_estimate = ((t_s8 - t_s3) - (t_p7 - t_p2)) / 5
 let lock_estimate = path + 4.8 * step_estimate
 let tail = t_free - t_ck
+let snap_delay = t_stop - t_ck
 
 * Space the FREF_DLY edges two periods apart if the reset of the highest
-* position would still be on when the next FREF_DLY edge arrives. The
-* flip-flop needs about 30 ps after the reset ends to take that edge.
+* position would still be on when the next FREF_DLY edge arrives, or if its
+* CKVD2_S would come after that edge, which pairs each FREF_DLY edge with
+* the CKVD2_S of the one before (at ss_hot CKVD2_S comes about 430 ps after
+* its CKVD2 edge). The flip-flop needs about 30 ps after the reset ends to
+* take that edge.
 set multiple_value = "1"
-if lock_estimate + 106p + tail + 30p > ck_period
+if lock_estimate + 106p + tail + 30p > ck_period or lock_estimate + 106p + snap_delay + 30p > ck_period
   set multiple_value = "2"
 end
 let lock_source = lock_estimate - pin_offset
 set lock_source_value = "$&lock_source"
 set pin_offset_value = "$&pin_offset"
 set lock_estimate_value = "$&lock_estimate"
+set snap_delay_value = "$&snap_delay"
 let path_ps = path * 1e12
 let step_estimate_ps = step_estimate * 1e12
+let snap_delay_ps = snap_delay * 1e12
+let tail_ps = tail * 1e12
 echo edge minus FREF_DLY at the pins less the TDC skew $&path_ps ps, step near $&step_estimate_ps ps
+echo CKVD2_S $&snap_delay_ps ps and the end of the reset $&tail_ps ps after the CKVD2 edge
 destroy all
 
 * Sweep downward from 104 ps above the estimated lock point to 62 ps below it
 * in steps of 2 ps, then, if no edge was missed yet, further down in steps of
 * 15 ps. Each FREF_DLY edge is paired with the next CKVD2 edge, and with the
 * next CKVD2_S and START rises after the last ones used. An edge that reaches
-* CKVD2_S more than half a period after the CKVD2 edge was passed one period
-* late, and the sweep ends there. THERM is read 760 ps after CKVD2_S, because
+* CKVD2_S more than half a period later than in the offset cycle was passed
+* one period late, and the sweep ends there. THERM is read 760 ps after CKVD2_S, because
 * a sampler that sees a skew right at its threshold can take more than 600 ps
 * to settle at ss_hot, and the next CKVD2_S reaches the first sampler about
 * 880 ps after the last. Every run starts one step early and drops
@@ -204,7 +219,7 @@ while pass <= 2
     end
     let last_stop = t_stop
     let last_start = t_start
-    if t_stop - t_ck > ck_period / 2
+    if t_stop - t_ck > $snap_delay_value + ck_period / 2
       if t_ck - t_fref > $lock_estimate_value - 30p
         echo "error: FREF_DLY edge $&edge was lost, the reset was still on"
         quit 1

@@ -8,13 +8,6 @@ Xn2 out mid vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps
 Xp2 out mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 .ends tdc_bench_driver
 
-* D input of a retimer TSPC flip-flop and its wire
-.subckt tdc_bench_capture vdd vss d
-Xn vss d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp vdd d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Cwire d vss 2f
-.ends tdc_bench_capture
-
 * The stop source runs 1 ps a cycle slower than the start source, so cycle n
 * of the sweep measures a skew of first + n ps. Sweep cycles are 560 ps apart
 * instead of a reference period to keep the run short, and THERM is read
@@ -38,14 +31,17 @@ Xstop_driver drive 0 stop_source stop tdc_bench_driver
 
 Xdut vdd 0 start stop therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tdc
 
-Xcapture7 drive 0 therm7 tdc_bench_capture
-Xcapture6 drive 0 therm6 tdc_bench_capture
-Xcapture5 drive 0 therm5 tdc_bench_capture
-Xcapture4 drive 0 therm4 tdc_bench_capture
-Xcapture3 drive 0 therm3 tdc_bench_capture
-Xcapture2 drive 0 therm2 tdc_bench_capture
-Xcapture1 drive 0 therm1 tdc_bench_capture
-Xcapture0 drive 0 therm0 tdc_bench_capture
+* logic inputs, loaded as in sim/loop_logic.spice
+* The logic samples THERM on CKR, and the 1.4 um cmim that the closed-loop
+* runs put on each of its inputs is heavier than a kit flip-flop's D input.
+Xtherm7_load therm7 0 cap_cmim w=1.4u l=1.4u
+Xtherm6_load therm6 0 cap_cmim w=1.4u l=1.4u
+Xtherm5_load therm5 0 cap_cmim w=1.4u l=1.4u
+Xtherm4_load therm4 0 cap_cmim w=1.4u l=1.4u
+Xtherm3_load therm3 0 cap_cmim w=1.4u l=1.4u
+Xtherm2_load therm2 0 cap_cmim w=1.4u l=1.4u
+Xtherm1_load therm1 0 cap_cmim w=1.4u l=1.4u
+Xtherm0_load therm0 0 cap_cmim w=1.4u l=1.4u
 
 .options method=trap
 

@@ -39,13 +39,13 @@ Xtail1 tail1_source tail1 0 rppd w=1u l=0.5u
 Xtail0 tail0_source tail0 0 rppd w=1u l=0.5u
 
 * every analog block on transistors, with the coil
-Xtop vdd 0 fref en coarse4 coarse3 coarse2 coarse1 coarse0 medium4 medium3 medium2 medium1 medium0
+Xtop vdd 0 fref en ckr_en coarse4 coarse3 coarse2 coarse1 coarse0 medium4 medium3 medium2 medium1 medium0
 + fine_i6 fine_i5 fine_i4 fine_i3 fine_i2 fine_i1 fine_i0 fine_p6 fine_p5 fine_p4 fine_p3 fine_p2 fine_p1 fine_p0
 + tail3 tail2 tail1 tail0
 + dtc_sel15 dtc_sel14 dtc_sel13 dtc_sel12 dtc_sel11 dtc_sel10 dtc_sel9 dtc_sel8
 + dtc_sel7 dtc_sel6 dtc_sel5 dtc_sel4 dtc_sel3 dtc_sel2 dtc_sel1 dtc_sel0
 + dtc_fine5 dtc_fine4 dtc_fine3 dtc_fine2 dtc_fine1 dtc_fine0
-+ ckr tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0 phv5 phv4 phv3 phv2 phv1 phv0
++ ckr therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 phv5 phv4 phv3 phv2 phv1 phv0
 + ckv_p ckv_n haisnap_analog
 Xradio_p ckv_p 0 cap_cmim w=5.75u l=5.75u
 Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
@@ -59,10 +59,15 @@ Xradio_n ckv_n 0 cap_cmim w=5.75u l=5.75u
 .ic v(xtop.xcounter.bit0_b)=0 v(xtop.xcounter.bit1_b)=0 v(xtop.xcounter.bit2_b)=0
 .ic v(xtop.xcounter.bit3_b)=0 v(xtop.xcounter.bit4_b)=0 v(xtop.xcounter.bit5_b)={vdd}
 
-.options method=trap klu
+.options method=trap klu abstol=1e-9
 .control
 set noaskquit
-save xtop.start xtop.ckvd2_s xtop.ckvd2 xtop.fref_dly ckr lock rst_n i(vanalog)
+* The logic's XSPICE devices force trtol to 1. The shorter steps that follow
+* shrink the trapezoidal rule's frequency error and move the tank off the lock
+* codes, which benches/lock_codes.sp found without such a device.
+set xtrtol=7
+save xtop.start xtop.ckvd2_s xtop.ckvd2 xtop.fref_dly fref ckr lock rst_n i(vanalog)
++ phv5 phv4 phv3 phv2 phv1 phv0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + dtc_sel15 dtc_sel14 dtc_sel13 dtc_sel12 dtc_sel11 dtc_sel10 dtc_sel9 dtc_sel8
 + dtc_sel7 dtc_sel6 dtc_sel5 dtc_sel4 dtc_sel3 dtc_sel2 dtc_sel1 dtc_sel0
 + dtc_fine5 dtc_fine4 dtc_fine3 dtc_fine2 dtc_fine1 dtc_fine0
@@ -80,6 +85,8 @@ let fref_dly = v(xtop.fref_dly)
 source ../benches/loop_place.ngs
 let window_origin = window_start + shift
 resume
+* keep the saved nodes, so that the report can be read again from them
+write run.raw
 let start = v(xtop.start)
 let ckvd2_s = v(xtop.ckvd2_s)
 let ckvd2 = v(xtop.ckvd2)

@@ -69,14 +69,17 @@ XMnc y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd
 * Transmission-gate master-slave flip-flop on the rising edge of ck, with
 * clocked feedback so that no write fights a keeper. Both latches are static,
 * so the state survives a stopped CKVD2. qb is the slave node itself and may
-* drive gates only.
-.subckt retimer_dff d ck ckb q qb vdd vss
+* drive gates only. clear_b low holds q at 0 in either clock phase: it forces
+* master_b high through the forward NAND, which the slave passes while ck is
+* high, and qb high through the slave keeper while ck is low. Neither path
+* fights the data input, so a D of 1 during the clear costs nothing.
+.subckt retimer_dff d ck ckb q qb clear_b vdd vss
 
 * master, open while ck is low
 * pass gates 0.3 um, keepers at minimum width
 XMmn d ckb master vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMmp d ck master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xmaster master master_b vdd vss retimer_inv
+Xmaster master clear_b master_b vdd vss retimer_nand2 wn=0.6u wp=0.6u
 XMmkp1 master_up master_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMmkp2 master ckb master_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMmkn2 master ck master_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -86,10 +89,14 @@ XMmkn1 master_down master_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p 
 XMsn master_b ck qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMsp master_b ckb qb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xslave qb q vdd vss retimer_inv
+
+* slave keeper, a clocked NAND of q and clear_b
 XMskp1 slave_up q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskp0 slave_up clear_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMskp2 qb ck slave_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMskn2 qb ckb slave_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMskn1 slave_down q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskn1 slave_down q slave_clear vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMskn0 slave_clear clear_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire
 Cmaster master vss 0.3f
@@ -99,12 +106,15 @@ Cslave qb vss 0.3f
 * Latch transparent while en is high. The clocked-inverter input keeps the latch
 * from sharing charge with the node that drives it.
 .subckt retimer_latch d en en_b q vdd vss
-* input stage 0.45 um p and 0.3 um n, keeper at minimum width
-XMip1 in_up d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+* The data devices are twice the clocked ones, 0.9 um p and 0.6 um n, which
+* speeds a write in a short window without loading the latch controls. Keeper
+* at minimum width.
+XMip1 in_up d vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XMip2 store en_b in_up vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMin2 store en in_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMin1 in_down d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xout store q vdd vss retimer_inv
+XMin1 in_down d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* output sized for a logic input and its wire
+Xout store q vdd vss retimer_inv wn=0.4u wp=0.8u
 XMkp1 keep_up q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMkp2 store en keep_up vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMkn2 store en_b keep_down vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -162,28 +172,34 @@ Cclock_b clock_b vss 4f
 Cclock clock vss 4f
 .ends retimer_clock_gate
 
-.subckt retimer vdd vss en ckvd2 ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0
-+ phv5 phv4 phv3 phv2 phv1 phv0
+.subckt retimer vdd vss en ckvd2 ckvd2_s cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr phv5 phv4 phv3 phv2 phv1 phv0
 
 * gate CKVD2 for the state flip-flops
 * The gate is open from the snapped edge until the ring has run. A snapped edge
-* arrives while CKVD2 is high, so the first gated edge is the one after it
-* (edge 1). seen takes the toggle on edge 1 and seen_d on edge 2, the ring runs
-* from edge 2 to edge 7, and the gate shuts while CKVD2 is low after edge 7.
-* Five terms hold it open, one after another:
+* arrives up to 419 ps after its CKVD2 edge (ss_hot), so CKVD2 may already be
+* low, but the gate latch is then transparent and the first gated edge is still
+* the next one (edge 1). seen takes the toggle on edge 1 and seen_d on edge 2,
+* the ring runs from edge 2 to edge 7, and the gate shuts while CKVD2 is low
+* after edge 7. Five terms hold it open, one after another:
 *   ckvd2_s from the snapped edge, because the toggle would open the gate too
-*   late for edge 1 at ss_hot, where the snapshot passes the edge 400 ps late
+*   late for edge 1 at ss_hot
 *   request (the toggle differs from seen_d) up to edge 2
 *   window (the toggle differs from seen) up to edge 1
 *   ring1_d from edge 1 while a CKR is due, so that the ring holds the gate
 *   before request falls on edge 2
-*   busy (any ring stage set) up to edge 7, and out of any power-up state
-* request and window together are high unless the toggle, seen and seen_d all
-* agree, so they also cover seen differing from seen_d. A power-up state with
-* the toggle and seen_d equal and seen apart therefore opens the gate and
-* settles, rather than keeping it shut until a snapped edge starts the ring on
-* edge 1. In standby ring1_d stays low and the gate shuts after edge 2.
+*   busy (any ring stage set) up to edge 7
+* In standby ring1_d stays low and the gate shuts after edge 2.
+
+* clear the state while en is low
+* en low clears the ring, the toggle, seen, seen_d and the enable synchroniser
+* at once, whether CKVD2 runs or not, so the first snapped edge after en rises
+* finds the same state at every corner. The PHV latches and the gate latch are
+* not cleared, as every snapped edge writes them. While the clear holds, every
+* flip-flop on the gated clock has its cleared value at its input, so en may
+* rise at any time.
+Xen_b en en_b vdd vss retimer_inv
+* sized for eight flip-flops
+Xclear_b en_b clear_b vdd vss retimer_inv wn=0.6u wp=1.2u
 
 * hold the gate while the ring runs
 * busy has its own NAND so that CKR keeps its timing, with ring3_b, the last
@@ -194,54 +210,59 @@ Xrequest_b toggle seen_d_b toggle_d seen_d request_b vdd vss retimer_aoi22
 Xrun_b window ring1_d busy run_b vdd vss retimer_nor3 wn=0.5u wp=2u
 
 * open the gate on the snapped edge
-* own inverter, so that the gate does not wait for the loaded snap buffer
-Xgate_snap_b ckvd2_s gate_snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
+* own inverter, so that the gate and the PHV latches do not wait for the
+* loaded snap buffer
+Xgate_snap_b ckvd2_s gate_snap_b vdd vss retimer_inv wn=0.8u wp=1.6u
+Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.8u wp=1.6u
 Xgate ckvd2 fast_b gate_snap_b request_b run_b clock clock_b vdd vss retimer_clock_gate
 
 * buffer the snapped edge
-* sized for the toggle flip-flop, the bit 0 latch, the upper PHV gates and the
-* window
-Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.6u wp=1.2u
+* sized for the toggle and en_sync flip-flops and the window, with the two
+* input inverters together as heavy on ckvd2_s as before
+Xsnap_b ckvd2_s snap_b vdd vss retimer_inv wn=0.4u wp=0.8u
 Xsnap snap_b snap vdd vss retimer_inv wn=0.6u wp=1.2u
 
 * synchronise en
-Xen_meta en clock clock_b en_meta en_meta_b vdd vss retimer_dff
-Xen_sync en_meta clock clock_b en_sync en_sync_b vdd vss retimer_dff
+* en_sync takes en_meta on the snapped edge, while token is low. On the gated
+* clock it would rise on edge 2 just as token falls, and the overlap would
+* pulse start_b and open the gate for a stray edge 3.
+Xen_meta en clock clock_b en_meta en_meta_b clear_b vdd vss retimer_dff
+Xen_sync en_meta snap snap_b en_sync en_sync_b clear_b vdd vss retimer_dff
 
 * toggle on each snapped edge
-Xtoggle toggle_d snap snap_b toggle toggle_b vdd vss retimer_dff
+Xtoggle toggle_d snap snap_b toggle toggle_b clear_b vdd vss retimer_dff
 Xtoggle_d toggle toggle_d vdd vss retimer_inv
 
 * carry the toggle into the CKVD2 domain
 * The toggle moves an insertion delay plus a clock-to-output delay after the
 * snapped edge, so seen takes it on edge 1.
-Xseen toggle clock clock_b seen seen_b vdd vss retimer_dff
-Xseen_d seen clock clock_b seen_d seen_d_b vdd vss retimer_dff
+Xseen toggle clock clock_b seen seen_b clear_b vdd vss retimer_dff
+Xseen_d seen clock clock_b seen_d seen_d_b clear_b vdd vss retimer_dff
 Xtoken seen seen_d seen_b seen_d_b token vdd vss retimer_aoi22
 
 * gate the start with the synchronised enable
-* en_sync moves only on a gated edge, so start lasts a whole period or not at
-* all, and a CKR pulse once started always runs to its end. The ring reads
-* en_sync on edge 2, and en_sync then holds what en_meta took on the last gated
-* edge after the previous snapped edge, so a change of en reaches CKR one
-* reference cycle later. The logic must lower en at least one reference cycle plus ten CKVD2
-* periods before the DCO stops, or the last pulse is stretched over the stop.
-* Once en_sync is low and a started pulse has ended, every flip-flop on the
-* gated clock holds its own input until the next snapped edge, so runt clock
-* pulses from a DCO that starts or stops cannot change any state.
+* en_sync moves only on a snapped edge, and token only on edges 1 and 2, so
+* start lasts a whole period or not at all. en_meta takes a rising en on the
+* first gated edge after it, and en_sync carries it to the next snapped edge,
+* so CKR follows a rising en by one or two reference cycles. The clear acts
+* at once, and would cut a running CKR pulse short. The logic must therefore
+* lower en on a FREF rising edge, which falls between one CKR pulse and the
+* next (CKR is high from about 2 to at most 9 ns after FREF), and no later
+* than the DCO's enable, so that no pulse is stretched over a stopped CKVD2.
+* Once en is low every flip-flop holds its cleared value, so runt clock pulses
+* from a DCO that starts or stops cannot change any state.
 Xstart_b token en_sync start_b vdd vss retimer_nand2
 
 * time the CKR pulse
 * A three-stage twisted ring leaves 000 on start and steps through 100 110 111
 * 011 001 back to 000. One stage moves on each edge, so CKR, the OR of the three,
 * has no glitch and is high for five CKVD2 periods, from the second to the seventh
-* rising edge after the snapped one. Any state at power-up returns to 000 within
-* three periods.
+* rising edge after the snapped one.
 Xring1_hold ring1 ring3_b ring1_hold vdd vss retimer_nand2
 Xring1_d start_b ring1_hold ring1_d vdd vss retimer_nand2
-Xring1 ring1_d clock clock_b ring1 ring1_b vdd vss retimer_dff
-Xring2 ring1 clock clock_b ring2 ring2_b vdd vss retimer_dff
-Xring3 ring2 clock clock_b ring3 ring3_b vdd vss retimer_dff
+Xring1 ring1_d clock clock_b ring1 ring1_b clear_b vdd vss retimer_dff
+Xring2 ring1 clock clock_b ring2 ring2_b clear_b vdd vss retimer_dff
+Xring3 ring2 clock clock_b ring3 ring3_b clear_b vdd vss retimer_dff
 
 * buffer CKR
 * sized for 50 fF of clock tree
@@ -251,67 +272,49 @@ Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
 
 * latch PHV
 * PHV is the count held once the counter has counted the snapped edge itself,
-* with no offset. Bit 0 settles first and is latched while ckvd2_s is high,
-* well before the next edge toggles it. The ripple reaches the upper bits up to
-* 600 ps after the edge, so they are latched while ckvd2_s is high and CKVD2 is
-* low, and close on edge 1 or as ckvd2_s falls, whichever is first. ckvd2_s
-* falls 190 to 360 ps after CKVD2 does, through the snapshot, so it stays high
-* until the count has settled at every corner. These gates take ckvd2 itself,
-* because the gated clock lags it by about 110 ps at tt while the carry of
-* edge 1 reaches cnt1 about 180 ps after it.
-* sized for the clock gate and two gates
-Xfast_b ckvd2 fast_b vdd vss retimer_inv wn=0.8u wp=1.6u
-* each polarity from its own gate, to close both sides of the latches at once
-* sized for five latches
-Xphv_open ckvd2 snap_b phv_open vdd vss retimer_nor2 wn=1u wp=1.2u
-Xphv_open_b fast_b snap phv_open_b vdd vss retimer_nand2 wn=0.6u wp=2u
-Xphv5 cnt5 phv_open phv_open_b phv5 vdd vss retimer_latch
-Xphv4 cnt4 phv_open phv_open_b phv4 vdd vss retimer_latch
-Xphv3 cnt3 phv_open phv_open_b phv3 vdd vss retimer_latch
-Xphv2 cnt2 phv_open phv_open_b phv2 vdd vss retimer_latch
-Xphv1 cnt1 phv_open phv_open_b phv1 vdd vss retimer_latch
-Xphv0 cnt0 snap snap_b phv0 vdd vss retimer_latch
+* with no offset. The latches are open while ckvd2_s is high. Bit 0 settles
+* within 140 ps of the edge and the ripple reaches the upper bits up to 600 ps
+* after it (ss_hot). ckvd2_s rises up to 419 ps after the edge and falls 170
+* to 380 ps after CKVD2 does, so before edge 1, and edge 1 moves the count only
+* after the latches have shut. Both controls come from gate_snap_b, the p side
+* (which writes a 1 to 0) one inverter ahead of the n side, so that neither
+* waits for the loaded snap buffer or for CKVD2.
+* sized for six latches
+Xphv_open gate_snap_b phv_open vdd vss retimer_inv wn=0.8u wp=1.6u
+Xphv5 cnt5 phv_open gate_snap_b phv5 vdd vss retimer_latch
+Xphv4 cnt4 phv_open gate_snap_b phv4 vdd vss retimer_latch
+Xphv3 cnt3 phv_open gate_snap_b phv3 vdd vss retimer_latch
+Xphv2 cnt2 phv_open gate_snap_b phv2 vdd vss retimer_latch
+Xphv1 cnt1 phv_open gate_snap_b phv1 vdd vss retimer_latch
+Xphv0 cnt0 phv_open gate_snap_b phv0 vdd vss retimer_latch
 
-* open the TDC_Q window
+* hold the gate until seen takes the toggle
 * The window opens on the snapped edge, stays open while the toggle differs
-* from seen, and closes when seen follows it on edge 1, about a period before
-* CKR rises. The toggle moves while ckvd2_s is still high and seen only after
-* it has fallen, so the window has no glitch. Opening on the snapped edge
-* rather than on the toggle gives the latches time to follow THERM at ss_hot.
-* window and latch_b sized for eight latches each
+* from seen, and closes when seen follows it on edge 1. The toggle moves while
+* ckvd2_s is still high and seen only after it has fallen, so the window has
+* no glitch.
 Xwindow_b toggle seen_b toggle_d seen snap window_b vdd vss retimer_aoi221
-Xwindow window_b window vdd vss retimer_inv wn=0.8u wp=1.6u
-Xlatch_b window latch_b vdd vss retimer_inv wn=0.8u wp=1.6u
-
-* latch TDC_Q
-Xtdc_q7 therm7 window latch_b tdc_q7 vdd vss retimer_latch
-Xtdc_q6 therm6 window latch_b tdc_q6 vdd vss retimer_latch
-Xtdc_q5 therm5 window latch_b tdc_q5 vdd vss retimer_latch
-Xtdc_q4 therm4 window latch_b tdc_q4 vdd vss retimer_latch
-Xtdc_q3 therm3 window latch_b tdc_q3 vdd vss retimer_latch
-Xtdc_q2 therm2 window latch_b tdc_q2 vdd vss retimer_latch
-Xtdc_q1 therm1 window latch_b tdc_q1 vdd vss retimer_latch
-Xtdc_q0 therm0 window latch_b tdc_q0 vdd vss retimer_latch
+Xwindow window_b window vdd vss retimer_inv
 
 * wire
 Csnap_b snap_b vss 2f
 Csnap snap vss 2f
 Cen_meta en_meta vss 0.5f
+Cen_b en_b vss 0.5f
+Cclear_b clear_b vss 3f
 Ctoggle toggle vss 1f
 Ctoken token vss 1f
 Cbusy busy vss 0.5f
 Crequest_b request_b vss 0.5f
 Crun_b run_b vss 0.5f
-Cgate_snap_b gate_snap_b vss 0.5f
+Cgate_snap_b gate_snap_b vss 2f
 Cstart_b start_b vss 1f
 Cring1 ring1 vss 1f
 Cckr_any ckr_any vss 1f
 Cckr_mid ckr_mid vss 1f
 Cckr ckr vss 2f
-Cwindow window vss 2f
+Cwindow window vss 0.5f
 Cwindow_b window_b vss 0.5f
-Clatch_b latch_b vss 2f
 Cfast_b fast_b vss 0.5f
 Cphv_open phv_open vss 1.5f
-Cphv_open_b phv_open_b vss 1.5f
 .ends retimer

@@ -1,13 +1,16 @@
 * Vernier TDC
 
-* Pseudo-differential cell. The rails swap at every cell, so out_a rises
+* Pseudo-differential stop cell. The rails swap at every cell, so out_a rises
 * whenever in_a rises. Four fingers of 2.5/5 um keep the cell near 30 ps at
-* tt, with its fixed loads small beside its own input.
+* tt, with its fixed loads small beside its own input. The out_b side is
+* 3.4/6.8 um because out_b also drives a sampler clock buffer. Its wider
+* gates load in_a by about as much as that buffer loads in_b, so both rails
+* carry the same load and the odd and even steps stay alike.
 .subckt tdc_cell vdd vss in_a in_b out_a out_b
 Xa_n out_a in_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
 Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
-Xb_n out_b in_a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=4 ad=0.475p as=0.6625p pd=4.02u ps=5.87u
-Xb_p out_b in_a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u
+Xb_n out_b in_a vss vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.22u
+Xb_p out_b in_a vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=4 ad=1.292p as=1.802p pd=8.32u ps=12.32u
 
 * weak cross coupling, 0.3/0.4 um, holds the rails together at little cost in speed
 Xab_n out_b out_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -16,7 +19,7 @@ Xba_n out_a out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 Xba_p out_a out_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 .ends tdc_cell
 
-* Cell with 1/1.4 um cross coupling, for the whole start line and the first
+* Cell with 1/1.4 um cross coupling, for the start line and the first
 * stop cell. It damps the skew that the input split leaves between the rails,
 * which would otherwise alternate from cell to cell and show up as uneven
 * steps. Its extra delay is part of the start stage and sets most of the step.
@@ -31,20 +34,21 @@ Xba_n out_a out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 Xba_p out_a out_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 .ends tdc_cell_damped
 
-* 0.7 um gate pair on each start rail, trims the step to about 7.5 ps at tt
-.subckt tdc_load vdd vss node
-Xn vss node vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-Xp vdd node vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-.ends tdc_load
+* Damped cell at 1.1/2.2 um, first in the start line. Its extra delay puts
+* code 1 a few ps after zero skew, and the width sets that offset (about
+* 4 ps more at tt for each 0.1 um less).
+.subckt tdc_cell_lead vdd vss in_a in_b out_a out_b
+Xa_n out_a in_b vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2 ad=0.209p as=0.374p pd=1.86u ps=3.56u
+Xa_p out_a in_b vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u
+Xb_n out_b in_a vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2 ad=0.209p as=0.374p pd=1.86u ps=3.56u
+Xb_p out_b in_a vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u
+Xab_n out_b out_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xab_p out_b out_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+Xba_n out_a out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xba_p out_a out_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+.ends tdc_cell_lead
 
-* 5.8 um gate pair on the first start rails, puts code 1 one step after zero skew
-.subckt tdc_trim vdd vss node
-Xn vss node vss vss sg13_lv_nmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
-Xp vdd node vdd vdd sg13_lv_pmos w=5.8u l=0.13u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u
-.ends tdc_trim
-
-* Clock buffer, one on each stop rail so that both rails carry the same load.
-* 0.6/1.2 um gives the sense amplifier clock (about 5 fF) a sharp edge.
+* Sampler clock buffer on the falling stop rail. 0.6/1.2 um gives the sense amplifier clock (about 5 fF) a sharp edge.
 .subckt tdc_clock_buffer vdd vss in out
 Xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xp out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -79,7 +83,7 @@ Xreset_n reset out_r vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136
 Xreset_p reset out_r vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * latch, each side pulled up by its own sense output and down by the other;
-* 1.5/1 um drive THERM into a retimer input and its wire
+* 1.5/1 um drive THERM into a logic input and its wire
 Xq_p q out_l vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xq_n q reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xqb_p qb out_r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -113,7 +117,7 @@ Xstop_pass_n stop_a0 vdd stop vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p a
 Xstop_pass_p stop_a0 vss stop vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
 
 * start line, the last cell only loads the last sampled node
-Xstart1 vdd vss start_a0 start_b0 start_a1 start_b1 tdc_cell_damped
+Xstart1 vdd vss start_a0 start_b0 start_a1 start_b1 tdc_cell_lead
 Xstart2 vdd vss start_a1 start_b1 start_a2 start_b2 tdc_cell_damped
 Xstart3 vdd vss start_a2 start_b2 start_a3 start_b3 tdc_cell_damped
 Xstart4 vdd vss start_a3 start_b3 start_a4 start_b4 tdc_cell_damped
@@ -123,29 +127,6 @@ Xstart7 vdd vss start_a6 start_b6 start_a7 start_b7 tdc_cell_damped
 Xstart8 vdd vss start_a7 start_b7 start_a8 start_b8 tdc_cell_damped
 Xstart9 vdd vss start_a8 start_b8 start_a9 start_b9 tdc_cell_damped
 Xstart10 vdd vss start_a9 start_b9 start_a10 start_b10 tdc_cell_damped
-
-* step loads
-Xtrim_a vdd vss start_a1 tdc_trim
-Xtrim_b vdd vss start_b1 tdc_trim
-
-Xload_a2 vdd vss start_a2 tdc_load
-Xload_b2 vdd vss start_b2 tdc_load
-Xload_a3 vdd vss start_a3 tdc_load
-Xload_b3 vdd vss start_b3 tdc_load
-Xload_a4 vdd vss start_a4 tdc_load
-Xload_b4 vdd vss start_b4 tdc_load
-Xload_a5 vdd vss start_a5 tdc_load
-Xload_b5 vdd vss start_b5 tdc_load
-Xload_a6 vdd vss start_a6 tdc_load
-Xload_b6 vdd vss start_b6 tdc_load
-Xload_a7 vdd vss start_a7 tdc_load
-Xload_b7 vdd vss start_b7 tdc_load
-Xload_a8 vdd vss start_a8 tdc_load
-Xload_b8 vdd vss start_b8 tdc_load
-Xload_a9 vdd vss start_a9 tdc_load
-Xload_b9 vdd vss start_b9 tdc_load
-Xload_a10 vdd vss start_a10 tdc_load
-Xload_b10 vdd vss start_b10 tdc_load
 
 * stop line, the last cell only loads the last sampled node
 Xstop1 vdd vss stop_a0 stop_b0 stop_a1 stop_b1 tdc_cell_damped
@@ -176,25 +157,6 @@ Xclock6 vdd vss stop_b6 clock6 tdc_clock_buffer
 Xsense6 vdd vss clock6 start_a8 start_b8 therm6 tdc_sense
 Xclock7 vdd vss stop_b7 clock7 tdc_clock_buffer
 Xsense7 vdd vss clock7 start_a9 start_b9 therm7 tdc_sense
-
-* spare buffers on the rising rails, each into a 1.6 um cmim (about 4 fF)
-* that stands for a sense amplifier clock
-Xspare0 vdd vss stop_a0 spare0 tdc_clock_buffer
-Xdummy0 spare0 vss cap_cmim w=1.6u l=1.6u
-Xspare1 vdd vss stop_a1 spare1 tdc_clock_buffer
-Xdummy1 spare1 vss cap_cmim w=1.6u l=1.6u
-Xspare2 vdd vss stop_a2 spare2 tdc_clock_buffer
-Xdummy2 spare2 vss cap_cmim w=1.6u l=1.6u
-Xspare3 vdd vss stop_a3 spare3 tdc_clock_buffer
-Xdummy3 spare3 vss cap_cmim w=1.6u l=1.6u
-Xspare4 vdd vss stop_a4 spare4 tdc_clock_buffer
-Xdummy4 spare4 vss cap_cmim w=1.6u l=1.6u
-Xspare5 vdd vss stop_a5 spare5 tdc_clock_buffer
-Xdummy5 spare5 vss cap_cmim w=1.6u l=1.6u
-Xspare6 vdd vss stop_a6 spare6 tdc_clock_buffer
-Xdummy6 spare6 vss cap_cmim w=1.6u l=1.6u
-Xspare7 vdd vss stop_a7 spare7 tdc_clock_buffer
-Xdummy7 spare7 vss cap_cmim w=1.6u l=1.6u
 
 * wire
 Cw_sa0 start_a0 vss 1f

@@ -466,3 +466,230 @@ the test or run that covers it.
        of tt alone; every bench and run prints the largest step from its
        own time vector.
      - Row ``dco_max_step`` and the runs' ``max_step_ps``.
+
+Amended design: retimer reset and loop recovery
+-----------------------------------------------
+
+Two repairs were described before they were built and then read by a
+reviewer who had only the specification, the plan, the landed design and
+the description. The retimer's ``en`` pin becomes the CKR enable (``ckr_en``
+at the analog top, apart from the DCO's ``en``) and clears the ring, the
+toggle, ``seen``, ``seen_d`` and the enable synchroniser while low. In the
+logic, a slip (|PHE| over half a CKVD2 period) or a watchdog clear holds the
+integral, centres fine_p, reloads PHR's integer part from PHV, restarts the
+gear, clears lock and counts the slip. Lock counts only with the loop
+closed, and the gear hands over only the PHE slope. The reviewer worked
+the logic cases with Icarus probes against the landed RTL and the circuit
+cases by hand from the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR-1
+     - An integer-only PHR reload leaves frac(k FCW) of phase behind a
+       saturated TDC. At 2448 MHz with one CKR lost the loop slipped 9 times
+       in 400 cycles with fine_i at its rail; k cannot be decoded from PHE,
+       since 4 lost and 1 extra CKR differ by 0.08 cycle at 2456 MHz.
+     - Blocks relock
+     - The loop counts FREF edges against CKR edges (a Gray count from the
+       watchdog, synchronised on CKR) and moves PHR by the missed FCWs,
+       fraction included, before the integer reload.
+     - ``tb/tb_slip.sv`` at fractional parts 10923/2^19, 0, 0.5 and 5/12
+       (row ``logic_slip_recovery``); the planted ``slip_integer_only``
+       patch fails 21 of its checks.
+   * - BR-2
+     - A straight-line residual over 8 samples cannot tell a phase step
+       from a frequency: an 18 ps step at gear cycle 24 handed over
+       -382 kHz.
+     - Misses ``logic_gear_handover``
+     - No slope handover. A PHE jump over 1.5 TDC steps up to gear cycle 44
+       is taken out of PHR, and a gear window with a jump over one step
+       hands nothing over.
+     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): 19 of 24 cases
+       pass, 5 are listed misses on ``signoff/pending``.
+   * - BR-3
+     - The CKR watchdog counted its own synchroniser's reset fill as idle
+       cycles and flagged a missing CKR while CKR ran, and one gap would
+       have started both recovery paths.
+     - False slip after reset
+     - Idle counts only once the synchroniser holds three samples; the
+       recovery acts on the FREF and CKR count difference on the first CKR
+       back, so one gap is one slip.
+     - ``tb/tb_watchdog.sv`` "no missing flag while CKR runs from reset";
+       planted ``watchdog_reset_fill`` patch.
+   * - BR-4
+     - ``phv_open_b`` cannot be one gate on ``ckvd2_s`` through one
+       inverter, and a NAND straight on ``ckvd2_s`` would load the TDC's
+       stop input beyond START's replica.
+     - Margin
+     - The upper PHV latches take ``gate_snap_b``, the clock gate's own
+       inverter on ``ckvd2_s``, and one inverter after it. ``snap_b`` was
+       made smaller, so ``ckvd2_s`` carries the same gate area as before.
+     - ``retimer`` bench, rows ``retimer_phv_write``,
+       ``retimer_phv_setup`` and ``retimer_phv_hold``.
+   * - BR-5
+     - The clear ends a running CKR pulse at once, so ``ckr_en`` falling
+       while CKR is high gives a runt clock.
+     - Constraint on mode control
+     - ``ckr_en`` may fall only on a FREF rising edge, between one CKR
+       pulse and the next, and no later than the DCO's ``en``. The rule is
+       written in ``circuits/retimer.spice``.
+     - Not simulated. The mode control that drives ``ckr_en`` is not built
+       yet (``modes`` on ``signoff/pending``).
+
+Review of the closed loop at the corners
+----------------------------------------
+
+The closed loop was read again once it locked at tt, with runs at the corners
+that failed, probes of the logic in Icarus and planted bugs. Each row is a
+case that was shown, the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CL-1
+     - An XSPICE device forces trtol to 1, so the transistor run took 5303
+       rejected points and a 7.45 ps mean step at ff_cold against the dco
+       bench's 8.00 ps, and its DCO ran 300 kHz high by the trapezoidal
+       rule's error.
+     - Blocks ``lock_transistor``
+     - ``set xtrtol=7`` and ``abstol=1e-9`` in the transistor deck. The
+       transistor run fits its lock codes with ``benches/lock_codes.sp``
+       at the run's step. The dco bench and both runs print
+       ``mean_step_ps`` and ``shortened_step_pct``.
+     - Rows ``transistor_start_frequency`` (40 kHz),
+       ``transistor_shortened_steps`` (1%), ``dco_mean_step`` and
+       ``dco_shortened_steps``. RESULT_CL1
+   * - CL-2
+     - The retimer had no reset, so its state came from the operating point
+       and the transistor run at ss_hot got 16 CKR for 15 FREF edges.
+     - Blocks ``lock_transistor`` at ss_hot
+     - ``en`` low clears all eight flip-flops of the retimer, at the analog
+       top as ``ckr_en`` apart from the DCO's ``en``. Both runs hold
+       ``ckr_en`` low until CKVD2 runs (1.5 ns, two CKVD2 rises before it).
+     - ``retimer`` bench from its DC operating point and from a stuck state
+       with a start pending (rows ``retimer_reset_dc_start`` and
+       ``retimer_reset_stuck_start``, 3 CKR each at every corner; the stuck
+       state gives 2 CKR where 1 is due without the clear). Rows
+       ``transistor_ckvd2_before_ckr_en`` and
+       ``settle_ckvd2_before_ckr_en``.
+   * - CL-3
+     - At ss_hot the upper PHV latches were open for a 1-to-0 write for only
+       147 to 159 ps, so a write clearing bits 1, 2 and 5 did not finish and
+       PHV read 23; the placement aimed 20 ps past lock and got 78 ps.
+     - Blocks ``lock_settle`` at ss_hot
+     - The PHV latches take ``ckvd2_s`` through the clock gate's inverter,
+       p side first and n side one inverter later, with wider data devices.
+       The placement now lands within 1.4 ps of its aim in the transistor
+       runs at ff_cold and ss_hot.
+     - ``retimer`` bench writing 55 to 17 and 38 to 0 with CKVD2_S 419 ps
+       after its edge at every corner (rows ``retimer_phv_write``,
+       ``retimer_phv_setup``, ``retimer_phv_hold``, ``retimer_snap_delay``).
+       Both runs print ``place_error_ps``, ``extra_ckr``, ``missing_ckr``,
+       ``extra_ckvd2_s``, ``missing_ckvd2_s`` and ``phv_errors``, each a row.
+   * - CL-4
+     - The divider stand-in sensed CKV at the first time point past the
+       threshold, up to 4 ps late, and the DCO started on the threshold, so
+       the two senses put the first CKVD2 rise 439 ps apart.
+     - Edge error of half a TDC step
+     - The Verilog-A DCO puts a time point 0.05 ps after each rising CKV
+       crossing, from 0.5 ns before each window of small steps to its end,
+       and starts a quarter period from the threshold. Outside those spans
+       the edges only clock the retimer's CKR sequence and the held counter,
+       and the grid is left off there, since it costs 17% more iterations.
+     - ``settle_edges`` bench at tt, two 100 ns slices with the one-input
+       and the differential sense (rows ``settle_edge_senses``,
+       ``settle_edge_first``, ``settle_edge_mismatch``,
+       ``settle_edge_count``).
+   * - CL-5
+     - The two runs of a corner shared their block benches through a cache
+       with lock files, started four ngspice processes each, and counted
+       each other's CPU.
+     - Breaks the rules, wall time
+     - Each run simulates its own benches one after another in its own
+       folder; no cache.
+     - ``tests/test_closed_loop.py`` (benches one at a time in the run's
+       folder, no file outside it); ``.ci/run`` samples the ngspice processes
+       every 5 s and prints the most at once.
+   * - CL-6
+     - One lost or extra CKR sent the loop off for tens of microseconds, and
+       a 10-cycle CKR stop never relocked.
+     - Blocks relock
+     - See BR-1: the FREF and CKR count difference moves PHR by the missed
+       FCWs, then the integral is held, fine_p centred, the gear restarted
+       and the slip counted in ``slips``.
+     - ``tb/tb_slip.sv`` (row ``logic_slip_recovery``).
+   * - CL-7
+     - Lock rose with the loop open.
+     - Open loop can read as locked
+     - Lock counts only with the loop closed and past acquisition, and
+       clears after 8 samples outside its window or on two drifting blocks.
+     - ``tb/tb_lock.sv`` (row ``logic_lock_validity``); planted
+       ``lock_ignores_loop_on`` and ``lock_ignores_drift`` patches.
+   * - CL-8
+     - The gear's handover turned a 27 ps phase step into 47 to 74 kHz.
+     - Misses ``lock_settle``
+     - See BR-2: phase steps are taken out of PHR during acquisition and a
+       window with a jump hands nothing over.
+     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): 19 of 24 cases
+       pass, the 5 others are listed misses.
+   * - CL-9
+     - Patches that stopped the dither reaching the DTC, removed it, or reset
+       fine_p to 0 passed the logic rows.
+     - Checks that cannot fail
+     - The dither is judged on the DTC delay the phase model applies;
+       ``reset_failures`` is its own row; channels at fractional parts 0 and
+       0.5 in the phase detector, closed-loop, dither and slip testbenches.
+     - ``dither_not_applied`` and ``dither_removed`` fail
+       ``tb/tb_dither.sv`` "applied dither >= 0.2 code rms";
+       ``fine_p_reset_zero`` fails ``tb/tb_reset.sv`` "outputs at their
+       reset values" (``reset_failures`` 2). ``scripts/planted_logic.sh``
+       applies every patch under ``tests/cases`` in ``make check`` (row
+       ``logic_planted``).
+   * - CL-10
+     - Every PSP device costs CPU on every Newton iteration, and the divider
+       and counter stand-ins' events add a third of the iterations.
+     - CI time
+     - The retimer's TDC_Q latches are gone (the logic samples THERM on
+       CKR), the TDC's trims and spare loads are replaced by sizing
+       (retimer 370 to 318, TDC 416 to 360 devices), the divider senses
+       ``ckv_p`` alone, the counter is clocked by the divider's state, and
+       ``abstol=1e-9``: 14 to 15% fewer iterations on a 100 ns slice at every
+       corner.
+     - Rows ``retimer_therm_setup`` and ``retimer_therm_hold``;
+       ``doc/attempts/settle_cpu.rst``; the README's table of ``cpu_s``.
+   * - CL-11
+     - Block benches loaded their outputs with stale replicas.
+     - Margin
+     - The dtc and dtc_wrap benches load FREF_DLY with the snapshot, the
+       snapshot benches load CKVD2_S and START with the TDC and retimer, the
+       dco bench loads the buffer with the divider and phase counter, and
+       THERM, PHV and CKR carry the logic's input loads.
+     - Each bench includes its load from ``circuits/``. The divider bench
+       and the retimer bench's CNT and CKVD2_S sources are not changed yet
+       (``bench-loads`` on ``signoff/pending``).
+   * - CL-12
+     - ``.ci/run`` took 99 to 105 minutes of its 120.
+     - CI time
+     - CL-4, CL-5 and CL-10.
+     - ``.ci/run`` prints its wall time at its end. RESULT_CL12
+   * - CL-13
+     - The transistor run's report counted its FREF edges as a float
+       (14.999999999999998) and stopped one cycle short.
+     - Check that cannot run
+     - Every count in the report and the placement is rounded.
+     - ``tests/test_report_counts.py`` with ``tests/cases/float_count.sp``;
+       ``tests/test_report_deck.py`` runs the report on a deck of known
+       waveforms.

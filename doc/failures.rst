@@ -61,6 +61,44 @@ Verilator two-state start
   two-state start, so one ``dtc_sel`` of 0000 left the logic. Logic builds for
   Verilator use ``--x-initial-edge``.
 
+Lock lost right after the gear
+  With lock cleared on one 8-cycle block whose drift passed the 20 kHz bar,
+  18 of the 48 settling cases of ``tb/tb_closed_loop.sv`` lost lock just after
+  gaining it. The drift compared blocks across the gear's last realignment,
+  which moves the phase reference by the mean PHE. The stored sums now move
+  with the realignment, and lock clears only on two drifting blocks in a row
+  after it.
+
+Integer-only reload after a lost CKR
+  Reloading only PHR's integer part from PHV after a lost or extra CKR leaves
+  the fractional part of the missed FCWs, up to half a CKVD2 period, behind a
+  saturated TDC. At 2448 MHz an Icarus probe slipped 9 times in 400 cycles
+  with fine_i at its rail. The loop now counts FREF edges against CKR edges
+  and moves PHR by the missed FCWs, fraction included, before the integer
+  reload (``tb/tb_slip.sv`` at four fractional parts).
+
+Watchdog flag while its synchroniser fills
+  After reset the CKR watchdog counted the reset value in its own
+  synchroniser as idle cycles and flagged a missing CKR on the fourth FREF
+  edge while CKR ran. The first recovery logic restarted every run on that
+  flag just after acquisition. Idle now counts only once the synchroniser
+  holds three samples after reset.
+
+Phase-step take-out that over-corrected
+  The first take-out of a phase step during acquisition also used the PHE
+  that followed it, but the three PHE in flight still carry the old DTC code
+  and a step over two TDC steps saturates the TDC, so it over-corrected by 1.1
+  to 1.4 codes. Those three samples are now skipped and the first PHE with the
+  new code is taken out as well. Samples already in the gear's mean are not
+  moved, since the take-out keeps them in the same frame. ``tb/tb_gear.sv``
+  still misses 5 of its 24 cases (``signoff/pending``).
+
+New channels read a period off
+  ``tb/tb_phase_detector.sv`` first read 0.968 cycles for one CKVD2 period late
+  at a fractional part of 0, because every bench there was stepped on the
+  2402 MHz bench's sample count and CKR comes later at that channel. Each
+  bench now counts its own samples.
+
 DCO
 ---
 
@@ -198,6 +236,38 @@ Clock gate shut late at ss_hot
 TDC_Q missed code 1 at ss_hot
   The window node drove too many latches. The window now opens on the
   snapped edge and the latch enables come from their own inverters.
+
+Stray gated edge after en rises
+  With ``en_sync`` on the gated clock, the first snapped edge after ``en`` rose
+  moved ``en_sync`` on edge 2 just as ``token`` fell, so ``start_b`` pulsed low
+  and the gate let edge 3 through (``clock_toggles_quiet`` 1 at ss_hot). No
+  CKR came, but every flip-flop saw an extra clock. ``en_sync`` now takes
+  ``en_meta`` on the snapped edge, while ``token`` is low.
+
+PHV bit 0 held too briefly
+  Bit 0 shut through the two-inverter snap buffer after ``ckvd2_s`` fell, and
+  with CKVD2_S 419 ps late that is close to edge 1, which moves ``cnt0`` 70 to
+  140 ps later. Hold was 28 ps at tt and 20 ps at ff_cold against 50 ps. Every
+  PHV latch now takes ``gate_snap_b`` and one inverter.
+
+PHV latch write too slow at ss_hot
+  The upper PHV latches were open on their PMOS side, which writes a 1 to 0,
+  for only 147 to 159 ps at ss_hot, because ``phv_open_b`` came from the loaded
+  snap buffer about 110 ps after ``phv_open``. A write that clears bits 1, 2
+  and 5 (55 to 17) was left at 0.56 V and PHV read 23 in the settling run. A
+  first mend (a NOR2 on ``gate_snap_b`` and CKVD2 with an inverter after it)
+  gave 46 ps of write margin at ss_hot against 50 ps. The p side now comes
+  straight from ``gate_snap_b`` and the n side one inverter later, the CKVD2
+  term is gone, and the latches' data devices are twice as wide, which gives
+  at least 61 ps at every corner (ff_cold is the tightest, where a 419 ps
+  CKVD2_S leaves ``ckvd2_s`` high for 161 to 181 ps).
+
+State from the operating point
+  Without a clear, a state with a start pending and the enable synchronised
+  made a CKR on the first CKVD2 edge while ``en`` was low (2 CKR where 1 was
+  due, retimer bench at ss_hot), and the transistor run at ss_hot got one more
+  CKR than at tt. Every flip-flop of the retimer now clears while ``en`` is low,
+  and both closed-loop runs hold ``ckr_en`` low until CKVD2 runs.
 
 Stand-ins and co-simulation
 ---------------------------
@@ -464,3 +534,28 @@ TDC bench that ignored the fitting step
   into its ``tran`` lines, so a 1 ps fit for ``make run-accuracy`` ran the
   TDC at 8 ps and the script stopped on its step check. The bench now takes
   ``max_step`` (8 ps unless set), and its figures at tt are unchanged.
+
+TDC offset without its trim
+  Removing the trim loads on the first start rails moved every code
+  transition about 25 ps earlier at tt, so the tdc bench stopped with "sweep
+  does not span codes 0 to 8". The trim's load was what delayed the start
+  line. The first start cell is now a narrower damped cell (1.1/2.2 um), which
+  puts code 1 at 3.8, 7.2 and 1.5 ps at tt, ss_hot and ff_cold.
+
+Alternating TDC steps without the spare buffers
+  With the spare clock buffers gone, the stop line's b rails carried the
+  sense amplifiers' clock buffers and its a rails nothing, so odd and even
+  stages differed (steps of 4 to 10 ps at tt, 13.1 ps at ss_hot). The stop
+  cell's out_b drivers are now 3.4/6.8 um, whose gates load in_a as the buffer
+  loads in_b, and the largest step at ss_hot is 12.10 ps.
+
+Sweep edges paired with the wrong CKVD2_S at ss_hot
+  With the real retimer on CKVD2_S the snapshot plus TDC sweep stopped at
+  ss_hot with "FREF_DLY edge 31 was lost". CKVD2_S comes 429 ps after its edge
+  there, more than half the 840 ps period, while the sweep placed FREF_DLY one
+  period apart, so for late positions the next FREF_DLY came before the last
+  CKVD2_S and was paired with it. The old bench paired the first 31 positions
+  wrongly as well and passed only because they read code 8. The sweep now
+  spaces FREF_DLY two periods apart when one would not hold a CKVD2_S, and an
+  edge counts as passed late only when its CKVD2_S is more than half a period
+  later than in the offset cycle.

@@ -4,13 +4,27 @@ Closed-loop run accuracy
 The settling and transistor runs in CI take an 8 ps maximum step, and the
 settling run takes it only in windows around each FREF edge (0.3 ns before
 to 3 ns after), with a 40 ps step elsewhere. ``make run-accuracy`` checks
-what those settings cost. It runs both closed-loop runs at tt from their
-start to six cycles past acquisition, once at the CI settings and once at a
-1 ps maximum step, each with block benches fitted at its own step, and
-compares the cycles from acquisition (FREF edge 5) to five cycles past it.
-The START to CKVD2_S intervals must agree within 0.2 ps once their mean
-offset over those cycles is removed, and the PHE within one TDC step. A run
+what those settings cost, at tt, from the start of each run to six cycles
+past acquisition (FREF edge 5).
+
+It first runs both closed-loop runs at the CI settings, fitted at 8 ps. It
+then runs each again at a 1 ps maximum step on the 8 ps run's own
+``loop.param`` and ``loop_presets.txt``, so that no block bench runs again and
+both runs use the same codes and stand-ins (benches ``settle_step`` and
+``transistor_step`` of ``signoff/accuracy.toml``, ``--params``). The
+settling runs are compared on their START to CKVD2_S intervals, which must
+agree within 0.2 ps once the mean offset over the compared cycles is removed,
+and on their PHE, within one TDC step. The transistor run's LC DCO moves its
+frequency with the step by the trapezoidal rule's error, so the two
+transistor runs drift apart in phase. They are compared instead on each
+block's transfer inside the run: the DTC delay for its code, the TDC code
+for its interval and CKR after its CKVD2 rise, with the same bounds. A run
 with fewer than six compared cycles fails the check.
+
+This method has not been run yet. The 1 ps transistor run alone needs about
+three hours of CPU. The result below was made with the earlier method, in
+which each step fitted its own block benches, so the two runs did not
+simulate the same codes.
 
 Result
 ------

@@ -4,13 +4,19 @@ module haisnap_loop_filter (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               enable,
+  input  logic               restart,
+  input  logic               skip,
   input  logic signed [15:0] phe,
+  input  logic [15:0]        tdc_gain,
   input  logic [4:0]         p_gain,
   input  logic [4:0]         i_gain,
   input  logic [6:0]         fine_i_init,
   output logic [6:0]         fine_i,
   output logic [6:0]         fine_p,
   output logic               realign,
+  output logic               recentre,      // realignment by the mean
+  output logic signed [15:0] phe_taken,     // PHE without a phase step, Q6.10
+  output logic               settling,      // PHE in flight past a phase step
   output logic signed [18:0] phase_mean     // CKVD2 periods, Q6.13
 );
 
@@ -18,6 +24,7 @@ module haisnap_loop_filter (
   localparam logic [5:0] WIDE_END   = 6'd28;
   localparam logic [5:0] NARROW_END = 6'd36;
   localparam logic [5:0] MEAN_START = WIDE_END - 6'd8;
+  localparam logic [5:0] WATCH_END  = NARROW_END + 6'd8;
 
   localparam logic [20:0] HALF_CODE = 21'h02000;
 
@@ -30,6 +37,17 @@ module haisnap_loop_filter (
   logic [4:0]         i_gear;
   logic [4:0]         p_narrow;
   logic signed [18:0] phase_sum;
+  logic signed [15:0] phe_last;
+  logic signed [15:0] jump;
+  logic [15:0]        jump_size;
+  logic               stepped;
+  logic               leaped;
+  logic               jolted;
+  logic               rough;
+  logic               resolving;
+  logic [1:0]         in_flight;
+  logic               idle;
+  logic signed [18:0] offset;
   logic signed [19:0] error;
   logic signed [36:0] p_scaled;
   logic signed [36:0] i_scaled;
@@ -66,7 +84,28 @@ module haisnap_loop_filter (
   assign narrow     = !wide && gear_count < NARROW_END;
   assign first_step = gear_count == WIDE_END;
   assign last_step  = gear_count == NARROW_END;
-  assign realign    = enable && last_step;
+
+  // Take a phase step out of the phase reference while acquiring
+  // A jump of over 1.5 TDC steps between two PHE samples, up to 8 cycles past
+  // the gear's end, is a phase step and no frequency. PHR moves by the jump,
+  // as on a realignment, so neither path sees it and the phase settles with
+  // no frequency error. Dither and quantisation move PHE by at most a step.
+  // A step of over two TDC steps saturates the TDC, so its jump reads wrong.
+  // The three PHE still in flight with the old DTC code are skipped, and the
+  // first one with the new code is taken out as well, whatever its jump.
+  assign jump      = phe - phe_last;
+  assign jump_size = jump[15] ? 16'(-jump) : jump;
+  assign leaped    = {jump_size, 6'd0} > {6'd0, tdc_gain} + {7'd0, tdc_gain[15:1]};
+  assign jolted    = {jump_size, 6'd0} > {6'd0, tdc_gain};
+  assign settling  = in_flight != 2'd0;
+  assign idle      = skip || settling;
+  assign stepped   = !settling && (resolving || (leaped && gear_count != 6'd0 && gear_count < WATCH_END));
+
+  // Realign at the last step by the 8-cycle mean, and at a phase step by the jump
+  assign offset     = (last_step ? phase_sum : 19'sd0) + (stepped ? {jump, 3'b000} : 19'sd0);
+  assign realign    = enable && !restart && !idle && (last_step || stepped);
+  assign recentre   = enable && !restart && !idle && last_step;
+  assign phe_taken  = stepped ? phe_last : phe;
 
   assign p_narrow = raise(p_gain, 4'd1);
   assign p_gear   = wide ? raise(p_gain, 4'd2) : narrow ? p_narrow : p_gain;
@@ -76,12 +115,14 @@ module haisnap_loop_filter (
   // Both steps move Kp x2 times the 8-cycle mean, which at the first step is
   // (4 - 2) Kp and at the last the whole stage-1 share, because there the mean
   // also leaves the phase reference. A single PHE would carry its dither along.
-  // The sum of eight Q6.10 values is their mean in Q6.13.
-  assign phase_mean = phase_sum;
-  assign handover   = (first_step || last_step) ? scale(20'(phase_sum), p_narrow) : 37'sd0;
+  // The sum of eight Q6.10 values is their mean in Q6.13. A window in which PHE
+  // jumped by over one TDC step hands nothing over, because its mean then holds
+  // a phase step that was too small to take out, not a frequency.
+  assign phase_mean = offset;
+  assign handover   = (first_step || last_step) && !rough ? scale(20'(phase_sum), p_narrow) : 37'sd0;
 
-  // Take the mean out of the PHE that is already in flight
-  assign error = {phe[15], phe, 3'b000} - (last_step ? 20'(phase_sum) : 20'sd0);
+  // Take the offset out of the PHE that is already in flight
+  assign error = {phe[15], phe, 3'b000} - 20'(offset);
 
   assign p_scaled = scale(error, p_gear);
   assign i_scaled = scale(error, i_gear) + handover;
@@ -102,27 +143,51 @@ module haisnap_loop_filter (
   assign p_code_next = 24'sd64 - 24'(p_codes);
 
   // Hold fine_p at its centre and the integral at the preset while open
+  // A restart keeps the integral, which still holds the frequency, and a
+  // skipped PHE changes nothing.
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       fine_p     <= 7'd64;
       integral   <= {7'd64, 14'd0} | HALF_CODE;
       gear_count <= '0;
       phase_sum  <= '0;
-    end else if (enable) begin
-      if (gear_count <= NARROW_END) gear_count <= gear_count + 6'd1;
-      if (gear_count == MEAN_START || gear_count == WIDE_END)
-        phase_sum <= 19'(phe);
-      else if (gear_count < NARROW_END)
-        phase_sum <= phase_sum + 19'(phe);
-      if (p_code_next < 0)        fine_p <= 7'd0;
-      else if (p_code_next > 127) fine_p <= 7'd127;
-      else                        fine_p <= p_code_next[6:0];
-      integral <= integral_next;
-    end else begin
+      phe_last   <= '0;
+      resolving  <= 1'b0;
+      in_flight  <= '0;
+      rough      <= 1'b0;
+    end else if (!enable) begin
       fine_p     <= 7'd64;
       integral   <= {fine_i_init, 14'd0} | HALF_CODE;
       gear_count <= '0;
       phase_sum  <= '0;
+      phe_last   <= '0;
+      resolving  <= 1'b0;
+      in_flight  <= '0;
+      rough      <= 1'b0;
+    end else if (restart) begin
+      fine_p     <= 7'd64;
+      gear_count <= '0;
+      phase_sum  <= '0;
+      resolving  <= 1'b0;
+      in_flight  <= '0;
+    end else if (settling) begin
+      in_flight <= in_flight - 2'd1;
+      resolving <= in_flight == 2'd1;
+    end else if (!skip) begin
+      resolving <= 1'b0;
+      if (stepped && !resolving) in_flight <= 2'd3;
+      if (gear_count == MEAN_START || gear_count == WIDE_END) rough <= jolted && !stepped;
+      else if (jolted && !stepped)                            rough <= 1'b1;
+      if (gear_count < WATCH_END) gear_count <= gear_count + 6'd1;
+      if (gear_count == MEAN_START || gear_count == WIDE_END)
+        phase_sum <= 19'(error >>> 3);
+      else if (gear_count < NARROW_END)
+        phase_sum <= phase_sum + 19'(error >>> 3);
+      phe_last <= 16'(error >>> 3);
+      if (p_code_next < 0)        fine_p <= 7'd0;
+      else if (p_code_next > 127) fine_p <= 7'd127;
+      else                        fine_p <= p_code_next[6:0];
+      integral <= integral_next;
     end
   end
 

@@ -2,15 +2,14 @@
 # Closed-loop runs
 
 import argparse
-import concurrent.futures
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
+# Keep the run's files inside its own folder, so no bytecode cache beside the scripts
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop_figures as figures  # noqa: E402
@@ -41,8 +40,15 @@ PLANTED_RANGE = (1.5, 3.0)
 TAIL_CODE = 8
 T_RESET_NS = 1.0
 T_FREF_NS = 2.0
+# Retimer enable, once CKVD2 runs and before FREF edge 0. The retimer's enable
+# synchroniser passes the first CKR one reference cycle after the first snapped
+# edge that finds it high, so the first CKR is due at FREF edge 1. An enable
+# after FREF edge 0 would move it, and the acquisition, one cycle later.
+T_CKR_EN_NS = T_FREF_NS - 0.5
+FIRST_CKR_EDGE = 1
 # FREF edge, counted from 0, whose cycle the logic acquires: two CKR edges for
-# the reset synchroniser, two to step the start-up counter, one more to load
+# the reset synchroniser, two to step the start-up counter, one more to load,
+# from the first CKR at FREF edge 1
 ACQUIRE_EDGE = 5
 CKR_FALL_NS = 9.0       # latest CKR fall after its FREF edge, at every corner
 # CKR edges, counted like FREF edges, whose codes the start-frequency span holds
@@ -61,6 +67,8 @@ DCO_FIGURES = ["lock_coarse", "lock_medium", "lock_fine_i", "lock_freq_error_khz
                "fine_i_step_khz_lock", "fine_p_step_khz_lock", "l_eff_nh", "max_step_ps"]
 BENCH_FIGURES = {
     "dco": DCO_FIGURES,
+    "lock_codes": ["lock_coarse", "lock_medium", "lock_fine_i", "lock_freq_error_khz", "fine_i_step_khz_lock",
+                   "fine_p_step_khz_lock", "max_step_ps", "mean_step_ps", "shortened_step_pct"],
     "divider": ["t_ckvd2_ps", "t_cnt_settle_ps", "ckvd2_rise_ps", "cnt_rise_ps", "max_step_ps"],
     "dtc": ["cell_ps", "lsb_ps", "max_step_ps"],
     "tdc": ["t1_ps", "t5_ps", "t6_ps", "t8_ps", "max_step_ps"],
@@ -130,54 +138,21 @@ def run_ngspice(folder, text, osdi=None):
     return log, cpu
 
 
-def fit_folder(env, max_step_ps):
-    """Folder for the block benches that fit the closed-loop runs of one corner.
-    The settling and transistor runs of one signoff run share it, so each bench
-    runs once a corner; it lies in that run's own output, which signoff empties
-    at every run, and its name is a digest of the corner, the cells and the step."""
-    digest = hashlib.sha1()
-    digest.update(pathlib.Path(env["SIGNOFF_HEADER"]).read_bytes())
-    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
-    # The netlist's comment lines name the bench that asked for it
-    digest.update("\n".join(line for line in netlist.splitlines() if not line.startswith("*")).encode())
-    for name in sorted(BENCH_FIGURES):
-        digest.update((BENCHES / f"{name}.sp").read_bytes())
-    digest.update(f"{max_step_ps:g}".encode())
-    work = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
-    return work.parent.parent / "loop_fits" / digest.hexdigest()[:16]
-
-
-def shared_bench(name, env, shared, max_step_ps):
-    """Run one block bench, or read it when the other closed-loop run of this
-    corner ran it; return its log and the CPU seconds it took."""
-    shared.mkdir(parents=True, exist_ok=True)
-    folder = shared / name
-    with open(shared / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = folder / "cpu_s"
-        if done.is_file():
-            say(f"block bench {name} read from {folder}")
-            return (folder / "run.log").read_text(), float(done.read_text())
-        say(f"block bench {name}")
-        log, cpu = run_ngspice(folder, deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
-        done.write_text(f"{cpu:.1f}\n")
-        return log, cpu
-
-
 def run_benches(names, env, max_step_ps):
-    """The block benches that fit a run, side by side, one ngspice thread each."""
-    shared = fit_folder(env, max_step_ps)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        futures = {name: pool.submit(shared_bench, name, env, shared, max_step_ps) for name in names}
-        outcomes = {name: future.result() for name, future in futures.items()}
+    """The block benches that fit a run, one after another in the run's own folder.
+    signoff counts a command bench as one job, so it never runs two simulations at once."""
+    work = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
     results = {}
-    cpu = 0.0
-    for name, (log, bench_cpu) in outcomes.items():
+    cpu = {}
+    for name in names:
+        say(f"block bench {name}")
+        log, cpu[name] = run_ngspice(work / "benches" / name,
+                                     deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
         results[name] = figures.read_figures(log, BENCH_FIGURES[name])
         taken = results[name]["max_step_ps"]
         if abs(taken - max_step_ps) > 0.01 * max_step_ps:
             raise RunError(f"bench {name} took {taken} ps as its largest step, not {max_step_ps} ps")
-        cpu += bench_cpu
+        say(f"block bench {name} took {cpu[name]:.1f} s of CPU")
     return results, cpu
 
 
@@ -187,7 +162,9 @@ def fit(mode, benches, loop_open, max_step_ps, window):
     fcw = fcw_code / 2 ** FCW_FRACTION_BITS
     f_dco = 2 * FREF_HZ * fcw
     period_v = 2 / f_dco
-    dco, dtc, tdc = benches["dco"], benches["dtc"], benches["tdc"]
+    # The transistor run needs only the lock codes, which its own short deck finds
+    dco = benches["dco"] if mode == "settle" else benches["lock_codes"]
+    dtc, tdc = benches["dtc"], benches["tdc"]
     step = (tdc["t8_ps"] - tdc["t1_ps"]) / 7 * 1e-12
     lock_ps = 0.5 * (tdc["t5_ps"] + tdc["t6_ps"])
     fine_i = int(dco["lock_fine_i"])
@@ -216,6 +193,7 @@ def fit(mode, benches, loop_open, max_step_ps, window):
         "fref_hz": FREF_HZ,
         "t_fref": T_FREF_NS * 1e-9,
         "t_reset": T_RESET_NS * 1e-9,
+        "t_ckr_en": T_CKR_EN_NS * 1e-9,
         "place_time": place_time,
         "t_place": place_time + 0.5 / FREF_HZ + 2e-9,
         "place_target": (lock_ps + lead_ps) * 1e-12,
@@ -262,11 +240,38 @@ def settle_fit(dco, divider, fine_i, max_step_ps):
     }
 
 
+def fixed_inputs(param_file, mode, max_step_ps, window):
+    """Presets and parameters of an earlier run, from its loop.param and the
+    loop_presets.txt beside it, with only the deck's step changed."""
+    params = figures.read_params(param_file.read_text())
+    presets = {}
+    for line in (param_file.parent / "loop_presets.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2 or not fields[0].lstrip("-").isdigit():
+            raise RunError(f"garbled line in the presets beside {param_file}: {line}")
+        presets[fields[1]] = int(fields[0])
+    needed = ["max_step", "quiet_step", "coarse", "medium", "t_place"]
+    missing = [name for name in needed if name not in params] + \
+        [name for name in ("fine_i_init", "tdc_gain") if name not in presets]
+    if missing:
+        raise RunError(f"{param_file} or its presets lack " + ", ".join(missing))
+    if (mode == "settle") != ("l_eff" in params):
+        raise RunError(f"{param_file} is not the parameter file of a {mode} run")
+    for name in ("t_stop", "supply"):
+        params.pop(name, None)
+    params["max_step"] = max_step_ps * 1e-12
+    if not (mode == "settle" and window == "fref"):
+        params["quiet_step"] = max_step_ps * 1e-12
+    return {"params": params, "presets": presets, "fine_i": presets["fine_i_init"],
+            "source": f"{param_file}, with the step changed"}
+
+
 def write_inputs(folder, fitted, t_stop, supply):
     """loop.param for the deck and loop_presets.txt for the logic."""
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(fitted["params"], t_stop=t_stop, supply=supply)
-    lines = ["* Written by scripts/closed_loop.py from this corner's block benches"]
+    source = fitted.get("source", "this corner's block benches")
+    lines = [f"* Written by scripts/closed_loop.py from {source}"]
     for name, value in params.items():
         lines.append(f".param {name} = {value!r}")
         lines.append(f".csparam {name} = {{{name}}}")
@@ -280,34 +285,60 @@ def write_inputs(folder, fitted, t_stop, supply):
     link.symlink_to(COSIM_LIB)
 
 
-def judge(mode, fitted, log, rows, intervals, t_stop):
+def judge(mode, fitted, log, rows, intervals, references, t_stop):
     """Print the run's figures and whether it locked."""
     run = figures.read_figures(log, ["lock_end_v", "start_edges", "place_shift_ps",
                                      "place_t_fref_ns", "ckr_falls", "start_ckvd2_offset_khz", "start_periods",
-                                     "largest_step_ps", "largest_window_step_ps"])
+                                     "largest_step_ps", "largest_window_step_ps", "reference_cycles",
+                                     "ckvd2_rises_before_ckr_en", "mean_step_ps", "shortened_step_pct",
+                                     "start_mean_step_ps", "start_shortened_step_pct"])
+
+    # Time steps, read from the time vector
+    print(f"mean_step_ps = {run['mean_step_ps']:.3f}")
+    print(f"shortened_step_pct = {run['shortened_step_pct']:.2f}")
+    print(f"start_mean_step_ps = {run['start_mean_step_ps']:.3f}")
+    print(f"start_shortened_step_pct = {run['start_shortened_step_pct']:.2f}")
+
+    # Clock edges a reference and PHV against the counted CKVD2 edges
+    if len(references) != round(run["reference_cycles"]):
+        raise RunError(f"{len(references)} reference lines against {round(run['reference_cycles'])} cycles")
+    clocks = figures.reference_figures(references, FIRST_CKR_EDGE)
+    for name in ("extra_ckr", "missing_ckr", "extra_ckvd2_s", "missing_ckvd2_s", "phv_errors"):
+        print(f"{name} = {clocks[name]}")
+    print(f"ckvd2_rises_before_ckr_en = {round(run['ckvd2_rises_before_ckr_en'])}")
+
+    # Placement, its aim against the acquiring cycle's interval
+    placed = figures.placement(intervals, ACQUIRE_EDGE, fitted["params"]["place_target"])
+    print(f"place_aim_ps = {placed['aim_ps']:.2f}")
+    print(f"place_result_ps = {placed['result_ps']:.2f}")
+    print(f"place_error_ps = {placed['error_ps']:.2f}")
 
     # Drop the trace line of d_cosim's start, which has no CKR edge behind it
-    extra = len(rows) - int(run["ckr_falls"])
+    extra = len(rows) - round(run["ckr_falls"])
     if extra not in (0, 1):
-        raise RunError(f"{len(rows)} trace lines against {int(run['ckr_falls'])} falling CKR edges")
+        raise RunError(f"{len(rows)} trace lines against {round(run['ckr_falls'])} falling CKR edges")
     rows = rows[extra:]
+    # edge_rows lists the rows by FREF edge, with None before the first CKR.
+    # An early CKR shifts them, and extra_ckr then shows it.
+    first_edge = FIRST_CKR_EDGE
+    edge_rows = [None] * first_edge + rows
     # Every FREF edge that leaves time for its CKR must have made one
     t_first = run["place_t_fref_ns"] * 1e-9
     stop_after = int((t_stop - CKR_FALL_NS * 1e-9 - t_first) * FREF_HZ) + 1
     edges = int((t_stop - t_first) * FREF_HZ) + 1
-    count_right = stop_after <= len(rows) <= edges
+    count_right = stop_after <= len(edge_rows) <= edges
     step_cycles = fitted["presets"]["tdc_gain"] / 65536.0
     period_ps = fitted["period_v"] * 1e12
     acquired = ACQUIRE_EDGE
-    if len(rows) <= acquired:
-        raise RunError(f"{len(rows)} CKR cycles, the acquisition needs {acquired + 1}")
-    first = rows[acquired]
+    if len(edge_rows) <= acquired:
+        raise RunError(f"CKR cycles up to FREF edge {len(edge_rows) - 1}, the acquisition needs {acquired}")
+    first = edge_rows[acquired]
     print(f"first_phe_ps = {first['phe'] * period_ps:.2f}")
     print(f"place_lead_ps = {fitted['lead_ps']:.2f}")
     print(f"cycles = {len(rows)}")
     print(f"largest_step_ps = {run['largest_step_ps']:g}")
     print(f"max_step_ps = {run['largest_window_step_ps']:g}")
-    print(f"expected_cycles = {stop_after}")
+    print(f"expected_cycles = {stop_after - first_edge}")
     if mode == "settle":
         result = figures.settle_result(rows, step_cycles, FREF_HZ, count_right,
                                        run["lock_end_v"] > 0.5 * float(os.environ["SIGNOFF_VDD"]),
@@ -319,19 +350,19 @@ def judge(mode, fitted, log, rows, intervals, t_stop):
         if result["lock_cycle"] is not None:
             print(f"lock_time_us = {result['lock_cycle'] / FREF_HZ * 1e6 + T_FREF_NS / 1e3:.3f}")
     else:
-        planted = figures.planted_lateness(intervals, rows[:acquired + TRANSISTOR_CYCLES], acquired,
+        planted = figures.planted_lateness(intervals, edge_rows[:acquired + TRANSISTOR_CYCLES], acquired,
                                            fitted["step"], step_cycles)
         planted_right = PLANTED_RANGE[0] <= planted <= PLANTED_RANGE[1]
-        result = figures.transistor_result(rows[acquired:], step_cycles, planted, TRANSISTOR_CYCLES)
+        result = figures.transistor_result(edge_rows[acquired:], step_cycles, planted, TRANSISTOR_CYCLES)
         # The start frequency counts only if the codes held over its span
-        held = [(rows[edge]["fine_i"], rows[edge]["fine_p"]) for edge in SPAN_CKR_EDGES]
+        held = [(edge_rows[edge]["fine_i"], edge_rows[edge]["fine_p"]) for edge in SPAN_CKR_EDGES]
         if any(codes != (fitted["presets"]["fine_i_init"], 64) for codes in held):
             raise RunError(f"the DCO codes moved inside the start-frequency span: {held}")
         # CKVD2 is the DCO frequency halved, and the offset is from f_dco / 2
         frequency_khz = 2 * run["start_ckvd2_offset_khz"]
         started = abs(frequency_khz) <= START_LIMIT_KHZ
         print(f"start_freq_error_khz = {abs(frequency_khz):.2f}")
-        print(f"start_periods = {int(run['start_periods'])}")
+        print(f"start_periods = {round(run['start_periods'])}")
         print(f"planted_steps = {planted:.2f}")
         print(f"locked = {int(result['locked'] and started and count_right and planted_right)}")
         print(f"count_errors = {result['count_errors']}")
@@ -354,6 +385,9 @@ def main(argv=None):
                         help="settling run: the maximum step only around each FREF edge, or everywhere")
     parser.add_argument("--cycles-after-acquisition", type=int, default=0,
                         help="stop this many reference cycles after acquisition (0: the whole run)")
+    parser.add_argument("--params", default="",
+                        help="part runs: the loop.param of an earlier run, beside its loop_presets.txt, "
+                             "used with only the step changed and no block bench")
     args = parser.parse_args(argv)
 
     env = environment()
@@ -363,13 +397,25 @@ def main(argv=None):
         if not needed.is_file():
             raise RunError(f"{needed} is missing; run make build first")
 
-    # Fit this corner's presets from its block benches
-    names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["dco", "dtc", "tdc"]
-    benches, bench_cpu = run_benches(names, env, args.max_step_ps)
-    fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps, args.window)
+    # Fit this corner's presets from its block benches, or take an earlier run's
+    if args.params:
+        if not (args.cycles_after_acquisition or args.slice_ns):
+            raise RunError("a fixed parameter file serves part runs only")
+        say(f"parameters of {args.params}, at a {args.max_step_ps:g} ps step")
+        fitted = fixed_inputs(pathlib.Path(args.params), args.mode, args.max_step_ps, args.window)
+        bench_cpu = {}
+    else:
+        names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["lock_codes", "dtc", "tdc"]
+        benches, bench_cpu = run_benches(names, env, args.max_step_ps)
+        fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps, args.window)
     presets = fitted["presets"]
+    if not args.params and args.mode == "transistor":
+        lock = benches["lock_codes"]
+        print(f"fit_lock_freq_error_khz = {lock['lock_freq_error_khz']:.2f}")
+        print(f"fit_mean_step_ps = {lock['mean_step_ps']:.3f}")
+        print(f"fit_shortened_step_pct = {lock['shortened_step_pct']:.2f}")
     say(f"lock codes coarse {fitted['params']['coarse']} medium {fitted['params']['medium']} "
-        f"fine_i {fitted['fine_i']}; K {presets['dtc_k']} R {presets['dtc_r']} "
+        f"fine_i {fitted['fine_i']}; K {presets.get('dtc_k')} R {presets.get('dtc_r')} "
         f"tdc_gain {presets['tdc_gain']}; fine_i preset {presets['fine_i_init']}")
 
     # Run the deck
@@ -386,10 +432,12 @@ def main(argv=None):
     say(f"{args.mode} run to {t_stop * 1e9:.0f} ns")
     log, run_cpu = run_ngspice(folder, deck_text(BENCHES / f"{args.mode}.sp", env),
                                DCO_OSDI if args.mode == "settle" else None)
-    # The run's CPU with that of the benches that fit it, whichever run simulated them
-    print(f"bench_cpu_s = {bench_cpu:.1f}")
+    # The run's own CPU, its block benches and its deck
+    for name, seconds in bench_cpu.items():
+        print(f"bench_cpu_{name}_s = {seconds:.1f}")
+    print(f"bench_cpu_s = {sum(bench_cpu.values()):.1f}")
     print(f"run_cpu_s = {run_cpu:.1f}")
-    print(f"cpu_s = {bench_cpu + run_cpu:.1f}")
+    print(f"cpu_s = {sum(bench_cpu.values()) + run_cpu:.1f}")
     if args.slice_ns:
         return 0
     if args.cycles_after_acquisition:
@@ -400,7 +448,8 @@ def main(argv=None):
     # Judge the cycles
     rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
     intervals = figures.read_intervals((folder / "intervals.txt").read_text())
-    judge(args.mode, fitted, log, rows, intervals, t_stop)
+    references = figures.read_references((folder / "references.txt").read_text())
+    judge(args.mode, fitted, log, rows, intervals, references, t_stop)
     return 0
 
 

@@ -29,6 +29,21 @@ run tb_watchdog watchdog_failures
 run tb_closed_loop closed_loop_failures
 run tb_loop_response loop_response_failures
 run tb_reset reset_failures
+run tb_dither dither_applied_failures
+run tb_lock lock_validity_failures
+run tb_gear gear_handover_failures
+run tb_slip slip_recovery_failures
+
+# Apply each planted bug to a copy and count those that no check catches
+echo "logic_bench: planted bugs"
+"$root/scripts/planted_logic.sh" "$out/planted" > "$out/planted.log" 2>&1 || true
+result=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$out/planted.log" | tail -n 1)
+if [ -z "$result" ]; then
+  echo "logic_bench: error: the planted bugs gave no result" >&2
+  exit 1
+fi
+grep -E "fails [0-9]+ check|error" "$out/planted.log" || true
+echo "planted_missed = $(echo "$result" | awk '{print $3}')"
 
 # Print the bandwidth and peaking at each loop gain
 for gain in 0.6 1.0 1.4; do
@@ -49,3 +64,10 @@ if [ -z "$unknowns" ]; then
   exit 1
 fi
 echo "reset_unknowns = $unknowns"
+
+# The reset test's own count of failed checks must agree with its result line
+failures=$(grep -E "^reset_failures = [0-9]+$" "$out/tb_reset.log" | awk '{print $3}')
+if [ -z "$failures" ]; then
+  echo "logic_bench: error: the reset test printed no failure count" >&2
+  exit 1
+fi

@@ -29,22 +29,33 @@ def read_figures(text, names):
     return found
 
 
+TRACE_COLUMNS = ["cycle", "phe_cycles", "lock", "fine_i", "fine_p", "tdc_ones", "phv"]
+
+
 def read_cycle_log(text, expected=None):
-    """Read the logic's per-cycle log: cycle, phe (CKVD2 periods), lock, fine_i, fine_p, tdc code, phv."""
+    """Read the logic's per-cycle log: cycle, phe (CKVD2 periods), lock, fine_i, fine_p, tdc code,
+    phv, and any further integer columns that its '# cycle ...' header names."""
+    columns = TRACE_COLUMNS
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("# cycle"):
+            columns = line[1:].split()
+            if columns[:len(TRACE_COLUMNS)] != TRACE_COLUMNS:
+                raise FigureError(f"cycle log header on line {number} does not start with the trace columns")
+            continue
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 7:
-            raise FigureError(f"cycle log line {number} has {len(fields)} fields")
+        if len(fields) != len(columns):
+            raise FigureError(f"cycle log line {number} has {len(fields)} fields, {len(columns)} expected")
         try:
-            cycle, lock, fine_i, fine_p, code, phv = (int(fields[i]) for i in (0, 2, 3, 4, 5, 6))
-            phe = float(fields[1])
+            values = dict(zip(columns, fields))
+            row = {name: int(values[name]) for name in columns if name != "phe_cycles"}
+            row["phe"] = float(values["phe_cycles"])
         except ValueError:
             raise FigureError(f"cycle log line {number} is garbled")
-        rows.append({"cycle": cycle, "phe": phe, "lock": lock, "fine_i": fine_i,
-                     "fine_p": fine_p, "code": code, "phv": phv})
+        row["code"] = row.pop("tdc_ones")
+        rows.append(row)
     if not rows:
         raise FigureError("cycle log is empty")
     for before, after in zip(rows, rows[1:]):
@@ -162,3 +173,156 @@ def compare_runs(reference, test, step_cycles, first, last):
     phe_error = max(abs(test[1][cycle]["phe"] - reference[1][cycle]["phe"]) for cycle in cycles)
     return {"cycles": len(cycles), "offset_s": offset, "interval_error_s": interval_error,
             "phe_error_steps": phe_error / step_cycles}
+
+
+def read_references(text):
+    """Read the run's edges of every reference cycle: cycle, CKR rises, CKVD2_S rises,
+    CKVD2 rises since the last CKVD2_S (-1 where there is none) and PHV at the CKR (-1: none)."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise FigureError(f"references line {number} has {len(fields)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError(f"references line {number} is garbled")
+        if any(value != round(value) for value in values):
+            raise FigureError(f"references line {number} holds a fractional count")
+        cycle, ckr, snap, between, phv = (int(round(value)) for value in values)
+        if ckr < 0 or snap < 0 or between < -1 or not -1 <= phv <= 63:
+            raise FigureError(f"references line {number} is out of range")
+        rows.append({"cycle": cycle, "ckr": ckr, "ckvd2_s": snap, "between": between, "phv": phv})
+    if not rows:
+        raise FigureError("no reference cycles")
+    for before, after in zip(rows, rows[1:]):
+        if after["cycle"] != before["cycle"] + 1:
+            raise FigureError(f"references skip from cycle {before['cycle']} to {after['cycle']}")
+    return rows
+
+
+def reference_figures(rows, first_ckr, modulus=64):
+    """Extra and missing CKR and CKVD2_S a reference cycle, and PHV errors. CKR is due once a
+    cycle from cycle first_ckr on, and a CKR before it is extra. A PHV error is a cycle with one
+    of each edge, after one that had one of each, whose PHV step differs from the CKVD2 rises
+    counted between the two CKVD2_S edges."""
+    due = [row["cycle"] >= first_ckr for row in rows]
+    clean = [row["ckr"] == 1 and row["ckvd2_s"] == 1 and ready for row, ready in zip(rows, due)]
+    phv_errors = 0
+    for index in range(1, len(rows)):
+        if not (clean[index] and clean[index - 1]):
+            continue
+        row, last = rows[index], rows[index - 1]
+        if row["between"] < 0:
+            raise FigureError(f"cycle {row['cycle']} has no CKVD2 count")
+        if (row["phv"] - last["phv"]) % modulus != row["between"] % modulus:
+            phv_errors += 1
+    return {
+        "extra_ckr": sum(max(row["ckr"] - ready, 0) for row, ready in zip(rows, due)),
+        "missing_ckr": sum(1 for row, ready in zip(rows, due) if ready and row["ckr"] == 0),
+        "extra_ckvd2_s": sum(max(row["ckvd2_s"] - 1, 0) for row in rows),
+        "missing_ckvd2_s": sum(1 for row in rows if row["ckvd2_s"] == 0),
+        "phv_errors": phv_errors,
+    }
+
+
+def placement(intervals, cycle, aim_s):
+    """The placed cycle's START to CKVD2_S interval against the placement's aim, in ps."""
+    found = [interval for number, _, interval in intervals if number == cycle]
+    if len(found) != 1 or found[0] < 0:
+        raise FigureError(f"no single interval for the placed cycle {cycle}")
+    return {"aim_ps": aim_s * 1e12, "result_ps": found[0] * 1e12,
+            "error_ps": (found[0] - aim_s) * 1e12}
+
+
+TRANSFER_FIELDS = ("cycle", "cells", "fine", "dtc_delay", "interval", "code", "ckr_delay")
+
+
+def read_transfer(text):
+    """Read the blocks' transfer of every cycle: cycle, DTC cells and fine code, DTC delay (s),
+    START to CKVD2_S interval (s), TDC code, and CKR after its CKVD2 rise (s)."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) != len(TRANSFER_FIELDS):
+            raise FigureError(f"transfer line {number} has {len(fields)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError(f"transfer line {number} is garbled")
+        row = dict(zip(TRANSFER_FIELDS, values))
+        for name in ("cycle", "cells", "fine", "code"):
+            if row[name] != round(row[name]) or row[name] < 0:
+                raise FigureError(f"transfer line {number} holds a bad {name}")
+            row[name] = int(round(row[name]))
+        if row["code"] > 8 or min(row["dtc_delay"], row["interval"], row["ckr_delay"]) <= 0:
+            raise FigureError(f"transfer line {number} is out of range")
+        rows.append(row)
+    if not rows:
+        raise FigureError("no transfer lines")
+    return rows
+
+
+def compare_transfer(reference, test, step_s, first, last):
+    """Compare the blocks' transfer inside two runs over cycles first to last.
+    DTC delay: each cycle against the reference cycle of the same code. TDC code: each
+    cycle's code against the reference's staircase, code = interval / step + offset, with the
+    offset fitted to the reference's unsaturated cycles, and the error is how far the code lies
+    outside its bin. CKR after its CKVD2 rise: each cycle against the same cycle of the
+    reference, once their mean offset is removed. Errors in s and in codes."""
+    pick = [row for row in test if first <= row["cycle"] <= last]
+    base = [row for row in reference if first <= row["cycle"] <= last]
+    cycles = list(range(first, last + 1))
+    for rows in (pick, base):
+        missing = sorted(set(cycles) - {row["cycle"] for row in rows})
+        if missing:
+            raise FigureError(f"a run lacks the transfer of cycles {missing}")
+    delays = {}
+    for row in reference:
+        delays.setdefault((row["cells"], row["fine"]), []).append(row["dtc_delay"])
+    dtc_errors = []
+    for row in pick:
+        known = delays.get((row["cells"], row["fine"]))
+        if known:
+            dtc_errors.append(abs(row["dtc_delay"] - sum(known) / len(known)))
+    if not dtc_errors:
+        raise FigureError("no DTC code of the compared cycles appears in the reference run")
+    inside = [row for row in reference if 0 < row["code"] < 8]
+    if not inside:
+        raise FigureError("the reference run has no unsaturated TDC code")
+    offset = sum(row["code"] + 0.5 - row["interval"] / step_s for row in inside) / len(inside)
+    # how far each code lies outside the bin that the staircase gives its interval
+    code_errors = [max(abs(row["code"] + 0.5 - min(max(row["interval"] / step_s + offset, 0.5), 8.5)) - 0.5, 0.0)
+                   for row in pick]
+    by_cycle = {row["cycle"]: row["ckr_delay"] for row in base}
+    ckr_differences = [row["ckr_delay"] - by_cycle[row["cycle"]] for row in pick]
+    ckr_offset = sum(ckr_differences) / len(ckr_differences)
+    ckr_errors = [abs(difference - ckr_offset) for difference in ckr_differences]
+    return {"cycles": len(pick), "dtc_matched": len(dtc_errors), "dtc_error_s": max(dtc_errors),
+            "tdc_code_error": max(code_errors), "ckr_error_s": max(ckr_errors)}
+
+
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_params(text):
+    """Read the '.param name = value' lines of a run's loop.param as numbers."""
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(".param"):
+            continue
+        match = PARAM_LINE.match(line)
+        if not match:
+            raise FigureError(f"loop.param line {number} is garbled")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise FigureError(f"loop.param line {number} is garbled")
+        params[match.group(1)] = int(value) if match.group(2).lstrip("-").isdigit() else value
+    if not params:
+        raise FigureError("loop.param holds no parameter")
+    return params

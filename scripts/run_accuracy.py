@@ -7,6 +7,7 @@ import pathlib
 import subprocess
 import sys
 
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop_figures as figures  # noqa: E402
@@ -14,50 +15,113 @@ import loop_figures as figures  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # FREF edge whose cycle the logic acquires (scripts/closed_loop.py)
 ACQUIRE_CYCLE = 5
+FIRST_CKR_EDGE = 1
 CYCLES_PAST = 5
 INTERVAL_LIMIT_PS = 0.2
 PHE_LIMIT_STEPS = 1.0
+MODES = ("settle", "transistor")
 
 
 def say(message):
     print(f"run_accuracy: {message}", flush=True)
 
 
-def start(step_ps, out):
-    """Start both runs at one step through signoff, from their start to past the
-    compared cycles. In one signoff run they share the block benches that fit them.
-    signoff/accuracy.toml is signoff/haisnap.toml with longer time-outs."""
-    command = ["signoff", "sim", "signoff/accuracy.toml", "settle", "transistor", "--corner", "tt",
-               "--out", str(out), "-j", "2", "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
+def start(benches, step_ps, out, params=None):
+    """Start runs at one step through signoff, from their start to past the compared
+    cycles. signoff/accuracy.toml is signoff/haisnap.toml with longer time-outs and the
+    benches that take an earlier run's parameter file."""
+    command = ["signoff", "sim", "signoff/accuracy.toml", *benches, "--corner", "tt", "--out", str(out),
+               "-j", str(len(benches)), "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
+    if params:
+        command += ["-D", f"params={params}"]
     say(" ".join(command))
     log = open(out.with_suffix(".log"), "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
 
-def check_run(out, mode):
+def wait(processes):
+    for process in processes:
+        process.wait()
+
+
+def run_folder(out, bench, mode):
     """signoff sim exits 1 for these runs, because a part run prints no row
     figures, so each run's own log must show that it reached its end."""
-    log = out / "spec" / mode / "tt" / "command.log"
+    log = out / "spec" / bench / "tt" / "command.log"
     if not log.is_file():
         raise figures.FigureError(f"{log} is missing")
     text = log.read_text()
     if f"part run of {CYCLES_PAST + 1} cycles past acquisition" not in text:
         last = text.strip().splitlines()[-1:] or ["(empty)"]
-        raise figures.FigureError(f"the {mode} run in {out} did not reach its end: {last[0]}")
+        raise figures.FigureError(f"the {bench} run in {out} did not reach its end: {last[0]}")
+    return out / "spec" / bench / "tt" / mode
 
 
-def read_run(out, mode):
-    folder = out / "spec" / mode / "tt" / mode
+def read_run(folder):
+    """Intervals, the logic's rows by FREF edge (None before the first CKR is due), the
+    blocks' transfer, and the TDC step in CKVD2 periods and in s."""
     intervals = figures.read_intervals((folder / "intervals.txt").read_text())
     rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
     # The trace's first line is d_cosim's start, with no CKR edge behind it
-    falls = figures.read_figures((folder / "run.log").read_text(), ["ckr_falls"])["ckr_falls"]
-    extra = len(rows) - int(falls)
+    falls = round(figures.read_figures((folder / "run.log").read_text(), ["ckr_falls"])["ckr_falls"])
+    extra = len(rows) - falls
     if extra not in (0, 1):
-        raise figures.FigureError(f"{len(rows)} trace lines against {int(falls)} falling CKR edges")
-    rows = rows[extra:]
+        raise figures.FigureError(f"{len(rows)} trace lines against {falls} falling CKR edges")
+    rows = [None] * FIRST_CKR_EDGE + rows[extra:]
+    transfer = figures.read_transfer((folder / "transfer.txt").read_text())
     presets = dict(line.split()[::-1] for line in (folder / "loop_presets.txt").read_text().splitlines())
-    return intervals, rows, int(presets["tdc_gain"]) / 65536.0
+    step_cycles = int(presets["tdc_gain"]) / 65536.0
+    period_v = figures.read_params((folder / "loop.param").read_text())["period_v"]
+    return {"intervals": intervals, "rows": rows, "transfer": transfer, "step_cycles": step_cycles,
+            "step_s": step_cycles * period_v}
+
+
+def print_cycles(mode, reference, test):
+    """Each compared cycle, intervals in ps and PHE in TDC steps of the 1 ps run."""
+    print(f"{mode}: cycle, interval at 1 ps and at 8 ps (ps), PHE at 1 ps and at 8 ps (steps)")
+    for cycle in range(ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST + 1):
+        values = [next(interval for number, _, interval in run["intervals"] if number == cycle) * 1e12
+                  for run in (reference, test)]
+        steps = [run["rows"][cycle]["phe"] / reference["step_cycles"] for run in (reference, test)]
+        print(f"{mode}: {cycle} {values[0]:.2f} {values[1]:.2f} {steps[0]:.2f} {steps[1]:.2f}")
+
+
+def compare_settle(reference, test):
+    """Both settling runs see the same stand-ins, so their cycles must agree."""
+    result = figures.compare_runs((reference["intervals"], reference["rows"]),
+                                  (test["intervals"], test["rows"]), reference["step_cycles"],
+                                  ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST)
+    print_cycles("settle", reference, test)
+    good = (result["cycles"] >= CYCLES_PAST + 1 and result["interval_error_s"] * 1e12 <= INTERVAL_LIMIT_PS
+            and result["phe_error_steps"] <= PHE_LIMIT_STEPS)
+    print(f"settle: {result['cycles']} cycles, mean offset {result['offset_s'] * 1e12:.3f} ps, "
+          f"largest interval error {result['interval_error_s'] * 1e12:.3f} ps (limit {INTERVAL_LIMIT_PS}), "
+          f"largest PHE error {result['phe_error_steps']:.2f} steps (limit {PHE_LIMIT_STEPS}): "
+          f"{'within' if good else 'OUTSIDE'}")
+    return good
+
+
+def compare_transistor(reference, test):
+    """The transistor runs drift apart with the DCO's step-dependent frequency, so they
+    are compared on the blocks' transfer inside each run."""
+    result = figures.compare_transfer(reference["transfer"], test["transfer"], reference["step_s"],
+                                      ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST)
+    print("transistor: cycle, DTC code, DTC delay (ps), interval (ps), TDC code, CKR after CKVD2 (ps), "
+          "at 1 ps then at 8 ps")
+    for cycle in range(ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST + 1):
+        fields = []
+        for run in (reference, test):
+            row = next(row for row in run["transfer"] if row["cycle"] == cycle)
+            fields.append(f"{row['cells']}/{row['fine']} {row['dtc_delay'] * 1e12:.2f} "
+                          f"{row['interval'] * 1e12:.2f} {row['code']} {row['ckr_delay'] * 1e12:.2f}")
+        print(f"transistor: {cycle} {fields[0]} | {fields[1]}")
+    good = (result["cycles"] >= CYCLES_PAST + 1 and result["dtc_error_s"] * 1e12 <= INTERVAL_LIMIT_PS
+            and result["ckr_error_s"] * 1e12 <= INTERVAL_LIMIT_PS and result["tdc_code_error"] <= PHE_LIMIT_STEPS)
+    print(f"transistor: {result['cycles']} cycles, DTC delay error {result['dtc_error_s'] * 1e12:.3f} ps over "
+          f"{result['dtc_matched']} cycles of a shared code, CKR error {result['ckr_error_s'] * 1e12:.3f} ps "
+          f"(limit {INTERVAL_LIMIT_PS}), TDC code error {result['tdc_code_error']:.2f} steps "
+          f"(limit {PHE_LIMIT_STEPS}): {'within' if good else 'OUTSIDE'}")
+    return good
 
 
 def main():
@@ -69,44 +133,24 @@ def main():
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # Run both modes at the CI settings and at 1 ps, side by side. The settling run
-    # keeps its windows around the FREF edges and their 40 ps quiet step at both:
-    # with 1 ps over the whole period it takes about 25 times the time points.
-    folders = {step: out / f"step_{step}ps" for step in (8, 1)}
+    # Both runs at the CI settings, fitted at 8 ps
+    coarse = out / "step_8ps"
     if not args.compare_only:
-        processes = {step: start(step, folder) for step, folder in folders.items()}
-        for process in processes.values():
-            process.wait()
-    for folder in folders.values():
-        for mode in ("settle", "transistor"):
-            check_run(folder, mode)
-    runs = {(mode, step): folder for step, folder in folders.items() for mode in ("settle", "transistor")}
+        wait([start(list(MODES), 8, coarse)])
+    folders = {(mode, 8): run_folder(coarse, mode, mode) for mode in MODES}
 
-    # Compare each cycle's START to CKVD2_S interval and PHE
-    status = 0
-    for mode in ("settle", "transistor"):
-        reference = read_run(runs[(mode, 1)], mode)
-        test = read_run(runs[(mode, 8)], mode)
-        result = figures.compare_runs(reference[:2], test[:2], reference[2],
-                                      ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST)
-        # each compared cycle, intervals in ps and PHE in TDC steps of the 1 ps run
-        print(f"{mode}: cycle, interval at 1 ps and at 8 ps (ps), PHE at 1 ps and at 8 ps (steps)")
-        for cycle in range(ACQUIRE_CYCLE, ACQUIRE_CYCLE + CYCLES_PAST + 1):
-            values = [next(interval for number, _, interval in run[0] if number == cycle) * 1e12
-                      for run in (reference, test)]
-            steps = [run[1][cycle]["phe"] / reference[2] for run in (reference, test)]
-            print(f"{mode}: {cycle} {values[0]:.2f} {values[1]:.2f} {steps[0]:.2f} {steps[1]:.2f}")
-        if result["cycles"] < CYCLES_PAST + 1:
-            say(f"error: {mode} compared {result['cycles']} cycles, fewer than acquisition and {CYCLES_PAST} more")
-            status = 1
-        good = (result["interval_error_s"] * 1e12 <= INTERVAL_LIMIT_PS
-                and result["phe_error_steps"] <= PHE_LIMIT_STEPS)
-        print(f"{mode}: {result['cycles']} cycles, mean offset {result['offset_s'] * 1e12:.3f} ps, "
-              f"largest interval error {result['interval_error_s'] * 1e12:.3f} ps "
-              f"(limit {INTERVAL_LIMIT_PS}), largest PHE error {result['phe_error_steps']:.2f} steps "
-              f"(limit {PHE_LIMIT_STEPS}): {'within' if good else 'OUTSIDE'}")
-        status |= 0 if good else 1
-    return status
+    # Both again at 1 ps on the same parameter files, side by side
+    fine = {mode: out / f"{mode}_1ps" for mode in MODES}
+    if not args.compare_only:
+        wait([start([f"{mode}_step"], 1, fine[mode], folders[(mode, 8)] / "loop.param") for mode in MODES])
+    for mode in MODES:
+        folders[(mode, 1)] = run_folder(fine[mode], f"{mode}_step", mode)
+
+    # Compare
+    runs = {key: read_run(folder) for key, folder in folders.items()}
+    good = compare_settle(runs[("settle", 1)], runs[("settle", 8)])
+    good &= compare_transistor(runs[("transistor", 1)], runs[("transistor", 8)])
+    return 0 if good else 1
 
 
 if __name__ == "__main__":

@@ -33,6 +33,7 @@ module loop_cosim (
   logic [15:0] dtc_sel;
   logic [5:0]  dtc_fine;
   logic        lock;
+  logic [3:0]  slips;
   logic signed [15:0] phe;
   logic [15:0] phe_magnitude;
   logic        settled;
@@ -82,7 +83,7 @@ module loop_cosim (
     if (seen != 10) $fatal(1, "loop_cosim: %0d presets in %s, 10 expected", seen, PRESET_FILE);
 
     trace = $fopen(TRACE_FILE, "w");
-    $fwrite(trace, "# cycle phe_cycles lock fine_i fine_p tdc_ones phv\n");
+    $fwrite(trace, "# cycle phe_cycles lock fine_i fine_p tdc_ones phv slips\n");
     cycle = 0;
     run_length = 0;
     settled = 1'b0;
@@ -108,6 +109,7 @@ module loop_cosim (
     .dtc_sel     (dtc_sel),
     .dtc_fine    (dtc_fine),
     .lock        (lock),
+    .slips       (slips),
     .phe         (phe)
   );
 
@@ -117,8 +119,8 @@ module loop_cosim (
   // Trace each CKR cycle and flag 32 cycles in a row within one step
   // The falling edge sees the registers that the rising edge loaded.
   always @(negedge ckr) begin
-    $fwrite(trace, "%0d %.6f %0d %0d %0d %0d %0d\n", cycle, $itor(phe) / 1024.0, lock,
-            fine_i, fine_p, $countones(tdc_q), phv);
+    $fwrite(trace, "%0d %.6f %0d %0d %0d %0d %0d %0d\n", cycle, $itor(phe) / 1024.0, lock,
+            fine_i, fine_p, $countones(tdc_q), phv, slips);
     $fflush(trace);
     cycle = cycle + 1;
     if ({6'd0, phe_magnitude, 6'd0} <= {12'd0, tdc_gain}) run_length = run_length + 1;

@@ -5,7 +5,8 @@
 module haisnap_bench #(
   parameter bit          DITHER      = 1'b1,
   parameter logic [15:0] DITHER_SEED = 16'hACE1,
-  parameter real         KV_GHZ      = 9.6e-6
+  parameter real         KV_GHZ      = 9.6e-6,
+  parameter real         STEP_NS     = 0.009
 ) (
   input  logic        rst_n,
   input  logic [23:0] fcw,
@@ -28,11 +29,12 @@ module haisnap_bench #(
   logic [15:0] dtc_sel;
   logic [5:0]  dtc_fine;
   logic        lock;
+  logic [3:0]  slips;
   logic signed [15:0] phe;
 
   haisnap_loop #(.DITHER(DITHER), .DITHER_SEED(DITHER_SEED)) dut (.*);
 
-  haisnap_phase_model #(.KV_GHZ(KV_GHZ)) model (
+  haisnap_phase_model #(.KV_GHZ(KV_GHZ), .TDC_STEP_NS(STEP_NS)) model (
     .fref     (fref),
     .ckr      (ckr),
     .tdc_q    (tdc_q),
@@ -43,10 +45,12 @@ module haisnap_bench #(
     .fine_p   (fine_p)
   );
 
-  // Record PHE and the dither (TDC codes), the TDC code and lock after every CKR edge from acquisition on
+  // Record PHE (TDC codes), the applied DTC delay (fine LSBs), the TDC code,
+  // fine_i and lock after every CKR edge from acquisition on
   real phe_codes  [0:1023];
-  real dither_log [0:1023];
+  real delay_log  [0:1023];
   int  code_log   [0:1023];
+  int  fine_log   [0:1023];
   bit  lock_log   [0:1023];
   int  samples = 0;
 
@@ -58,8 +62,9 @@ module haisnap_bench #(
     #0.5;
     if (dut.acquired && samples < 1024) begin
       phe_codes[samples]  = in_codes(phe);
-      dither_log[samples] = real'(dut.dither) / real'(tdc_gain);
+      delay_log[samples]  = model.delay_lsb;
       code_log[samples]   = $countones(tdc_q);
+      fine_log[samples]   = int'(fine_i);
       lock_log[samples]   = lock;
       samples++;
     end
@@ -102,14 +107,26 @@ module haisnap_bench #(
     return -num / den * (real'(tdc_gain) / 65536.0) * fref_ghz * 2.0e6;
   endfunction
 
-  // Spread of the dither and span of the TDC codes over a span of samples
+  // Spread of the dither in the DTC delays that the model applied, in TDC codes
+  // Each delay is (1 - frac) K plus the dither, and frac moves by the FCW's
+  // fraction every cycle, so the difference of two delays, that move added back
+  // and wrapped into one period, is the change of dither. Independent draws
+  // make its spread root 2 times the dither's own.
   function automatic real dither_spread(input int first, input int last);
-    real centre = 0.0;
+    real period_lsb = real'(model.dtc_k);
+    real code_lsb   = period_lsb * real'(tdc_gain) / 65536.0;
+    real move       = real'(fcw[18:0]) / 524288.0 * period_lsb;
+    real change;
     real sum = 0.0;
-    for (int i = first; i <= last; i++) centre += dither_log[i];
-    centre = centre / real'(last - first + 1);
-    for (int i = first; i <= last; i++) sum += (dither_log[i] - centre) ** 2;
-    return $sqrt(sum / real'(last - first + 1));
+    real squares = 0.0;
+    int  count = last - first;
+    for (int i = first + 1; i <= last; i++) begin
+      change   = delay_log[i] - delay_log[i - 1] + move;
+      change   = change - period_lsb * $floor(change / period_lsb + 0.5);
+      sum     += change;
+      squares += change * change;
+    end
+    return $sqrt((squares - sum * sum / real'(count)) / real'(count) / 2.0) / code_lsb;
   endfunction
 
   function automatic int code_span(input int first, input int last);

@@ -25,6 +25,9 @@ module haisnap_phase_model #(
   int  dtc_k        = 480;      // fine LSBs in one CKVD2 period
   real dtc_r        = 35.0;     // fine LSBs in one coarse cell
   bit  ckr_enable   = 1'b1;
+  int  ckr_drop     = 0;        // CKR pulses to leave out
+  int  ckr_extra    = 0;        // CKR pulses to add, one after a FREF fall
+  int  phv_misread  = 0;        // added to the next PHV only
   bit  align_next   = 1'b0;     // set the next residue to residue_ns
   real residue_ns   = 0.0495;
   real ref_delay_ns = 0.0;      // fixed FREF delay, at least the modulation amplitude
@@ -37,6 +40,7 @@ module haisnap_phase_model #(
   int  code         = 0;
   real residue      = 0.0;      // snapped edge minus FREF_DLY, ns
   int  bad_dtc_code = 0;
+  real delay_lsb    = 0.0;      // DTC delay applied to this cycle's FREF, fine LSBs
   real ref_shift_ns = 0.0;      // this cycle's FREF shift, delay excluded
   real dco_phase    = 0.0;      // DCO phase at this cycle's unshifted FREF edge
   event sampled;
@@ -119,7 +123,8 @@ module haisnap_phase_model #(
         $display("  model: DTC code %h is no thermometer at %.3f ns", dtc_sel, $realtime);
       end
       dtc_lsb_ns = 1.0 / (fcw_value * FREF_GHZ) / real'(dtc_k);
-      delay_ns   = (real'(n - 1) * dtc_r + real'(dtc_fine)) * dtc_lsb_ns;
+      delay_lsb  = real'(n - 1) * dtc_r + real'(dtc_fine);
+      delay_ns   = delay_lsb * dtc_lsb_ns;
 
       // Place the DCO for a requested residue
       if (align_next) begin
@@ -139,15 +144,26 @@ module haisnap_phase_model #(
       // Retime: data one CKVD2 period after the snapped edge, CKR one more
       #(delay_ns + residue + period);
       tdc_q = 8'(16'h00FF >> (8 - code));
-      phv   = 6'((edge_index + COUNT_OFFSET) % 64);
+      phv   = 6'((edge_index + COUNT_OFFSET + phv_misread) % 64);
+      phv_misread = 0;
       #(period);
-      if (ckr_enable) ckr = 1'b1;
+      if (ckr_drop > 0) ckr_drop--;
+      else if (ckr_enable) ckr = 1'b1;
       #(5.0 * period);
       ckr = 1'b0;
 
       // Fall FREF at half the reference period
       #(0.5 / FREF_GHZ - ($realtime - t_ref));
       fref = 1'b0;
+
+      // Add a spurious CKR with the same data
+      if (ckr_extra > 0) begin
+        ckr_extra--;
+        #(2.0 * period);
+        ckr = 1'b1;
+        #(5.0 * period);
+        ckr = 1'b0;
+      end
       #(1.0 / FREF_GHZ - ($realtime - t_nominal));
       cycle++;
     end

@@ -38,8 +38,7 @@ module tb_closed_loop;
   bit    flag     [CASES];
   int    lock_at  [CASES];
   int    fine_end [CASES];
-  real   spread   [CASES];
-  int    span     [CASES];
+  int    restarts [CASES];
   string label    [CASES];
 
   function automatic string start_name(input int start);
@@ -74,10 +73,49 @@ module tb_closed_loop;
           flag[INDEX]     = bench.lock_log[CYCLES - 1];
           lock_at[INDEX]  = bench.lock_start(CYCLES - 1);
           fine_end[INDEX] = bench.fine_i;
-          spread[INDEX]   = bench.dither_spread(CYCLES, RECORD - 1);
-          span[INDEX]     = bench.code_span(CYCLES, RECORD - 1);
+          restarts[INDEX] = bench.slips;
           finished++;
         end
+      end
+    end
+  end
+
+  // Fractional parts 0 (2400 MHz) and 0.5 (2448 MHz) at nominal gain, seed ace1, four starts
+  localparam int CHANNEL_CASES = 2 * STARTS;
+
+  real   channel_worst [CHANNEL_CASES];
+  real   channel_drift [CHANNEL_CASES];
+  bit    channel_flag  [CHANNEL_CASES];
+  int    channel_lock  [CHANNEL_CASES];
+  string channel_label [CHANNEL_CASES];
+
+  for (genvar c = 0; c < 2; c++) begin : channel
+    for (genvar k = 0; k < STARTS; k++) begin : start
+      localparam int          INDEX    = c * STARTS + k;
+      localparam logic [23:0] CH_FCW   = 24'(25 * 524288 + c * 262144);
+      localparam real         CH_TV_NS = 1.0 / (real'(CH_FCW) / 524288.0 * FREF_GHZ);
+      localparam logic [15:0] CH_GAIN  = 16'(int'(STEP_NS / CH_TV_NS * 65536.0 + 0.5));
+      localparam int          SHIFT    = (k % 2 == 0) ? OFF_CODES : -OFF_CODES;
+      localparam real         LEAD     = (k / 2 == 0) ? LEAD_NS : -LEAD_NS;
+
+      haisnap_bench bench (
+        .rst_n, .fcw(CH_FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
+        .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(CH_GAIN), .lock_code(4'd5),
+        .fine_i_init(7'd64)
+      );
+
+      initial begin
+        channel_label[INDEX] = $sformatf("FCW 0x%06h %s", CH_FCW, start_name(k));
+        bench.model.set_dco(real'(CH_FCW) / 524288.0, 0.0);
+        bench.model.fine_i_ref = 64 + SHIFT;
+        wait (rst_n === 1'b0);
+        bench.align_acquisition(LOCK_NS + LEAD);
+        bench.wait_samples(CYCLES);
+        channel_worst[INDEX] = bench.peak(CYCLES - JUDGED, CYCLES - 1);
+        channel_drift[INDEX] = bench.frequency_khz(CYCLES - JUDGED, CYCLES - 1, FREF_GHZ);
+        channel_flag[INDEX]  = bench.lock_log[CYCLES - 1];
+        channel_lock[INDEX]  = bench.lock_start(CYCLES - 1);
+        finished++;
       end
     end
   end
@@ -139,22 +177,22 @@ module tb_closed_loop;
   endtask
 
   initial begin
-    int    index;
     string detail;
+    int    slip_total;
 
     $display("closed-loop test: Kp 256, Ki 3, staged acquisition, %0d cycles judged on the last %0d",
              CYCLES, JUDGED);
     $display("starts fine_i %0d codes off (fast or slow DCO) and %.0f ps off (late or early DCO)",
              OFF_CODES, LEAD_NS * 1000.0);
-    $display("%0d closed cases (loop gain 0.6, 1.0, 1.4 by %0d seeds by %0d starts), %0d open, 1 without dither",
-             CASES, SEEDS, STARTS, STARTS);
+    $display("%0d closed cases (loop gain 0.6, 1.0, 1.4 by %0d seeds by %0d starts), %0d on fractional parts 0 and 0.5, %0d open, 1 without dither",
+             CASES, SEEDS, STARTS, CHANNEL_CASES, STARTS);
 
     // Reset every bench, then run them together
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
     $display("running %0d cycles from acquisition", RECORD);
-    wait (finished == CASES + STARTS + 1);
+    wait (finished == CASES + CHANNEL_CASES + STARTS + 1);
     #1;
 
     // Judge the settling as the settling run does
@@ -166,6 +204,17 @@ module tb_closed_loop;
             $sformatf("lock %0d from %0d, peak %.2f codes, %6.1f kHz, fine_i %0d",
                       flag[i], lock_at[i], worst[i], drift[i], fine_end[i]));
 
+    for (int i = 0; i < CHANNEL_CASES; i++)
+      check({channel_label[i], " settles"},
+            channel_flag[i] && channel_worst[i] <= 1.0 && (channel_drift[i] <= LIMIT_KHZ && channel_drift[i] >= -LIMIT_KHZ),
+            $sformatf("lock %0d from %0d, peak %.2f codes, %6.1f kHz", channel_flag[i], channel_lock[i],
+                      channel_worst[i], channel_drift[i]));
+
+    // Normal acquisition never reads as a slip
+    slip_total = 0;
+    for (int i = 0; i < CASES; i++) slip_total += restarts[i];
+    check("no slip counted in any closed case", slip_total == 0, $sformatf("%0d slips", slip_total));
+
     // Open loop must never read as locked
     for (int k = 0; k < STARTS; k++) begin
       if (open_first[k] < 0) detail = $sformatf("no lock in %0d cycles", RECORD);
@@ -173,15 +222,7 @@ module tb_closed_loop;
       check({"open ", start_name(k), " never locks"}, open_locks[k] == 0, detail);
     end
 
-    // Dither keeps the TDC a linear quantiser in lock
-    for (int k = 0; k < STARTS; k++) begin
-      index = (1 * SEEDS + 0) * STARTS + k;
-      check({label[index], " dither >= 0.2 code rms"}, spread[index] >= 0.2,
-            $sformatf("%.3f codes rms over cycles %0d to %0d", spread[index], CYCLES, RECORD - 1));
-      check({label[index], " TDC spans >= 2 codes"}, span[index] >= 2,
-            $sformatf("%0d codes", span[index]));
-    end
-    $display("list  dither off, limit-cycle case: dither %.3f code rms, TDC spans %0d code(s), PHE %.3f code rms, lock %0d",
+    $display("list  dither off, limit-cycle case: applied dither %.3f code rms, TDC spans %0d code(s), PHE %.3f code rms, lock %0d",
              plain.dither_spread(CYCLES, RECORD - 1), plain.code_span(CYCLES, RECORD - 1),
              plain.deviation(CYCLES, RECORD - 1), plain.lock_log[RECORD - 1]);
 

@@ -28,6 +28,24 @@ module tb_phase_detector;
     .fine_i_init(7'd64)
   );
 
+  // Fractional parts 0 (2400 MHz) and 0.5 (2448 MHz)
+  localparam logic [23:0] FCW_WHOLE = 24'(25 * 524288);
+  localparam logic [23:0] FCW_HALF  = 24'(25 * 524288 + 262144);
+  localparam logic [15:0] GAIN_WHOLE = 16'(int'(STEP_NS * 1.2000 * 65536.0 + 0.5));
+  localparam logic [15:0] GAIN_HALF  = 16'(int'(STEP_NS * 1.2240 * 65536.0 + 0.5));
+
+  haisnap_bench #(.DITHER(1'b1)) bench_whole (
+    .rst_n, .fcw(FCW_WHOLE), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
+    .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(GAIN_WHOLE), .lock_code(4'd5),
+    .fine_i_init(7'd64)
+  );
+
+  haisnap_bench #(.DITHER(1'b1)) bench_half (
+    .rst_n, .fcw(FCW_HALF), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
+    .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(GAIN_HALF), .lock_code(4'd5),
+    .fine_i_init(7'd64)
+  );
+
   // A cell of 42.23 fine LSBs, as the DTC bench gives, with R = 42.25 in Q7.4
   haisnap_bench #(.DITHER(1'b1)) bench_cell (
     .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b0),
@@ -43,14 +61,23 @@ module tb_phase_detector;
 
   // Run the same checks on both benches
   `define JUDGE(LABEL, BENCH) \
-    judge(LABEL, BENCH.peak(0, 95), BENCH.deviation(0, 95), BENCH.tone(0, 2), BENCH.mean(64, 95), BENCH.mean(96, 127), \
+    judge(LABEL, BENCH.tdc_gain, BENCH.peak(0, 95), BENCH.deviation(0, 95), BENCH.tone(0, 2), BENCH.mean(64, 95), BENCH.mean(96, 127), \
           BENCH.mean(128, 159), BENCH.model.bad_dtc_code)
 
-  task automatic judge(input string label, input real worst, input real spread, input real amplitude,
+  `define STEPS(BENCH, PERIOD_NS) \
+    begin \
+      BENCH.wait_samples(96); \
+      BENCH.model.delay_dco(STEP_NS); \
+      BENCH.wait_samples(128); \
+      BENCH.model.delay_dco(PERIOD_NS); \
+      BENCH.wait_samples(160); \
+    end
+
+  task automatic judge(input string label, input logic [15:0] gain, input real worst, input real spread, input real amplitude,
                        input real on_time, input real step_late, input real period_late,
                        input int bad_codes);
     real earlier, later, cycle_codes;
-    cycle_codes = 65536.0 / real'(TDC_GAIN);
+    cycle_codes = 65536.0 / real'(gain);
 
     check({label, " PHE within 1 code over 96 cycles"}, worst <= 1.0,
           $sformatf("peak %.3f codes", worst));
@@ -83,6 +110,8 @@ module tb_phase_detector;
     bench_off.model.set_dco(real'(FCW) / 524288.0, 0.0);
     bench_cell.model.set_dco(real'(FCW) / 524288.0, 0.0);
     bench_cell.model.dtc_r = 42.23;
+    bench_whole.model.set_dco(real'(FCW_WHOLE) / 524288.0, 0.0);
+    bench_half.model.set_dco(real'(FCW_HALF) / 524288.0, 0.0);
 
     // Reset, then align the acquisition measurement to the lock point
     rst_n = 1'b1;
@@ -92,27 +121,26 @@ module tb_phase_detector;
       bench_on.align_acquisition(LOCK_NS);
       bench_off.align_acquisition(LOCK_NS);
       bench_cell.align_acquisition(LOCK_NS);
+      bench_whole.align_acquisition(LOCK_NS);
+      bench_half.align_acquisition(LOCK_NS);
     join
 
-    // Run 96 cycles open loop, then make the DCO one TDC step late
-    $display("running 96 cycles on frequency");
-    bench_on.wait_samples(96);
-    bench_on.model.delay_dco(STEP_NS);
-    bench_off.model.delay_dco(STEP_NS);
-    bench_cell.model.delay_dco(STEP_NS);
-    $display("DCO made %.0f ps late", STEP_NS * 1000.0);
-
-    // Then one CKVD2 period late
-    bench_on.wait_samples(128);
-    bench_on.model.delay_dco(TV_NS);
-    bench_off.model.delay_dco(TV_NS);
-    bench_cell.model.delay_dco(TV_NS);
-    $display("DCO made one CKVD2 period late");
-    bench_on.wait_samples(160);
+    // Run 96 cycles open loop, then make the DCO one TDC step late, then one CKVD2 period late
+    // Each bench counts its own samples, because CKR comes later on a longer DTC delay.
+    $display("running 96 cycles on frequency, then one TDC step late, then one CKVD2 period late");
+    fork
+      `STEPS(bench_on, TV_NS)
+      `STEPS(bench_off, TV_NS)
+      `STEPS(bench_cell, TV_NS)
+      `STEPS(bench_whole, 1.0 / 1.2000)
+      `STEPS(bench_half, 1.0 / 1.2240)
+    join
 
     `JUDGE("dither on: ", bench_on);
     `JUDGE("dither off:", bench_off);
     `JUDGE("cell 42.23:", bench_cell);
+    `JUDGE("frac 0:    ", bench_whole);
+    `JUDGE("frac 0.5:  ", bench_half);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);

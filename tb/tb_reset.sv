@@ -23,6 +23,7 @@ module tb_reset;
   logic [15:0] dtc_sel;
   logic [5:0]  dtc_fine;
   logic        lock;
+  logic [3:0]  slips;
   logic signed [15:0] phe;
 
   int passed   = 0;
@@ -43,16 +44,21 @@ module tb_reset;
 
   // Count output bits that are X or Z
   function automatic int unknown_bits();
-    logic [52:0] outputs;
+    logic [56:0] outputs;
     int count = 0;
-    outputs = {fine_i, fine_p, dtc_sel, dtc_fine, lock, phe};
-    for (int i = 0; i < 53; i++) if ($isunknown(outputs[i])) count++;
+    outputs = {fine_i, fine_p, dtc_sel, dtc_fine, lock, slips, phe};
+    for (int i = 0; i < 57; i++) if ($isunknown(outputs[i])) count++;
     return count;
+  endfunction
+
+  function automatic string values();
+    return $sformatf("fine_i %0d, fine_p %0d, dtc_sel %h, dtc_fine %0d, lock %b, slips %0d, phe %0d",
+                     fine_i, fine_p, dtc_sel, dtc_fine, lock, slips, phe);
   endfunction
 
   function automatic bit at_reset_values();
     return fine_i === 7'd64 && fine_p === 7'd64 && dtc_sel === 16'h0001
-        && dtc_fine === 6'd0 && lock === 1'b0 && phe === 16'sd0;
+        && dtc_fine === 6'd0 && lock === 1'b0 && slips === 4'd0 && phe === 16'sd0;
   endfunction
 
   // Sample the outputs after every clock edge once reset has been asserted
@@ -81,7 +87,7 @@ module tb_reset;
     #1 count = unknown_bits();
     unknowns += count;
     check("outputs known in reset, inputs unknown", count == 0, $sformatf("%0d unknown bits", count));
-    check("outputs at their reset values", at_reset_values(), "");
+    check("outputs at their reset values", at_reset_values(), values());
 
     // Drive the inputs and release reset
     #8;
@@ -112,13 +118,14 @@ module tb_reset;
     // Assert reset again in mid-run, between clock edges
     @(posedge fref);
     #7 rst_n = 1'b0;
-    #0.1 check("asynchronous reset in mid-run", at_reset_values(), "");
+    #0.1 check("asynchronous reset in mid-run", at_reset_values(), values());
     #50 rst_n = 1'b1;
     repeat (10) @(posedge fref);
     check("outputs known after a second reset", bad == 0,
           $sformatf("%0d of %0d samples with unknown bits", bad, samples));
 
     $display("reset_unknowns = %0d", unknowns);
+    $display("reset_failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);
     $finish;

@@ -33,6 +33,12 @@ module tb_watchdog;
 
   always @(posedge bench.ckr) last_ckr = $realtime;
 
+  // Watch for a missing flag after acquisition while CKR still runs
+  int false_flags = 0;
+
+  always @(posedge bench.ckr)
+    if (bench.dut.started && bench.dut.missing_sync[1] && bench.model.ckr_enable) false_flags++;
+
   initial begin
     $display("CKR watchdog test");
     bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
@@ -65,6 +71,9 @@ module tb_watchdog;
       end
     join_any
     check("lock held while CKR runs", !early_drop, "");
+    check("no missing flag while CKR runs from reset", false_flags == 0,
+          $sformatf("%0d flags", false_flags));
+    check("no slip counted while CKR runs", bench.slips == 4'd0, $sformatf("%0d slips", bench.slips));
     $display("CKR stopped after its edge at %.1f ns", last_ckr);
 
     // Lock must clear within five FREF cycles of the last CKR edge
@@ -91,6 +100,7 @@ module tb_watchdog;
     check("lock stays clear for 32 CKR cycles after restart", relocks == 0,
           $sformatf("%0d cycles with lock", relocks));
     check("ckr_missing cleared after restart", bench.dut.ckr_missing === 1'b0, "");
+    check("the stop counts one slip", bench.slips == 4'd1, $sformatf("%0d slips", bench.slips));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);

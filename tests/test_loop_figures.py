@@ -59,6 +59,16 @@ class CycleLog(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.read_cycle_log("# header only\n")
 
+    def test_header_names_further_columns(self):
+        text = "# cycle phe_cycles lock fine_i fine_p tdc_ones phv slips\n0 0.5 0 64 64 5 12 0\n1 -0.25 1 63 60 4 7 2\n"
+        rows = figures.read_cycle_log(text)
+        self.assertEqual((rows[1]["slips"], rows[1]["code"], rows[1]["phv"]), (2, 4, 7))
+        self.assertAlmostEqual(rows[1]["phe"], -0.25)
+        with self.assertRaises(figures.FigureError):
+            figures.read_cycle_log(text.replace(" 0\n1 ", "\n1 "))
+        with self.assertRaises(figures.FigureError):
+            figures.read_cycle_log(text.replace("# cycle phe_cycles", "# cycle lock phe_cycles"))
+
 
 FREF = 48e6
 
@@ -234,3 +244,133 @@ class PlantedLateness(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def references_text(rows):
+    return "* cycle ckr_rises ckvd2_s_rises ckvd2_rises_between phv\n" + "\n".join(
+        " ".join(str(value) for value in row) for row in rows) + "\n"
+
+
+class References(unittest.TestCase):
+    def setUp(self):
+        # 61 CKVD2 rises a reference, so PHV steps by 61 modulo 64, and no CKR is due in cycle 0
+        self.rows = [[0, 0, 1, -1, -1]] + [[cycle, 1, 1, 61, (10 + 61 * cycle) % 64]
+                                           for cycle in range(1, 15)]
+
+    def test_clean_run(self):
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+        self.assertEqual(result, {"extra_ckr": 0, "missing_ckr": 0, "extra_ckvd2_s": 0,
+                                  "missing_ckvd2_s": 0, "phv_errors": 0})
+
+    def test_extra_and_missing_edges(self):
+        self.rows[3][1] = 2
+        self.rows[5][1] = 0
+        self.rows[7][2] = 0
+        self.rows[9][2] = 3
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+        self.assertEqual((result["extra_ckr"], result["missing_ckr"]), (1, 1))
+        self.assertEqual((result["extra_ckvd2_s"], result["missing_ckvd2_s"]), (2, 1))
+
+    def test_ckr_before_it_is_due_is_extra(self):
+        self.rows[0][1] = 1
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+        self.assertEqual((result["extra_ckr"], result["missing_ckr"]), (1, 0))
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 0)
+        self.assertEqual((result["extra_ckr"], result["missing_ckr"]), (0, 0))
+        self.rows[0][1] = 0
+        self.rows[1][1] = 0
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+        self.assertEqual((result["extra_ckr"], result["missing_ckr"]), (0, 1))
+
+    def test_phv_slip_counts_twice(self):
+        # A PHV one count low breaks the step into it and the step out of it
+        self.rows[6][4] = (self.rows[6][4] - 1) % 64
+        result = figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+        self.assertEqual(result["phv_errors"], 2)
+
+    def test_swapped_direction_fails(self):
+        # PHV counting down instead of up
+        rows = [[0, 0, 1, -1, -1]] + [[cycle, 1, 1, 61, (10 - 61 * cycle) % 64] for cycle in range(1, 15)]
+        result = figures.reference_figures(figures.read_references(references_text(rows)), 1)
+        self.assertEqual(result["phv_errors"], 13)
+
+    def test_garbled_or_missing_fails(self):
+        for text in ("", references_text([[0, 1, 1, -1]]), references_text([[0, 1, "x", -1, 3]]),
+                     references_text([[0, 1, 1.5, -1, 3]]), references_text([[0, 1, 1, -1, 64]]),
+                     references_text([self.rows[0], self.rows[2]])):
+            with self.assertRaises(figures.FigureError):
+                figures.read_references(text)
+
+    def test_missing_count_fails(self):
+        self.rows[4][3] = -1
+        with self.assertRaises(figures.FigureError):
+            figures.reference_figures(figures.read_references(references_text(self.rows)), 1)
+
+
+class Placement(unittest.TestCase):
+    def test_known_error_and_sign(self):
+        intervals = figures.read_intervals("4 1e-7 3.0e-11\n5 1.2e-7 7.8e-11\n6 1.4e-7 5e-11\n")
+        result = figures.placement(intervals, 5, 20e-12)
+        self.assertAlmostEqual(result["aim_ps"], 20.0)
+        self.assertAlmostEqual(result["result_ps"], 78.0)
+        self.assertAlmostEqual(result["error_ps"], 58.0)
+        result = figures.placement(intervals, 4, 40e-12)
+        self.assertAlmostEqual(result["error_ps"], -10.0)
+
+    def test_missing_or_unsnapped_cycle_fails(self):
+        intervals = figures.read_intervals("4 1e-7 3.0e-11\n5 1.2e-7 -1\n")
+        for cycle in (5, 6):
+            with self.assertRaises(figures.FigureError):
+                figures.placement(intervals, cycle, 20e-12)
+
+
+def transfer_text(rows):
+    return "* cycle dtc_cells dtc_fine dtc_delay_s interval_s tdc_code ckr_delay_s\n" + "\n".join(
+        " ".join(repr(value) for value in row) for row in rows) + "\n"
+
+
+class Transfer(unittest.TestCase):
+    STEP = 10e-12
+
+    def run_rows(self, shift=0.0, code_shift=0, ckr_shift=0.0):
+        # DTC 60 ps a cell and 1.6 ps a fine code; TDC code = interval / 10 ps + 1
+        rows = []
+        for cycle in range(5, 11):
+            cells, fine = 4 + cycle % 3, (7 * cycle) % 64
+            interval = (7 * cycle - 15) * 1e-12 + shift
+            code = min(int(interval / self.STEP) + 1, 8) + code_shift * (cycle == 8)
+            rows.append([cycle, cells, fine, cells * 60e-12 + fine * 1.6e-12, interval, code,
+                         150e-12 + ckr_shift * (cycle == 9)])
+        return rows
+
+    def compare(self, test_rows):
+        reference = figures.read_transfer(transfer_text(self.run_rows()))
+        test = figures.read_transfer(transfer_text(test_rows))
+        return figures.compare_transfer(reference, test, self.STEP, 5, 10)
+
+    def test_same_transfer(self):
+        result = self.compare(self.run_rows(shift=3e-12))
+        self.assertEqual(result["cycles"], 6)
+        self.assertAlmostEqual(result["dtc_error_s"], 0.0)
+        self.assertAlmostEqual(result["ckr_error_s"], 0.0)
+        self.assertLessEqual(result["tdc_code_error"], 0.31)
+
+    def test_errors_in_either_direction(self):
+        for sign in (1, -1):
+            rows = self.run_rows(code_shift=2 * sign, ckr_shift=0.5e-12 * sign)
+            rows[2][3] += 0.4e-12 * sign
+            result = self.compare(rows)
+            self.assertAlmostEqual(result["dtc_error_s"] * 1e12, 0.4)
+            # one cycle of six off by 0.5 ps, the offset of the mean removed
+            self.assertAlmostEqual(result["ckr_error_s"] * 1e12, 0.5 * 5 / 6)
+            self.assertGreater(result["tdc_code_error"], 1.0)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.compare(self.run_rows()[:-1])
+        for text in ("", transfer_text([[5, 4, 1, 1e-10, 5e-11, 5]]),
+                     transfer_text([[5, 4, 1, 1e-10, 5e-11, 9, 1e-10]]),
+                     transfer_text([[5, 4.5, 1, 1e-10, 5e-11, 3, 1e-10]]),
+                     "5 4 1 1e-10 x 3 1e-10\n"):
+            with self.assertRaises(figures.FigureError):
+                figures.read_transfer(text)

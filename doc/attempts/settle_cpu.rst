@@ -109,6 +109,79 @@ each run's ``cpu_s`` still counts the benches that fit it. The benches run
 side by side, one ngspice thread each, which took their wall time at tt in
 CI from about 18 minutes to 7.5.
 
+Attempt 5: exact sensing, fewer devices and no shared benches
+-------------------------------------------------------------
+
+The divider stand-in raised its event at the first time point past the
+threshold, up to 4 ps late, and the DCO started on the threshold, so the two
+senses of attempt 4 did not start the divider on the same edge (first CKVD2
+rise at 225.15 ps with the differential sense and 664.43 ps with the
+one-input sense). That, not the sense itself, is why the one-input sense
+moved the loop. The Verilog-A DCO now puts a time point 0.05 ps after each
+rising CKV crossing from 0.5 ns before each window to its end and starts a
+quarter period from the threshold, and both senses then give every
+in-window CKVD2 edge within 0.0001 ps. Each change below was measured on the
+same 100 ns slice at tt, against the row named. Iterations are the figure to
+compare, since the machine's load moved the CPU per iteration between 6.4
+and 10.4 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points
+     - Iterations
+     - Kept
+   * - Landed stand-ins and DCO, new retimer ports
+     - 5402
+     - 24553
+     - reference
+   * - Time point after every crossing, everywhere
+     - 6702
+     - 27805 (+13.2%)
+     - replaced
+   * - Divider senses ``ckv_p`` alone
+     - 6702
+     - 25508 (-8.3%)
+     - yes
+   * - ``abstol=1e-9``
+     - 6745
+     - 25297 (-0.8%)
+     - yes
+   * - Counter clocked by the divider's state
+     - 6724
+     - 24951 (-1.4%)
+     - yes
+   * - Time points on rising crossings only
+     - 5827
+     - 22510 (-9.8%)
+     - replaced
+   * - Time points only inside the windows
+     - 5389 to 5552
+     - 21196 to 21673
+     - no, three in-window edges moved by up to 13.4 ps
+   * - Rising crossings from 0.5 ns before each window to its end
+     - 5403
+     - 21266 (-14.8%)
+     - yes
+   * - Counter outputs held from 4.5 ns after FREF, not 6 ns
+     - 5333
+     - 21044 (-1.0%)
+     - no, less margin on the PHV latches at slow corners
+   * - Clipped-triangle DCO output
+     - 5403
+     - 21076 (-0.9%)
+     - yes
+
+Against the landed deck the slice took 14.2% fewer iterations at tt, 15.0% at
+ff_cold and 14.5% at ss_hot. The retimer lost its TDC_Q latches (370 to 318
+devices) and the TDC its trims and spare loads (416 to 360), which the
+slices above already include in part. The closed-loop runs no longer share
+their block benches: each runs its own, one after another, so a run's
+``cpu_s`` is its own. A whole settling run at tt outside CI, with the tree as
+it stood before the last retimer and TDC changes, took 2828 s of CPU (644 s of
+benches, 2184 s of deck) and locked.
+
 Result
 ------
 

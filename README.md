@@ -102,19 +102,28 @@ drawn yet.
 | phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC ripple counter of CKVD2 edges |
 | dtc | `circuits/dtc.spice` | 16 gated cells with a parallel clear on the falling FREF, unused cells held off, 6-bit switched-load fine stage |
 | snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge and cannot re-arm while FREF_DLY is high, START through a replica of the whole path |
-| tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops |
-| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV and TDC_Q held for the CKR period, ring clocked only from the snapped edge until CKR has fallen |
+| tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops, whose set-reset latches hold THERM until the next snapped edge |
+| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV held for the CKR period, ring clocked only from the snapped edge until CKR has fallen, every flip-flop cleared while `en` is low |
 
-`circuits/haisnap_analog.spice` connects them for the transistor run.
+`circuits/haisnap_analog.spice` connects them for the transistor run. Its
+`en` enables the DCO and `ckr_en` the retimer. Raise `ckr_en` once CKVD2 runs,
+and lower it only on a FREF rising edge and no later than `en`, because the
+retimer's clear ends a running CKR pulse at once. The logic samples THERM
+directly on CKR.
 
 The loop logic is synthesisable SystemVerilog under `rtl/`: the FCW
 accumulator, the phase detector, DTC control with subtractive dither, the PI
 loop filter, the lock detector and a CKR watchdog on FREF. The nominal gains
 are Kp 256 and Ki 3, near 520 kHz and 1.2 dB of peaking with the measured fine
 step. After the loop closes, the filter runs 28 cycles at 4 Kp and 8 Ki and 8
-cycles at 2 Kp and 2 Ki, moving the mean P share of the last 8 cycles into the
-integral at each step and realigning PHR at the last. Lock needs 32 cycles
-within two TDC steps and a phase drift under 20 kHz at the DCO. The band search,
+cycles at 2 Kp and 2 Ki. A phase step during acquisition is taken out of PHR,
+and a stage change hands the P share over to the integral only when its
+window held no such step. Lock needs 32 cycles within two TDC steps and a
+phase drift under 20 kHz at the DCO, counts only with the loop closed, and
+clears after 8 samples outside its window or on two drifting blocks in a row.
+The logic counts FREF edges against CKR edges. A lost, extra or stopped CKR
+moves PHR by the missed FCWs, holds the integral, centres fine_p, restarts the
+gear and adds one to the `slips` count. The band search,
 LMS, the register block, the modes and the modulator are not built yet, so the
 closed-loop runs start from preset registers.
 
@@ -132,23 +141,28 @@ Verilator (`sim/`).
 | Run | On transistors | Stand-ins | Start |
 |---|---|---|---|
 | Settling | DTC, snapshot, TDC, retimer | Verilog-A DCO (`behavioural/dco_va.va`), XSPICE divider and counter (`behavioural/standins.spice`) | fine_i 3 codes above the lock code, reference 20 ps ahead, 1.5 us |
-| Transistor | every analog block and the coil | none | lock codes from the `dco` bench, DCO about 2 TDC steps late, ten cycles from acquisition |
+| Transistor | every analog block and the coil | none | lock codes from `benches/lock_codes.sp`, DCO about 2 TDC steps late, ten cycles from acquisition |
 
-The logic acquires its phase on the sixth FREF edge. Each deck stops in the
+Both runs hold `ckr_en` low until 1.5 ns, when CKVD2 runs, so the first CKR
+comes on FREF edge 1. The logic acquires its phase on the sixth FREF edge. Each deck stops in the
 FREF low phase of the cycle before, measures that cycle's START to CKVD2_S
 interval and CKVD2 period, reads the DTC code of both cycles, and moves FREF
 so that the acquiring cycle starts at the planted error. The settling run takes
 the 8 ps step only in a window from 0.3 ns before each FREF edge to 3 ns after
-it, and up to 40 ps elsewhere, where only CKVD2 moves. Its counter
-stand-in's outputs follow the count from 1 ns before each FREF rise to 6 ns
-after it and hold otherwise, because only the retimer's PHV latches read
-them, inside that window.
+it, and up to 40 ps elsewhere, where only CKVD2 moves. Its Verilog-A DCO puts
+a time point 0.05 ps after each rising CKV crossing from 0.5 ns before each
+window to its end, so the divider stand-in, which senses `ckv_p` alone, toggles
+on the exact crossing. The counter stand-in is clocked by the divider's state,
+and its outputs follow the count from 1 ns before each FREF rise to 6 ns after
+it and hold otherwise, because only the retimer's PHV latches read them,
+inside that window. The transistor deck sets `xtrtol=7`, since any XSPICE
+device otherwise forces trtol to 1 and shortens the steps, and the
+trapezoidal rule's frequency error would then differ from that of the deck
+that fitted the lock codes.
 
-The block benches that fit a run are simulated side by side, one ngspice
-thread each. The settling and transistor runs of one corner in one signoff
-run share them: the first run to need a bench simulates it, and the other
-reads its result. Each run's `cpu_s` counts its own deck and every bench that
-fits it.
+Each run simulates the block benches that fit it in its own folder, one
+after another, so a command bench never runs more than one ngspice process,
+and its `cpu_s` counts its own benches and deck.
 
 `settle.locked` is 1 when every expected CKR cycle came, the lock pin is high
 at the end, and over the last 32 cycles |PHE| stays within one TDC step and the

@@ -365,9 +365,8 @@ the test or run that covers it.
        ``start_freq_error_khz`` on the lock codes before the loop acts, as
        the least-squares period of about 65 CKVD2 periods over which the
        logic holds the codes (printed as its offset in kHz, since ``echo``
-       keeps six digits), and ``locked`` needs it within 40 kHz. At ff_cold
-       the run reads about 300 kHz high because it takes shorter steps than
-       the bench (on ``signoff/pending``).
+       keeps six digits), and ``locked`` needs it within 40 kHz (row
+       ``transistor_start_frequency``, and CL-1 below).
    * - FL-4
      - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
        23 ps pp of supply jitter from the DCO alone.
@@ -397,8 +396,12 @@ the test or run that covers it.
        The settling run at ss_hot slips whole CKVD2 periods after
        acquisition once the placement is mended (``doc/failures.rst``).
      - Blocks ``lock_settle`` and ``lock_transistor`` at ss_hot
-     - Not fixed yet.
-     - On ``signoff/pending`` (``phv-capture``).
+     - The PHV write window (CL-3). The retimer bench now uses each
+       corner's ripple delay and CKVD2_S 419 ps after its edge.
+     - Rows ``retimer_phv_setup`` (320 ps at ss_hot), ``retimer_phv_hold``
+       and ``retimer_phv_write``. The bench is still not driven by the real
+       divider, counter and snapshot (``phv-capture`` on
+       ``signoff/pending``).
    * - FL-8
      - The TDC step is 12.02 ps at ss_hot against 15 ps, with no room for
        layout.
@@ -571,7 +574,11 @@ case that was shown, the fix taken and the test or run that covers it.
        ``mean_step_ps`` and ``shortened_step_pct``.
      - Rows ``transistor_start_frequency`` (40 kHz),
        ``transistor_shortened_steps`` (1%), ``dco_mean_step`` and
-       ``dco_shortened_steps``. RESULT_CL1
+       ``dco_shortened_steps``. The run started 3.52, 9.21 and 7.29 kHz off
+       at tt, ss_hot and ff_cold with no rejected point, and 1.12 to 1.15%
+       of its steps shortened at the FREF source's breakpoints, so
+       ``transistor_shortened_steps`` stands on ``signoff/pending``
+       (``doc/attempts/transistor_steps.rst``).
    * - CL-2
      - The retimer had no reset, so its state came from the operating point
        and the transistor run at ss_hot got 16 CKR for 15 FREF edges.

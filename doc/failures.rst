@@ -382,8 +382,8 @@ Count slip at ss_hot after acquisition
   after acquisition was 22 cycles off and the loop railed. The counter
   stand-in settles 583 ps after its edge at ss_hot, and the retimer's PHV
   capture was changed for the real snapshot delay without a bench driven by
-  the real divider, counter and snapshot (FL-7). In this landing's CI run the
-  settling run at ss_hot failed otherwise (below). Not mended yet.
+  the real divider, counter and snapshot (FL-7). The cause was the PHV latch
+  write (below).
 
 START held at ss_hot, and a placement that trusted it
   At ss_hot the TDC read saturated late in every cycle of both runs after the
@@ -412,8 +412,13 @@ Count slips at ss_hot after acquisition
   margin of FL-7 (the ripple counter settles in about 580 ps at ss_hot
   against an 800 ps capture window). The transistor run at ss_hot reads
   0.05 cycles and then 1.04 cycles; there the logic also runs one CKR early
-  against the placement (below), and the two causes were not separated.
-  Not mended yet.
+  against the placement (below). A 400 ns slice at ss_hot with the
+  retimer's nodes saved showed the count right and settled before the latch
+  opened, and the upper PHV latches open for a 1-to-0 write for only 147 to
+  159 ps, so a write that clears bits 1, 2 and 5 (55 to 17) was left half way
+  and PHV read 23. Fix: the PHV write window of the retimer (under Retimer).
+  The settling run at ss_hot then read every PHV right and locked (signoff
+  sim of commit 1371445, |PHE| within 0.68 steps over the last 32 cycles).
 
 CKR from the operating point
   The transistor run starts from an operating point in which the retimer's
@@ -430,8 +435,10 @@ CKR from the operating point
   carriers low) gave the ss_hot sequence at tt too, where the placement then
   read the DTC codes of the cycle after the acquiring one; it was not kept,
   since the acquiring edge, the placement and the judge's rows would all
-  have to move with it. Not mended yet. The wake sequence must hold the logic
-  in reset until the retimer has settled after the DCO starts.
+  have to move with it. Fix: the retimer clears every flip-flop while its
+  enable is low, the analog top gives it its own enable (``ckr_en``), and
+  both runs raise it at 1.5 ns, once CKVD2 runs, so the first CKR comes on
+  FREF edge 1 at every corner.
 
 Transistor run off frequency at ff_cold
   On the lock codes that the dco bench found at the 8 ps step, the
@@ -448,8 +455,12 @@ Transistor run off frequency at ff_cold
   8 ps, so the frequency follows the step: the DCO with the divider alone
   read +348 kHz at a 7.5 ps maximum step and +671 kHz at 7 ps. The
   transistor run at ff_cold takes 5303 rejected time points against 97 at
-  tt, and its mean step is 7.5 ps against 7.95 ps. Not mended yet: the
-  run's DCO must take the step that its fit took, or the fit the run's.
+  tt, and its mean step is 7.5 ps against 7.95 ps. Cause: the logic's XSPICE
+  bridges force trtol to 1, which the settling deck undid with
+  ``set xtrtol=7`` and the transistor deck did not. With that line and
+  ``abstol=1e-9`` the run takes no rejected point and starts 7.29 kHz off at
+  ff_cold. 1.12% of its steps are still shortened, at the FREF source's
+  breakpoints (``doc/attempts/transistor_steps.rst``).
 
 Closed-loop runs outside the 1 ps bound
   ``make run-accuracy`` found the 8 ps runs at tt up to 1.75 ps (settling run)
@@ -457,8 +468,53 @@ Closed-loop runs outside the 1 ps bound
   CKVD2_S intervals once the mean offset is removed, against 0.2 ps, and the
   settling run one TDC code away at one cycle. The 1 ps fit picks another
   medium band, because the trapezoidal rule's frequency error at 8 ps is
-  about 3 MHz, so the two runs do not simulate the same codes. Not mended
+  about 3 MHz, so the two runs do not simulate the same codes. The check now
+  runs the 1 ps references on the 8 ps runs' own parameter files and compares
+  the transistor run on each block's transfer. It has not been run that way
   yet; the numbers are in ``doc/run_accuracy.rst``.
+
+Retimer enable raised after FREF edge 0
+  The first runs with ``ckr_en`` raised half a reference period after FREF
+  edge 0 got their first CKR on FREF edge 2, because the retimer's enable
+  synchroniser passes a rising enable on the snapped edge after the one that
+  finds it high. The logic acquired one cycle after the placed edge and the
+  TDC saturated. ``ckr_en`` now rises at 1.5 ns, before FREF edge 0.
+
+Report counts cut short
+  ``mean(x)*length(x)`` of a 0/1 vector gave 14.999999999999998 for 15 FREF
+  edges in the transistor run at ff_cold, and ``while k le edges`` then wrote
+  one interval less, so the judge stopped. Every count in the report and the
+  placement is now rounded (``tests/cases/float_count.sp`` reproduces it).
+
+Divider started on its threshold
+  With ``phase0 = 0`` the stand-in DCO started with ``ckv_p`` on the divider's
+  threshold, so the operating point decided whether the first sensed edge was
+  a rise: the first CKVD2 rise came at 225.15 ps with the differential sense
+  and at 664.43 ps with the one-input sense, and every later edge moved with
+  it. That is why the one-input sense once moved the loop. The DCO now starts
+  a quarter period from the threshold.
+
+Edges sensed up to 4 ps late
+  The stand-in DCO put a time point 4 ps after each rising crossing and the
+  divider's event came at that point, while the divider's delay is fitted
+  from the crossing itself. The point now lands 0.05 ps after the crossing.
+  A first try placed these points only inside the windows of small steps, and
+  three in-window CKVD2 edges moved by up to 13.4 ps, because a crossing just
+  before a window was sensed on the 40 ps grid and toggled inside it. The
+  points now start 0.5 ns before each window.
+
+Trace reader behind the logic
+  The logic's per-cycle trace gained a slip column while two runs were under
+  way, and the judge, which expected seven columns, stopped both after the
+  decks had ended. The reader now takes the columns from the trace's header.
+
+Settling run short of its bar at ff_cold
+  With the repairs above the settling run at ff_cold raised its lock flag and
+  held 2.3 kHz, but its PHE reached 1.21 TDC steps over the last 32 cycles
+  against one step. The TDC step is 5.3 ps there against 7.4 ps at tt, so the
+  phase left at the end of acquisition is more steps, and the logic's
+  closed-loop testbench, which runs at 9 ps only, fails 17 of its 61 checks
+  with a 5.3 ps step. Not mended yet (``doc/attempts/lock_corners.rst``).
 
 DTC
 ---

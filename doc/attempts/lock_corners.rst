@@ -35,6 +35,17 @@ Settling run at ff_cold
    and fine_i plus fine_p stays at 128 or 129. locked = 0. The same run at
    tt read 0.968 steps (0.54 steps in the CI run of 74c3286).
 
+The TDC step at ff_cold is 5.3 ps on the logic's scale, against 7.4 ps at tt
+and 10.6 ps at ss_hot, so the run's one-step bar is tightest there. The
+phase left at the end of acquisition decays at about Ki/Kp a cycle, and the
+same picoseconds are more steps. ``tb/tb_closed_loop.sv`` runs its settling
+cases with a 9 ps step only. Run by hand with a 5.3 ps step (a copy of the
+testbench with only that constant changed, Icarus), the logic of commit
+1371445 failed 17 of its 61 checks (peaks of 1.2 to 4.9 codes, up to
+-95 kHz, mostly the early starts) and the logic of commit 5c26738 failed 10.
+The next attempt is the acquisition at each corner's TDC step, with the
+testbench's settling cases run at 5.3, 7.4 and 10.6 ps.
+
 Transistor run at ss_hot and ff_cold
 ------------------------------------
 

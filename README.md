@@ -177,15 +177,14 @@ cycle's START to CKVD2_S interval less the mean interval of the last four
 cycles, plus their mean PHE, because the logic adds the DTC's dither back into
 PHE and its zero therefore lies off the TDC bench's centre of code 5.
 
-Both runs take more CPU than their budgets (60 minutes for the settling run
-and 40 for the transistor run, block benches included). The settling run's
-four recorded attempts (`doc/attempts/settle_cpu.rst`) found that its CPU
-follows its Newton iterations, which the stand-ins' events and the window of
-8 ps steps set, and by the exception for that case it may take longer while
-`.ci/run` stays under 100 minutes: its time-out is 100 minutes, and in the CI
-run above it took 5453 s of CPU at tt (91 minutes) and CI ended after 99
-minutes. The transistor run took 2768 s at tt, of which the five reference
-cycles of lead-in for the logic's reset and acquisition are a third.
+The settling run's CPU follows its Newton iterations, which the stand-ins'
+events, the window of 8 ps steps and the devices on transistors set
+(`doc/attempts/settle_cpu.rst`). With the exact sensing, the one-input
+divider sense, the counter clocked by the divider and 108 devices fewer in
+the retimer and the TDC it needs 14 to 15% fewer iterations than before, and
+both runs now stay inside their CPU budgets of 60 and 40 minutes a corner,
+block benches included (table above). The settling run's time-out is 80
+minutes of wall time and the transistor run's 60.
 
 ## Set-up and tests
 
@@ -195,8 +194,8 @@ and the `signoff` command. The project's sign-off is `signoff`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every check that failed is on `signoff/pending`.
 
-Run the typical settling run, the main job (about 90 minutes of CPU: four
-block benches side by side for a few minutes, then one ngspice thread):
+Run the typical settling run, the main job (about 45 minutes of CPU on one
+ngspice thread: its four block benches one after another, then the deck):
 
     make settle
 
@@ -205,9 +204,18 @@ after the build and the project's own tests):
 
     make test
 
-Other targets: `make check` runs the logic testbenches and the script tests,
-`make transistor` the transistor run at tt, `make open-loop` the settling run
-with the P and I paths held (it fails unless locked = 0), `make time-slices`
-times 100 ns of both runs at every corner, `make run-accuracy` compares both
-runs with 1 ps runs (its result is in `doc/run_accuracy.rst`), and
-`make loop-behavioural` closes the loop on behavioural blocks at tt.
+Other targets: `make check` runs the logic testbenches, the planted logic
+bugs and the script tests, `make transistor` the transistor run at tt,
+`make open-loop` the settling run with the P and I paths held (it fails
+unless locked = 0), `make time-slices` times 100 ns of both runs at every
+corner, `make run-accuracy` compares both runs with 1 ps runs on the same
+parameter files (`doc/run_accuracy.rst`), and `make loop-behavioural` closes
+the loop on behavioural blocks at tt. `make open-loop`, `make run-accuracy`
+and `make loop-behavioural` were not run again after the changes recorded in
+`doc/design_review.rst` (review of the closed loop at the corners). The last
+of them still uses the earlier retimer stand-in with TDC_Q.
+
+A failed case of the project's own tests that stands quoted as
+`"part: case"` in `signoff/pending` is a listed miss: `make check` prints it
+and does not fail on it, and fails when a listed case passes again, so that
+it leaves the list.

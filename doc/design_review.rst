@@ -691,7 +691,9 @@ case that was shown, the fix taken and the test or run that covers it.
      - ``.ci/run`` took 99 to 105 minutes of its 120.
      - CI time
      - CL-4, CL-5 and CL-10.
-     - ``.ci/run`` prints its wall time at its end. RESULT_CL12
+     - ``.ci/run`` prints its wall time at its end: 49 minutes on a clean clone
+       of commit 49a939e on 8 cores, with at most 8 ngspice processes at
+       once (sampled every 5 s). The model bench is not in it yet.
    * - CL-13
      - The transistor run's report counted its FREF edges as a float
        (14.999999999999998) and stopped one cycle short.

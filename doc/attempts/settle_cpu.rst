@@ -185,14 +185,9 @@ benches, 2184 s of deck) and locked.
 Result
 ------
 
-Four attempts did not bring the settling run under 60 minutes of CPU. Its
-CPU follows its Newton iterations, which the stand-ins' events and the
-window of 8 ps steps set, times the device count of the blocks that the run
-must keep on transistors. In the CI run of this landing (a clean clone on
-this machine, 8 cores) the settling run took 5453 s of CPU at tt with its
-benches (837.6 s of benches, 4615.4 s of deck), 5422 s at ss_hot and 5852 s
-at ff_cold, and ``.ci/run`` took 99 minutes of wall time. Under the
-exception for this case the run's time-out is 100 minutes. The ways left are
-fewer devices in the retimer (370) and the TDC (416), which are two thirds
-of the devices on transistors, and finding why the one-input divider sense
-changes the loop, which would save another 11% of the iterations.
+Attempt 5 brought the settling run inside its budget. In the CI run of
+commit 49a939e (a clean clone on this machine, 8 cores) it took 2637 s of CPU
+at tt with its own benches (597 s of benches, 2040 s of deck), 2523 s at
+ss_hot and 2680 s at ff_cold, against 3600 s, and ``.ci/run`` took 49 minutes
+of wall time. Its time-out is now 80 minutes. Before attempt 5 the same run
+took 5453 s at tt (4615 s of deck) and ``.ci/run`` 99 minutes.

@@ -20,72 +20,62 @@ filter.
 
 ## Results
 
-The rows below come from one run of `.ci/run` (`signoff run
-signoff/haisnap.toml`) on a clean clone of commit 74c3286 on this machine, at tt, ss_hot and ff_cold, on the schematics (no block is
-drawn yet). It ended SIGNOFF OPEN after 99 minutes of wall time on 8 cores.
-Rows that are not met stand in `signoff/pending` with their reasons.
+The rows below come from one run of `.ci/run` on a clean clone of commit
+49a939e on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
+with every failure on `signoff/pending`, and `.ci/run` took 49 minutes of
+wall time, with at most 8 ngspice processes at once.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
 | Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2764 GHz | ff_cold | 2.1845, 2.0993, 2.2764 | schematic |
 | Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6524 GHz | ss_hot | 2.7384, 2.6524, 2.8236 | schematic |
 | Coverage of 2.380 to 2.500 GHz (dco bench) | at least 100 % | 100 % | all | 100, 100, 100 | schematic |
-| Least medium-band overlap (dco bench) | at least 30 % | 37.92 % | ss_hot | 41.54, 37.92, 44.42 | schematic |
-| Band model against direct runs (dco bench) | at most 50 kHz | 21.38 kHz | ff_cold | 15.36, 7.49, 21.38 | schematic |
-| Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | -8.91 kHz | tt | -8.91, 1.57, -0.86 | schematic |
-| fine_p step ratio over fine_i (dco bench) | at most 1.1 | 1.0035 | tt | 1.0035, 1.0029, 1.0030 | schematic |
-| fine_i step ratio (dco bench) | at most 1.1 | 1.065 | ff_cold | 1.0633, 1.0586, 1.0650 | schematic |
+| Least medium-band overlap (dco bench) | at least 30 % | 37.92 % | ss_hot | 41.54, 37.92, 44.43 | schematic |
+| Band model against direct runs (dco bench) | at most 50 kHz | 21.45 kHz | ff_cold | 15.33, 7.95, 21.45 | schematic |
+| Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | 7.57 kHz | tt | 7.57, -4.45, -0.56 | schematic |
 | Divider and counter exact up to (divider bench) | at least 2.9 GHz | 2.9 GHz | ss_hot | 4, 2.9, 4 | schematic |
-| DTC range (dtc bench, second FREF edge) | at least 840 ps | 908.4 ps | ff_cold | 1247.6, 1698.2, 908.4 | schematic |
-| DTC fine range (dtc bench) | at least 1.2 cells | 1.31 cells | ff_cold | 1.49, 1.65, 1.31 | schematic |
-| DTC INL after the fit (dtc bench) | at most 2 ps | 0.485 ps | ff_cold | 0.373, 0.483, 0.485 | schematic |
-| FREF_DLY edges a cycle, wrap and 16-cell cases (dtc_wrap bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
-| Largest TDC step (tdc bench) | at most 15 ps | 12.07 ps | ss_hot | 9.07, 12.07, 7.12 | schematic |
-| CKVD2_S and START pulses a reference (snapshot_pulses bench) | exactly 1 | 1 | all | 1, 1, 1 | schematic |
+| DTC range (dtc bench, second FREF edge) | at least 840 ps | 908.0 ps | ff_cold | 1247.3, 1697.7, 908.0 | schematic |
+| DTC fine range (dtc bench) | at least 1.2 cells | 1.30 cells | ff_cold | 1.49, 1.65, 1.30 | schematic |
+| DTC INL after the fit (dtc bench) | at most 2 ps | 0.484 ps | ff_cold | 0.369, 0.464, 0.484 | schematic |
+| Largest TDC step (tdc bench) | at most 15 ps | 12.10 ps | ss_hot | 8.97, 12.10, 7.13 | schematic |
 | TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 | schematic |
-| TDC codes monotonic over the sweep (snapshot_tdc bench) | 1 | 1 | all | 1, 1, 1 | schematic |
-| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4159.9 ps | ff_cold | 4194.2, 4245.9, 4159.9 | schematic |
-| PHV and TDC_Q setup to CKR (retimer bench) | at least 200 ps | 1119.8 ps | ff_cold | 1121.8, 1139.6, 1119.8 | schematic |
-| Retimer clock-gate margin (retimer bench) | at least 50 ps | 119.5 ps | ss_hot | 261.9, 119.5, 299.1 | schematic |
+| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4161.8 ps | ff_cold | 4198.2, 4252.5, 4161.8 | schematic |
+| CKR pulses from the DC state and from a stuck state (retimer bench) | exactly 3 | 3 | all | 3, 3, 3 | schematic |
+| PHV write done before the latch shuts (retimer bench) | at least 50 ps | 59.8 ps | ff_cold | 102.0, 140.9, 59.8 | schematic |
+| PHV setup and hold against the latch (retimer bench) | 200 ps, 50 ps | 320.4, 64.8 ps | ss_hot | setup 348.5, 320.4, 348.6; hold 97.3, 64.8, 186.4 | schematic |
+| THERM setup to CKR (retimer bench) | at least 200 ps | 1168.7 ps | ss_hot | 1201.7, 1168.7, 1199.4 | schematic |
+| Retimer clock-gate margin (retimer bench) | at least 50 ps | 91.1 ps | ss_hot | 175.9, 91.1, 238.0 | schematic |
+| In-window CKVD2 edges, one-input against differential divider sense (settle_edges bench) | at most 0.2 ps | 0 ps | tt | 0 (40 edges) | settling-run stand-ins |
 | Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
 | Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
 
-The closed-loop rows come from the same CI run, except the start frequency:
-that run printed it in MHz to six digits, which rounds to 20 kHz at the DCO,
-and the row gives the offset that the CI run of commit 25e4a2f printed in kHz.
-That later run met `lock_settle_typical`, `lock_transistor_typical` and
-`power_analog` with the same figures as above, but took 105 minutes, because
-other simulations shared the machine for part of it, and its settling run at
-ff_cold reached the 100-minute time-out. `cpu_s` is the CPU time of the run's
-deck and of the block benches that fit it.
+The closed-loop runs of the same CI run:
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 0 | 1 | settling run, transistor DTC, snapshot, TDC and retimer |
-| Lock flag from (settling run) | | 1.044 us | none | 0.919 us | settling run |
-| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.54 steps, 0.15 kHz | not locked | 0.91 steps, 0.79 kHz | settling run |
-| Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 0 | 0 | transistor run |
-| Start frequency on the lock codes, off the channel | 40 kHz | 3.99 kHz | 264.66 kHz | 298.52 kHz | transistor run, 64 CKVD2 periods, CI run of commit 25e4a2f |
-| Planted lateness and first PHE | within 1 step | 1.82 and 2.04 steps | 4.37 and 4.02 steps | 2.12 and 1.96 steps | transistor run |
-| Analog power (`power_analog`) | at most 20 mW | 3.489 mW | 2.697 mW | 4.308 mW | transistor run, schematic |
-| Settling run `cpu_s` | 3600 s | 5453 s | 5422 s | 5852 s | settling run |
-| Transistor run `cpu_s` | 2400 s | 2768 s | 2650 s | 3273 s | transistor run |
+| Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 1 | 0 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Lock flag from (settling run) | | 0.981 us | 1.148 us | 1.252 us | settling run |
+| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.968 steps, 14.33 kHz | 0.681 steps, 4.47 kHz | 1.210 steps, 2.30 kHz | settling run |
+| Placement error (both runs) | within 3 ps | 1.70 ps, 0.36 ps | 1.15 ps, 1.27 ps | 0.37 ps, 0.27 ps | settling run, transistor run |
+| Extra or missing CKR and CKVD2_S, PHV errors (both runs) | 0 | 0 | 0 | 0 | both runs |
+| Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 1 | 1 | transistor run |
+| Start frequency on the lock codes, off the channel | 40 kHz | 3.52 kHz | 9.21 kHz | 7.29 kHz | transistor run, 64 CKVD2 periods |
+| Planted lateness and first PHE | within 1 step | 1.60 and 2.04 steps | 2.17 and 1.97 steps | 2.01 and 1.06 steps | transistor run |
+| Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.946 ps, 1.12 % | 7.945 ps, 1.15 % | 7.946 ps, 1.12 % | transistor run |
+| Mean step in the windows of small steps | | 6.946 ps | 6.877 ps | 6.951 ps | settling run |
+| Analog power (`power_analog`) | at most 20 mW | 3.455 mW | 2.675 mW | 4.280 mW | transistor run, schematic |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2637 s (597, 2040) | 2523 s (586, 1937) | 2680 s (584, 2097) | settling run |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1490 s (335, 1156) | 1422 s (348, 1074) | 1519 s (326, 1194) | transistor run |
 
-At ss_hot both runs of that CI run kept the START to CKVD2_S interval at one
-value after the placement (275 ps in the settling run, 238 to 240 ps in the
-transistor run): FREF_DLY arrived while CKVD2 was high, the snapshot's START
-then waits for CKVD2 to fall, and the placement had trusted such a held
-START. The placement now predicts START from FREF_DLY in that case; with it,
-the settling run at ss_hot acquires on a placed interval and then slips whole
-CKVD2 periods (the PHV capture margin of FL-7), and in the transistor run at
-ss_hot the retimer's operating point gives the logic one more CKR than at tt.
-The transistor run at ff_cold starts 300 kHz off the channel because it takes
-shorter steps than the dco bench that fitted its codes, and the trapezoidal rule's frequency error, about 3 MHz at
-8 ps, falls with the step. Both stand on `signoff/pending`, and
-`doc/failures.rst` gives the runs behind them.
-
-The snapshot plus TDC sweep (DR-3) ends its missed-edge region at -94.2,
--133.2 and -62.0 ps of CKVD2 against FREF_DLY at tt, ss_hot and ff_cold.
+The settling run's mean step in its windows sits under 8 ps because the
+stand-in DCO places a time point just after each CKV crossing, so its share
+of shortened steps says nothing there. At ff_cold the settling run holds its
+lock flag and every count, but its PHE reaches 1.21 TDC steps over the last
+32 cycles, where the TDC step is 5.3 ps on the logic's scale
+(`doc/attempts/lock_corners.rst`). The transistor run shortens 1.12 to 1.15%
+of its steps at the FREF source's breakpoints
+(`doc/attempts/transistor_steps.rst`). Both stand on `signoff/pending`.
 
 ## Blocks
 

@@ -599,8 +599,9 @@ case that was shown, the fix taken and the test or run that covers it.
      - Blocks ``lock_settle`` at ss_hot
      - The PHV latches take ``ckvd2_s`` through the clock gate's inverter,
        p side first and n side one inverter later, with wider data devices.
-       The placement now lands within 1.4 ps of its aim in the transistor
-       runs at ff_cold and ss_hot.
+       The placement now lands within 1.7 ps of its aim in both runs at
+       every corner (CI run of commit 49a939e), and the settling run at
+       ss_hot locks.
      - ``retimer`` bench writing 55 to 17 and 38 to 0 with CKVD2_S 419 ps
        after its edge at every corner (rows ``retimer_phv_write``,
        ``retimer_phv_setup``, ``retimer_phv_hold``, ``retimer_snap_delay``).

@@ -12,10 +12,10 @@ filter.
 ```
  FREF ─► DTC ─► FREF_DLY ─┬─► SNAPSHOT ─► CKVD2_S ─┬─► TDC stop        TDC ─► THERM[7:0]
         ▲ dtc codes       └─► replica path ─► START ┼─► TDC start
-        │                          ▲ CKVD2          └─► RETIMER ─► CKR, TDC_Q[7:0], PHV[5:0]
+        │                          ▲ CKVD2          └─► RETIMER ─► CKR, PHV[5:0]
         │     coil ═ DCO ═► BUFFER ─► CKV_P/N ─► DIVIDER ─► CKVD2 ─► PHASE COUNTER ─► CNT[5:0]
         │        ▲ bank and tail codes
-        └────────┴──── LOGIC: loop on CKR
+        └────────┴──── LOGIC: loop on CKR ◄── THERM, PHV
 ```
 
 ## Results

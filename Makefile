@@ -9,13 +9,14 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
 
-.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices run-accuracy
+.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch
 
 all: build
 
 include sim/behavioural.mk
+include model/model.mk
 
-build: lint $(BEHAVIOURAL_OSDI) $(LOOP_COSIM_LIB)
+build: lint $(BEHAVIOURAL_OSDI) $(LOOP_COSIM_LIB) model
 
 # Lint and synthesise the loop logic
 lint: $(BUILD)/logic/synth.log
@@ -32,8 +33,8 @@ $(BUILD)/logic/synth.log: $(RTL)
 # Every part leaves one result line. A part that crashed or printed no
 # result line counts as one failure.
 # A failed case quoted as "part: case" in signoff/pending is a listed miss.
-check: check-logic check-scripts
-	@python3 scripts/check_summary.py $(BUILD)/check signoff/pending $(LOGIC_TESTS) scripts
+check: check-logic check-scripts check-model
+	@python3 scripts/check_summary.py $(BUILD)/check signoff/pending $(LOGIC_TESTS) scripts model
 
 check-logic: $(RTL)
 	@mkdir -p $(BUILD)/check
@@ -59,7 +60,7 @@ check-scripts:
 	@mkdir -p $(BUILD)/check
 	@echo "check: closed-loop figure readers"
 	@rm -f $(BUILD)/check/scripts.result
-	@python3 tests/run_tests.py test_loop_figures test_report_counts test_report_deck test_closed_loop test_check_summary test_edge_senses > $(BUILD)/check/scripts.log 2>&1; \
+	@python3 tests/run_tests.py test_loop_figures test_report_counts test_report_deck test_closed_loop test_check_summary test_edge_senses test_model_fit > $(BUILD)/check/scripts.log 2>&1; \
 	  tail -n 1 $(BUILD)/check/scripts.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/scripts.result \
 	    || echo "check: the script tests gave no result line"; \
 	  tail -n 3 $(BUILD)/check/scripts.log
@@ -90,6 +91,20 @@ time-slices: build
 # Compare both runs with 1 ps runs, from their start to five cycles past acquisition
 run-accuracy: build
 	python3 scripts/run_accuracy.py --out $(BUILD)/accuracy
+
+# Mismatch sweeps of the TDC and DTC, 30 samples a corner, kept under build/mismatch
+# A corner whose rows miss still leaves its results, and the target then fails.
+tdc-mismatch:
+	@status=0; for corner in ss_hot tt ff_cold; do \
+	  echo "tdc-mismatch: $$corner, 30 samples"; \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) tdc_mismatch --corner $$corner --samples 30 --out $(BUILD)/mismatch/tdc_$$corner || status=1; \
+	done; exit $$status
+
+dtc-mismatch:
+	@status=0; for corner in ss_hot tt ff_cold; do \
+	  echo "dtc-mismatch: $$corner, 30 samples"; \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) dtc_mismatch --corner $$corner --samples 30 --out $(BUILD)/mismatch/dtc_$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

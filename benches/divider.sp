@@ -1,12 +1,13 @@
 Divider and phase counter across the CKV range
 
-.options method=trap
+.options method=trap klu
 
 * steps
 * The fit run takes the closed-loop runs' step, and the closed-loop script
-* rewrites its line. The sweep keeps a finer step for the fast inputs.
+* rewrites its line. The sweep takes the same step at 2.0 GHz and a finer one,
+* at least 57 points a CKV period, for the fast inputs.
 .param max_step = 8p
-.param sweep_step = 4p
+.param sweep_step = 5p
 .csparam fit_step = {max_step}
 .csparam sweep_limit = {sweep_step}
 
@@ -43,25 +44,44 @@ Xcounter vdd_dut 0 ckvd2 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 phase_counter
 .ic v(xcounter.bit0_b)=0 v(xcounter.bit1_b)=0 v(xcounter.bit2_b)=0
 .ic v(xcounter.bit3_b)=0 v(xcounter.bit4_b)=0 v(xcounter.bit5_b)={vdd}
 
-* snapshot and retimer clock inputs
-* the snapshot's clock inverter, and the retimer's two inverters, gate and latch on CKVD2
-Xclock_load_p vdd_aux ckvd2 vdd_aux vdd_aux sg13_lv_pmos w=5.8u l=0.13u ng=2 ad=1.102p as=1.972p pd=6.56u ps=12.96u
-Xclock_load_n 0 ckvd2 0 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u
+* snapshot and retimer
+* Both take CKVD2 and the retimer takes the count, as in the analog top. They
+* have their own supply, so that power_mw is the divider's and the counter's.
+* FREF_DLY arms the snapshot about half a CKVD2 period before the tenth edge,
+* so that the fit run times the snapped edge with the snapshot armed and the
+* retimer's ring then runs on the edges after it, as in the loop.
+Xsnapshot vdd_aux 0 fref_dly ckvd2 ckvd2_s start snapshot
+Xretimer vdd_aux 0 en ckvd2 ckvd2_s cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr phv5 phv4 phv3 phv2 phv1 phv0 retimer
 
-* retimer capture inputs
-* the clocked-inverter input of a retimer latch
-Xdata_load0_p vdd_aux cnt0 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as the latch's input stage
-Xdata_load0_n 0 cnt0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdata_load1_p vdd_aux cnt1 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-Xdata_load1_n 0 cnt1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdata_load2_p vdd_aux cnt2 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-Xdata_load2_n 0 cnt2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdata_load3_p vdd_aux cnt3 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-Xdata_load3_n 0 cnt3 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdata_load4_p vdd_aux cnt4 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-Xdata_load4_n 0 cnt4 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xdata_load5_p vdd_aux cnt5 vdd_aux vdd_aux sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-Xdata_load5_n 0 cnt5 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* drive FREF_DLY and en
+.param fref_rise={tin/4 + 17*tin + 0.27n}
+Vfref fref_src 0 pulse(0 {vdd} {fref_rise} 50p 50p 4n 20.8333n)
+Xfref_driver vdd_aux 0 fref_src fref_dly bench_driver
+Ven en_src 0 pwl(0 0 0.3n 0 0.35n {vdd})
+Xen_driver vdd_aux 0 en_src en bench_driver
+
+* load the snapshot and retimer outputs
+* The TDC inputs on CKVD2_S and START are kit capacitors of about their gate
+* load (15 fF), because the TDC's 416 devices would triple the cost of every
+* run and reach CKVD2 only through the snapshot's output stage. CKR and PHV
+* carry the logic's loads.
+Xtdc_stop ckvd2_s 0 cap_cmim w=3.2u l=3.2u
+Xtdc_start start 0 cap_cmim w=3.2u l=3.2u
+Xckr_tree ckr 0 cap_cmim w=5.75u l=5.75u
+Xphv5_load phv5 0 cap_cmim w=1.4u l=1.4u
+Xphv4_load phv4 0 cap_cmim w=1.4u l=1.4u
+Xphv3_load phv3 0 cap_cmim w=1.4u l=1.4u
+Xphv2_load phv2 0 cap_cmim w=1.4u l=1.4u
+Xphv1_load phv1 0 cap_cmim w=1.4u l=1.4u
+Xphv0_load phv0 0 cap_cmim w=1.4u l=1.4u
+
+* two-inverter driver
+.subckt bench_driver vdd vss in out
+Xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.76u
+Xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.76u
+.ends bench_driver
 
 * buffer output stage
 .subckt buffer_stage vdd vss in out
@@ -78,13 +98,16 @@ let half = 0.5*supply
 let low = 0.1*supply
 let high = 0.9*supply
 let cycles = 34
-save ckv_p ckvd2 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut#branch
+save ckv_p ckvd2 ckvd2_s cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut#branch
 
 * runs: the sweep in GHz, then the fit run at 2.44 GHz
+* The fit run also stands for 2.44 GHz in the sweep. The real snapshot and
+* retimer on CKVD2 and the count cost about four times the stand-ins they
+* replaced, so the sweep has no points at 2.3, 2.6 and 4.0 GHz.
 * Every measure below looks only for events that the waveform has been seen
 * to hold, because a measure that finds nothing voids the run. Measures write
 * to measures.log, so that only the figures print as name = value.
-compose plan values 2.0 2.3 2.44 2.6 2.9 3.5 4.0 2.44
+compose plan values 2.0 2.9 3.5 2.44
 let fit_point = length(plan) - 1
 let fmax = 0
 let intact = 1
@@ -115,6 +138,9 @@ while point < length(plan)
     let tstop = cycles*period + 0.8e-9
     let step_limit = sweep_limit
     if point eq fit_point
+      let step_limit = fit_step
+    end
+    if ghz lt 2.5
       let step_limit = fit_step
     end
     tran 1p $&tstop 0 $&step_limit
@@ -201,6 +227,18 @@ while point < length(plan)
       let tp = 0
       meas tran tp when v(ckv_p)=$&half rise=last to=$&te >> measures.log
       let const.t_ckvd2 = te - tp
+
+      * check that the snapshot passed the tenth edge
+      let t_snap = -1
+      meas tran t_snap when v(ckvd2_s)=$&half rise=1 from=$&tp >> measures.log
+      if t_snap lt te
+        echo "error: the fit run's tenth CKVD2 edge was not snapped"
+        quit 1
+      end
+      if t_snap gt te + 2*tin
+        echo "error: the fit run's tenth CKVD2 edge was not snapped"
+        quit 1
+      end
       let from = te - tin
       let r10 = 0
       let r90 = 0
@@ -270,6 +308,11 @@ end
 if fmax eq 0
   echo "error: the divider or the counter fails at 2.0 GHz"
   quit 1
+end
+
+* count the fit run as the 2.44 GHz point
+if fmax lt 2.44e9
+  let fmax = 2.44e9
 end
 let value = t_ckvd2*1e12
 echo "t_ckvd2_ps = $&value"

@@ -14,9 +14,13 @@ Xsecond mid out vdd vss loop_driver_inv wn=1u wp=2u
 Vanalog vdd 0 {vdd}
 Vdrive vdd_drive 0 {vdd}
 
-* reference, 48 MHz with 50 ps edges through a two-inverter driver
-* The deck moves t_fref once, in the low phase before the acquiring cycle.
-Vfref fref_source 0 pulse(0 {vdd} {t_fref} 50p 50p {0.5/fref_hz - 50p} {1/fref_hz})
+* reference, 48 MHz with 40 ps edges (10 to 90%) through a two-inverter driver
+* A sine clipped by tanh, rising through mid-rail at fref_delay (ns), gives the
+* edges of a pulse source without its corner breakpoints, at each of which
+* ngspice would restart at a tenth of the step. The deck moves fref_delay once,
+* in the low phase before the acquiring cycle.
+Vfref_delay fref_delay 0 {t_fref*1e9}
+Bfref fref_source 0 v = {vdd}*0.5*(1 + tanh(180*sin(2*pi*{fref_hz}*(time - v(fref_delay)*1e-9))))
 Xfref fref_source fref vdd_drive 0 loop_driver
 
 * reset, released at t_reset

@@ -11,7 +11,7 @@ It first runs both closed-loop runs at the CI settings, fitted at 8 ps. It
 then runs each again at a 1 ps maximum step on the 8 ps run's own
 ``loop.param`` and ``loop_presets.txt``, so that no block bench runs again and
 both runs use the same codes and stand-ins (benches ``settle_step`` and
-``transistor_step`` of ``signoff/accuracy.toml``, ``--params``). The
+``transistor_step`` of ``sim/accuracy.toml``, ``--params``). The
 settling runs are compared on their START to CKVD2_S intervals, which must
 agree within 0.2 ps once the mean offset over the compared cycles is removed,
 and on their PHE, within one TDC step. The transistor run's LC DCO moves its
@@ -145,7 +145,7 @@ How the run was made
 --------------------
 
 Every run was at tt with the schematics, on this machine, with other
-simulations sharing its 8 cores. ``signoff/accuracy.toml`` is
+simulations sharing its 8 cores. ``sim/accuracy.toml`` is
 ``signoff/haisnap.toml`` with four times its time-outs, since the 1 ps
 transistor run alone takes hours. The figures above come from commit 98f5e48
 of the scripts with the decks of commit 560673b, whose placement at tt

@@ -21,21 +21,25 @@ module haisnap_loop_filter (
 );
 
   // Acquisition gear, in filter updates after the loop closes
-  localparam logic [5:0] WIDE_END   = 6'd28;
-  localparam logic [5:0] NARROW_END = 6'd36;
-  localparam logic [5:0] MEAN_START = WIDE_END - 6'd8;
-  localparam logic [5:0] WATCH_END  = NARROW_END + 6'd8;
+  localparam logic [5:0] PULL_END    = 6'd4;
+  localparam logic [5:0] FIRST_END   = 6'd12;
+  localparam logic [5:0] SECOND_END  = 6'd24;
+  localparam logic [5:0] LAST_END    = 6'd36;
+  localparam logic [5:0] WATCH_START = FIRST_END;
+  localparam logic [5:0] WATCH_END   = LAST_END + 6'd8;
 
   localparam logic [20:0] HALF_CODE = 21'h02000;
 
   logic [5:0]         gear_count;
-  logic               wide;
-  logic               narrow;
-  logic               first_step;
+  logic [1:0]         stage;
+  logic [1:0]         stage_before;
+  logic               pulling;
+  logic               shift;
   logic               last_step;
+  logic               mean_start;
   logic [4:0]         p_gear;
   logic [4:0]         i_gear;
-  logic [4:0]         p_narrow;
+  logic [4:0]         p_before;
   logic signed [18:0] phase_sum;
   logic signed [15:0] phe_last;
   logic signed [15:0] jump;
@@ -78,18 +82,55 @@ module haisnap_loop_filter (
     return {code[4], sum[4] ? 4'hF : sum[3:0]};
   endfunction
 
+  // Stage gains
+  // Stage 0 runs Kp x8 and Ki x32, stage 1 Kp x4 and Ki x8, stage 2 Kp x2 and
+  // Ki x2, then the nominal gains. Each stage has a damping of about 1.5 at
+  // nominal loop gain, so the integral comes onto its code without overshoot.
+  function automatic logic [4:0] p_stage(input logic [4:0] code, input logic [1:0] index);
+    case (index)
+      2'd0:    return raise(code, 4'd3);
+      2'd1:    return raise(code, 4'd2);
+      2'd2:    return raise(code, 4'd1);
+      default: return code;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] i_stage(input logic [4:0] code, input logic [1:0] index);
+    case (index)
+      2'd0:    return raise(code, 4'd5);
+      2'd1:    return raise(code, 4'd3);
+      2'd2:    return raise(code, 4'd1);
+      default: return code;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] stage_at(input logic [5:0] count);
+    if (count < FIRST_END)  return 2'd0;
+    if (count < SECOND_END) return 2'd1;
+    if (count < LAST_END)   return 2'd2;
+    return 2'd3;
+  endfunction
+
   // Select the stage
-  // Stage 0 runs Kp x4 and Ki x8, stage 1 Kp x2 and Ki x2, then the nominal gains.
-  assign wide       = gear_count < WIDE_END;
-  assign narrow     = !wide && gear_count < NARROW_END;
-  assign first_step = gear_count == WIDE_END;
-  assign last_step  = gear_count == NARROW_END;
+  assign stage        = stage_at(gear_count);
+  assign stage_before = stage_at(gear_count - 6'd1);
+  assign pulling      = gear_count < PULL_END;
+  assign shift        = gear_count != 6'd0 && stage != stage_before;
+  assign last_step    = gear_count == LAST_END;
+  assign mean_start   = gear_count == FIRST_END - 6'd8 || gear_count == SECOND_END - 6'd8 ||
+                        gear_count == LAST_END - 6'd8;
+
+  assign p_gear   = p_stage(p_gain, stage);
+  assign i_gear   = i_stage(i_gain, stage);
+  assign p_before = p_stage(p_gain, stage_before);
 
   // Take a phase step out of the phase reference while acquiring
-  // A jump of over 1.5 TDC steps between two PHE samples, up to 8 cycles past
-  // the gear's end, is a phase step and no frequency. PHR moves by the jump,
-  // as on a realignment, so neither path sees it and the phase settles with
-  // no frequency error. Dither and quantisation move PHE by at most a step.
+  // A jump of over 1.5 TDC steps between two PHE samples, from the end of
+  // stage 0 to 8 cycles past the gear's end, is a phase step and no frequency.
+  // PHR moves by the jump, as on a realignment, so neither path sees it and
+  // the phase settles with no frequency error. Dither and quantisation move
+  // PHE by at most a step. Stage 0 is not watched, because its own P path
+  // moves PHE by several steps a cycle when the TDC step is small.
   // A step of over two TDC steps saturates the TDC, so its jump reads wrong.
   // The three PHE still in flight with the old DTC code are skipped, and the
   // first one with the new code is taken out as well, whatever its jump.
@@ -99,7 +140,7 @@ module haisnap_loop_filter (
   assign jolted    = {jump_size, 6'd0} > {6'd0, tdc_gain};
   assign settling  = in_flight != 2'd0;
   assign idle      = skip || settling;
-  assign stepped   = !settling && (resolving || (leaped && gear_count != 6'd0 && gear_count < WATCH_END));
+  assign stepped   = !settling && (resolving || (leaped && gear_count >= WATCH_START && gear_count < WATCH_END));
 
   // Realign at the last step by the 8-cycle mean, and at a phase step by the jump
   assign offset     = (last_step ? phase_sum : 19'sd0) + (stepped ? {jump, 3'b000} : 19'sd0);
@@ -107,25 +148,25 @@ module haisnap_loop_filter (
   assign recentre   = enable && !restart && !idle && last_step;
   assign phe_taken  = stepped ? phe_last : phe;
 
-  assign p_narrow = raise(p_gain, 4'd1);
-  assign p_gear   = wide ? raise(p_gain, 4'd2) : narrow ? p_narrow : p_gain;
-  assign i_gear   = wide ? raise(i_gain, 4'd3) : narrow ? raise(i_gain, 4'd1) : i_gain;
-
   // Hand the P share that falls away at a step to the integral
-  // Both steps move Kp x2 times the 8-cycle mean, which at the first step is
-  // (4 - 2) Kp and at the last the whole stage-1 share, because there the mean
-  // also leaves the phase reference. A single PHE would carry its dither along.
-  // The sum of eight Q6.10 values is their mean in Q6.13. A window in which PHE
-  // jumped by over one TDC step hands nothing over, because its mean then holds
-  // a phase step that was too small to take out, not a frequency.
+  // The share is the drop in Kp times the 8-cycle mean, and at the last step
+  // the whole stage-2 share, because there the mean also leaves the phase
+  // reference. A single PHE would carry its dither along. The sum of eight
+  // Q6.10 values is their mean in Q6.13. A window in which PHE jumped by over
+  // one TDC step hands nothing over, because its mean then holds a phase step
+  // that was too small to take out, not a frequency.
   assign phase_mean = offset;
-  assign handover   = (first_step || last_step) && !rough ? scale(20'(phase_sum), p_narrow) : 37'sd0;
+  assign handover   = shift && !rough ? scale(20'(phase_sum), p_before) -
+                                        (last_step ? 37'sd0 : scale(20'(phase_sum), p_gear)) : 37'sd0;
 
   // Take the offset out of the PHE that is already in flight
   assign error = {phe[15], phe, 3'b000} - 20'(offset);
 
+  // Hold the integral while the P path pulls the start's phase in
+  // A start 20 ps off would otherwise drive the stage-0 integral several codes
+  // the wrong way, and the gear would end with that error still in it.
   assign p_scaled = scale(error, p_gear);
-  assign i_scaled = scale(error, i_gear) + handover;
+  assign i_scaled = (pulling ? 37'sd0 : scale(error, i_gear)) + handover;
 
   // Subtract Ki PHE from the integral (Q7.14) and clamp it to the bank
   assign integral_sum  = $signed({17'd0, integral}) - 38'(i_scaled);
@@ -176,13 +217,11 @@ module haisnap_loop_filter (
     end else if (!skip) begin
       resolving <= 1'b0;
       if (stepped && !resolving) in_flight <= 2'd3;
-      if (gear_count == MEAN_START || gear_count == WIDE_END) rough <= jolted && !stepped;
-      else if (jolted && !stepped)                            rough <= 1'b1;
+      if (mean_start)              rough <= jolted && !stepped;
+      else if (jolted && !stepped) rough <= 1'b1;
       if (gear_count < WATCH_END) gear_count <= gear_count + 6'd1;
-      if (gear_count == MEAN_START || gear_count == WIDE_END)
-        phase_sum <= 19'(error >>> 3);
-      else if (gear_count < NARROW_END)
-        phase_sum <= phase_sum + 19'(error >>> 3);
+      if (mean_start)                 phase_sum <= 19'(error >>> 3);
+      else if (gear_count < LAST_END) phase_sum <= phase_sum + 19'(error >>> 3);
       phe_last <= 16'(error >>> 3);
       if (p_code_next < 0)        fine_p <= 7'd0;
       else if (p_code_next > 127) fine_p <= 7'd127;

@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 COSIM_LIB = ROOT / "build" / "sim" / "loop_cosim.so"
 DCO_OSDI = ROOT / "build" / "behavioural" / "dco_va.osdi"
+MODEL = ROOT / "build" / "model" / "haisnap_model"
 
 FREF_HZ = 48e6
 CHANNEL_HZ = 2440e6
@@ -60,6 +61,9 @@ WINDOW_NS = 3.3
 QUIET_STEP_PS = 40.0
 QUIET_SHARPNESS = 1.0
 FREQUENCY_LIMIT_KHZ = 20.0
+# The settling run's logic drives new codes through d_cosim's 100 ps and half of
+# the bridge's 37.5 ps edge, so the model's code delay is set to match
+COSIM_CODE_DELAY_S = 100e-12 + 37.5e-12 / 2
 # A start this far off drifts half a TDC step in the ten cycles
 START_LIMIT_KHZ = 40.0
 
@@ -72,6 +76,14 @@ BENCH_FIGURES = {
     "divider": ["t_ckvd2_ps", "t_cnt_settle_ps", "ckvd2_rise_ps", "cnt_rise_ps", "max_step_ps"],
     "dtc": ["cell_ps", "lsb_ps", "max_step_ps"],
     "tdc": ["t1_ps", "t5_ps", "t6_ps", "t8_ps", "max_step_ps"],
+    "snapshot_tdc": ["snap_offset_ps", "miss_end_ps", "max_step_ps"],
+}
+# More figures of the same benches, read from their logs for the model's parameter file
+MODEL_FIGURES = {
+    "dco": ["f_all_off_ghz", "pushing_mhz_per_v"] + [f"c_{bank}{bit}_ff" for bank in ("coarse", "medium")
+                                                     for bit in range(5)],
+    "dtc": ["offset_ps", "supply_ps_per_mv"],
+    "tdc": ["t2_ps", "t3_ps", "t4_ps", "t7_ps"],
 }
 
 
@@ -146,8 +158,16 @@ def run_benches(names, env, max_step_ps):
     cpu = {}
     for name in names:
         say(f"block bench {name}")
-        log, cpu[name] = run_ngspice(work / "benches" / name,
-                                     deck_text(BENCHES / f"{name}.sp", env, max_step_ps))
+        text = deck_text(BENCHES / f"{name}.sp", env, max_step_ps)
+        # Sweep the snapshot in the model fit's coarser steps, enough for its two figures
+        if name == "snapshot_tdc":
+            # model_fit imports this script, so it is imported only where it is used
+            import model_fit
+            try:
+                text = model_fit.bench_text(name, env, max_step_ps=max_step_ps)
+            except model_fit.FitError as error:
+                raise RunError(str(error))
+        log, cpu[name] = run_ngspice(work / "benches" / name, text)
         results[name] = figures.read_figures(log, BENCH_FIGURES[name])
         taken = results[name]["max_step_ps"]
         if abs(taken - max_step_ps) > 0.01 * max_step_ps:
@@ -370,6 +390,153 @@ def judge(mode, fitted, log, rows, intervals, references, t_stop):
         print(f"error_falls = {result['error_falls']}")
         power = figures.read_figures(log, ["analog_power_mw"])["analog_power_mw"]
         print(f"power_mw = {power:.3f}")
+    return rows
+
+
+def settle_model_param(fitted, benches, transfer, corner, supply):
+    """model.param for the settling run: the Verilog-A DCO's own lock point and fine
+    steps, the DTC, TDC, divider and snapshot from the run's block benches, and the
+    CKR delay read from the run itself. The step run is noiseless, so no noise deck
+    runs here and every noise entry is off."""
+    import model_fit
+    dco, dtc, tdc = benches["dco"], benches["dtc"], benches["tdc"]
+    params, presets = fitted["params"], fitted["presets"]
+    inductance = params["l_eff"]
+    dco_entries = {
+        "l_eff_h": inductance,
+        "c_fixed_f": 1 / ((2 * 3.141592653589793 * dco["f_all_off_ghz"] * 1e9) ** 2 * inductance),
+        "c_coarse_f": [dco[f"c_coarse{bit}_ff"] * 1e-15 for bit in range(5)],
+        "c_medium_f": [dco[f"c_medium{bit}_ff"] * 1e-15 for bit in range(5)],
+        "c_fine_i_f": [params["c_fine_i"] * (1 << bit) for bit in range(7)],
+        "c_fine_p_f": [params["c_fine_p"] * (1 << bit) for bit in range(7)],
+        "lock_fine_i": fitted["fine_i"],
+        "lock_freq_hz": CHANNEL_HZ + dco["lock_freq_error_khz"] * 1e3,
+    }
+    dtc_entries = {
+        "offset_ps": dtc["offset_ps"],
+        "cells_ps": [dtc["cell_ps"]] * 16,
+        "fine_ps": [code * dtc["lsb_ps"] for code in range(64)],
+        "supply_ps_per_mv": dtc["supply_ps_per_mv"],
+    }
+    thresholds = [tdc[f"t{index}_ps"] * 1e-12 for index in range(1, 9)]
+    snapshot = model_fit.snapshot_params(benches["snapshot_tdc"], thresholds)
+    ckr_delay = sum(row["ckr_delay"] for row in transfer) / len(transfer)
+    logic = dict(presets, fcw=(presets["fcw_int"] << FCW_FRACTION_BITS) + presets["fcw_frac"],
+                 coarse=params["coarse"], medium=params["medium"])
+    entries = model_fit.model_entries(corner, supply, dco_entries, dco["pushing_mhz_per_v"] * 1e6,
+                                      [-300.0, -300.0], COSIM_CODE_DELAY_S, params["t_ckvd2_ps"] * 1e-12,
+                                      dtc_entries, 0.0, snapshot, thresholds, 0.0, ckr_delay, logic)
+    return model_fit.param_text(entries, "the settling run's own block benches and its CKR delay")
+
+
+def read_step_record(text):
+    """The model's step record: the DCO phase error (s) of each cycle, by its header's columns."""
+    columns = None
+    errors = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("#"):
+            columns = line[1:].split()
+            continue
+        if not line.strip():
+            continue
+        if not columns or "cycle" not in columns or "phase_error_s" not in columns:
+            raise figures.FigureError("the step record has no header naming cycle and phase_error_s")
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise figures.FigureError(f"step record line {number} has {len(fields)} fields, {len(columns)} expected")
+        try:
+            values = dict(zip(columns, fields))
+            cycle = int(values["cycle"])
+            error = float(values["phase_error_s"])
+        except ValueError:
+            raise figures.FigureError(f"step record line {number} is garbled")
+        errors[cycle] = error
+    if not errors:
+        raise figures.FigureError("the step record is empty")
+    return errors
+
+
+def run_phase_errors(transfer, references, first, last, first_error, fcw, period_v):
+    """The run's DCO phase error at each FREF edge from first to last, positive when late.
+    e_n = e_a + T_v ((n - a) FCW - (k_n - k_a)) + (s_n - s_a), where k counts CKVD2 rises
+    to the snapped edge and s is the snapped edge after its FREF edge, DTC delay plus
+    interval less the snapshot's offset, which cancels."""
+    delays = {row["cycle"]: row["dtc_delay"] + row["interval"] for row in transfer}
+    between = {row["cycle"]: row["between"] for row in references}
+    cycles = range(first, last + 1)
+    missing = [cycle for cycle in cycles if cycle not in delays] + \
+        [cycle for cycle in cycles if cycle > first and between.get(cycle, -1) < 0]
+    if missing:
+        raise figures.FigureError(f"the run lacks the transfer or CKVD2 count of cycles {sorted(set(missing))}")
+    errors = {}
+    count = 0
+    for cycle in cycles:
+        if cycle > first:
+            count += between[cycle]
+        errors[cycle] = (first_error + period_v * ((cycle - first) * fcw - count)
+                         + delays[cycle] - delays[first])
+    return errors
+
+
+def step_error_pct(model, run, first, last):
+    """100 rms(model - run) / rms(run) over cycles first to last."""
+    cycles = range(first, last + 1)
+    missing = [cycle for cycle in cycles if cycle not in model or cycle not in run]
+    if missing:
+        raise figures.FigureError(f"no phase error for cycles {missing} in one of the records")
+    size = len(cycles)
+    difference = (sum((model[cycle] - run[cycle]) ** 2 for cycle in cycles) / size) ** 0.5
+    reference = (sum(run[cycle] ** 2 for cycle in cycles) / size) ** 0.5
+    if reference <= 0:
+        raise figures.FigureError("the run's phase error is zero throughout")
+    return 100 * difference / reference
+
+
+def model_agreement(folder, fitted, benches, rows, intervals, transfer, references, corner, supply):
+    """Run the model's step from this run's start and compare the DCO phase errors."""
+    import model_fit
+    first = ACQUIRE_EDGE
+    last = len(rows) + FIRST_CKR_EDGE - 1
+    placed = [interval for cycle, _, interval in intervals if cycle == first]
+    if len(placed) != 1 or placed[0] < 0:
+        raise RunError(f"no single interval for the acquiring cycle {first}")
+
+    # Read the further figures that the model needs from the benches' own logs
+    benches = dict(benches)
+    for name, names in MODEL_FIGURES.items():
+        log = folder.parent / "benches" / name / "run.log"
+        if not log.is_file():
+            raise RunError(f"no log of bench {name} at {log}")
+        benches[name] = dict(benches[name], **figures.read_figures(log.read_text(), names))
+
+    work = folder / "model"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        (work / "model.param").write_text(settle_model_param(fitted, benches, transfer, corner, supply))
+    except model_fit.FitError as error:
+        raise RunError(str(error))
+    record = work / "step_record.txt"
+    say(f"model step from FREF edge {first} at {placed[0] * 1e12:.2f} ps, cycles to {last}")
+    command = [str(MODEL), "step", "--params", str(work / "model.param"), "--record", str(record),
+               "--cycles", str(last + 1), "--first-interval-ps", f"{placed[0] * 1e12:.4f}",
+               "--acquire-edge", str(first), "--first-ckr-edge", str(FIRST_CKR_EDGE)]
+    with open(work / "step.log", "w") as log_file:
+        process = subprocess.Popen(command, cwd=work, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise RunError(f"the model's step run failed, see {work / 'step.log'}")
+    model = read_step_record(record.read_text())
+    lock_s = fitted["lock_ps"] * 1e-12
+    run = run_phase_errors(transfer, references, first, last, placed[0] - lock_s, fitted["fcw"],
+                           fitted["period_v"])
+    (work / "run_phase_error.txt").write_text(
+        "* cycle run_s model_s\n" + "".join(f"{cycle} {run[cycle]:.6e} {model.get(cycle, float('nan')):.6e}\n"
+                                             for cycle in sorted(run)))
+    print(f"step_error_pct = {step_error_pct(model, run, first, last):.2f}")
+    print(f"step_cycles_compared = {last - first + 1}")
+    print(f"step_run_final_ps = {run[last] * 1e12:.2f}")
+    print(f"step_model_final_ps = {model[last] * 1e12:.2f}")
+    print(f"model_cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
 
 
 def main(argv=None):
@@ -393,7 +560,9 @@ def main(argv=None):
     env = environment()
     work = pathlib.Path(env["SIGNOFF_DIR"])
     supply = float(env["SIGNOFF_VDD"])
-    for needed in [COSIM_LIB] + ([DCO_OSDI] if args.mode == "settle" else []):
+    whole_settle = (args.mode == "settle" and args.loop == "closed"
+                    and not (args.slice_ns or args.cycles_after_acquisition or args.params))
+    for needed in [COSIM_LIB] + ([DCO_OSDI] if args.mode == "settle" else []) + ([MODEL] if whole_settle else []):
         if not needed.is_file():
             raise RunError(f"{needed} is missing; run make build first")
 
@@ -406,6 +575,9 @@ def main(argv=None):
         bench_cpu = {}
     else:
         names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["lock_codes", "dtc", "tdc"]
+        # The model needs the snapshot's offset and missed-edge region for its step run
+        if whole_settle:
+            names.append("snapshot_tdc")
         benches, bench_cpu = run_benches(names, env, args.max_step_ps)
         fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps, args.window)
     presets = fitted["presets"]
@@ -449,7 +621,13 @@ def main(argv=None):
     rows = figures.read_cycle_log((folder / "loop_trace.txt").read_text())
     intervals = figures.read_intervals((folder / "intervals.txt").read_text())
     references = figures.read_references((folder / "references.txt").read_text())
-    judge(args.mode, fitted, log, rows, intervals, references, t_stop)
+    rows = judge(args.mode, fitted, log, rows, intervals, references, t_stop)
+
+    # Compare the model with the settling run
+    if whole_settle:
+        transfer = figures.read_transfer((folder / "transfer.txt").read_text())
+        model_agreement(folder, fitted, benches, rows, intervals, transfer, references,
+                        os.environ.get("SIGNOFF_CORNER", "tt"), supply)
     return 0
 
 

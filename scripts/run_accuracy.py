@@ -28,9 +28,9 @@ def say(message):
 
 def start(benches, step_ps, out, params=None):
     """Start runs at one step through signoff, from their start to past the compared
-    cycles. signoff/accuracy.toml is signoff/haisnap.toml with longer time-outs and the
+    cycles. sim/accuracy.toml is signoff/haisnap.toml with longer time-outs and the
     benches that take an earlier run's parameter file."""
-    command = ["signoff", "sim", "signoff/accuracy.toml", *benches, "--corner", "tt", "--out", str(out),
+    command = ["signoff", "sim", "sim/accuracy.toml", *benches, "--corner", "tt", "--out", str(out),
                "-j", str(len(benches)), "-D", f"max_step={step_ps}", "-D", f"cycles={CYCLES_PAST + 1}"]
     if params:
         command += ["-D", f"params={params}"]

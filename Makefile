@@ -9,7 +9,7 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
 
-.PHONY: all build check check-logic check-scripts lint test clean settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch
+.PHONY: all build check check-logic check-scripts lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch
 
 all: build
 
@@ -68,6 +68,10 @@ check-scripts:
 # Run the whole sign-off
 test: build
 	$(SIGNOFF) run $(CONFIG)
+
+# Fit the model at tt and run it, a channel change among its runs
+channel: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/channel
 
 # Closed-loop runs at tt
 # The settling run is the main job. Both also run in CI at every corner.

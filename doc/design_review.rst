@@ -371,8 +371,12 @@ the test or run that covers it.
      - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
        23 ps pp of supply jitter from the DCO alone.
      - Misses ``supply_jitter``
-     - Not fixed yet.
-     - On ``signoff/pending`` (``dco-pushing``).
+     - Not fixed yet. One attempt with a tail current that does not follow
+       the supply gave -11 to -19 MHz/V but missed the band model's error
+       and the start-up at ss_hot (``doc/attempts/dco_pushing.rst``).
+     - The model bench turns the DCO bench's pushing and the DTC's supply
+       sensitivity into ``supply_jitter`` at every corner (met at tt and
+       ss_hot, missed at ff_cold, on ``signoff/pending``).
    * - FL-5
      - Kp 384 and Ki 8 gave 851 kHz with latency and 2.09 dB at 0.6 of the
        loop gain.
@@ -399,21 +403,29 @@ the test or run that covers it.
      - The PHV write window (CL-3). The retimer bench now uses each
        corner's ripple delay and CKVD2_S 419 ps after its edge.
      - Rows ``retimer_phv_setup`` (320 ps at ss_hot), ``retimer_phv_hold``
-       and ``retimer_phv_write``. The bench is still not driven by the real
-       divider, counter and snapshot (``phv-capture`` on
-       ``signoff/pending``).
+       and ``retimer_phv_write``. The ``phv_capture`` bench drives the
+       retimer from the real DCO buffer, divider, counter, snapshot and TDC
+       (rows ``phv_capture_*``), and its hold time at ss_hot is 8.2 ps
+       against 50 ps (``phv_capture_hold`` on ``signoff/pending``).
    * - FL-8
      - The TDC step is 12.02 ps at ss_hot against 15 ps, with no room for
        layout.
      - Margin
      - Not fixed yet.
-     - On ``signoff/pending`` (``tdc-step-margin``).
+     - The ``tdc_mismatch`` bench, from rest, with three fixed-seed samples
+       at ss_hot (rows ``tdc_step_rest``, ``tdc_step_mismatch``,
+       ``tdc_step_sigma``, ``tdc_monotonic_mismatch``, the last three on
+       ``signoff/pending``), and ``make tdc-mismatch`` for 30 samples a
+       corner (not run yet).
    * - FL-9
      - The DCO bench checks one operating point and never starts from
        ``en``.
      - Margin
-     - Not fixed yet.
-     - On ``signoff/pending`` (``dco-startup``).
+     - The ``dco_startup`` bench raises ``en`` with no kick at both band
+       ends at every corner. At ss_hot the tank does not start with every
+       bank bit on, which is not fixed yet.
+     - Rows ``dco_startup_time``, ``dco_band_end_swing`` and
+       ``dco_band_end_duty_*`` (on ``signoff/pending`` at ss_hot).
    * - FL-10
      - ``make check`` passed when the Python test module crashed.
      - Check that cannot fail

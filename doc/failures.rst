@@ -91,7 +91,28 @@ Phase-step take-out that over-corrected
   to 1.4 codes. Those three samples are now skipped and the first PHE with the
   new code is taken out as well. Samples already in the gear's mean are not
   moved, since the take-out keeps them in the same frame. ``tb/tb_gear.sv``
-  still misses 5 of its 24 cases (``signoff/pending``).
+  passes all 24 cases since the gear below.
+
+Acquisition lost at small TDC steps
+  The phase-step take-out watched every PHE from the first filter update for
+  a jump of over 1.5 TDC steps. With a 5.3 ps step the acquisition's own P
+  path moves PHE by more than that each cycle, so nearly every early cycle
+  was taken out as a phase step and skipped, and at loop gain 1.4 the loop
+  never acquired (peak 4.9 codes, fine_i 88, one slip). The watch now starts
+  after stage 0 of the gear.
+
+Integral pulled away by the start's phase
+  A start 20 ps late and 3 codes fast drove the stage-0 integral 6 codes the
+  wrong way while the phase came in, and the gear ended 1 to 1.3 codes off,
+  which the nominal loop holds as 0.5 to 0.7 TDC step of phase at ff_cold
+  and removes only at Ki/Kp a cycle. The integral is now held for the first
+  four updates while the P path pulls the phase in, and the gear has three
+  stages (Kp x8 and Ki x32 to update 12, x4 and x8 to 24, x2 and x2 to 36).
+  Taking the first PHE out of the phase reference instead worked as well in
+  the testbench, but it left fine_p at its centre after the first update,
+  which the transistor run reads as a correction of the wrong sign.
+  ``tb/tb_closed_loop.sv`` now runs at TDC steps of 5.3, 7.4, 9.0 and
+  10.6 ps and misses 3 of its 224 settling cases (peaks 1.07 to 1.10 codes).
 
 New channels read a period off
   ``tb/tb_phase_detector.sv`` first read 0.968 cycles for one CKVD2 period late
@@ -169,6 +190,23 @@ Tank kick that moved the frequency
   ns. Every run now starts the tank at +-0.05 V, and the lock runs measure
   after 20 ns, past a slower drift of about 10 kHz at ss_hot.
 
+Pushing from the swing
+  A split of the pushing by supply showed that the core alone gives -51 of
+  the -52 MHz/V at tt. The swing follows the supply at 1.4 to 2.2 V/V,
+  because 16 ohm of tail leaves the current to the gate voltages of the
+  pairs, and their gate capacitance in triode grows with the swing. A tail
+  current that does not follow the supply brought the pushing to -11 to
+  -19 MHz/V, but it missed the band model's error and the start-up at
+  ss_hot and was not adopted. Not mended (``doc/attempts/dco_pushing.rst``).
+
+No start from en at the low band end at ss_hot
+  The start-up bench raises ``en`` with no kick, from a 2 fF mismatch on one
+  tank side. At ss_hot with every bank bit on (2.05 to 2.10 GHz) the tank
+  read 10 uV after 500 ns, while a kicked tank holds about 0.6 V there. The
+  low band end has the lowest tank resistance and too little small-signal
+  gain at ss_hot. The band is below the channels, but the band search and
+  standby must never enable the DCO there until it is mended. Not mended.
+
 Divider and phase counter
 -------------------------
 
@@ -197,6 +235,18 @@ Bench loops that never ended
   constant plot with ``setplot const``. A loop that ended on a failed
   ``meas`` voided the run under sign-off, so edges are counted from the
   vectors first and only events that exist are measured.
+
+Divider bench loaded by stand-ins
+  The divider bench loaded CKVD2 with one inverter's worth of transistors and
+  each count bit with one latch input, sized as the snapshot and retimer
+  inputs. The bench now carries the real snapshot and retimer, on their own
+  supply, with FREF_DLY arming the snapshot so that the fit run times a
+  snapped edge and the retimer's ring runs after it. At tt the CKVD2 edge
+  moved 0.24 ps later, its rise time from 43.9 to 46.5 ps and the count's
+  rise time from 97.2 to 106.7 ps. The bench's CPU doubled, so its sweep
+  keeps 2.0, 2.9 and 3.5 GHz, and the 2.44 GHz fit run stands for its own
+  point. The snapshot's outputs carry 15 fF kit capacitors for the TDC
+  inputs rather than the TDC itself.
 
 Retimer
 -------
@@ -268,6 +318,27 @@ State from the operating point
   due, retimer bench at ss_hot), and the transistor run at ss_hot got one more
   CKR than at tt. Every flip-flop of the retimer now clears while ``en`` is low,
   and both closed-loop runs hold ``ckr_en`` low until CKVD2 runs.
+
+PHV window judged on driven inputs
+  The retimer bench drives the count and CKVD2_S from sources, with the
+  counter's delays picked by the supply and CKVD2_S 419 ps after CKVD2 at
+  every corner. The PHV capture bench drives the retimer from the real DCO
+  buffer, divider, phase counter, snapshot and TDC, places four snaps from
+  the measured path offset (the last one 20 ps past it, on the full ripple
+  from 63 to 0) and times the PHV latches as the retimer bench does.
+
+Counter start with a stray carry
+  The PHV capture bench first set the counter to 9 with the complement nodes
+  alone. A stage whose clock input starts high begins in its evaluate phase,
+  and with bits 1 and 2 clear below a set bit 3 the count read 20 instead of
+  12 after five edges. The bench now starts from 15, where every stage below
+  the top starts in its precharge phase.
+
+Path offset from the first snap
+  At ss_hot START of the first snap out of the operating point came 29 ps
+  late against the later snaps, so snaps placed from it landed 29 ps further
+  from the missed-edge region than meant. The bench now takes the path
+  offset from the second snap.
 
 Stand-ins and co-simulation
 ---------------------------
@@ -514,7 +585,17 @@ Settling run short of its bar at ff_cold
   against one step. The TDC step is 5.3 ps there against 7.4 ps at tt, so the
   phase left at the end of acquisition is more steps, and the logic's
   closed-loop testbench, which runs at 9 ps only, fails 17 of its 61 checks
-  with a 5.3 ps step. Not mended yet (``doc/attempts/lock_corners.rst``).
+  with a 5.3 ps step. The three-stage gear above mends it in the logic's
+  trace (0.757 steps at ff_cold, ``doc/attempts/lock_corners.rst``).
+
+Report stopped on a held START before placement
+  With the clipped-sine reference the settling run at ff_cold ran its 1.5 us,
+  and then the report deck stopped on cycle 1, where FREF_DLY came while
+  CKVD2 was high and START rose 15 ps after CKVD2_S. The deck took that
+  order as a missing edge. A cycle before the acquiring one may have it,
+  since the phase is placed only for the acquiring cycle, so such a cycle
+  now gets no transfer line, and from the acquiring cycle on it still stops
+  the report.
 
 DTC
 ---
@@ -615,3 +696,40 @@ Sweep edges paired with the wrong CKVD2_S at ss_hot
   spaces FREF_DLY two periods apart when one would not hold a CKVD2_S, and an
   edge counts as passed late only when its CKVD2_S is more than half a period
   later than in the offset cycle.
+
+TDC thresholds read from pairs 560 ps apart
+  The tdc bench fires each start and stop pair 560 ps after the last, before
+  the sense amplifiers at ss_hot have recovered. Pairs 20.8 ns apart, as the
+  loop fires them, read like pairs from rest, and there every threshold lies
+  7.0 to 8.8 ps earlier than in the tdc bench (largest step 11.76 ps against
+  12.10 ps). The mismatch bench reads each threshold from rest. The tdc bench,
+  from which the closed-loop runs and the model take their TDC gain and lock
+  point, is not changed yet.
+
+TDC step and DTC cells under mismatch
+  Three fixed-seed samples at ss_hot give TDC steps up to 22.4 ps against
+  15 ps, about 6 ps of sigma a stage, and one sample with bubbles. Each
+  threshold moves on its own by about 4.2 ps rms, which points to the
+  sense-amplifier samplers, each of which reads two start cells ahead, rather
+  than to the delay lines. The DTC's INL after fitting offset, cell and LSB
+  reads 2.9 to 4.7 ps in five samples against 2 ps, because each cell moves
+  by about 1.9% on its own. Not mended.
+
+Loop model
+----------
+
+Channel change without a phase load
+  With the logic reset on a channel change and the DCO phase left where it
+  was (2402 to 2480 MHz), the acquiring interval was 658 ps, the TDC sat at
+  code 8 for about 60 cycles, the wide-gear integral wound fine_i to 0, and
+  the loop slipped and restarted every 100 cycles without settling in
+  62.5 us. The same held for 3 of 10 changes. The logic has no band search
+  or phase load yet, so the model's channel run places the DCO phase at the
+  lock point in the acquiring cycle, which the sequencer's phase load will do.
+
+Model and settling run apart after acquisition
+  The settling run's DCO phase error follows the model for three cycles and
+  then stands about 48 ps away at tt. Inside the run the TDC reads one code
+  above the tdc bench's thresholds in 29 of 67 cycles, and the logic's phase
+  trim after acquisition turns those early codes into a standing offset.
+  Not mended (``doc/model.rst``).

@@ -21,15 +21,75 @@ block's transfer inside the run: the DTC delay for its code, the TDC code
 for its interval and CKR after its CKVD2 rise, with the same bounds. A run
 with fewer than six compared cycles fails the check.
 
-This method has not been run yet. The 1 ps transistor run alone needs about
-three hours of CPU. The result below was made with the earlier method, in
-which each step fitted its own block benches, so the two runs did not
-simulate the same codes.
-
 Result
 ------
 
-The one run of ``make run-accuracy`` so far compared six cycles of each run.
+``make run-accuracy`` ran once with this method at tt, on a clone of commit
+140ec83 (before the staged gear and the clipped-sine reference), with other
+simulations sharing the machine's 8 cores. The settling runs compared six
+cycles. They stay within the PHE bound and miss the interval bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - FREF edge
+     - Interval, 1 ps
+     - Interval, 8 ps
+     - PHE, 1 ps
+     - PHE, 8 ps
+   * - 5
+     - 59.80
+     - 58.60
+     - 3.98
+     - 3.98
+   * - 6
+     - 53.10
+     - 52.20
+     - 4.84
+     - 4.84
+   * - 7
+     - 46.50
+     - 46.40
+     - 2.90
+     - 2.90
+   * - 8
+     - 44.20
+     - 42.80
+     - 3.23
+     - 3.23
+   * - 9
+     - 31.60
+     - 31.20
+     - 2.80
+     - 2.80
+   * - 10
+     - 31.20
+     - 29.40
+     - 2.04
+     - 1.08
+
+Intervals are in ps and PHE in TDC steps. After the mean offset of
+-0.967 ps is removed, the largest interval error is 0.867 ps against 0.2 ps,
+and the largest PHE error is 0.97 steps against one step. The 1 ps settling
+run took 924 s of CPU to six cycles past acquisition.
+
+The 1 ps transistor run reached its end (86 minutes of wall time), but its
+report stopped at cycle 7, so no transfer was compared. On the 8 ps run's
+lock codes its DCO ran 2.95 MHz above the channel at CKV (1475 kHz at
+CKVD2), the trapezoidal rule's shift between the two steps. The interval
+fell from 46.5 ps at the acquiring cycle to 13.7 ps a cycle later, and in
+cycle 7 FREF_DLY came while CKVD2 was high, so START followed CKVD2_S, which
+the report deck takes as a fault from the acquiring cycle on. A transistor
+comparison at 1 ps therefore needs lock codes fitted at 1 ps, or a report
+that lists the transfer of such cycles.
+
+Earlier result
+--------------
+
+The result below was made with the earlier method, in which each step fitted
+its own block benches, so the two runs did not simulate the same codes.
+
+That run compared six cycles of each run.
 Both runs are outside the interval bound, and the settling run is outside
 the PHE bound as well.
 

@@ -499,6 +499,13 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED")
     say(f"corner {corner}, {vdd:g} V" + (f", mismatch seed {seed}" if seed else ""))
 
+    # Refuse a mismatch sample
+    # Only frac_spur asks for samples, and it is the spur after LMS, which the
+    # logic does not have yet, so a sample would fit the blocks for no figure.
+    if seed:
+        raise FitError("a mismatch sample serves only frac_spur_dbc, the spur after LMS, "
+                       "and the logic has no LMS yet")
+
     # Simulate the blocks at this corner
     names = ["dco", "divider", "model_dtc", "tdc", "snapshot_tdc", "model_dco_noise", "model_dtc_noise",
              "model_tdc_noise"]

@@ -34,6 +34,15 @@ Settling run at ff_cold
    mostly code 4 from cycle 30 on, with the PHE about 0.5 step below zero,
    and fine_i plus fine_p stays at 128 or 129. locked = 0. The same run at
    tt read 0.968 steps (0.54 steps in the CI run of 74c3286).
+4. signoff sim with the three-stage gear (the logic of commit b87f8cc: four
+   updates on P alone, then Kp x8 and Ki x32, x4 and x8, x2 and x2 to update
+   36, phase-step watch from update 12) and the clipped-sine reference. The
+   1.5 us ran out with the lock flag from 0.835 us, |PHE| within 0.757 steps
+   over the last 32 cycles, 1.43 kHz and no slip, read from the logic trace.
+   ngspice then stopped in the report deck on cycle 1, before the placement,
+   where START rose 15 ps after the snapshot edge, so the run printed no
+   figures and locked was not judged. 3208 s of CPU. The report deck now
+   lists no transfer for such a cycle before the acquiring one.
 
 The TDC step at ff_cold is 5.3 ps on the logic's scale, against 7.4 ps at tt
 and 10.6 ps at ss_hot, so the run's one-step bar is tightest there. The
@@ -43,8 +52,9 @@ cases with a 9 ps step only. Run by hand with a 5.3 ps step (a copy of the
 testbench with only that constant changed, Icarus), the logic of commit
 1371445 failed 17 of its 61 checks (peaks of 1.2 to 4.9 codes, up to
 -95 kHz, mostly the early starts) and the logic of commit 5c26738 failed 10.
-The next attempt is the acquisition at each corner's TDC step, with the
-testbench's settling cases run at 5.3, 7.4 and 10.6 ps.
+The gear now starts with four updates on P alone and watches for phase
+steps only from update 12, and ``tb/tb_closed_loop.sv`` runs its settling
+cases at 5.3, 7.4, 9.0 and 10.6 ps, where it misses 2, 1, 0 and 0 of 56.
 
 Transistor run at ss_hot and ff_cold
 ------------------------------------

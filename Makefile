@@ -9,7 +9,7 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
 
-.PHONY: all build check check-logic check-scripts lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch
+.PHONY: all build check check-logic check-scripts lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch crossings
 
 all: build
 
@@ -109,6 +109,12 @@ dtc-mismatch:
 	  echo "dtc-mismatch: $$corner, 30 samples"; \
 	  $(SIGNOFF) sim -j 1 $(CONFIG) dtc_mismatch --corner $$corner --samples 30 --out $(BUILD)/mismatch/dtc_$$corner || status=1; \
 	done; exit $$status
+
+# Block benches at the corner crossings, outside CI (about two hours of CPU on one core)
+CROSSING_BENCHES := dco divider dtc tdc snapshot_tdc snapshot_pulses dtc_wrap retimer phv_capture
+
+crossings:
+	$(SIGNOFF) sim sim/crossings.toml $(CROSSING_BENCHES) -j 1 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -587,10 +587,11 @@ case that was shown, the fix taken and the test or run that covers it.
      - Rows ``transistor_start_frequency`` (40 kHz),
        ``transistor_shortened_steps`` (1%), ``dco_mean_step`` and
        ``dco_shortened_steps``. The run started 3.52, 9.21 and 7.29 kHz off
-       at tt, ss_hot and ff_cold with no rejected point, and 1.12 to 1.15%
-       of its steps shortened at the FREF source's breakpoints, so
-       ``transistor_shortened_steps`` stands on ``signoff/pending``
-       (``doc/attempts/transistor_steps.rst``).
+       at tt, ss_hot and ff_cold with no rejected point, but 1.12 to 1.15%
+       of its steps were shortened at the FREF pulse source's breakpoints.
+       With a clipped-sine reference it shortens 0.36 to 0.37% and starts
+       0.64 to 2.58 kHz off (CI run of commit 01a2a50,
+       ``doc/attempts/transistor_steps.rst``).
    * - CL-2
      - The retimer had no reset, so its state came from the operating point
        and the transistor run at ss_hot got 16 CKR for 15 FREF edges.
@@ -663,8 +664,9 @@ case that was shown, the fix taken and the test or run that covers it.
      - Misses ``lock_settle``
      - See BR-2: phase steps are taken out of PHR during acquisition and a
        window with a jump hands nothing over.
-     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): 19 of 24 cases
-       pass, the 5 others are listed misses.
+     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): all 24 cases pass
+       with the three-stage gear that holds the integral for its first four
+       updates.
    * - CL-9
      - Patches that stopped the dither reaching the DTC, removed it, or reset
        fine_p to 0 passed the logic rows.
@@ -698,15 +700,18 @@ case that was shown, the fix taken and the test or run that covers it.
        dco bench loads the buffer with the divider and phase counter, and
        THERM, PHV and CKR carry the logic's input loads.
      - Each bench includes its load from ``circuits/``. The divider bench
-       and the retimer bench's CNT and CKVD2_S sources are not changed yet
-       (``bench-loads`` on ``signoff/pending``).
+       carries the real snapshot and retimer. The retimer bench keeps its
+       CNT and CKVD2_S sources for its stuck-state and restart cases, and the
+       ``phv_capture`` bench drives the retimer from the real DCO buffer,
+       divider, counter, snapshot and TDC (rows ``phv_capture_*``).
    * - CL-12
      - ``.ci/run`` took 99 to 105 minutes of its 120.
      - CI time
      - CL-4, CL-5 and CL-10.
      - ``.ci/run`` prints its wall time at its end: 49 minutes on a clean clone
        of commit 49a939e on 8 cores, with at most 8 ngspice processes at
-       once (sampled every 5 s). The model bench is not in it yet.
+       once (sampled every 5 s), and 52 minutes for commit 01a2a50 with the
+       model bench at every corner.
    * - CL-13
      - The transistor run's report counted its FREF edges as a float
        (14.999999999999998) and stopped one cycle short.

@@ -585,8 +585,9 @@ Settling run short of its bar at ff_cold
   against one step. The TDC step is 5.3 ps there against 7.4 ps at tt, so the
   phase left at the end of acquisition is more steps, and the logic's
   closed-loop testbench, which runs at 9 ps only, fails 17 of its 61 checks
-  with a 5.3 ps step. The three-stage gear above mends it in the logic's
-  trace (0.757 steps at ff_cold, ``doc/attempts/lock_corners.rst``).
+  with a 5.3 ps step. The three-stage gear above mends it: the CI run of
+  commit 01a2a50 locks at ff_cold with 0.757 steps
+  (``doc/attempts/lock_corners.rst``).
 
 Report stopped on a held START before placement
   With the clipped-sine reference the settling run at ff_cold ran its 1.5 us,

@@ -106,6 +106,11 @@ At the end of a whole settling run, ``scripts/closed_loop.py`` writes ``settle/m
 
 where a is the acquiring edge, e_a its interval less the TDC's lock point, k the CKVD2 rises counted to the snapped edge, and s the DTC delay plus the interval. ``step_error_pct`` is 100 rms(model - run) / rms(run) from the acquiring cycle to the end. The step run is noiseless, so its noise entries are set off.
 
+In the CI run of commit 01a2a50 ``step_error_pct`` read 59.84, 64.35 and
+33.17% at tt, ss_hot and ff_cold, against 20%. At tt the run's phase error
+ended at -2.60 ps and the model's at 0.49 ps. The limits below give the
+causes found so far.
+
 Runs
 ----
 

@@ -43,6 +43,11 @@ Settling run at ff_cold
    where START rose 15 ps after the snapshot edge, so the run printed no
    figures and locked was not judged. 3208 s of CPU. The report deck now
    lists no transfer for such a cycle before the acquiring one.
+5. CI run of commit 01a2a50, the same logic and reference with the report
+   deck mended: locked = 1, lock flag from 0.835 us, |PHE| within 0.757
+   steps over the last 32 cycles, 1.43 kHz, placement error 0.47 ps, every
+   CKR, CKVD2_S and PHV right. The same run locked at tt (0.538 steps,
+   2.17 kHz) and ss_hot (0.832 steps, 18.64 kHz).
 
 The TDC step at ff_cold is 5.3 ps on the logic's scale, against 7.4 ps at tt
 and 10.6 ps at ss_hot, so the run's one-step bar is tightest there. The
@@ -70,3 +75,7 @@ Transistor run at ss_hot and ff_cold
 3. signoff sim of commit 1371445, ``ckr_en`` at 1.5 ns: locked = 1 at both
    (start 7.29 and 9.21 kHz off, first PHE 1.06 and 1.97 steps against a
    planted 2.01 and 2.17 steps, every count right).
+4. CI run of commit 01a2a50, with the three-stage gear and the clipped-sine
+   reference: locked = 1 at both (start 2.58 and 2.12 kHz off, first PHE
+   1.97 and 1.06 steps against a planted 2.41 and 1.80 steps, 0.36 and
+   0.37% of the steps shortened).

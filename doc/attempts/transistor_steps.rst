@@ -31,3 +31,15 @@ mean step was 7.982 ps, the start frequency read 1.60 kHz off and the run
 locked with the same first PHE (2.04 steps). The source feeds both
 closed-loop runs, and the settling run and the other corners were not run
 with it, so it is not in the design yet.
+
+Attempt 3: the clipped-sine reference in both runs
+--------------------------------------------------
+
+The clipped sine of attempt 2 (40 ps edges from 10 to 90%) now drives FREF
+in both closed-loop runs, and the placement alters its DC phase source. In
+the CI run of commit 01a2a50 the transistor run shortened 0.37, 0.36 and
+0.37% of its steps at tt, ss_hot and ff_cold, with a mean step of 7.982 to
+7.983 ps, started 0.64, 2.58 and 2.12 kHz off on its lock codes and locked
+at every corner. The settling run locked at every corner too. The row
+``transistor_shortened_steps`` is met.
+

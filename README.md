@@ -21,10 +21,11 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` on a clean clone of commit
-49a939e on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+01a2a50 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
-with every failure on `signoff/pending`, and `.ci/run` took 49 minutes of
-wall time, with at most 8 ngspice processes at once.
+with every failure on `signoff/pending`, and `.ci/run` took 52 minutes of
+wall time. The ngspice count reached 9 during its first 7 minutes, while a
+crossing bench ran beside it outside CI, and 8 at most after that.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
@@ -34,48 +35,54 @@ wall time, with at most 8 ngspice processes at once.
 | Least medium-band overlap (dco bench) | at least 30 % | 37.92 % | ss_hot | 41.54, 37.92, 44.43 | schematic |
 | Band model against direct runs (dco bench) | at most 50 kHz | 21.45 kHz | ff_cold | 15.33, 7.95, 21.45 | schematic |
 | Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | 7.57 kHz | tt | 7.57, -4.45, -0.56 | schematic |
-| Divider and counter exact up to (divider bench) | at least 2.9 GHz | 2.9 GHz | ss_hot | 4, 2.9, 4 | schematic |
+| Start-up from `en`, worse band end (dco_startup bench) | at most 100 ns | no start | ss_hot | 11.93, no start, 4.85 ns | schematic |
+| Divider and counter exact up to (divider bench, real snapshot and retimer loads) | at least 2.9 GHz | 2.9 GHz | ss_hot | 3.5, 2.9, 3.5 | schematic |
 | DTC range (dtc bench, second FREF edge) | at least 840 ps | 908.0 ps | ff_cold | 1247.3, 1697.7, 908.0 | schematic |
 | DTC fine range (dtc bench) | at least 1.2 cells | 1.30 cells | ff_cold | 1.49, 1.65, 1.30 | schematic |
 | DTC INL after the fit (dtc bench) | at most 2 ps | 0.484 ps | ff_cold | 0.369, 0.464, 0.484 | schematic |
-| Largest TDC step (tdc bench) | at most 15 ps | 12.10 ps | ss_hot | 8.97, 12.10, 7.13 | schematic |
+| DTC INL with mismatch, 3 samples (dtc_mismatch bench) | at most 2 ps | 4.72 ps | ss_hot | ss_hot only: 4.72, 3.82, 2.92 | schematic, mismatch |
+| Largest TDC step (tdc bench, pairs 560 ps apart) | at most 15 ps | 12.10 ps | ss_hot | 8.97, 12.10, 7.13 | schematic |
+| Largest TDC step from rest (tdc_mismatch bench) | at most 15 ps | 11.76 ps | ss_hot | 8.89, 11.76, 6.48 | schematic |
+| Largest TDC step with mismatch, 3 samples (tdc_mismatch bench) | at most 15 ps | 22.40 ps | ss_hot | ss_hot only: 22.40, 17.11, 18.91 | schematic, mismatch |
 | TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 | schematic |
 | Shortest CKR pulse (retimer bench) | at least 3361 ps | 4161.8 ps | ff_cold | 4198.2, 4252.5, 4161.8 | schematic |
-| CKR pulses from the DC state and from a stuck state (retimer bench) | exactly 3 | 3 | all | 3, 3, 3 | schematic |
-| PHV write done before the latch shuts (retimer bench) | at least 50 ps | 59.8 ps | ff_cold | 102.0, 140.9, 59.8 | schematic |
-| PHV setup and hold against the latch (retimer bench) | 200 ps, 50 ps | 320.4, 64.8 ps | ss_hot | setup 348.5, 320.4, 348.6; hold 97.3, 64.8, 186.4 | schematic |
-| THERM setup to CKR (retimer bench) | at least 200 ps | 1168.7 ps | ss_hot | 1201.7, 1168.7, 1199.4 | schematic |
-| Retimer clock-gate margin (retimer bench) | at least 50 ps | 91.1 ps | ss_hot | 175.9, 91.1, 238.0 | schematic |
-| In-window CKVD2 edges, one-input against differential divider sense (settle_edges bench) | at most 0.2 ps | 0 ps | tt | 0 (40 edges) | settling-run stand-ins |
-| Loop bandwidth, logic around a phase model, nominal gain | 450 to 750 kHz | 519 kHz | none | 519 | logic testbench |
-| Loop peaking, logic around a phase model, 0.6 of the gain | at most 2 dB | 1.83 dB | none | 1.83 | logic testbench |
+| PHV write, setup and hold (retimer bench, driven inputs) | 50, 200, 50 ps | 59.8, 320.4, 64.8 ps | | write 102.0, 140.9, 59.8; hold 97.3, 64.8, 186.4 | schematic |
+| PHV write, setup and hold (phv_capture bench, real divider, counter and snapshot) | 50, 200, 50 ps | 190.6, 377.3, 8.2 ps | ss_hot | write 245.4, 190.6, 286.0; hold 133.6, 8.2, 213.7 | schematic |
+| Integrated jitter, 10 kHz to 10 MHz (model, an estimate) | at most 3 ps | 0.788 ps | ss_hot | 0.564, 0.788, 0.439 | model |
+| Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 451.5 kHz | ff_cold | 475.5, 523.5, 451.5 (all channels 451.5 to 652.5) | model |
+| Peaking, worst channel (model) | at most 2 dB | 1.59 dB | ss_hot | 1.51, 1.59, 1.47 | model |
+| Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 22.31 ps | ff_cold | 13.60, 8.75, 22.31 | model |
+| Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -52.61 dBc | tt | -52.61, -55.18, -60.01 | model |
+| Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 64.35 % | ss_hot | 59.84, 64.35, 33.17 | model and settling run |
 
 The closed-loop runs of the same CI run:
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 1 | 0 | settling run, transistor DTC, snapshot, TDC and retimer |
-| Lock flag from (settling run) | | 0.981 us | 1.148 us | 1.252 us | settling run |
-| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.968 steps, 14.33 kHz | 0.681 steps, 4.47 kHz | 1.210 steps, 2.30 kHz | settling run |
-| Placement error (both runs) | within 3 ps | 1.70 ps, 0.36 ps | 1.15 ps, 1.27 ps | 0.37 ps, 0.27 ps | settling run, transistor run |
+| Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 1 | 1 | settling run, transistor DTC, snapshot, TDC and retimer |
+| Lock flag from (settling run) | | 0.815 us | 0.815 us | 0.835 us | settling run |
+| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.538 steps, 2.17 kHz | 0.832 steps, 18.64 kHz | 0.757 steps, 1.43 kHz | settling run |
+| Placement error (both runs) | within 3 ps | 2.90 ps, 0.46 ps | 1.65 ps, 0.77 ps | 0.47 ps, 0.47 ps | settling run, transistor run |
 | Extra or missing CKR and CKVD2_S, PHV errors (both runs) | 0 | 0 | 0 | 0 | both runs |
 | Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 1 | 1 | transistor run |
-| Start frequency on the lock codes, off the channel | 40 kHz | 3.52 kHz | 9.21 kHz | 7.29 kHz | transistor run, 64 CKVD2 periods |
-| Planted lateness and first PHE | within 1 step | 1.60 and 2.04 steps | 2.17 and 1.97 steps | 2.01 and 1.06 steps | transistor run |
-| Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.946 ps, 1.12 % | 7.945 ps, 1.15 % | 7.946 ps, 1.12 % | transistor run |
-| Mean step in the windows of small steps | | 6.946 ps | 6.877 ps | 6.951 ps | settling run |
-| Analog power (`power_analog`) | at most 20 mW | 3.455 mW | 2.675 mW | 4.280 mW | transistor run, schematic |
-| Settling run `cpu_s` (benches, deck) | 3600 s | 2637 s (597, 2040) | 2523 s (586, 1937) | 2680 s (584, 2097) | settling run |
-| Transistor run `cpu_s` (benches, deck) | 2400 s | 1490 s (335, 1156) | 1422 s (348, 1074) | 1519 s (326, 1194) | transistor run |
+| Start frequency on the lock codes, off the channel | 40 kHz | 0.64 kHz | 2.58 kHz | 2.12 kHz | transistor run, 64 CKVD2 periods |
+| Planted lateness and first PHE | within 1 step | 1.96 and 2.04 steps | 2.41 and 1.97 steps | 1.80 and 1.06 steps | transistor run |
+| Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.982 ps, 0.37 % | 7.983 ps, 0.36 % | 7.982 ps, 0.37 % | transistor run |
+| Mean step in the windows of small steps | | 7.048 ps | 7.043 ps | 7.049 ps | settling run |
+| Analog power (`power_analog`) | at most 20 mW | 3.454 mW | 2.675 mW | 4.280 mW | transistor run, schematic |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2520 s (1016, 1504) | 2541 s (1076, 1465) | 2552 s (1031, 1521) | settling run |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1497 s (390, 1107) | 1476 s (416, 1060) | 1232 s (328, 904) | transistor run |
+| Model bench `cpu_s` (fit, model) | | 936 s (882, 54) | 1064 s (1012, 52) | 958 s (900, 58) | model bench |
 
 The settling run's mean step in its windows sits under 8 ps because the
 stand-in DCO places a time point just after each CKV crossing, so its share
-of shortened steps says nothing there. At ff_cold the settling run holds its
-lock flag and every count, but its PHE reaches 1.21 TDC steps over the last
-32 cycles, where the TDC step is 5.3 ps on the logic's scale
-(`doc/attempts/lock_corners.rst`). The transistor run shortens 1.12 to 1.15%
-of its steps at the FREF source's breakpoints
-(`doc/attempts/transistor_steps.rst`). Both stand on `signoff/pending`.
+of shortened steps says nothing there. The settling run's benches now
+include the divider with its real loads and the snapshot and TDC sweep that
+the model's comparison needs, so they take about 1,000 s of its CPU. Both
+closed-loop runs now take their reference from a clipped sine without
+breakpoints (`doc/attempts/transistor_steps.rst`). The model's settling run
+comparison, its supply jitter at ff_cold and the mismatch rows are on
+`signoff/pending` with their causes.
 
 ## Blocks
 
@@ -105,10 +112,11 @@ The loop logic is synthesisable SystemVerilog under `rtl/`: the FCW
 accumulator, the phase detector, DTC control with subtractive dither, the PI
 loop filter, the lock detector and a CKR watchdog on FREF. The nominal gains
 are Kp 256 and Ki 3, near 520 kHz and 1.2 dB of peaking with the measured fine
-step. After the loop closes, the filter runs 28 cycles at 4 Kp and 8 Ki and 8
-cycles at 2 Kp and 2 Ki. A phase step during acquisition is taken out of PHR,
-and a stage change hands the P share over to the integral only when its
-window held no such step. Lock needs 32 cycles within two TDC steps and a
+step. After the loop closes, the filter runs four updates on the P path alone
+at 8 Kp with the integral held, then 8 updates at 8 Kp and 32 Ki, 12 at 4 Kp
+and 8 Ki, and 12 at 2 Kp and 2 Ki. From update 12 on, a phase step is taken
+out of PHR, and a stage change hands the P share over to the integral only
+when its window held no such step. Lock needs 32 cycles within two TDC steps and a
 phase drift under 20 kHz at the DCO, counts only with the loop closed, and
 clears after 8 samples outside its window or on two drifting blocks in a row.
 The logic counts FREF edges against CKR edges. A lost, extra or stopped CKR
@@ -148,7 +156,9 @@ it and hold otherwise, because only the retimer's PHV latches read them,
 inside that window. The transistor deck sets `xtrtol=7`, since any XSPICE
 device otherwise forces trtol to 1 and shortens the steps, and the
 trapezoidal rule's frequency error would then differ from that of the deck
-that fitted the lock codes.
+that fitted the lock codes. The reference is a sine clipped by a tanh to
+40 ps edges, so that ngspice takes no breakpoint at its corners, and the
+placement moves its phase through a DC source.
 
 Each run simulates the block benches that fit it in its own folder, one
 after another, so a command bench never runs more than one ngspice process,
@@ -176,6 +186,19 @@ both runs now stay inside their CPU budgets of 60 and 40 minutes a corner,
 block benches included (table above). The settling run's time-out is 80
 minutes of wall time and the transistor run's 60.
 
+## Loop model
+
+`model/` holds the loop model, a C++17 library with a command-line front end
+(`build/model/haisnap_model`) that runs the Verilated loop logic against
+event-driven models of the DCO, divider and counter, DTC, snapshot, TDC and
+retimer. The command bench `model` (`scripts/model_fit.py`) fits its
+parameters from the block benches at each corner, writes `model.param` and
+runs it: 1 ms noise records on all 56 channels, the reference-to-DCO phase
+transfer on all 56 channels, 10 mV of supply ripple at 5 MHz, and a channel
+change. `doc/model.rst` describes how it steps, how each parameter is
+measured, and its limits. Its noise figures are estimates from simulated
+sensitivities and device noise, never measured random jitter.
+
 ## Set-up and tests
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and
@@ -184,10 +207,11 @@ and the `signoff` command. The project's sign-off is `signoff`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every check that failed is on `signoff/pending`.
 
-Run the typical settling run, the main job (about 45 minutes of CPU on one
-ngspice thread: its four block benches one after another, then the deck):
+Fit the model at tt and run it, the main job (about 15 minutes of CPU on one
+ngspice thread, nearly all in the block benches; among its figures,
+`settle_preset_us` is the channel change from 2402 to 2480 MHz and back):
 
-    make settle
+    make channel
 
 Run the tests, which is what CI does (`signoff run signoff/haisnap.toml`
 after the build and the project's own tests):
@@ -195,15 +219,21 @@ after the build and the project's own tests):
     make test
 
 Other targets: `make check` runs the logic testbenches, the planted logic
-bugs and the script tests, `make transistor` the transistor run at tt,
+bugs, the script tests and the model's tests, `make settle` the settling run at
+tt (about 55 minutes of CPU), `make transistor` the transistor run at tt,
 `make open-loop` the settling run with the P and I paths held (it fails
 unless locked = 0), `make time-slices` times 100 ns of both runs at every
 corner, `make run-accuracy` compares both runs with 1 ps runs on the same
-parameter files (`doc/run_accuracy.rst`), and `make loop-behavioural` closes
-the loop on behavioural blocks at tt. `make open-loop`, `make run-accuracy`
-and `make loop-behavioural` were not run again after the changes recorded in
-`doc/design_review.rst` (review of the closed loop at the corners). The last
-of them still uses the earlier retimer stand-in with TDC_Q.
+parameter files (`doc/run_accuracy.rst`), `make tdc-mismatch` and
+`make dtc-mismatch` run 30 mismatch samples of the TDC and DTC benches at
+every corner (not run yet), `make crossings` runs the block benches at the
+corner crossings of `sim/crossings.toml` (`doc/corners.rst`), and
+`make loop-behavioural` closes the loop on behavioural blocks at tt.
+`make run-accuracy` ran once before the staged gear and the clipped-sine
+reference. `make open-loop` and `make loop-behavioural` were not run again
+after the changes recorded in `doc/design_review.rst` (review of the closed
+loop at the corners), and the latter still uses the earlier retimer stand-in
+with TDC_Q.
 
 A failed case of the project's own tests that stands quoted as
 `"part: case"` in `signoff/pending` is a listed miss: `make check` prints it

@@ -710,7 +710,7 @@ case that was shown, the fix taken and the test or run that covers it.
      - CL-4, CL-5 and CL-10.
      - ``.ci/run`` prints its wall time at its end: 49 minutes on a clean clone
        of commit 49a939e on 8 cores, with at most 8 ngspice processes at
-       once (sampled every 5 s), and 52 minutes for commit 01a2a50 with the
+       once (sampled every 5 s), and 40 minutes for commit 7687c8f with the
        model bench at every corner.
    * - CL-13
      - The transistor run's report counted its FREF edges as a float

@@ -25,7 +25,10 @@ The rows below come from one run of `.ci/run` on a clean clone of commit
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
 with every failure on `signoff/pending`, and `.ci/run` took 52 minutes of
 wall time. The ngspice count reached 9 during its first 7 minutes, while a
-crossing bench ran beside it outside CI, and 8 at most after that.
+crossing bench ran beside it outside CI, and 8 at most after that. A second
+`.ci/run`, of commit 7687c8f (documents, pending reasons and make targets
+added to 01a2a50), gave every figure the same in 40 minutes on the idle
+machine, with at most 8 ngspice processes at once.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|

@@ -734,3 +734,19 @@ Model and settling run apart after acquisition
   above the tdc bench's thresholds in 29 of 67 cycles, and the logic's phase
   trim after acquisition turns those early codes into a standing offset.
   Not mended (``doc/model.rst``).
+
+Mismatch samples ahead of the closed-loop runs in CI
+  The frac_spur row asks for three mismatch samples at each corner, and
+  signoff starts the model bench's twelve runs before the closed-loop runs,
+  so a first CI run had not started its settling runs after 20 minutes.
+  Those samples can give no figure until the logic has LMS, so the model
+  bench now stops in a sample with an error, which leaves frac_spur on
+  signoff/pending, and CI took 52 minutes.
+
+1 ps transistor run off its lock codes
+  make run-accuracy runs the 1 ps transistor run on the 8 ps run's lock
+  codes. At 1 ps the trapezoidal rule no longer lowers the LC tank's
+  frequency, so the DCO started 2.95 MHz high, the phase ran away within two
+  cycles, and the report stopped at cycle 7 on a START after CKVD2_S. Not
+  mended (``doc/run_accuracy.rst``).
+

@@ -223,7 +223,7 @@ after the build and the project's own tests):
 
 Other targets: `make check` runs the logic testbenches, the planted logic
 bugs, the script tests and the model's tests, `make settle` the settling run at
-tt (about 55 minutes of CPU), `make transistor` the transistor run at tt,
+tt (about 42 minutes of CPU), `make transistor` the transistor run at tt,
 `make open-loop` the settling run with the P and I paths held (it fails
 unless locked = 0), `make time-slices` times 100 ns of both runs at every
 corner, `make run-accuracy` compares both runs with 1 ps runs on the same

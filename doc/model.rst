@@ -161,9 +161,10 @@ Limits
   the bench's curvature.
 - The agreement with the settling run rests on the TDC thresholds as the loop sees them. The tdc
   bench fires its start and stop pairs 560 ps apart, and at ss_hot that places every threshold 7 to
-  9 ps later than pairs from rest, as the loop fires them. In one comparison with the typed tt
-  parameters of ``tests/cases/model_tt.param``, thresholds 4 ps lower brought ``step_error_pct``
-  from 98% to 6.4%. In the settling run's own comparison, whose parameters come from the run's
-  benches, the same shift gave about 48%, so the thresholds are not the whole cause. The logic's
+  9 ps later than pairs from rest, as the loop fires them. Two comparisons were made outside CI on the
+  files of the settling run at tt of the CI run of commit 49a939e, before the staged gear. With the
+  typed tt parameters of ``tests/cases/model_tt.param``, thresholds 4 ps lower brought
+  ``step_error_pct`` from 98% to 6.4%. With parameters from that run's own benches, the same shift
+  gave about 48%, so the thresholds are not the whole cause. The logic's
   phase trim after acquisition turns a different early TDC code into a standing phase offset of up
   to 50 ps.

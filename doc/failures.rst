@@ -348,6 +348,14 @@ vlnggen shim
   up, and it frees the Verilated context on return from set-up, so
   ``$fopen`` crashed. ``sim/build_cosim.sh`` builds from a patched copy.
 
+Stock shim picked up in a build folder with capitals
+  A clean clone under a temporary folder whose name held capitals crashed
+  every closed-loop run at its first time step with a double free. The
+  build's .spiceinit set vlnggen's sourcepath with ``set``, which lowers the
+  path, so vlnggen compiled the stock shim, which frees the Verilated
+  context after setup. The path is now set with ``setcs``, and the build
+  fails unless vlnggen's log shows the patched shim.
+
 Verilog-A DCO phase
   OpenVAF ignores the initial condition of ``idt``, so the initial phase is
   added outside it. OpenVAF also crashes on ``ceil()``, so ``-floor(-x)``

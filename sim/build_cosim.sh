@@ -29,7 +29,9 @@ cp "$shim_src/verilator_main.cpp" "$out/shim/"
 ln -sfn "$(cd "$shim_src/ngspice" && pwd)" "$out/shim/ngspice"
 
 # Point vlnggen at the patched shim
-printf 'set sourcepath = ( %s/shim $sourcepath )\nset num_threads=1\n' "$out" > "$out/.spiceinit"
+# setcs keeps the path's case, which set would lower, so that a build folder
+# with capitals still finds the patched shim.
+printf 'setcs sourcepath = ( %s/shim $sourcepath )\nset num_threads=1\n' "$out" > "$out/.spiceinit"
 
 # Verilate and link
 # vlnggen names its output after the first .v file. With .sv sources alone
@@ -42,6 +44,10 @@ ngspice vlnggen -- --build-jobs 1 -Wno-fatal --x-initial-edge --top-module loop_
 if [ ! -f .so ]; then
     tail -n 30 vlnggen.log >&2
     echo "build_cosim: error: vlnggen made no library, see $out/vlnggen.log" >&2
+    exit 1
+fi
+if ! grep -q "$out/shim/verilator_shim.cpp" vlnggen.log; then
+    echo "build_cosim: error: vlnggen did not compile the patched shim, see $out/vlnggen.log" >&2
     exit 1
 fi
 mv .so loop_cosim.so

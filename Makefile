@@ -9,7 +9,7 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
 
-.PHONY: all build check check-logic check-scripts lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch crossings
+.PHONY: all build check check-logic check-scripts check-planted-model plots lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch crossings
 
 all: build
 
@@ -33,8 +33,8 @@ $(BUILD)/logic/synth.log: $(RTL)
 # Every part leaves one result line. A part that crashed or printed no
 # result line counts as one failure.
 # A failed case quoted as "part: case" in signoff/pending is a listed miss.
-check: check-logic check-scripts check-model
-	@python3 scripts/check_summary.py $(BUILD)/check signoff/pending $(LOGIC_TESTS) scripts model
+check: check-logic check-scripts check-model check-planted-model
+	@python3 scripts/check_summary.py $(BUILD)/check signoff/pending $(LOGIC_TESTS) scripts model planted_model
 
 check-logic: $(RTL)
 	@mkdir -p $(BUILD)/check
@@ -64,6 +64,17 @@ check-scripts:
 	  tail -n 1 $(BUILD)/check/scripts.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" > $(BUILD)/check/scripts.result \
 	    || echo "check: the script tests gave no result line"; \
 	  tail -n 3 $(BUILD)/check/scripts.log
+
+# Apply each planted model bug to a copy and run the model's tests on it
+check-planted-model: model
+	@mkdir -p $(BUILD)/check
+	@echo "check: planted model bugs"
+	@rm -f $(BUILD)/check/planted_model.result
+	@scripts/planted_model.sh $(BUILD)/planted_model > $(BUILD)/check/planted_model.log 2>&1; \
+	  grep -E "(fails|error)" $(BUILD)/check/planted_model.log; \
+	  tail -n 1 $(BUILD)/check/planted_model.log | grep -E "^[0-9]+ passed, [0-9]+ failed$$" \
+	    > $(BUILD)/check/planted_model.result || echo "check: the planted model bugs gave no result line"; \
+	  cat $(BUILD)/check/planted_model.result 2>/dev/null || true
 
 # Run the whole sign-off
 test: build
@@ -118,3 +129,24 @@ crossings:
 
 clean:
 	rm -rf $(BUILD)
+
+# Plots for the documents, outside CI
+# The tuning grid takes about 50 minutes of one core at tt, and the band edges
+# at ss_hot and ff_cold half a minute each. The lock plot reads the run of make
+# settle, and the noise plot the tt parameters that make channel fitted.
+PLOT_PYTHON ?= python3
+PLOTS := $(BUILD)/plots
+NOISE_PARAMS ?= $(BUILD)/channel/spec/model/tt/model.param
+
+plots: $(MODEL_CLI)
+	$(SIGNOFF) sim sim/plots.toml dco_tuning --corner tt --out $(PLOTS)/tuning_tt
+	$(SIGNOFF) sim sim/plots.toml dco_tuning --corner ss_hot --at tuning_grid=0 --out $(PLOTS)/tuning_ss_hot
+	$(SIGNOFF) sim sim/plots.toml dco_tuning --corner ff_cold --at tuning_grid=0 --out $(PLOTS)/tuning_ff_cold
+	$(PLOT_PYTHON) scripts/plot_tuning.py \
+	  tt=$(PLOTS)/tuning_tt/spec/dco_tuning/tt/dco_tuning.txt \
+	  ss_hot=$(PLOTS)/tuning_ss_hot/spec/dco_tuning/ss_hot_tuning_grid_0.0/dco_tuning.txt \
+	  ff_cold=$(PLOTS)/tuning_ff_cold/spec/dco_tuning/ff_cold_tuning_grid_0.0/dco_tuning.txt \
+	  --grid-out doc/tuning_tt.png --corners-out doc/tuning_corners.png
+	$(PLOT_PYTHON) scripts/plot_lock.py $(BUILD)/loop/settle --out doc/lock_tt.png
+	$(MODEL_CLI) noise --params $(NOISE_PARAMS) --channel 2440 --cycles 480000 --spectrum $(PLOTS)/noise_tt.txt
+	$(PLOT_PYTHON) scripts/plot_noise.py $(PLOTS)/noise_tt.txt --out doc/phase_noise_tt.png

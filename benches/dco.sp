@@ -8,9 +8,10 @@ DCO bench
 .param f_target = 2.44e9
 .csparam step_limit = {max_step}
 .csparam target = {f_target}
+.csparam half_supply = {vdd/2}
 
 * codes of one run
-.param coarse=0 medium=0 fine_i=0 fine_p=0 tail=8 enable=1 step_vdd=0
+.param coarse=0 medium=0 fine_i=0 fine_p=0 tail=8 enable=1 step_vdd=0 kick_center={vdd/2}
 .param supply={vdd+step_vdd}
 
 * supplies
@@ -99,8 +100,11 @@ Xtail0 tail0_drive tail0 vss rppd w=1u l=0.5u
 * The .ic holds the tank apart through the operating point, so the coil
 * starts with 0.1 V over its 6.1 Ohm, near its current at full swing. A larger
 * step overshoots, pumps the off switches' drains, and pulls the frequency
-* for tens of ns while they recover.
-.ic v(tank_p)={vdd/2+0.05} v(tank_n)={vdd/2-0.05}
+* for tens of ns while they recover. After the band-end runs the kick is
+* centred on the tank's running common mode at the target, because a kick off
+* that level charges the NMOS gates' coupling capacitors and pulls the
+* frequency for several ns.
+.ic v(tank_p)={kick_center+0.05} v(tank_n)={kick_center-0.05}
 
 * start the divider and counter as the transistor run does
 .ic v(xdivider.master)={vdd} v(xdivider.slave)={vdd}
@@ -113,7 +117,8 @@ save tank_p tank_n ckv_p ckv_n vdd_dco i(vdco)
 
 * run queue
 * Roles: 0 fit, 1 band top (fine_i 0), 2 band bottom (fine_i 127), 3 lock
-* code, 4 its fine_i neighbour, 5 its fine_p neighbour.
+* code, 4 its fine_i neighbour, 5 its fine_p neighbour, 6 and 7 the lock code
+* with vdd stepped up and down, 8 the anchor code settled as long as a lock run.
 let capacity = 96
 let run_coarse = 0*vector(capacity)
 let run_medium = 0*vector(capacity)
@@ -124,6 +129,7 @@ let run_settle = 0*vector(capacity)
 let run_role = 0*vector(capacity)
 let run_band = 0*vector(capacity)
 let frequency = 0*vector(capacity)
+let common_mode = 0*vector(capacity)
 
 * time before the measured periods
 * Lock runs wait longer, because some bias nodes settle with a time constant
@@ -131,6 +137,9 @@ let frequency = 0*vector(capacity)
 let settle = 1.5n
 let lock_settle = 20n
 let window = 5n
+
+* supply step for pushing at the lock code
+let push_step = 0.03
 
 * first runs, all off and all on
 * The anchor band near the target, its fine codes and each bit's step follow
@@ -143,7 +152,7 @@ let run_fine_p[1] = 127
 let run_settle[1] = settle
 let runs = 2
 let fixed_runs = 2
-let context_runs = 24
+let context_runs = 25
 let anchor_run = 5
 
 * band edges, by band index 32*coarse + medium
@@ -167,6 +176,12 @@ let lock_tries = 0
 let lock_freq = 0
 let lock_neighbour_freq = 0
 let lock_fine_p_freq = 0
+let lock_up_freq = 0
+let lock_down_freq = 0
+let anchor_settled_freq = 0
+let short_offset = 0
+let offset_known = 0
+let kick_level = 0
 let step_taken = 0
 let lock_mean_step = 0
 let lock_shortened = 0
@@ -190,6 +205,11 @@ while k lt runs
   alterparam fine_p = $&value
   let value = run_step_vdd[k]
   alterparam step_vdd = $&value
+  if k ge fixed_runs
+    alterparam kick_center = $&kick_level
+  else
+    alterparam kick_center = $&half_supply
+  end
   reset
   let stop = run_settle[k] + window
   tran 1p $&stop 0 $&step_limit
@@ -228,6 +248,13 @@ while k lt runs
   let first = vecmin(t_cross*rising + other)
   let last = vecmax(t_cross*rising)
   let const.frequency[k] = (crossings - 1)/(last - first)
+  let in_periods = (time ge first) and (time le last)
+  let const.common_mode[k] = mean((v(tank_p) + v(tank_n))/2*in_periods)/mean(in_periods)
+
+  * remove the short runs' settling offset once it is known
+  if offset_known*(k ge fixed_runs)*(run_settle[k] eq settle) eq 1
+    let const.frequency[k] = frequency[k] - short_offset
+  end
 
   * steps over the counted periods
   * The trapezoidal rule lowers the tank frequency with the square of the
@@ -304,8 +331,24 @@ while k lt runs
   if run_role[k] eq 5
     let const.lock_fine_p_freq = frequency[k]
   end
+  if run_role[k] eq 6
+    let const.lock_up_freq = frequency[k]
+  end
+  if run_role[k] eq 7
+    let const.lock_down_freq = frequency[k]
+  end
+  if run_role[k] eq 8
+    let const.anchor_settled_freq = frequency[k]
+  end
   if k eq 0
     let const.window = 8.5/(0.75*const.frequency[0])
+  end
+
+  * centre later kicks on the common mode at the target, between the band ends
+  if k eq 1
+    let value = common_mode[0] + (common_mode[1] - common_mode[0])*(target - frequency[0])/(frequency[1] - frequency[0])
+    let const.kick_level = value
+    echo "kick centre: $&value V"
   end
   destroy all
 
@@ -320,8 +363,24 @@ while k lt runs
     let request_role = 0*vector(32)
     if stage eq 3
       * correct fine_i by the measured error over the measured step
-      if lock_state eq 3
+      if lock_state eq 5
         let lock_state = 4
+      end
+      if lock_state eq 3
+        * step vdd both ways at the lock code
+        let lock_band = 32*lock_coarse + lock_medium
+        let request_band[0] = lock_band
+        let request_fine_i[0] = lock_code
+        let request_step_vdd[0] = push_step
+        let request_settle[0] = lock_settle
+        let request_role[0] = 6
+        let request_band[1] = lock_band
+        let request_fine_i[1] = lock_code
+        let request_step_vdd[1] = -push_step
+        let request_settle[1] = lock_settle
+        let request_role[1] = 7
+        let requests = 2
+        let lock_state = 5
       end
       if lock_state eq 1
         let lock_step = (lock_freq - lock_neighbour_freq)/(lock_neighbour - lock_code)
@@ -376,6 +435,24 @@ while k lt runs
       if runs ne context_runs
         echo "error: the anchor runs do not fill their places"
         quit 1
+      end
+
+      * take the short runs' settling offset at the anchor code
+      * The kick leaves the swing and the coupled gates a little off their
+      * running values, which moves the short runs by tens of kHz against the
+      * lock runs. It changes little between bands near the target, so it is
+      * measured once at the anchor code and removed from every short run after
+      * the band ends.
+      let short_offset = frequency[anchor_run] - anchor_settled_freq
+      let offset_known = 1
+      let value = short_offset/1e3
+      echo "short-run offset at the anchor code: $&value kHz"
+      let j = fixed_runs
+      while j lt runs
+        if run_settle[j] eq settle
+          let frequency[j] = frequency[j] - short_offset
+        end
+        let j = j + 1
       end
 
       * fit the band model
@@ -649,6 +726,9 @@ while k lt runs
       let request_role[6] = 2
       let request_step_vdd[10] = 0.01
       let request_step_vdd[11] = -0.01
+      let request_band[22] = anchor_band
+      let request_settle[22] = lock_settle
+      let request_role[22] = 8
 
       * request each coarse bit switched, and coarse4 around the anchor
       * Coarse4 is taken between anchor - 8 and anchor + 8, one of which is the
@@ -668,7 +748,7 @@ while k lt runs
         let request_band[17 + b] = anchor_band + 2^b*(1 - 2*(floor(16/2^b) - 2*floor(16/2^(b + 1))))
         let b = b + 1
       end
-      let requests = 22
+      let requests = 23
 
       * runs that set each bit's step
       * Runs 14 to 17 switch coarse0 to coarse3, run 18 is the far end of the
@@ -806,7 +886,15 @@ let fine_i_steps[1] = (frequency[4] - frequency[5])/1e3
 let fine_i_steps[2] = (frequency[5] - frequency[6])/1e3
 let fine_i_steps[3] = (frequency[7] - frequency[8])/1e3
 echo "fine_i steps at codes 0, 63, 64 and 126 in kHz: $&fine_i_steps"
-let pushing = (frequency[12] - frequency[13])/0.02/1e6
+let pushing_anchor = (frequency[12] - frequency[13])/0.02/1e6
+
+* pushing at the lock code, the larger side with its sign
+let pushing_up = (lock_up_freq - lock_freq)/push_step/1e6
+let pushing_down = (lock_freq - lock_down_freq)/push_step/1e6
+let pushing = pushing_up
+if abs(pushing_down) gt abs(pushing_up)
+  let pushing = pushing_down
+end
 
 * figures
 let nominal = (run_step_vdd eq 0)*(vector(capacity) lt runs)
@@ -831,7 +919,12 @@ echo "max_step_ps = $&value"
 let value = power*1e3
 echo "power_mw = $&value"
 echo "amplitude_v = $&amplitude"
+echo "pushing_up_mhz_per_v = $&pushing_up"
+echo "pushing_down_mhz_per_v = $&pushing_down"
 echo "pushing_mhz_per_v = $&pushing"
+echo "pushing_anchor_mhz_per_v = $&pushing_anchor"
+let value = short_offset/1e3
+echo "short_offset_khz = $&value"
 echo "model_error_khz = $&model_error"
 echo "lock_coarse = $&lock_coarse"
 echo "lock_medium = $&lock_medium"

@@ -9,7 +9,11 @@ DCO start-up bench
 .csparam enable_time = {en_time}
 
 * codes of one run
-.param coarse=0 medium=0 fine_i=0 fine_p=0 tail=8
+* The band ends run at the tail code that the band search and the wake
+* sequence use, above the loop's code 8, because with every bank bit on the
+* tank's loss is highest and code 8 leaves under 0.8 V of swing at ss_hot.
+.param coarse=0 medium=0 fine_i=0 fine_p=0 tail=12
+.csparam wake_tail = {tail}
 .param supply={vdd}
 
 * supplies
@@ -225,5 +229,6 @@ while e lt 2
   let e = e + 1
 end
 echo "startup_ns = $&startup_worst"
+echo "wake_tail_code = $&wake_tail"
 .endc
 .end

@@ -311,11 +311,11 @@ while k < snaps
 end
 
 * time the PHV latches against the count
-* The same measures as the retimer bench. Setup runs from the last count
-* change to the earlier latch control (gate_snap_b rising shuts the p side),
-* hold from the later (phv_open falling) to the next count change, and a
-* written bit must reach mid-rail before the earlier. The first snap is read
-* but not timed, because the latches start from the operating point.
+* The same measures as the retimer bench. gate_snap_b rising shuts the p side
+* and phv_open falling the n side, in either order. Setup runs from the last
+* count change to the earlier, hold from the later to the next count change,
+* and a written bit must reach mid-rail before the earlier. The first snap is
+* read but not timed, because the latches start from the operating point.
 let phv_ok = 1
 let phv_setup = 1
 let phv_hold = 1
@@ -346,18 +346,25 @@ while k < snaps
   end
 
   * find the latch controls
-  let early = -1
-  let late_off = -1
-  meas tran early when v(xretimer.gate_snap_b)=$&half rise=1 td=$&from_time > /dev/null
-  meas tran late_off when v(xretimer.phv_open)=$&half fall=1 td=$&from_time > /dev/null
-  if early < 0 or late_off < 0 or late_off < early
-    echo "error: the PHV latch controls of snap $&k did not switch in order"
+  let p_shut = -1
+  let n_shut = -1
+  meas tran p_shut when v(xretimer.gate_snap_b)=$&half rise=1 td=$&from_time > /dev/null
+  meas tran n_shut when v(xretimer.phv_open)=$&half fall=1 td=$&from_time > /dev/null
+  if p_shut < 0 or n_shut < 0
+    echo "error: a PHV latch control of snap $&k did not switch"
     quit 1
+  end
+  let early = p_shut
+  let late_off = n_shut
+  if n_shut < p_shut
+    let early = n_shut
+    let late_off = p_shut
   end
 
   * time each bit
   if k > 0
     let settled = 0
+    let first_change = 1
     let bit_index = 0
     let old_value = expected[k - 1]
     let new_value = expected[k]
@@ -377,6 +384,9 @@ while k < snaps
       end
       if next_change - late_off < phv_hold
         let phv_hold = next_change - late_off
+      end
+      if next_change < first_change
+        let first_change = next_change
       end
       if last_change > settled
         let settled = last_change
@@ -436,10 +446,12 @@ while k < snaps
     meas tran t_stop_fall when v(ckvd2_s)=$&half fall=1 td=$&from_time > /dev/null
     meas tran t_next when v(ckvd2)=$&half rise=1 td=$&t_fall > /dev/null
     let stop_fall_ps = (t_stop_fall - t_fall) * 1e12
-    let shut_lead_ps = (t_next - late_off) * 1e12
+    let p_lead_ps = (t_next - p_shut) * 1e12
+    let n_lead_ps = (t_next - n_shut) * 1e12
     let ckvd2_high_ps = (t_fall - edge_time) * 1e12
     echo phv_capture: snap $&k writes PHV $&phv_value, count settled $&ripple_ps ps after its CKVD2 edge, latches shut $&shut_ps ps after CKVD2_S
-    echo phv_capture: snap $&k CKVD2 high $&ckvd2_high_ps ps, CKVD2_S falls $&stop_fall_ps ps after CKVD2, n side shuts $&shut_lead_ps ps before the next CKVD2 edge
+    let count_lag_ps = (first_change - t_next) * 1e12
+    echo phv_capture: snap $&k CKVD2 high $&ckvd2_high_ps ps, CKVD2_S falls $&stop_fall_ps ps after CKVD2, p side shuts $&p_lead_ps ps and n side $&n_lead_ps ps before the next CKVD2 edge, the count moves $&count_lag_ps ps after it
   else
     echo phv_capture: snap 0 writes PHV $&phv_value
   end

@@ -54,10 +54,44 @@ Xstuck vdd_stuck 0 en ckvd2 ckvd2_s cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr_stuck
 .ic v(xstuck.seen)={vdd} v(xstuck.seen_b)=0 v(xstuck.seen_d)=0 v(xstuck.seen_d_b)={vdd}
 .ic v(xstuck.en_meta)={vdd} v(xstuck.en_meta_b)=0 v(xstuck.en_sync)={vdd} v(xstuck.en_sync_b)=0
 
+* pick the corner's delays
+* The stimulus follows the real divider, snapshot and counter at the run's
+* corner through two figures that the control block reads from the reference
+* devices at the operating point: ref_kohm, half the supply times the sum of
+* the reciprocal n and p currents with the gates at the rails, and mid_kohm,
+* the same with 0.6 of the supply on the gates, which brings in the
+* threshold. Each delay is a line in them fitted to the PHV capture bench at
+* tt, ss_hot, ff_cold, ss_cold and ff_hot_low, then moved to the side that
+* shortens the PHV hold, so it lies up to 6 ps beyond those figures. Four
+* lines in ref_kohm, from this bench at ss_hot, make up for its own drivers:
+* CKVD2 reaches the pins 8.5 ps per kohm later than the count, its high phase
+* grows 1.2 ps per kohm, ckvd2_s reaches them 3.2 ps per kohm sooner than
+* CKVD2 does, and its driver falls 0.92 ps per kohm later than it rises.
+Vref_n vdd ref_n 0
+XMref_n ref_n vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vref_p ref_p vdd 0
+XMref_p 0 0 ref_p ref_p sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vmid_gate_n mid_gate_n 0 {0.6*vdd}
+Vmid_gate_p mid_gate_p 0 {0.4*vdd}
+Vmid_n vdd mid_n 0
+XMmid_n mid_n mid_gate_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vmid_p mid_p vdd 0
+XMmid_p 0 mid_gate_p mid_p mid_p sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.param ckvd2_high=442p
+.param ckvd2_skew=7p
+.param snap_fall=380p
+.param snap_offset=444p
+.param snap_trim=6p
+.param cnt_first=160p
+.param cnt_lag=53p
+.param cnt_step=88p
+
 * drive CKVD2 at 1.22 GHz
-* Edge n crosses mid-rail at 1.02 ns + n * 819.672 ps at the source. run cuts
-* the high phase of edge 102 short, inside the window of the standby snapped
-* edge 100, and restarts the clock inside the high phase of edge 105.
+* Edge n crosses mid-rail at 1.02 ns + n * 819.672 ps at the source, and CKVD2
+* stays high at the pins for ckvd2_high, as long as the real divider's high
+* phase (54 % at ss_hot). run cuts the high phase of edge 102 short, inside the
+* window of the standby snapped edge 100, and restarts the clock inside the
+* high phase of edge 105.
 .param period=819.672p
 .param first_edge=1.02n
 .param stop={first_edge + 102*period + 100p}
@@ -66,21 +100,18 @@ Xstuck vdd_stuck 0 en ckvd2 ckvd2_s cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 ckr_stuck
 .csparam period={period}
 .csparam restart={restart}
 .csparam finish={finish}
-Vckvd2 ckvd2_src 0 pulse(0 {vdd} 1n 40p 40p 369.836p {period})
+Vckvd2 ckvd2_src 0 pulse(0 {vdd} 1n 40p 40p {ckvd2_high - ckvd2_skew - 40p} {period})
 Vrun run 0 pwl(0 {vdd} {stop - 20p} {vdd} {stop + 20p} 0 {restart - 20p} 0 {restart + 20p} {vdd})
 Xckvd2 ckvd2_src run ckvd2 vdd 0 bench_gated_driver
 
 * drive the snapped edges
 * ckvd2_s follows CKVD2 edges 3, 14, 40, 61, 87 and 100, at every corner as
 * late as the snapshot makes it at ss_hot: 419 ps after CKVD2 at the
-* retimer's pins. It falls as the snapshot lets it, a gate delay after CKVD2
-* falls at the corner that the supply names: 380 ps at ss_hot, 270 ps at tt and
-* 190 ps at ff_cold after edges 3, 40 and 87, and 20 ps sooner after the
-* others, which shuts the PHV latches early. snap_offset adds the difference
-* between the two drivers.
-.param snap_offset={vdd < 1.17 ? 429p : (vdd > 1.23 ? 425p : 426p)}
-.param snap_fall={vdd < 1.17 ? 380p : (vdd > 1.23 ? 190p : 270p)}
-.param snap_long={409.836p + snap_fall - 419p}
+* retimer's pins. It falls as the snapshot lets it, snap_fall after CKVD2
+* falls after edges 3, 40 and 87, and 20 ps sooner after the others, which
+* shuts the PHV latches early. snap_offset adds the difference between the two
+* drivers.
+.param snap_long={ckvd2_high + snap_fall - 419p - snap_trim}
 .param snap_short={snap_long - 20p}
 .param snap0={first_edge + 3*period + snap_offset}
 .param snap1={first_edge + 14*period + snap_offset}
@@ -116,21 +147,19 @@ Xtdc vdd 0 start ckvd2_s therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 * The count after CKVD2 edge n is n + 41 modulo 64, so the snapped edges
 * write 44, 55, 17, 38, 0 and 13: bits 1, 2 and 5 clear on the third and the
 * fifth. Bit k moves cnt_first + k cnt_step after the edge in either
-* direction, as in the ripple counter, whose delays on the divider bench
-* these cover at the corner that the supply names: the last bit moves 425 ps
-* after the edge at tt, 600 ps at ss_hot and 320 ps at ff_cold.
-.param cnt_first={vdd < 1.17 ? 140p : (vdd > 1.23 ? 70p : 100p)}
-.param cnt_step={vdd < 1.17 ? 92p : (vdd > 1.23 ? 50p : 65p)}
-Vcnt0 cnt0_src 0 pulse(0 {vdd} {first_edge + cnt_first - 20p} 40p 40p {period - 40p} {2*period})
-Vcnt1 cnt1_src 0 pulse(0 {vdd} {first_edge + period + cnt_first + cnt_step - 20p} 40p 40p
+* direction, as in the ripple counter. cnt_first is the earliest count change
+* on the PHV capture bench, and the last bit moves as late as on the divider
+* bench (600 ps after the edge at ss_hot, 320 ps at ff_cold).
+Vcnt0 cnt0_src 0 pulse(0 {vdd} {first_edge + cnt_first + cnt_lag - 20p} 40p 40p {period - 40p} {2*period})
+Vcnt1 cnt1_src 0 pulse(0 {vdd} {first_edge + period + cnt_first + cnt_lag + cnt_step - 20p} 40p 40p
 + {2*period - 40p} {4*period})
-Vcnt2 cnt2_src 0 pulse(0 {vdd} {first_edge + 3*period + cnt_first + 2*cnt_step - 20p} 40p 40p
+Vcnt2 cnt2_src 0 pulse(0 {vdd} {first_edge + 3*period + cnt_first + cnt_lag + 2*cnt_step - 20p} 40p 40p
 + {4*period - 40p} {8*period})
-Vcnt3 cnt3_src 0 pulse({vdd} 0 {first_edge + 7*period + cnt_first + 3*cnt_step - 20p} 40p 40p
+Vcnt3 cnt3_src 0 pulse({vdd} 0 {first_edge + 7*period + cnt_first + cnt_lag + 3*cnt_step - 20p} 40p 40p
 + {8*period - 40p} {16*period})
-Vcnt4 cnt4_src 0 pulse(0 {vdd} {first_edge + 7*period + cnt_first + 4*cnt_step - 20p} 40p 40p
+Vcnt4 cnt4_src 0 pulse(0 {vdd} {first_edge + 7*period + cnt_first + cnt_lag + 4*cnt_step - 20p} 40p 40p
 + {16*period - 40p} {32*period})
-Vcnt5 cnt5_src 0 pulse({vdd} 0 {first_edge + 23*period + cnt_first + 5*cnt_step - 20p} 40p 40p
+Vcnt5 cnt5_src 0 pulse({vdd} 0 {first_edge + 23*period + cnt_first + cnt_lag + 5*cnt_step - 20p} 40p 40p
 + {32*period - 40p} {64*period})
 Xcnt0 cnt0_src cnt0 vdd 0 bench_driver
 Xcnt1 cnt1_src cnt1 vdd 0 bench_driver
@@ -179,10 +208,44 @@ XCtherm0 therm0 0 cap_cmim w=1.4u l=1.4u
 .tran 10p {finish} 0 10p
 
 .control
+
+* set the delays from the reference devices
+op
+let ref_kohm = v(vdd)/2*(1/abs(i(vref_n)) + 1/abs(i(vref_p)))/1000
+let mid_kohm = v(vdd)/2*(1/abs(i(vmid_n)) + 1/abs(i(vmid_p)))/1000
+if ref_kohm < 1 or ref_kohm > 20 or mid_kohm < 5 or mid_kohm > 200
+  echo "error: the reference devices read $&ref_kohm and $&mid_kohm kohm, so the operating point failed"
+  quit 1
+end
+let high_value = (394.1 + 7.81*ref_kohm)*1e-12
+let fall_value = (35.82 + 53.686*ref_kohm + 0.424*mid_kohm)*1e-12
+let first_value = (11 + 24.2*ref_kohm)*1e-12
+let last_value = (55 + 88.2*ref_kohm)*1e-12
+let step_value = (last_value - first_value)/5
+let skew_value = 1.2e-12*ref_kohm
+let offset_value = 424e-12 + 3.2e-12*ref_kohm
+let lag_value = 8.5e-12*ref_kohm
+let trim_value = 0.92e-12*ref_kohm
+let high_ps = high_value*1e12
+let fall_ps = fall_value*1e12
+let first_ps = first_value*1e12
+let last_ps = last_value*1e12
+echo "retimer: reference devices give $&ref_kohm and $&mid_kohm kohm: CKVD2 high $&high_ps ps, ckvd2_s falls $&fall_ps ps after CKVD2, the count moves $&first_ps to $&last_ps ps after an edge"
+alterparam ckvd2_high = $&high_value
+alterparam snap_fall = $&fall_value
+alterparam cnt_first = $&first_value
+alterparam cnt_step = $&step_value
+alterparam ckvd2_skew = $&skew_value
+alterparam snap_offset = $&offset_value
+alterparam cnt_lag = $&lag_value
+alterparam snap_trim = $&trim_value
+reset
+
 save vdd ckr ckr_stuck ckvd2 ckvd2_s en vretimer#branch
 + therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 phv5 phv4 phv3 phv2 phv1 phv0
 + cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 xretimer.gate_snap_b xretimer.phv_open
 + xretimer.clock xretimer.xgate.open
+echo "retimer: main run"
 run
 echo "retimer: transient done, measuring"
 
@@ -444,12 +507,12 @@ if edges_ok = 1
 end
 
 * time the PHV latches against the count
-* Every snapped edge writes the latches, whether en is high or not. Setup runs
-* to the earlier of a latch's two controls (gate_snap_b rising shuts the p
-* side), hold from the later (phv_open falling), and a written bit must reach
-* mid-rail at its output before the earlier. PHV is read 2.5 periods after
-* each snapped edge. The first snapped edge is read but not timed, because
-* the latches start from the DC operating point.
+* Every snapped edge writes the latches, whether en is high or not.
+* gate_snap_b rising shuts the p side and phv_open falling the n side, in
+* either order. Setup runs to the earlier control, hold from the later, and a
+* written bit must reach mid-rail at its output before the earlier. PHV is
+* read 2.5 periods after each snapped edge. The first snapped edge is read but
+* not timed, because the latches start from the DC operating point.
 if edges_ok = 1
   let open_high = v(xretimer.phv_open) gt vhalf
   let open_up = open_high[1,n-1]*(1 - open_high[0,n-2])*late
@@ -487,18 +550,18 @@ if edges_ok = 1
     end
 
     * find the latch controls
-    let early = -1
-    let late_off = -1
+    let p_shut = -1
+    let n_shut = -1
     let opened = -1
     let opened_b = -1
-    meas tran early when v(xretimer.gate_snap_b)=$&vhalf rise=1 td=$&from_time
-    meas tran late_off when v(xretimer.phv_open)=$&vhalf fall=1 td=$&from_time
+    meas tran p_shut when v(xretimer.gate_snap_b)=$&vhalf rise=1 td=$&from_time
+    meas tran n_shut when v(xretimer.phv_open)=$&vhalf fall=1 td=$&from_time
     meas tran opened when v(xretimer.phv_open)=$&vhalf rise=1 td=$&from_time
     meas tran opened_b when v(xretimer.gate_snap_b)=$&vhalf fall=1 td=$&from_time
-    if early < 0
+    if p_shut < 0
       let edges_ok = 0
     end
-    if late_off < 0
+    if n_shut < 0
       let edges_ok = 0
     end
     if opened < 0
@@ -507,13 +570,20 @@ if edges_ok = 1
     if opened_b < 0
       let edges_ok = 0
     end
-    if late_off < early
+    if opened > n_shut
       let edges_ok = 0
+    end
+    let early = p_shut
+    let late_off = n_shut
+    if n_shut < p_shut
+      let early = n_shut
+      let late_off = p_shut
     end
 
     * time each bit
     if k > 0
       let settled = 0
+      let first_change = 1
       let bit_index = 0
       let old_value = count_expected[k - 1]
       let new_value = count_expected[k]
@@ -533,6 +603,9 @@ if edges_ok = 1
         end
         if next_change - late_off < phv_hold
           let phv_hold = next_change - late_off
+        end
+        if next_change < first_change
+          let first_change = next_change
         end
         if last_change > settled
           let settled = last_change
@@ -578,9 +651,26 @@ if edges_ok = 1
       end
       let settled_ps = (from_time - settled)*1e12
       let shut_ps = (early - from_time)*1e12
-      let n_open_ps = (late_off - opened)*1e12
-      let p_open_ps = (early - opened_b)*1e12
+      let n_open_ps = (n_shut - opened)*1e12
+      let p_open_ps = (p_shut - opened_b)*1e12
       echo "retimer: snapped edge $&k writes PHV $&phv_value, count settled $&settled_ps ps before ckvd2_s, latches shut $&shut_ps ps after it, open $&n_open_ps ps on the n side and $&p_open_ps ps on the p side"
+
+      * time the stimulus at the pins for the log
+      let edge_from = from_time - period
+      let t_edge = -1
+      let t_fall = -1
+      let t_stop_fall = -1
+      let t_next = -1
+      meas tran t_edge when v(ckvd2)=$&vhalf rise=1 td=$&edge_from
+      meas tran t_fall when v(ckvd2)=$&vhalf fall=1 td=$&t_edge
+      meas tran t_stop_fall when v(ckvd2_s)=$&vhalf fall=1 td=$&from_time
+      meas tran t_next when v(ckvd2)=$&vhalf rise=1 td=$&t_fall
+      let high_ps = (t_fall - t_edge)*1e12
+      let stop_fall_ps = (t_stop_fall - t_fall)*1e12
+      let p_lead_ps = (t_next - p_shut)*1e12
+      let n_lead_ps = (t_next - n_shut)*1e12
+      let count_lag_ps = (first_change - t_next)*1e12
+      echo "retimer: snapped edge $&k at the pins: CKVD2 high $&high_ps ps, ckvd2_s falls $&stop_fall_ps ps after CKVD2, p side shuts $&p_lead_ps ps and n side $&n_lead_ps ps before the next CKVD2 edge, the count moves $&count_lag_ps ps after it"
     end
     let k = k + 1
   end

@@ -61,7 +61,9 @@ Xtherm2_load therm2 0 cap_cmim w=1.4u l=1.4u
 Xtherm1_load therm1 0 cap_cmim w=1.4u l=1.4u
 Xtherm0_load therm0 0 cap_cmim w=1.4u l=1.4u
 
-.options method=trap klu
+* The default solver, because KLU returns NaN at the first time point of
+* the sweep at ss_hot, where the sine sources start half way up.
+.options method=trap
 
 .control
 set noaskquit

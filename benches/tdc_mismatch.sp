@@ -9,12 +9,9 @@ Xp2 out mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps
 .ends tdc_bench_driver
 
 * Each reading is one start and stop pair from the operating point, and
-* THERM is read 1.5 ns after stop, before CKR samples it. In the loop the TDC
-* fires once a reference period, and pairs 20.8 ns apart read as pairs from
-* rest. Pairs 560 ps apart, as in the tdc bench, read 7 to 9 ps later at
-* ss_hot because the sense amplifiers have not recovered, so these
-* thresholds are the loop's own. At ss_hot a THERM latch flipped from rest
-* by an upper stage still sits below mid-rail 590 ps after stop.
+* THERM is read 1.5 ns after stop, before CKR samples it. Stop stays high for
+* half a CKVD2 period and start for 1 ns, as CKVD2_S and START do in the loop,
+* because the samplers decide while their clock is high.
 *
 * One bisection places all eight thresholds to 0.25 ps, each reading
 * narrowing every bracket that it bears on. A reading runs about 2 ns.
@@ -27,8 +24,8 @@ Xp2 out mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps
 
 vsupply vdd 0 {vdd}
 vdrive drive 0 {vdd}
-vstart start_source 0 pulse(0 {vdd} {lead} 40p 40p 250p 20.8333n)
-vstop stop_source 0 pulse(0 {vdd} {lead + first} 40p 40p 250p 20.8333n)
+vstart start_source 0 pulse(0 {vdd} {lead} 40p 40p 1n 20.8333n)
+vstop stop_source 0 pulse(0 {vdd} {lead + first} 40p 40p 380p 20.8333n)
 Xstart_driver drive 0 start_source start tdc_bench_driver
 Xstop_driver drive 0 stop_source stop tdc_bench_driver
 
@@ -44,7 +41,7 @@ Xtherm2_load therm2 0 cap_cmim w=1.4u l=1.4u
 Xtherm1_load therm1 0 cap_cmim w=1.4u l=1.4u
 Xtherm0_load therm0 0 cap_cmim w=1.4u l=1.4u
 
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
@@ -63,7 +60,7 @@ let skew = 30p
 let code = 0
 
 * Phases: 0 sizes the range from the line delays, 0.5 checks code 0 at
-* -12 ps, 1 checks code 8 at the top of the range, 2 bisects and 3 ends.
+* -30 ps, 1 checks code 8 at the top of the range, 2 bisects and 3 ends.
 let phase = 0
 while phase < 3
   if phase = 0
@@ -193,8 +190,8 @@ while phase < 3
     let phase = 2
   end
   if phase = 0
-    let lower = lower * 0 - 12p
-    let skew = -12p
+    let lower = lower * 0 - 30p
+    let skew = -30p
     let phase = 0.5
   end
   if phase = 0.5

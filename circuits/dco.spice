@@ -110,8 +110,8 @@ Xswitch0 drain0_p drain0_n bit0 vss dco_fine_switch units=1
 
 * tail leg
 .subckt dco_tail_leg tail bit enabled vss units=1
-Xres tail leg vss rppd w=3u l=1.2u m={units}
-Xswitch leg bit enabled vss sg13_lv_nmos w=24u l=0.13u ng=12 m={units} ad=4.56p as=5.16p pd=28.56u ps=33.16u $ a fifth of the leg resistance
+Xres tail leg vss rppd w=3u l=4.8u m={units} $ long enough to degenerate the pair, so the code trims its current
+Xswitch leg bit enabled vss sg13_lv_nmos w=24u l=0.13u ng=12 m={units} ad=4.56p as=5.16p pd=28.56u ps=33.16u $ a twentieth of the leg resistance
 .ends dco_tail_leg
 
 .subckt dco vdd vss tank_p tank_n en coarse4 coarse3 coarse2 coarse1 coarse0
@@ -121,13 +121,29 @@ Xswitch leg bit enabled vss sg13_lv_nmos w=24u l=0.13u ng=12 m={units} ad=4.56p 
 + tail3 tail2 tail1 tail0
 
 * cross-coupled core
-Xp1 tank_p tank_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u $ 0.8 V swing at ss_hot, more costs pushing
-Xp2 tank_n tank_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-Xn1 tank_p tank_n tail vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ half the PMOS width
-Xn2 tank_n tank_p tail vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+* The NMOS gates are AC-coupled to a bias that moves by about a quarter of a
+* vdd step, so the pair sets the current and the swing follows vdd far less
+* than with DC-coupled gates.
+Xp1 tank_p tank_n vdd vdd sg13_lv_pmos w=52u l=0.13u ng=10 ad=9.88p as=11.44p pd=55.8u ps=66.8u $ holds the tank common mode at the buffer threshold at ss_hot
+Xp2 tank_n tank_p vdd vdd sg13_lv_pmos w=52u l=0.13u ng=10 ad=9.88p as=11.44p pd=55.8u ps=66.8u
+Xn1 tank_p gate_p tail vss sg13_lv_nmos w=30u l=0.13u ng=10 ad=5.7p as=6.6p pd=33.8u ps=40.4u $ starts with every bank bit on at ss_hot
+Xn2 tank_n gate_n tail vss sg13_lv_nmos w=30u l=0.13u ng=10 ad=5.7p as=6.6p pd=33.8u ps=40.4u
+Xcouple_p tank_n gate_p cap_cmim w=10u l=10u $ 0.15 pF, 2.5 times the gate
+Xcouple_n tank_p gate_n cap_cmim w=10u l=10u
+Xgate_p gate_p gate_bias vss rppd w=0.5u l=5u $ 2.6 kOhm, 0.6 ns with the gate
+Xgate_n gate_n gate_bias vss rppd w=0.5u l=5u
 Cwire_p tank_p vss 15f $ wire
 Cwire_n tank_n vss 15f $ wire
 Cwire_tail tail vss 5f $ wire
+Cwire_gate_p gate_p vss 3f $ wire
+Cwire_gate_n gate_n vss 3f $ wire
+
+* NMOS gate bias, two diodes fed from en
+* Feeding it from en turns the pair off in standby.
+Xbias_r en gate_bias vss rppd w=0.5u l=10u $ 5 kOhm and 0.1 mA, stiff against the gates' ripple
+Xbias_upper gate_bias gate_bias bias_mid vss sg13_lv_nmos w=37u l=1u ng=4 ad=6.27p as=8.745p pd=34.52u ps=51.62u $ near 0.70 V at every corner
+Xbias_lower bias_mid bias_mid vss vss sg13_lv_nmos w=37u l=1u ng=4 ad=6.27p as=8.745p pd=34.52u ps=51.62u
+Cwire_bias gate_bias vss 5f $ wire
 
 * binary resistor tail
 Xtail3 tail tail3 enabled vss dco_tail_leg units=8

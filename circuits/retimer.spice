@@ -24,13 +24,6 @@ XMnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u
 XMnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends retimer_nand3
 
-.subckt retimer_nor2 a b y vdd vss wn=0.4u wp=1.2u
-XMpa top a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
-XMpb y b top vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
-XMna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-.ends retimer_nor2
-
 .subckt retimer_nor3 a b c y vdd vss wn=0.4u wp=1.6u
 XMpa top1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 XMpb top2 b top1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
@@ -270,17 +263,25 @@ Xckr_any ring1_b ring2_b ring3_b ckr_any vdd vss retimer_nand3
 Xckr_mid ckr_any ckr_mid vdd vss retimer_inv wn=0.8u wp=1.6u
 Xckr_out ckr_mid ckr vdd vss retimer_inv wn=3u wp=6u
 
+* hold the PHV n side shut while CKVD2 is high
+* The p stack is wide, so that a late snapped edge still writes a 1 at
+* ff_cold, with gate_snap_b, the last to fall then, next to the output. The
+* gate_snap_b devices are kept small, because gate_snap_b also shuts the p side
+* and the clock gate.
+XMphv_open_pck phv_open_top ckvd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMphv_open_psnap phv_open gate_snap_b phv_open_top vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMphv_open_nck phv_open ckvd2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMphv_open_nsnap phv_open gate_snap_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
 * latch PHV
 * PHV is the count held once the counter has counted the snapped edge itself,
-* with no offset. The latches are open while ckvd2_s is high. Bit 0 settles
-* within 140 ps of the edge and the ripple reaches the upper bits up to 600 ps
-* after it (ss_hot). ckvd2_s rises up to 419 ps after the edge and falls 170
-* to 380 ps after CKVD2 does, so before edge 1, and edge 1 moves the count only
-* after the latches have shut. Both controls come from gate_snap_b, the p side
-* (which writes a 1 to 0) one inverter ahead of the n side, so that neither
-* waits for the loaded snap buffer or for CKVD2.
-* sized for six latches
-Xphv_open gate_snap_b phv_open vdd vss retimer_inv wn=0.8u wp=1.6u
+* with no offset. The ripple reaches the upper bits up to 600 ps after the
+* edge (ss_hot), and edge 1 moves bit 0 again 150 to 170 ps after it at ss_hot
+* and ss_cold. The p side (which writes a 1 to 0) is open while ckvd2_s is
+* high. ckvd2_s falls 200 to 380 ps after CKVD2 does, so at the slow corners
+* only as edge 1 comes, and the p side then shuts about 90 ps after edge 1.
+* The n side is open only while CKVD2 is low as well, so that it shuts one
+* gate after edge 1 (about 65 ps at ss_hot) whatever the snapshot's delay.
 Xphv5 cnt5 phv_open gate_snap_b phv5 vdd vss retimer_latch
 Xphv4 cnt4 phv_open gate_snap_b phv4 vdd vss retimer_latch
 Xphv3 cnt3 phv_open gate_snap_b phv3 vdd vss retimer_latch

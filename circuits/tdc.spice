@@ -12,7 +12,10 @@ Xa_p out_a in_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.5
 Xb_n out_b in_a vss vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.22u
 Xb_p out_b in_a vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=4 ad=1.292p as=1.802p pd=8.32u ps=12.32u
 
-* weak cross coupling, 0.3/0.4 um, holds the rails together at little cost in speed
+* Weak cross coupling, 0.3/0.4 um, holds the rails together at little cost
+* in speed. A stronger 0.6/0.8 um took the largest step under 10 ps at
+* ss_hot, but it left the TDC 29 ps of range at ff_cold, which 10 mV of
+* supply ripple through the DTC overran while the loop acquired.
 Xab_n out_b out_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xab_p out_b out_a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xba_n out_a out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -48,33 +51,47 @@ Xba_n out_a out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 Xba_p out_a out_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 .ends tdc_cell_lead
 
-* Sampler clock buffer on the falling stop rail. 0.6/1.2 um gives the sense amplifier clock (about 5 fF) a sharp edge.
+* Sampler clock buffer on the falling stop rail. 0.8/1.6 um gives the sense amplifier clock (about 7 fF) a sharp edge.
 .subckt tdc_clock_buffer vdd vss in out
-Xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xp out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xp out in vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
 .ends tdc_clock_buffer
 
-* StrongARM sense amplifier and set-reset latch, 1.2 um tail and inputs
+* StrongARM sense amplifier and set-reset latch
 .subckt tdc_sense vdd vss clock sample_p sample_n q
-Xtail tail clock vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* The 2 um tail and the 1.5/1 um cross pair part the outputs sooner than a
+* 1.2 um tail and a 1/0.4 um pair. With the slower pair both drains emptied
+* before the outputs parted, and each threshold was set by a race with the
+* end of the clock pulse, which device mismatch moved by several ps.
+Xtail tail clock vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+
+* 1.2 um inputs, the load that the start line carries
 Xin_l drain_l sample_p tail vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xin_r drain_r sample_n tail vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xcross_nl out_l out_r drain_l vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcross_nr out_r out_l drain_r vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcross_pl out_l out_r vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcross_pr out_r out_l vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* Always-on link between the input drains. The start rails flip while the
-* clock is high, and without the link the side whose input turns off loses
-* its path to the tail, both outputs stall half way and the latch keeps its
-* old state over a window of several ps.
-Xshort drain_l vdd drain_r vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* cross pair
+Xcross_nl out_l out_r drain_l vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xcross_nr out_r out_l drain_r vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xcross_pl out_l out_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcross_pr out_r out_l vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* Always-on link between the input drains. A start edge that arrives while
+* the clock is high turns one input off, and without the link that side has
+* no path to the tail, both outputs stall half way and the latch keeps its
+* old state, which made a code hold for about 8 ps below its threshold.
+Xshort drain_l vdd drain_r vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * reset while the clock is low
 Xpre_l out_l clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpre_r out_r clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xpre_dl drain_l clock vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-Xpre_dr drain_r clock vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+Xpre_dl drain_l clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpre_dr drain_r clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Precharge the tail as well. Left to recharge through an input in weak
+* inversion, it was still 0.15 V low 20 ns after a decision, so every
+* threshold depended on the time since the last pair.
+Xpre_tail tail clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * active-high set and reset
 Xset_n set out_l vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -106,11 +123,14 @@ Cw_q q vss 1f
 
 .subckt tdc vdd vss start stop therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 
-* split each input into two rails, a pass gate beside the inverter
-Xstart_inv_n start_b0 start vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
-Xstart_inv_p start_b0 start vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
-Xstart_pass_n start_a0 vdd start vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
-Xstart_pass_p start_a0 vss start vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+* Split each input into two rails, a pass gate beside the inverter. The
+* start split is 0.8/1.6 um, against 1.75/3.5 um for stop, so the start
+* edge leaves later and code 1 begins near zero skew. Its slower edge also
+* evens out the first step.
+Xstart_inv_n start_b0 start vss vss sg13_lv_nmos w=0.8u l=0.13u ng=2 ad=0.152p as=0.272p pd=1.56u ps=2.96u
+Xstart_inv_p start_b0 start vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
+Xstart_pass_n start_a0 vdd start vss sg13_lv_nmos w=0.8u l=0.13u ng=2 ad=0.152p as=0.272p pd=1.56u ps=2.96u
+Xstart_pass_p start_a0 vss start vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
 Xstop_inv_n stop_b0 stop vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
 Xstop_inv_p stop_b0 stop vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
 Xstop_pass_n stop_a0 vdd stop vss sg13_lv_nmos w=1.75u l=0.13u ng=2 ad=0.3325p as=0.595p pd=2.51u ps=4.86u
@@ -138,9 +158,9 @@ Xstop6 vdd vss stop_a5 stop_b5 stop_a6 stop_b6 tdc_cell
 Xstop7 vdd vss stop_a6 stop_b6 stop_a7 stop_b7 tdc_cell
 Xstop8 vdd vss stop_a7 stop_b7 stop_a8 stop_b8 tdc_cell
 
-* Samplers. Stage i is clocked from stop node i and reads start node i + 2:
-* the sense amplifier commits about two start cells after its clock edge,
-* so reading two cells further on puts code 1 near one step of skew.
+* Samplers. Stage i is clocked from stop node i and reads start node i + 2,
+* which makes up for the clock buffer and the sense amplifier's aperture,
+* about two start cells in all.
 Xclock0 vdd vss stop_b0 clock0 tdc_clock_buffer
 Xsense0 vdd vss clock0 start_a2 start_b2 therm0 tdc_sense
 Xclock1 vdd vss stop_b1 clock1 tdc_clock_buffer

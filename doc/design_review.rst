@@ -371,12 +371,15 @@ the test or run that covers it.
      - Pushing of -50 MHz/V at tt and -87 MHz/V at ff_cold gives 13 and
        23 ps pp of supply jitter from the DCO alone.
      - Misses ``supply_jitter``
-     - Not fixed yet. One attempt with a tail current that does not follow
-       the supply gave -11 to -19 MHz/V but missed the band model's error
-       and the start-up at ss_hot (``doc/attempts/dco_pushing.rst``).
-     - The model bench turns the DCO bench's pushing and the DTC's supply
-       sensitivity into ``supply_jitter`` at every corner (met at tt and
-       ss_hot, missed at ff_cold, on ``signoff/pending``).
+     - Partly fixed after three attempts (``doc/attempts/dco_pushing.rst``).
+       The NMOS pair's gates are AC-coupled to a fixed diode bias, which
+       gives -18, -30 and -51 MHz/V at ss_hot, tt and ff_cold. The PMOS
+       pair still enters triode at the swing peaks.
+     - The DCO bench prints the pushing at both polarities at the lock
+       codes (rows ``dco_pushing_up`` and ``dco_pushing_down``, missed at
+       tt and ff_cold and on ``signoff/pending``), and the model bench turns
+       it and the DTC's supply sensitivity into ``supply_jitter`` at every
+       corner.
    * - FL-5
      - Kp 384 and Ki 8 gave 851 kHz with latency and 2.09 dB at 0.6 of the
        loop gain.
@@ -405,14 +408,27 @@ the test or run that covers it.
      - Rows ``retimer_phv_setup`` (320 ps at ss_hot), ``retimer_phv_hold``
        and ``retimer_phv_write``. The ``phv_capture`` bench drives the
        retimer from the real DCO buffer, divider, counter, snapshot and TDC
-       (rows ``phv_capture_*``), and its hold time at ss_hot is 8.2 ps
-       against 50 ps (``phv_capture_hold`` on ``signoff/pending``).
+       (rows ``phv_capture_*``). Its hold time at ss_hot was 8.2 ps, because
+       both sides of the PHV latches shut after CKVD2_S fell. The n side is
+       now held shut while CKVD2 is high, by a NOR of CKVD2 and
+       ``gate_snap_b``, and the hold is 70.0 ps at ss_hot and at least
+       70 ps at every crossing (``doc/attempts/phv_hold.rst``). The
+       retimer bench takes its CKVD2 duty cycle and delays from the corner.
    * - FL-8
      - The TDC step is 12.02 ps at ss_hot against 15 ps, with no room for
        layout.
      - Margin
-     - Not fixed yet.
-     - The ``tdc_mismatch`` bench, from rest, with three fixed-seed samples
+     - The sense amplifiers' tails are precharged, so a threshold no longer
+       depends on the time since the last pair or on the last code, and both
+       TDC benches read pairs from rest. Stronger cross coupling in the stop
+       cells brought the largest step to 8.53 ps at ss_hot, but it cut the
+       range at ff_cold to 29 ps, which the loop could not acquire through
+       with supply ripple (``doc/failures.rst``). With the weak coupling the
+       largest step is 12.05 ps at ss_hot, so the aim of 10 ps is not met
+       (``tdc-step-margin`` on ``signoff/pending``). Three attempts at the
+       mismatch rows (``doc/attempts/tdc_mismatch.rst``).
+     - The ``tdc`` bench from rest (row ``tdc_step``) and the
+       ``tdc_mismatch`` bench, from rest, with three fixed-seed samples
        at ss_hot (rows ``tdc_step_rest``, ``tdc_step_mismatch``,
        ``tdc_step_sigma``, ``tdc_monotonic_mismatch``, the last three on
        ``signoff/pending``), and ``make tdc-mismatch`` for 30 samples a
@@ -422,10 +438,12 @@ the test or run that covers it.
        ``en``.
      - Margin
      - The ``dco_startup`` bench raises ``en`` with no kick at both band
-       ends at every corner. At ss_hot the tank does not start with every
-       bank bit on, which is not fixed yet.
+       ends at every corner, at tail code 12, which the band search and the
+       wake sequence must use. With the AC-coupled NMOS gates the tank
+       starts with every bank bit on at ss_hot in 29 ns, the time that the
+       wake sequence must wait.
      - Rows ``dco_startup_time``, ``dco_band_end_swing`` and
-       ``dco_band_end_duty_*`` (on ``signoff/pending`` at ss_hot).
+       ``dco_band_end_duty_*`` at every corner.
    * - FL-10
      - ``make check`` passed when the Python test module crashed.
      - Check that cannot fail

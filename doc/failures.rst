@@ -194,18 +194,36 @@ Pushing from the swing
   A split of the pushing by supply showed that the core alone gives -51 of
   the -52 MHz/V at tt. The swing follows the supply at 1.4 to 2.2 V/V,
   because 16 ohm of tail leaves the current to the gate voltages of the
-  pairs, and their gate capacitance in triode grows with the swing. A tail
-  current that does not follow the supply brought the pushing to -11 to
-  -19 MHz/V, but it missed the band model's error and the start-up at
-  ss_hot and was not adopted. Not mended (``doc/attempts/dco_pushing.rst``).
+  pairs, and their gate capacitance in triode grows with the swing. The NMOS
+  pair's gates are now AC-coupled to a fixed diode bias, so the pair sets its
+  own current, which took the pushing to -18, -30 and -51 MHz/V at ss_hot, tt
+  and ff_cold. The PMOS pair still enters triode at the swing peaks, and its
+  width is held by the duty cycle at ss_hot. Partly mended
+  (``doc/attempts/dco_pushing.rst``).
+
+Short runs drifting after the kick
+  With the NMOS gates AC-coupled the swing settles over several ns after the
+  bench's 0.1 V kick, and a kick off the running common mode leaves the
+  coupling capacitors charged. The DCO bench's 1.5 ns runs read up to 850 kHz
+  off the settled frequency with a tail current source, and -52 kHz (ss_hot)
+  to +32 kHz (ff_cold) with the adopted core. The bench now centres the kick on
+  the running common mode at the target and removes the offset that it
+  measures at the anchor code from every short run, which leaves a model error
+  of 8.7 to 15.7 kHz.
 
 No start from en at the low band end at ss_hot
   The start-up bench raises ``en`` with no kick, from a 2 fF mismatch on one
   tank side. At ss_hot with every bank bit on (2.05 to 2.10 GHz) the tank
-  read 10 uV after 500 ns, while a kicked tank holds about 0.6 V there. The
-  low band end has the lowest tank resistance and too little small-signal
-  gain at ss_hot. The band is below the channels, but the band search and
-  standby must never enable the DCO there until it is mended. Not mended.
+  read 10 uV after 500 ns, because the cross-coupled core had too little
+  small-signal gain there. With the NMOS gates AC-coupled the pair keeps its
+  bias at the balance point, and the tank starts in 29 ns. Code 8 gives
+  0.77 V of swing there, so the band search and the wake sequence run at tail
+  code 12 (0.85 V, 45.4% duty cycle).
+
+Start-up runs stopped at their last point
+  With 120 ns runs ngspice stopped the all-off run at its final time point
+  ("Timestep too small") at ss_hot and tt after printing every figure, and
+  signoff counted the run as failed. The runs are 150 ns long again.
 
 Divider and phase counter
 -------------------------
@@ -339,6 +357,46 @@ Path offset from the first snap
   late against the later snaps, so snaps placed from it landed 29 ps further
   from the missed-edge region than meant. The bench now takes the path
   offset from the second snap.
+
+PHV held too briefly at the slow corners
+  Both sides of the PHV latches shut after CKVD2_S fell. CKVD2_S falls 380 ps
+  after CKVD2 at ss_hot, and the divider's CKVD2 is high for 54% of the
+  period, so the n side shut about 150 ps after edge 1. Bit 0 moved about
+  160 ps after edge 1, which left 8.2 ps of hold at ss_hot and 22.3 ps at
+  ss_cold on the PHV capture bench. The retimer bench did not show this,
+  because its CKVD2 had a 50% duty cycle. The n side is now held shut while
+  CKVD2 is high, by a NOR of CKVD2 and ``gate_snap_b``, and it shuts about
+  65 ps after edge 1 at ss_hot. The hold is now 70.0 ps at ss_hot and
+  85.9 ps at ss_cold.
+
+PHV write at ff_cold with a CKVD2-gated n side
+  With the n side opened by a NOR whose p pair was 1.2 um each, a late
+  snapped edge at ff_cold left the n side open too briefly. CKVD2_S is high
+  for only 180 to 205 ps there, and ``retimer_phv_write`` read 44.4 ps. The
+  p pair is now 2.0 and 1.6 um, with ``gate_snap_b`` next to the output,
+  and the margin is 61.9 ps.
+
+Retimer bench stimulus picked by the supply
+  The retimer bench chose its snapshot and counter delays by the supply, so
+  ff_hot_low (1.14 V) ran on ss_hot delays. ``retimer_phv_hold`` read
+  40.88 ps there, against 162.7 ps on the PHV capture bench. Its CKVD2 had a
+  50% duty cycle, where the divider's is 51 to 54%. The bench now reads the
+  drive of four reference devices at the operating point. From that it sets
+  CKVD2's high phase, the ckvd2_s fall and the count's delays, with lines
+  fitted to the PHV capture bench that err on the side of a shorter hold.
+
+Retimer bench drivers skewing the stimulus
+  With the corner's delays in place, the pins still showed the count 47 ps
+  early against CKVD2 at ss_hot. CKVD2's high phase was 10 ps long, and the
+  extra CKVD2 load of the NOR put ckvd2_s only 413.9 ps after CKVD2 against
+  the 419 ps that the bench asks for. The gated CKVD2 driver is slower than
+  the count drivers. Corrections in the same corner figure now place each
+  source, and the log prints the stimulus measured at the pins.
+
+PHV latch controls timed in a fixed order
+  The retimer and PHV capture benches stopped with an error when
+  ``phv_open`` fell before ``gate_snap_b`` rose. Both benches now take the
+  earlier of the two controls for setup and write, and the later for hold.
 
 Stand-ins and co-simulation
 ---------------------------
@@ -707,22 +765,76 @@ Sweep edges paired with the wrong CKVD2_S at ss_hot
   later than in the offset cycle.
 
 TDC thresholds read from pairs 560 ps apart
-  The tdc bench fires each start and stop pair 560 ps after the last, before
-  the sense amplifiers at ss_hot have recovered. Pairs 20.8 ns apart, as the
-  loop fires them, read like pairs from rest, and there every threshold lies
-  7.0 to 8.8 ps earlier than in the tdc bench (largest step 11.76 ps against
-  12.10 ps). The mismatch bench reads each threshold from rest. The tdc bench,
-  from which the closed-loop runs and the model take their TDC gain and lock
-  point, is not changed yet.
+  The tdc bench fired each start and stop pair 560 ps after the last, before
+  the sense amplifiers at ss_hot had recovered, and every threshold read
+  7.0 to 8.8 ps later than from rest. The closed-loop runs and the model took
+  their TDC gain and lock point from it. Both TDC benches now read pairs from
+  rest, with the pulse lengths of the loop.
+
+TDC thresholds that depended on the time since the last pair
+  The sense amplifier's tail node fell to 0 V at each decision and then
+  recharged through an input device in weak inversion: 0.72 V 1.8 ns later,
+  0.82 V after 20.9 ns, against 0.975 V at the operating point. The decision
+  instant follows the tail's starting voltage, so pairs 1.7 ns apart read
+  about 4 ps late at ss_hot and pairs 20.8 ns apart, as in the loop, up to
+  2.8 ps late against pairs from the operating point. A 0.3 um pmos now
+  precharges the tail while the clock is low, and pairs 1.7 ns apart and
+  pairs from the operating point agree within 0.3 ps.
+
+TDC latches that kept their last state near a threshold
+  A sense amplifier whose sampled start rails flip while its clock is high
+  loses the tail path on the side whose input turns off. With the old 0.8 um
+  drain link and a weak cross pair the outputs then parted only 200 ps or
+  more after the clock, often after the clock pulse had ended, and neither
+  set nor reset reached the latch: a latch that held 1 from the pair before
+  kept it, and t3 read below 15.8 ps after pairs that gave code 3 or 4,
+  against 18.41 ps from rest. Without any link the outputs stalled half way
+  for good, and a code held 8 ps below its threshold. The sense amplifier
+  now has a 2 um tail, a 1.5/1 um cross pair and a 0.4 um link, and no
+  code holds 1 ps below its threshold at tt, ss_hot, ff_cold, ff_hot_low,
+  ss_hot_bcs and ff_cold_wcs. At ss_cold codes still hold 1.96 ps below
+  (not 2.35 ps below); a 0.8 um link did not change that. The tdc bench
+  fires every threshold 1 ps below itself right after a code-8 pair and
+  reports the codes that hold. A bench that reads every pair from the
+  operating point cannot see this, because all latches start at 0 there.
+
+TDC bench pulses shorter than the loop's
+  Both TDC benches held start and stop high for 250 ps. In the loop CKVD2_S
+  is high for half a CKVD2 period and START for most of a reference period.
+  Because the old samplers decided while their clock was high, the short
+  pulses put every threshold 2.4 to 2.8 ps late at ss_hot. The benches now
+  hold stop high for 420 ps and start for 1 ns.
+
+KLU and the snapshot plus TDC sweep
+  With the new sense amplifiers, KLU returned NaN at the first time point of
+  the snapshot plus TDC sweep at ss_hot, where the sine sources start half
+  way up, and a node set on the TDC latches did not help. The default solver
+  finds the operating point by source stepping. The bench now uses the
+  default solver, at 266 to 286 s of CPU at ss_hot against 183 s before.
+
+TDC range too short for the loop at ff_cold
+  Stop cells with 0.6/0.8 um cross coupling took the largest step at ss_hot
+  to 8.53 ps, but the mean step at ff_cold fell to 3.64 ps and the whole
+  range to 29 ps. The model's supply run at ff_cold and at tt then never
+  locked: 10 mV at 5 MHz moved FREF_DLY by up to 9 ps through the DTC, the
+  interval swung past both ends of the TDC, and the gear took each swing for
+  a phase step and moved the phase reference by it, until fine_i ran to its
+  rail (``supply_jitter_ps`` 129.9 and 160.5 ps). The logic's closed-loop
+  test at a 3.6 ps step lost 30 of its starts 20 ps early the same way. The
+  stop cells are back at 0.3/0.4 um, which gives 36 ps of range and a mean
+  step of 5.2 ps at ff_cold, and 12.05 ps as the largest step at ss_hot.
 
 TDC step and DTC cells under mismatch
-  Three fixed-seed samples at ss_hot give TDC steps up to 22.4 ps against
-  15 ps, about 6 ps of sigma a stage, and one sample with bubbles. Each
-  threshold moves on its own by about 4.2 ps rms, which points to the
-  sense-amplifier samplers, each of which reads two start cells ahead, rather
-  than to the delay lines. The DTC's INL after fitting offset, cell and LSB
-  reads 2.9 to 4.7 ps in five samples against 2 ps, because each cell moves
-  by about 1.9% on its own. Not mended.
+  Three fixed-seed samples at ss_hot gave TDC steps up to 22.4 ps against
+  15 ps and one sample with bubbles. The sense amplifiers' slow, late
+  decisions were part of it. With the precharged tails, the faster sense
+  amplifiers and stronger stop-cell coupling the largest step was 11.34 to
+  13.96 ps, with a sigma of 1.45 ps against 0.7 ps. With the weak coupling
+  that the TDC range needs it is 12.57 to 18.99 ps, with no bubbles. The
+  spread sits in the line cells, the input split and the clock buffers
+  (``doc/attempts/tdc_mismatch.rst``). The DTC's INL after fitting offset,
+  cell and LSB reads 2.9 to 4.7 ps in five samples against 2 ps, because each
+  cell moves by about 1.9% on its own. Not mended.
 
 Loop model
 ----------

@@ -100,16 +100,30 @@ The DTC and TDC estimates add, over the nodes on the path (the mid code for the 
 Model agreement
 ---------------
 
-At the end of a whole settling run, ``scripts/closed_loop.py`` writes ``settle/model/model.param`` from the run's own block benches (the Verilog-A DCO's lock frequency and fine steps, the DTC, TDC, divider and snapshot benches, and the mean CKR delay of the run) and runs the model's ``step`` from the run's acquiring edge and first interval. The run's DCO phase error at each FREF edge n is
+At the end of a whole settling run, ``scripts/closed_loop.py`` writes ``settle/model/model.param`` from the run's own block benches (the Verilog-A DCO's lock frequency and fine steps, the DTC's per-cell transfer from ``benches/model_dtc.sp``, the TDC, divider and snapshot benches, and the mean CKR delay of the run) and runs the model's ``step`` from the run's acquiring edge and first interval. The run's DCO phase error at each FREF edge n is
 
   e_n = e_a + T_v ((n - a) FCW - (k_n - k_a)) + (s_n - s_a)
 
 where a is the acquiring edge, e_a its interval less the TDC's lock point, k the CKVD2 rises counted to the snapped edge, and s the DTC delay plus the interval. ``step_error_pct`` is 100 rms(model - run) / rms(run) from the acquiring cycle to the end. The step run is noiseless, so its noise entries are set off.
 
-In the CI run of commit 01a2a50 ``step_error_pct`` read 59.84, 64.35 and
-33.17% at tt, ss_hot and ff_cold, against 20%. At tt the run's phase error
-ended at -2.60 ps and the model's at 0.49 ps. The limits below give the
-causes found so far.
+``step_error_pct`` must be 20% or less. Three attempts were made.
+
+1. In the CI run of commit 01a2a50 it read 59.84, 64.35 and 33.17% at tt,
+   ss_hot and ff_cold. The run's phase error ended at -2.60 ps at tt and the
+   model's at 0.49 ps, because the TDC in the loop read about 4 ps earlier
+   than the tdc bench's pairs 560 ps apart.
+2. On the same run's files, outside CI, the TDC thresholds from rest
+   (tdc_mismatch bench without mismatch) gave 30.0, 33.0 and 30.2%, and the
+   DTC's per-cell transfer 28.1, 36.2 and 32.6%. The steps matched through
+   the transient, but in lock the run's thresholds followed its last code
+   by about 1 ps, because the old TDC's sense amplifiers had memory.
+3. With the TDC's tails precharged, the tdc bench from rest and the DTC's
+   per-cell transfer in the model's parameter file, the settling run at tt
+   gave 20.88% (``signoff sim``, outside CI). The model follows the run
+   within 0.5 ps through the 20 ps step and differs by up to 2 ps in the
+   quantisation wander after lock (run ``settle`` at tt, the present
+   circuits). ``model_agreement`` stays on ``signoff/pending`` with the
+   figures of the CI run.
 
 Runs
 ----
@@ -125,10 +139,12 @@ Subcommand    What it does                                         Figures
               late (or at ``--first-interval-ps``), noiseless
 ``noise``     1 ms in lock with DCO, DTC and TDC noise on every    ``jitter_ps``, ``frac_spur_preset_dbc``
               channel, and the same record without noise for the
-              spur
+              spur; with ``--spectrum FILE`` on one channel, the
+              phase noise by source instead
 ``transfer``  3 ps sinusoidal reference phase modulation at 19     ``bandwidth_khz``, ``bandwidth_min_khz``,
               frequencies from 50 kHz to 4 MHz on every channel    ``bandwidth_max_khz``, ``peaking_db``
-``supply``    10 mV at 5 MHz on the supply, noiseless              ``supply_jitter_ps``, ``supply_total_pp_ps``
+``supply``    10 mV at 5 MHz on the supply, noiseless, and with        ``supply_jitter_ps``, ``supply_total_pp_ps``
+              ``--record`` on one channel its per-cycle record
 ``channel``   2402 to 2480 MHz and back with preset band codes     ``settle_preset_us``
 ============  ===================================================  ==========================================
 
@@ -146,6 +162,14 @@ peak-to-peak of the output time error's part that is coherent with the ripple, t
 has settled, and ``supply_total_pp_ps`` also holds the loop's own quantisation wander. Settling is the
 time after which the 1 us average frequency stays within 20 kHz.
 
+The phase noise by source (``noise --spectrum``) comes from five records of
+one channel: every source on, each of the DCO, DTC and TDC alone, and none,
+which leaves the TDC's quantisation. A lone source runs 20 dB above its fitted
+level and is given 20 dB down again, because the quantisation is no additive
+noise and would otherwise mask it. Each record is Hann-windowed and its
+density averaged over ten bands a decade, as L(f) = (2 pi fc)^2 Sx(f) / 2. Use
+``--cycles 480000`` (10 ms) for a smooth curve down to 10 kHz.
+
 Limits
 ------
 
@@ -159,12 +183,7 @@ Limits
   Flicker is a sum of first-order sources from 1 kHz to 3 MHz.
 - The bit capacitances add linearly around the lock point, so band codes far from it can be off by
   the bench's curvature.
-- The agreement with the settling run rests on the TDC thresholds as the loop sees them. The tdc
-  bench fires its start and stop pairs 560 ps apart, and at ss_hot that places every threshold 7 to
-  9 ps later than pairs from rest, as the loop fires them. Two comparisons were made outside CI on the
-  files of the settling run at tt of the CI run of commit 49a939e, before the staged gear. With the
-  typed tt parameters of ``tests/cases/model_tt.param``, thresholds 4 ps lower brought
-  ``step_error_pct`` from 98% to 6.4%. With parameters from that run's own benches, the same shift
-  gave about 48%, so the thresholds are not the whole cause. The logic's
-  phase trim after acquisition turns a different early TDC code into a standing phase offset of up
-  to 50 ps.
+- The agreement with the settling run rests on the TDC thresholds as the loop sees them. A
+  threshold that moves by 0.5 ps flips a code in the transient, and at the gear's first stage one
+  code moves fine_p by eight times its normal share, so the two phase errors then part by a few ps
+  for several cycles.

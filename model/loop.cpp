@@ -115,7 +115,7 @@ void Loop::reference(int cycle, const std::function<void(Loop&, int)>& at_edge, 
   pending_.t_fref = now_;
   pending_.dco_phase = dco_.phase(now_);
   pending_.freq_error_hz = dco_.frequency_now() - target_hz();
-  if (settings_.noisy) dco_.step_noise(now_, static_cast<double>(period));
+  if (settings_.noisy && settings_.dco_noise) dco_.step_noise(now_, static_cast<double>(period));
 
   double shift = settings_.ref_shift ? settings_.ref_shift(cycle) : 0.0;
   schedule(now_ + settings_.ref_delay_s + shift, Kind::FrefRise, cycle);
@@ -132,7 +132,7 @@ void Loop::fref_rise(int cycle) {
 
   // Delay FREF and snap the next CKVD2 edge
   auto out = logic_.outputs();
-  double delay = dtc_.delay(out.dtc_sel, out.dtc_fine, now_, settings_.noisy);
+  double delay = dtc_.delay(out.dtc_sel, out.dtc_fine, now_, settings_.noisy && settings_.dtc_noise);
   long double fref_dly = now_ + delay;
   Snap snap = snapshot_.take(dco_, divider_, fref_dly);
 
@@ -155,7 +155,7 @@ void Loop::fref_rise(int cycle) {
     pending_.phase_error_s = static_cast<double>((ideal_phase_ - pending_.dco_phase) * ckvd2_period());
 
   // Convert the interval and capture the count at the snapped edge
-  int code = tdc_.code(snap.interval_s, settings_.noisy);
+  int code = tdc_.code(snap.interval_s, settings_.noisy && settings_.tdc_noise);
   tdc_q_ = Tdc::thermometer(code);
   pending_.dtc_cells = Dtc::added_cells(out.dtc_sel);
   pending_.dtc_fine = out.dtc_fine;

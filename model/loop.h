@@ -24,6 +24,9 @@ struct LoopSettings {
   bool place = false;              // set the acquiring cycle's interval to place_interval_s
   double place_interval_s = 0;
   bool noisy = false;
+  bool dco_noise = true;           // sources that noisy turns on
+  bool dtc_noise = true;
+  bool tdc_noise = true;
   uint64_t seed = 1;
   double ripple_v = 0;
   double ripple_hz = 0;

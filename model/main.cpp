@@ -189,12 +189,86 @@ LoopSettings lock_settings(uint64_t seed) {
   return settings;
 }
 
+// Phase noise of one channel with each source alone, every source, and none
+void write_noise_spectrum(const Parameters& parameters, const ChannelName& name, int settle, int cycles,
+                          uint64_t seed, const std::string& path) {
+  struct Source {
+    const char* label;
+    bool noisy, dco, dtc, tdc;
+  };
+  const Source sources[] = {{"total", true, true, true, true},
+                            {"dco", true, true, false, false},
+                            {"dtc", true, false, true, false},
+                            {"tdc", true, false, false, true},
+                            {"quantisation", false, false, false, false}};
+  Built built = build_channel(parameters, name.frequency_hz);
+  Tdc tdc(parameters, 1);
+
+  // Raise a lone source by 20 dB so that it stands clear of the quantisation,
+  // which is no additive noise, and take the 20 dB off its density again
+  const double raise_db = 20;
+  Parameters loud = parameters;
+  for (auto& level : loud.dco_phase_noise_dbc_hz) level += raise_db;
+  loud.dtc_noise_s_rms *= std::pow(10.0, raise_db / 20);
+  loud.tdc_noise_s_rms *= std::pow(10.0, raise_db / 20);
+
+  std::vector<std::vector<DensityPoint>> columns;
+  for (const auto& source : sources) {
+    bool alone = source.noisy && !(source.dco && source.dtc && source.tdc);
+    LoopSettings settings = lock_settings(seed);
+    settings.place_interval_s = tdc.centre(parameters.logic_lock_code);
+    settings.noisy = source.noisy;
+    settings.dco_noise = source.dco;
+    settings.dtc_noise = source.dtc;
+    settings.tdc_noise = source.tdc;
+    Loop loop(alone ? loud : parameters, settings, built.channel);
+    loop.run(settle + cycles);
+    std::vector<double> record;
+    for (const auto& r : loop.records())
+      if (r.cycle >= settle) record.push_back(r.phase_error_s);
+    auto density = phase_noise_density(record, parameters.fref_hz, name.frequency_hz, kJitterLowHz,
+                                       kJitterHighHz, 10);
+    if (alone)
+      for (auto& point : density) point.dbc_hz -= raise_db;
+    columns.push_back(density);
+    say(std::string("noise spectrum of ") + name.label() + ": " + source.label + " done");
+  }
+
+  std::ofstream file(path);
+  if (!file) throw std::runtime_error("cannot write " + path);
+  file << "# phase noise in dBc/Hz, a model estimate; dco, dtc and tdc each ran alone 20 dB up and are "
+          "given 20 dB down\n";
+  file << "# frequency_hz";
+  for (const auto& source : sources) file << " " << source.label;
+  file << "\n";
+  for (size_t i = 0; i < columns[0].size(); i++) {
+    char cell[40];
+    std::snprintf(cell, sizeof cell, "%.6e", columns[0][i].frequency_hz);
+    file << cell;
+    for (const auto& column : columns) {
+      std::snprintf(cell, sizeof cell, " %.2f", column[i].dbc_hz);
+      file << cell;
+    }
+    file << "\n";
+  }
+  if (!file) throw std::runtime_error("cannot write " + path);
+  say("wrote the phase noise by source to " + path);
+}
+
 int run_noise(const Parameters& parameters, const Options& options) {
   double start = cpu_seconds();
   auto channels = chosen_channels(options.text("channel"), parameters);
   int settle = options.whole("settle-cycles");
   int cycles = options.whole("cycles");
   uint64_t seed = static_cast<uint64_t>(options.whole("seed"));
+
+  // Split the noise of a single channel by its sources and stop
+  if (options.given("spectrum")) {
+    if (channels.size() != 1) throw UsageError("--spectrum takes a single channel");
+    write_noise_spectrum(parameters, channels[0], settle, cycles, seed, options.text("spectrum"));
+    figure("cpu_s", cpu_seconds() - start, 2);
+    return 0;
+  }
   std::vector<double> jitter, spur, spur_offset;
 
   for (const auto& name : channels) {
@@ -349,6 +423,10 @@ int run_supply(const Parameters& parameters, const Options& options) {
     settings.samples_per_cycle = 16;
     Loop loop(parameters, settings, built.channel);
     loop.run(settle + cycles);
+    if (options.given("record") && channels.size() == 1) {
+      loop.rebuild_edge_errors();
+      write_record(options.text("record"), loop);
+    }
 
     // Peak-to-peak of the output's time error once the loop has settled
     // The part coherent with the ripple is the supply-induced jitter, because a
@@ -473,10 +551,11 @@ int main(int argc, char** argv) {
   std::map<std::string, std::map<std::string, std::string>> defaults = {
       {"step", {{"params", ""}, {"cycles", "72"}, {"lead-ps", "20"}, {"first-interval-ps", ""},
                 {"acquire-edge", "5"}, {"first-ckr-edge", "1"}, {"fine-i-init", ""}, {"record", "model_step.txt"}}},
-      {"noise", {{"params", ""}, {"channel", "all"}, {"cycles", "48000"}, {"settle-cycles", "1500"}, {"seed", "1"}}},
+      {"noise", {{"params", ""}, {"channel", "all"}, {"cycles", "48000"}, {"settle-cycles", "1500"}, {"seed", "1"},
+                 {"spectrum", ""}}},
       {"transfer", {{"params", ""}, {"channel", "all"}, {"amplitude-ps", "3"}, {"settle-cycles", "1500"}}},
       {"supply", {{"params", ""}, {"channel", "preset"}, {"ripple-mv", "10"}, {"ripple-mhz", "5"},
-                  {"settle-cycles", "1500"}, {"cycles", "2000"}}},
+                  {"settle-cycles", "1500"}, {"cycles", "2000"}, {"record", ""}}},
       {"channel", {{"params", ""}, {"from-mhz", "2402"}, {"to-mhz", "2480"}, {"before-cycles", "1500"},
                    {"after-cycles", "3000"}}},
   };

@@ -34,6 +34,21 @@ std::vector<std::complex<double>> windowed(const std::vector<double>& record, co
   return data;
 }
 
+// One-sided density of a record through a Hann window, s^2/Hz at each bin
+std::vector<double> hann_density(const std::vector<double>& record, double sample_hz) {
+  size_t n = record.size();
+  std::vector<double> window(n);
+  double power = 0;
+  for (size_t i = 0; i < n; i++) {
+    window[i] = 0.5 - 0.5 * std::cos(2 * M_PI * i / n);
+    power += window[i] * window[i];
+  }
+  auto spectrum = fft(windowed(record, window));
+  std::vector<double> density(n / 2 + 1);
+  for (size_t k = 1; k <= n / 2; k++) density[k] = 2 * std::norm(spectrum[k]) / (sample_hz * power);
+  return density;
+}
+
 }  // namespace
 
 std::vector<std::complex<double>> fft(const std::vector<std::complex<double>>& input) {
@@ -65,23 +80,43 @@ double integrated_jitter(const std::vector<double>& time_error_s, double sample_
   // Two bins below the band's low end at least, so that its first bin is resolved
   check_record(time_error_s, static_cast<size_t>(std::ceil(2 * sample_hz / low_hz)), "jitter");
 
-  // Hann window, one-sided density summed over the band
-  size_t n = time_error_s.size();
-  std::vector<double> window(n);
-  double power = 0;
-  for (size_t i = 0; i < n; i++) {
-    window[i] = 0.5 - 0.5 * std::cos(2 * M_PI * i / n);
-    power += window[i] * window[i];
-  }
-  auto spectrum = fft(windowed(time_error_s, window));
-  double bin = sample_hz / n;
+  // Sum the density over the band
+  auto density = hann_density(time_error_s, sample_hz);
+  double bin = sample_hz / time_error_s.size();
   double variance = 0;
-  for (size_t k = 1; k <= n / 2; k++) {
+  for (size_t k = 1; k < density.size(); k++) {
     double frequency = k * bin;
     if (frequency < low_hz || frequency > high_hz) continue;
-    variance += 2 * std::norm(spectrum[k]) / (sample_hz * power) * bin;
+    variance += density[k] * bin;
   }
   return std::sqrt(variance);
+}
+
+std::vector<DensityPoint> phase_noise_density(const std::vector<double>& time_error_s, double sample_hz,
+                                              double carrier_hz, double low_hz, double high_hz, int per_decade) {
+  if (!(low_hz > 0 && high_hz > low_hz && high_hz <= sample_hz / 2) || per_decade < 1)
+    throw RecordError("density: the band must lie inside half the sample rate");
+  check_record(time_error_s, static_cast<size_t>(std::ceil(2 * sample_hz / low_hz)), "density");
+
+  auto density = hann_density(time_error_s, sample_hz);
+  double bin = sample_hz / time_error_s.size();
+
+  // Average each band, then turn s^2/Hz into L(f) = (2 pi fc)^2 Sx / 2
+  std::vector<DensityPoint> points;
+  double ratio = std::pow(10.0, 1.0 / per_decade);
+  for (double start = low_hz; start < high_hz * (1 - 1e-9); start *= ratio) {
+    double stop = std::min(start * ratio, high_hz);
+    double sum = 0;
+    int bins = 0;
+    for (size_t k = static_cast<size_t>(std::ceil(start / bin)); k < density.size() && k * bin < stop; k++) {
+      sum += density[k];
+      bins++;
+    }
+    if (bins == 0) continue;
+    double level = sum / bins * std::pow(2 * M_PI * carrier_hz, 2) / 2;
+    points.push_back({std::sqrt(start * stop), 10 * std::log10(std::max(level, 1e-300))});
+  }
+  return points;
 }
 
 Tone largest_tone(const std::vector<double>& time_error_s, double sample_hz, double carrier_hz, double low_hz) {

@@ -24,6 +24,15 @@ struct Tone {
   double dbc = 0;
 };
 
+struct DensityPoint {
+  double frequency_hz = 0;
+  double dbc_hz = 0;
+};
+
+// Single-sideband phase noise of a phase record, averaged over log-spaced bands
+std::vector<DensityPoint> phase_noise_density(const std::vector<double>& time_error_s, double sample_hz,
+                                              double carrier_hz, double low_hz, double high_hz, int per_decade);
+
 // Largest tone of a phase record at or above low_hz, as a sideband in dBc
 Tone largest_tone(const std::vector<double>& time_error_s, double sample_hz, double carrier_hz, double low_hz);
 

@@ -23,7 +23,10 @@ MODEL = ROOT / "build" / "model" / "haisnap_model"
 FREF_HZ = 48e6
 CHANNEL_HZ = 2440e6
 FCW_FRACTION_BITS = 19
-LOCK_CODE = 5
+# Lock in the middle of the TDC's range, between t4 and t5. That code is
+# narrower than the mean step at every corner, where code 5 is the widest, and
+# a wide lock code lets the phase wander by more than a step in lock.
+LOCK_CODE = 4
 P_GAIN = 0b01000        # Kp = 2^8 = 256
 I_GAIN = 0b10001        # Ki = 1.5 * 2^1 = 3
 PRESET_OFFSET = 3       # fine_i codes off the lock code in the settling run
@@ -75,15 +78,13 @@ BENCH_FIGURES = {
                    "fine_p_step_khz_lock", "max_step_ps", "mean_step_ps", "shortened_step_pct"],
     "divider": ["t_ckvd2_ps", "t_cnt_settle_ps", "ckvd2_rise_ps", "cnt_rise_ps", "max_step_ps"],
     "dtc": ["cell_ps", "lsb_ps", "max_step_ps"],
-    "tdc": ["t1_ps", "t5_ps", "t6_ps", "t8_ps", "max_step_ps"],
+    "tdc": [f"t{index}_ps" for index in range(1, 9)] + ["max_step_ps"],
     "snapshot_tdc": ["snap_offset_ps", "miss_end_ps", "max_step_ps"],
 }
 # More figures of the same benches, read from their logs for the model's parameter file
 MODEL_FIGURES = {
     "dco": ["f_all_off_ghz", "pushing_mhz_per_v"] + [f"c_{bank}{bit}_ff" for bank in ("coarse", "medium")
                                                      for bit in range(5)],
-    "dtc": ["offset_ps", "supply_ps_per_mv"],
-    "tdc": ["t2_ps", "t3_ps", "t4_ps", "t7_ps"],
 }
 
 
@@ -168,7 +169,12 @@ def run_benches(names, env, max_step_ps):
             except model_fit.FitError as error:
                 raise RunError(str(error))
         log, cpu[name] = run_ngspice(work / "benches" / name, text)
-        results[name] = figures.read_figures(log, BENCH_FIGURES[name])
+        if name in BENCH_FIGURES:
+            wanted = BENCH_FIGURES[name]
+        else:
+            import model_fit
+            wanted = model_fit.FIGURES[name] + ["max_step_ps"]
+        results[name] = figures.read_figures(log, wanted)
         taken = results[name]["max_step_ps"]
         if abs(taken - max_step_ps) > 0.01 * max_step_ps:
             raise RunError(f"bench {name} took {taken} ps as its largest step, not {max_step_ps} ps")
@@ -186,7 +192,7 @@ def fit(mode, benches, loop_open, max_step_ps, window):
     dco = benches["dco"] if mode == "settle" else benches["lock_codes"]
     dtc, tdc = benches["dtc"], benches["tdc"]
     step = (tdc["t8_ps"] - tdc["t1_ps"]) / 7 * 1e-12
-    lock_ps = 0.5 * (tdc["t5_ps"] + tdc["t6_ps"])
+    lock_ps = 0.5 * (tdc[f"t{LOCK_CODE}_ps"] + tdc[f"t{LOCK_CODE + 1}_ps"])
     fine_i = int(dco["lock_fine_i"])
     presets = {
         "fcw_int": fcw_code >> FCW_FRACTION_BITS,
@@ -395,11 +401,11 @@ def judge(mode, fitted, log, rows, intervals, references, t_stop):
 
 def settle_model_param(fitted, benches, transfer, corner, supply):
     """model.param for the settling run: the Verilog-A DCO's own lock point and fine
-    steps, the DTC, TDC, divider and snapshot from the run's block benches, and the
-    CKR delay read from the run itself. The step run is noiseless, so no noise deck
-    runs here and every noise entry is off."""
+    steps, the DTC's per-cell transfer, TDC, divider and snapshot from the run's
+    block benches, and the CKR delay read from the run itself. The step run is
+    noiseless, so no noise deck runs here and every noise entry is off."""
     import model_fit
-    dco, dtc, tdc = benches["dco"], benches["dtc"], benches["tdc"]
+    dco, tdc = benches["dco"], benches["tdc"]
     params, presets = fitted["params"], fitted["presets"]
     inductance = params["l_eff"]
     dco_entries = {
@@ -412,12 +418,10 @@ def settle_model_param(fitted, benches, transfer, corner, supply):
         "lock_fine_i": fitted["fine_i"],
         "lock_freq_hz": CHANNEL_HZ + dco["lock_freq_error_khz"] * 1e3,
     }
-    dtc_entries = {
-        "offset_ps": dtc["offset_ps"],
-        "cells_ps": [dtc["cell_ps"]] * 16,
-        "fine_ps": [code * dtc["lsb_ps"] for code in range(64)],
-        "supply_ps_per_mv": dtc["supply_ps_per_mv"],
-    }
+    try:
+        dtc_entries = model_fit.fit_dtc(benches["model_dtc"])
+    except model_fit.FitError as error:
+        raise RunError(str(error))
     thresholds = [tdc[f"t{index}_ps"] * 1e-12 for index in range(1, 9)]
     snapshot = model_fit.snapshot_params(benches["snapshot_tdc"], thresholds)
     ckr_delay = sum(row["ckr_delay"] for row in transfer) / len(transfer)
@@ -575,9 +579,10 @@ def main(argv=None):
         bench_cpu = {}
     else:
         names = ["dco", "divider", "dtc", "tdc"] if args.mode == "settle" else ["lock_codes", "dtc", "tdc"]
-        # The model needs the snapshot's offset and missed-edge region for its step run
+        # The model needs the snapshot's offset and missed-edge region and the DTC's
+        # own transfer for its step run
         if whole_settle:
-            names.append("snapshot_tdc")
+            names += ["snapshot_tdc", "model_dtc"]
         benches, bench_cpu = run_benches(names, env, args.max_step_ps)
         fitted = fit(args.mode, benches, args.loop == "open", args.max_step_ps, args.window)
     presets = fitted["presets"]

@@ -15,15 +15,19 @@ module tb_closed_loop;
   localparam real         LIMIT_KHZ = 20.0;
   localparam int          RECORD    = 200;        // open loop and lock figures run on
 
-  // TDC steps on the logic's scale: ff_cold, tt, the old bench value, ss_hot
-  localparam int          STEPS  = 4;
+  // TDC steps on the logic's scale: ff_cold, tt and ss_hot from rest, the
+  // same from pairs 560 ps apart, and an older bench value
+  localparam int          STEPS  = 7;
   localparam real         PLAIN_STEP_NS = 0.009;
 
   function automatic real step_ns(input int index);
     case (index)
-      0:       return 0.0053;
-      1:       return 0.0074;
-      2:       return 0.009;
+      0:       return 0.0052;
+      1:       return 0.0053;
+      2:       return 0.007;
+      3:       return 0.0074;
+      4:       return 0.009;
+      5:       return 0.01;
       default: return 0.0106;
     endcase
   endfunction
@@ -216,7 +220,7 @@ module tb_closed_loop;
              CYCLES, JUDGED);
     $display("starts fine_i %0d codes off (fast or slow DCO) and %.0f ps off (late or early DCO)",
              OFF_CODES, LEAD_NS * 1000.0);
-    $display("at each TDC step (5.3, 7.4, 9.0, 10.6 ps): %0d closed cases (loop gain 0.6, 1.0, 1.4 by %0d seeds by %0d starts), %0d on fractional parts 0 and 0.5, %0d open",
+    $display("at each TDC step (5.2, 5.3, 7.0, 7.4, 9.0, 10.0, 10.6 ps): %0d closed cases (loop gain 0.6, 1.0, 1.4 by %0d seeds by %0d starts), %0d on fractional parts 0 and 0.5, %0d open",
              CASES, SEEDS, STARTS, CHANNEL_CASES, STARTS);
 
     // Reset every bench, then run them together

@@ -12,6 +12,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import closed_loop  # noqa: E402
+import model_fit  # noqa: E402
 
 LOGS = {
     "dco": "lock_coarse = 19\nlock_medium = 26\nlock_fine_i = 66\nlock_freq_error_khz = 3\n"
@@ -27,6 +28,10 @@ LOGS = {
     "tdc": "t1_ps = 10\nt2_ps = 20\nt3_ps = 30\nt4_ps = 40\nt5_ps = 50\nt6_ps = 60\nt7_ps = 70\n"
            "t8_ps = 80\nmax_step_ps = 8\n",
     "snapshot_tdc": "snap_offset_ps = -227\nmiss_end_ps = -92\nmax_step_ps = 8\n",
+    "model_dtc": "".join(f"delay_ps_n{cells} = {500 + 60 * (cells - 1)}\n" for cells in range(1, 17))
+                 + "".join(f"delay_ps_n8_f{1 << bit} = {920 + 1.6 * (1 << bit)}\n" for bit in range(6))
+                 + "delay_ps_n8_f63 = 1020.8\ndelay_ps_n8_again = 920\ndelay_ps_n8_f32_up = 960\n"
+                   "delay_ps_n8_f32_down = 988\nmax_step_ps = 8\n",
 }
 
 
@@ -65,6 +70,12 @@ class BlockBenches(unittest.TestCase):
         self.assertEqual(cpu, {"dco": 11.0, "divider": 12.0, "dtc": 13.0, "tdc": 14.0})
         self.assertEqual(results["dco"]["lock_fine_i"], 66)
         self.assertFalse((self.work.parent / "loop_fits").exists())
+
+    def test_dtc_transfer_for_the_model(self):
+        print("the DTC's per-cell transfer for the model's step run", flush=True)
+        results, _ = closed_loop.run_benches(["model_dtc"], self.env, 8.0)
+        self.assertEqual(results["model_dtc"]["delay_ps_n16"], 1400)
+        self.assertEqual(model_fit.fit_dtc(results["model_dtc"])["cells_ps"][0], 60)
 
     def test_a_second_run_simulates_again(self):
         closed_loop.run_benches(["dtc"], self.env, 8.0)
@@ -217,6 +228,8 @@ class ModelAgreement(unittest.TestCase):
         self.path = pathlib.Path(self.folder.name)
         self.benches = {name: closed_loop.figures.read_figures(LOGS[name], closed_loop.BENCH_FIGURES[name])
                         for name in ("dco", "divider", "dtc", "tdc", "snapshot_tdc")}
+        self.benches["model_dtc"] = closed_loop.figures.read_figures(
+            LOGS["model_dtc"], model_fit.FIGURES["model_dtc"])
         self.fitted = closed_loop.fit("settle", self.benches, False, 8.0, "fref")
         self.errors = {cycle: 20e-12 * 0.8 ** (cycle - 5) for cycle in range(5, 40)}
         self.transfer, self.references = step_case(self.errors, fcw=self.fitted["fcw"],
@@ -261,7 +274,7 @@ class ModelAgreement(unittest.TestCase):
 
     def test_missing_bench_log_fails(self):
         self.fake_model(1.0)
-        (self.path / "benches" / "tdc" / "run.log").unlink()
+        (self.path / "benches" / "dco" / "run.log").unlink()
         with self.assertRaises(closed_loop.RunError):
             with contextlib.redirect_stdout(io.StringIO()):
                 self.agree()

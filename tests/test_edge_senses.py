@@ -22,7 +22,7 @@ BENCH_LOGS = {
            "fine_i_step_khz_lock = 19.2\nfine_p_step_khz_lock = 2.4\nl_eff_nh = 4.1\nmax_step_ps = 8\n",
     "divider": "t_ckvd2_ps = 90\nt_cnt_settle_ps = 400\nckvd2_rise_ps = 30\ncnt_rise_ps = 40\nmax_step_ps = 8\n",
     "dtc": "cell_ps = 60\nlsb_ps = 1.6\nmax_step_ps = 8\n",
-    "tdc": "t1_ps = 10\nt5_ps = 50\nt6_ps = 60\nt8_ps = 80\nmax_step_ps = 8\n",
+    "tdc": "".join(f"t{index}_ps = {10 * index}\n" for index in range(1, 9)) + "max_step_ps = 8\n",
 }
 
 

@@ -111,6 +111,22 @@ void test_readers() {
   double ratio = integrated_jitter(loud, kSample, 10e3, 10e6) / integrated_jitter(quiet, kSample, 10e3, 10e6);
   check("jitter scales with the noise", std::fabs(ratio - 2) < 0.01, text(ratio));
 
+  // White time error of sigma sampled at fs reads L = (2 pi fc sigma)^2 / fs, flat
+  {
+    auto white_only = tone_record(48000, white, -200, tone_hz, 12);
+    double expected_dbc = 10 * std::log10(std::pow(2 * M_PI * kCarrier * white, 2) / kSample);
+    auto density = phase_noise_density(white_only, kSample, kCarrier, 10e3, 10e6, 10);
+    double worst = 0;
+    for (const auto& point : density)
+      if (point.frequency_hz > 1e6) worst = std::max(worst, std::fabs(point.dbc_hz - expected_dbc));
+    check("phase noise of white jitter flat at its level within 1 dB above 1 MHz", !density.empty() && worst < 1,
+          text(worst) + " dB off " + text(expected_dbc) + " dBc/Hz");
+    expect_error<RecordError>("phase noise of a truncated record fails", [&] {
+      phase_noise_density(std::vector<double>(white_only.begin(), white_only.begin() + 5000), kSample, kCarrier,
+                          10e3, 10e6, 10);
+    });
+  }
+
   // A tone outside the band adds nothing to the jitter
   auto outside = tone_record(48000, 0, -35, 15e6, 9);
   double out_of_band = integrated_jitter(outside, kSample, 10e3, 10e6);

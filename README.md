@@ -95,18 +95,22 @@ drawn yet.
 
 | Block | File | Design |
 |---|---|---|
-| dco | `circuits/dco.spice` | Complementary cross-coupled core, 4-bit rppd tail, binary cap_cmim banks: coarse 5 bits, medium 5 bits, fine_i and fine_p 7 bits each on their own series nodes |
+| dco | `circuits/dco.spice` | Complementary cross-coupled core with the NMOS gates AC-coupled to a diode bias from `en`, 4-bit rppd tail that degenerates the NMOS pair, binary cap_cmim banks: coarse 5 bits, medium 5 bits, fine_i and fine_p 7 bits each on their own series nodes |
 | coil | `circuits/coil.spice` | Pi model of a 4 nH differential coil, Q 10 at 2.44 GHz (not a signed-off cell) |
 | dco_buffer | `circuits/dco_buffer.spice` | DC-coupled inverters on each tank side |
 | divider | `circuits/divider.spice` | Transmission-gate dynamic master-slave divider by two |
 | phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC ripple counter of CKVD2 edges |
 | dtc | `circuits/dtc.spice` | 16 gated cells with a parallel clear on the falling FREF, unused cells held off, 6-bit switched-load fine stage |
 | snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge and cannot re-arm while FREF_DLY is high, START through a replica of the whole path |
-| tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops, whose set-reset latches hold THERM until the next snapped edge |
-| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV held for the CKR period, ring clocked only from the snapped edge until CKR has fallen, every flip-flop cleared while `en` is low |
+| tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops, their tails precharged so that a conversion leaves no trace, whose set-reset latches hold THERM until the next snapped edge (`doc/tdc.rst`) |
+| retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV held for the CKR period with the latches' n side shut while CKVD2 is high, ring clocked only from the snapped edge until CKR has fallen, every flip-flop cleared while `en` is low |
 
 `circuits/haisnap_analog.spice` connects them for the transistor run. Its
-`en` enables the DCO and `ckr_en` the retimer. Raise `ckr_en` once CKVD2 runs,
+`en` enables the DCO and `ckr_en` the retimer. The loop runs the DCO at tail
+code 8. Raise the tail code to 12 while the band search and the wake sequence
+run, because with every bank bit on at ss_hot code 8 gives 0.77 V of swing
+and code 12 gives 0.85 V, and wait at least 29 ns after `en` rises (start-up
+bench, ss_hot, worse band end). Raise `ckr_en` once CKVD2 runs,
 and lower it only on a FREF rising edge and no later than `en`, because the
 retimer's clear ends a running CKR pulse at once. The logic samples THERM
 directly on CKR.
@@ -178,7 +182,10 @@ the about 65 CKVD2 periods over which the logic holds the lock codes, before
 the loop acts. The lateness is read on the logic's own PHE scale: the acquiring
 cycle's START to CKVD2_S interval less the mean interval of the last four
 cycles, plus their mean PHE, because the logic adds the DTC's dither back into
-PHE and its zero therefore lies off the TDC bench's centre of code 5.
+PHE and its zero therefore lies off the TDC bench's centre of the lock code.
+The runs lock on code 4, in the middle of the TDC's range, because that code
+is narrower than the mean step at every corner. On code 5, the widest, the
+settling run at ff_cold wandered to 1.24 steps of PHE in lock.
 
 The settling run's CPU follows its Newton iterations, which the stand-ins'
 events, the window of 8 ps steps and the devices on transistors set
@@ -222,7 +229,7 @@ after the build and the project's own tests):
     make test
 
 Other targets: `make check` runs the logic testbenches, the planted logic
-bugs, the script tests and the model's tests, `make settle` the settling run at
+bugs, the script tests, the model's tests and the planted model bugs, `make settle` the settling run at
 tt (about 42 minutes of CPU), `make transistor` the transistor run at tt,
 `make open-loop` the settling run with the P and I paths held (it fails
 unless locked = 0), `make time-slices` times 100 ns of both runs at every
@@ -230,7 +237,7 @@ corner, `make run-accuracy` compares both runs with 1 ps runs on the same
 parameter files (`doc/run_accuracy.rst`), `make tdc-mismatch` and
 `make dtc-mismatch` run 30 mismatch samples of the TDC and DTC benches at
 every corner (not run yet), `make crossings` runs the block benches at the
-corner crossings of `sim/crossings.toml` (`doc/corners.rst`), and
+corner crossings of `sim/crossings.toml` (`doc/crossings.rst`), and
 `make loop-behavioural` closes the loop on behavioural blocks at tt.
 `make run-accuracy` ran once before the staged gear and the clipped-sine
 reference. `make open-loop` and `make loop-behavioural` were not run again
@@ -242,3 +249,23 @@ A failed case of the project's own tests that stands quoted as
 `"part: case"` in `signoff/pending` is a listed miss: `make check` prints it
 and does not fail on it, and fails when a listed case passes again, so that
 it leaves the list.
+
+### Plots
+
+The figures in `doc/` are made outside CI with
+`make plots PLOT_PYTHON=VENV/bin/python`. PLOT_PYTHON must be a Python with
+matplotlib, which you can install in a venv of your own
+(`python3 -m venv VENV && VENV/bin/pip install matplotlib`). Run
+`make settle` and `make channel` first, because the lock plot reads the
+settling run in `build/loop/settle` and the noise plot uses the model's tt
+parameters. The target runs `benches/dco_tuning.sp` through `sim/plots.toml`
+at every coarse and medium code at tt (about 50 minutes of one core) and at
+the band edges alone at ss_hot and ff_cold.
+
+| Figure | Content | Source |
+|---|---|---|
+| `doc/tuning_tt.png` | DCO frequency against medium code, one curve per coarse code, fine codes 64 and tail 8, tt | schematic |
+| `doc/tuning_corners.png` | Band edges and the fine ranges at coarse and medium 16, at each corner, against 2.380 to 2.500 GHz | schematic |
+| `doc/lock_tt.png` | DCO frequency error and PHE of the settling run at tt, with acquisition and lock marked | settling run |
+| `doc/phase_noise_tt.png` | Phase noise at 2440 MHz, total and by source, 10 ms record | model estimate |
+

@@ -118,12 +118,13 @@ where a is the acquiring edge, e_a its interval less the TDC's lock point, k the
    the transient, but in lock the run's thresholds followed its last code
    by about 1 ps, because the old TDC's sense amplifiers had memory.
 3. With the TDC's tails precharged, the tdc bench from rest and the DTC's
-   per-cell transfer in the model's parameter file, the settling run at tt
-   gave 20.88% (``signoff sim``, outside CI). The model follows the run
-   within 0.5 ps through the 20 ps step and differs by up to 2 ps in the
-   quantisation wander after lock (run ``settle`` at tt, the present
-   circuits). ``model_agreement`` stays on ``signoff/pending`` with the
-   figures of the CI run.
+   per-cell transfer in the model's parameter file, the CI run of commit
+   b1754eb gave 29.45, 65.77 and 17.63% (20.88% at tt on lock code 5, outside
+   CI). The model follows the run within about 1 ps through the 20 ps step
+   at tt and ff_cold and within 4 ps at ss_hot. In lock both wander inside
+   one TDC code, which is 10 ps wide at ss_hot, and part by up to 4 ps there,
+   and that wander dominates the rms. ``model_agreement`` stays on
+   ``signoff/pending``.
 
 Runs
 ----

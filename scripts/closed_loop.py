@@ -32,13 +32,13 @@ I_GAIN = 0b10001        # Ki = 1.5 * 2^1 = 3
 PRESET_OFFSET = 3       # fine_i codes off the lock code in the settling run
 SETTLE_LEAD_PS = 20.0   # reference ahead of the lock point in the settling run
 # DCO late by this many TDC steps in the transistor run, on the logic's PHE
-# scale. The logic's lock code is 5 of 8, so the TDC reads 2 steps late at
-# most before it saturates. The placement aims one step lower: the logic adds
-# the DTC's dither back into PHE (half a step on average), and in the
-# transistor run at tt the loop settled with its intervals about 5 ps below the
-# TDC bench's centre of code 5.
+# scale. The lock code is 4 of 8, so the TDC reads 3.5 steps late at most
+# before it saturates. The placement aims half a step lower, because the logic
+# adds the DTC's dither back into PHE. Aimed one step lower, the runs read
+# 1.60, 1.73 and 1.49 steps at tt, ss_hot and ff_cold (CI run of the commit
+# that moved the lock code to 4).
 LATE_STEPS = 2.0
-PLACE_BELOW_STEPS = 1.0
+PLACE_BELOW_STEPS = 0.5
 # The measured lateness must lie in this range, in steps on the PHE scale
 PLANTED_RANGE = (1.5, 3.0)
 TAIL_CODE = 8

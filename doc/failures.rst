@@ -599,6 +599,21 @@ Transistor run off frequency at ff_cold
   ff_cold. 1.12% of its steps are still shortened, at the FREF source's
   breakpoints (``doc/attempts/transistor_steps.rst``).
 
+Phase wander over a step on the widest TDC code
+  With the TDC read from rest, code 5 is the widest at every corner (6.85 ps
+  at ff_cold against a mean step of 5.16 ps). Locked on it, the settling run
+  at ff_cold let its phase drift through the code and reached 1.24 steps of
+  PHE in its last cycle, so ``settle.locked`` read 0 although the logic's
+  lock flag was up. The runs now lock on code 4, the middle of the TDC's
+  range, which is narrower than the mean step at every corner, and the same
+  run ends within 0.62 steps.
+
+Planted lateness under 1.5 steps on the new lock code
+  Moved to code 4, the transistor run kept aiming one step below its
+  2-step lateness and read 1.60, 1.73 and 1.49 steps at tt, ss_hot and
+  ff_cold, so ff_cold missed its 1.5-step floor. The placement now aims half
+  a step below.
+
 Closed-loop runs outside the 1 ps bound
   ``make run-accuracy`` found the 8 ps runs at tt up to 1.75 ps (settling run)
   and 2.05 ps (transistor run) away from the 1 ps runs in their START to

@@ -21,42 +21,41 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` on a clean clone of commit
-01a2a50 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+4f6a2be on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
-with every failure on `signoff/pending`, and `.ci/run` took 52 minutes of
-wall time. The ngspice count reached 9 during its first 7 minutes, while a
-crossing bench ran beside it outside CI, and 8 at most after that. A second
-`.ci/run`, of commit 7687c8f (documents, pending reasons and make targets
-added to 01a2a50), gave every figure the same in 40 minutes on the idle
-machine, with at most 8 ngspice processes at once.
+(spec 108 of 122 items passed) with every failure on `signoff/pending`, and
+`.ci/run` took 44 minutes of wall time with at most 8 ngspice processes at
+once. The model's and the settling runs' figures equal those of the CI run
+of commit b1754eb, which differs only in the transistor run's placement.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2764 GHz | ff_cold | 2.1845, 2.0993, 2.2764 | schematic |
-| Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6524 GHz | ss_hot | 2.7384, 2.6524, 2.8236 | schematic |
+| Lowest DCO frequency (dco bench) | at most 2.38 GHz | 2.2740 GHz | ff_cold | 2.1783, 2.0907, 2.2740 | schematic |
+| Highest DCO frequency (dco bench) | at least 2.5 GHz | 2.6242 GHz | ss_hot | 2.7116, 2.6242, 2.8014 | schematic |
 | Coverage of 2.380 to 2.500 GHz (dco bench) | at least 100 % | 100 % | all | 100, 100, 100 | schematic |
-| Least medium-band overlap (dco bench) | at least 30 % | 37.92 % | ss_hot | 41.54, 37.92, 44.43 | schematic |
-| Band model against direct runs (dco bench) | at most 50 kHz | 21.45 kHz | ff_cold | 15.33, 7.95, 21.45 | schematic |
-| Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | 7.57 kHz | tt | 7.57, -4.45, -0.56 | schematic |
-| Start-up from `en`, worse band end (dco_startup bench) | at most 100 ns | no start | ss_hot | 11.93, no start, 4.85 ns | schematic |
+| Least medium-band overlap (dco bench) | at least 30 % | 37.09 % | ss_hot | 40.69, 37.09, 43.07 | schematic |
+| Band model against direct runs (dco bench) | at most 50 kHz | 15.72 kHz | tt | 15.72, 8.72, 13.28 | schematic |
+| Lock codes for 2.44 GHz, direct (dco bench) | within 11 kHz | -3.39 kHz | ss_hot | 1.53, -3.39, -2.70 | schematic |
+| Pushing at the lock codes, up and down (dco bench) | within 25 MHz/V | -50.7 MHz/V | ff_cold | -30.2 and -29.2, -17.9 and -17.2, -50.7 and -49.7 | schematic |
+| Start-up from `en`, worse band end, tail code 12 (dco_startup bench) | at most 100 ns | 29.0 ns | ss_hot | 18.9, 29.0, 12.1 | schematic |
+| Swing and duty cycle with every bank bit on (dco_startup bench) | at least 0.8 V, 45 to 55 % | 0.849 V, 45.37 % | ss_hot | 1.036 V 50.52 %, 0.849 V 45.37 %, 1.178 V 51.50 % | schematic |
 | Divider and counter exact up to (divider bench, real snapshot and retimer loads) | at least 2.9 GHz | 2.9 GHz | ss_hot | 3.5, 2.9, 3.5 | schematic |
 | DTC range (dtc bench, second FREF edge) | at least 840 ps | 908.0 ps | ff_cold | 1247.3, 1697.7, 908.0 | schematic |
 | DTC fine range (dtc bench) | at least 1.2 cells | 1.30 cells | ff_cold | 1.49, 1.65, 1.30 | schematic |
 | DTC INL after the fit (dtc bench) | at most 2 ps | 0.484 ps | ff_cold | 0.369, 0.464, 0.484 | schematic |
 | DTC INL with mismatch, 3 samples (dtc_mismatch bench) | at most 2 ps | 4.72 ps | ss_hot | ss_hot only: 4.72, 3.82, 2.92 | schematic, mismatch |
-| Largest TDC step (tdc bench, pairs 560 ps apart) | at most 15 ps | 12.10 ps | ss_hot | 8.97, 12.10, 7.13 | schematic |
-| Largest TDC step from rest (tdc_mismatch bench) | at most 15 ps | 11.76 ps | ss_hot | 8.89, 11.76, 6.48 | schematic |
-| Largest TDC step with mismatch, 3 samples (tdc_mismatch bench) | at most 15 ps | 22.40 ps | ss_hot | ss_hot only: 22.40, 17.11, 18.91 | schematic, mismatch |
+| Largest TDC step, pairs from rest (tdc bench) | at most 15 ps | 12.05 ps | ss_hot | 9.10, 12.05, 6.85 | schematic |
+| Largest TDC step with mismatch, 3 samples (tdc_mismatch bench) | at most 15 ps | 18.99 ps | ss_hot | ss_hot only: 12.57, 18.99, 17.59 | schematic, mismatch |
 | TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 | schematic |
-| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4161.8 ps | ff_cold | 4198.2, 4252.5, 4161.8 | schematic |
-| PHV write, setup and hold (retimer bench, driven inputs) | 50, 200, 50 ps | 59.8, 320.4, 64.8 ps | | write 102.0, 140.9, 59.8; hold 97.3, 64.8, 186.4 | schematic |
-| PHV write, setup and hold (phv_capture bench, real divider, counter and snapshot) | 50, 200, 50 ps | 190.6, 377.3, 8.2 ps | ss_hot | write 245.4, 190.6, 286.0; hold 133.6, 8.2, 213.7 | schematic |
-| Integrated jitter, 10 kHz to 10 MHz (model, an estimate) | at most 3 ps | 0.788 ps | ss_hot | 0.564, 0.788, 0.439 | model |
-| Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 451.5 kHz | ff_cold | 475.5, 523.5, 451.5 (all channels 451.5 to 652.5) | model |
-| Peaking, worst channel (model) | at most 2 dB | 1.59 dB | ss_hot | 1.51, 1.59, 1.47 | model |
-| Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 22.31 ps | ff_cold | 13.60, 8.75, 22.31 | model |
-| Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -52.61 dBc | tt | -52.61, -55.18, -60.01 | model |
-| Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 64.35 % | ss_hot | 59.84, 64.35, 33.17 | model and settling run |
+| Shortest CKR pulse (retimer bench) | at least 3361 ps | 4161.9 ps | ff_cold | 4198.3, 4244.8, 4161.9 | schematic |
+| PHV write, setup and hold (retimer bench, stimulus from the corner) | 50, 200, 50 ps | 61.9, 308.0, 61.4 ps | | write 99.3, 132.2, 61.9; hold 96.2, 61.4, 182.1 | schematic |
+| PHV write, setup and hold (phv_capture bench, real divider, counter and snapshot) | 50, 200, 50 ps | 125.7, 359.9, 70.0 ps | | write 171.5, 140.7, 125.7; hold 110.4, 70.0, 197.4 | schematic |
+| Integrated jitter, 10 kHz to 10 MHz (model, an estimate) | at most 3 ps | 0.761 ps | ss_hot | 0.614, 0.761, 0.442 | model |
+| Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 465.8 kHz | ff_cold | 473.3, 474.2, 465.8 (all channels 465.8 to 642.0) | model |
+| Peaking, worst channel (model) | at most 2 dB | 1.49 dB | tt | 1.49, 1.43, 1.46 | model |
+| Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 13.56 ps | ff_cold | 7.69, 4.81, 13.56 | model |
+| Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -51.70 dBc | tt | -51.70, -53.19, -60.28 | model |
+| Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.45, 65.77, 17.63 | model and settling run |
 
 The closed-loop runs of the same CI run:
 
@@ -64,28 +63,25 @@ The closed-loop runs of the same CI run:
 |---|---|---|---|---|---|
 | Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 1 | 1 | settling run, transistor DTC, snapshot, TDC and retimer |
 | Lock flag from (settling run) | | 0.815 us | 0.815 us | 0.835 us | settling run |
-| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.538 steps, 2.17 kHz | 0.832 steps, 18.64 kHz | 0.757 steps, 1.43 kHz | settling run |
-| Placement error (both runs) | within 3 ps | 2.90 ps, 0.46 ps | 1.65 ps, 0.77 ps | 0.47 ps, 0.47 ps | settling run, transistor run |
+| \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.913 steps, 3.94 kHz | 0.877 steps, 8.73 kHz | 0.620 steps, 3.16 kHz | settling run |
+| Placement error (both runs) | within 3 ps | 2.89 ps, 0.46 ps | 1.95 ps, 0.99 ps | 1.21 ps, 1.27 ps | settling run, transistor run |
 | Extra or missing CKR and CKVD2_S, PHV errors (both runs) | 0 | 0 | 0 | 0 | both runs |
 | Transistor run locked (`lock_transistor_typical`, `lock_transistor`) | 1 | 1 | 1 | 1 | transistor run |
-| Start frequency on the lock codes, off the channel | 40 kHz | 0.64 kHz | 2.58 kHz | 2.12 kHz | transistor run, 64 CKVD2 periods |
-| Planted lateness and first PHE | within 1 step | 1.96 and 2.04 steps | 2.41 and 1.97 steps | 1.80 and 1.06 steps | transistor run |
+| Start frequency on the lock codes, off the channel | 40 kHz | 3.58 kHz | 21.50 kHz | 10.19 kHz | transistor run, 64 CKVD2 periods |
+| Planted lateness and first PHE | within 1 step | 2.07 and 2.05 steps | 2.15 and 1.99 steps | 2.28 and 2.01 steps | transistor run |
 | Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.982 ps, 0.37 % | 7.983 ps, 0.36 % | 7.982 ps, 0.37 % | transistor run |
-| Mean step in the windows of small steps | | 7.048 ps | 7.043 ps | 7.049 ps | settling run |
-| Analog power (`power_analog`) | at most 20 mW | 3.454 mW | 2.675 mW | 4.280 mW | transistor run, schematic |
-| Settling run `cpu_s` (benches, deck) | 3600 s | 2520 s (1016, 1504) | 2541 s (1076, 1465) | 2552 s (1031, 1521) | settling run |
-| Transistor run `cpu_s` (benches, deck) | 2400 s | 1497 s (390, 1107) | 1476 s (416, 1060) | 1232 s (328, 904) | transistor run |
-| Model bench `cpu_s` (fit, model) | | 936 s (882, 54) | 1064 s (1012, 52) | 958 s (900, 58) | model bench |
+| Analog power (`power_analog`) | at most 20 mW | 3.591 mW | 2.948 mW | 4.267 mW | transistor run, schematic |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1091 s (315, 776) | 1031 s (318, 713) | 1123 s (298, 825) | transistor run |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2202 s (844, 1358) | 2189 s (895, 1295) | 2244 s (869, 1375) | settling run |
+| Model bench `cpu_s` (fit, model) | | 729 s (686, 43) | 783 s (739, 43) | 750 s (707, 43) | model bench |
 
 The settling run's mean step in its windows sits under 8 ps because the
-stand-in DCO places a time point just after each CKV crossing, so its share
-of shortened steps says nothing there. The settling run's benches now
-include the divider with its real loads and the snapshot and TDC sweep that
-the model's comparison needs, so they take about 1,000 s of its CPU. Both
-closed-loop runs now take their reference from a clipped sine without
-breakpoints (`doc/attempts/transistor_steps.rst`). The model's settling run
-comparison, its supply jitter at ff_cold and the mismatch rows are on
-`signoff/pending` with their causes.
+stand-in DCO places a time point just after each CKV crossing. Both
+closed-loop runs lock on TDC code 4, the middle of the TDC's range. The
+model's settling run comparison, the DCO's pushing budget, the TDC and DTC
+mismatch rows and the rows of the logic that is not built yet are on
+`signoff/pending` with their causes. The supply jitter, the PHV hold and the
+DCO's start-up at every band end, which were open before, are met.
 
 ## Blocks
 
@@ -264,8 +260,8 @@ the band edges alone at ss_hot and ff_cold.
 
 | Figure | Content | Source |
 |---|---|---|
-| `doc/tuning_tt.png` | DCO frequency against medium code, one curve per coarse code, fine codes 64 and tail 8, tt | schematic |
-| `doc/tuning_corners.png` | Band edges and the fine ranges at coarse and medium 16, at each corner, against 2.380 to 2.500 GHz | schematic |
-| `doc/lock_tt.png` | DCO frequency error and PHE of the settling run at tt, with acquisition and lock marked | settling run |
-| `doc/phase_noise_tt.png` | Phase noise at 2440 MHz, total and by source, 10 ms record | model estimate |
+| `doc/tuning_tt.png` | DCO frequency against medium code, one curve per coarse code, fine codes 64 and tail 8, tt | schematic, dco_tuning bench on the DCO of commit b1754eb |
+| `doc/tuning_corners.png` | Band edges and the fine ranges at coarse and medium 16, at each corner, against 2.380 to 2.500 GHz | schematic, the same |
+| `doc/lock_tt.png` | DCO frequency error and PHE of the settling run at tt, with acquisition and lock marked | settling run of the CI run of commit b1754eb |
+| `doc/phase_noise_tt.png` | Phase noise at 2440 MHz, total and by source, 10 ms record | model estimate, on the tt fit of the same CI run |
 

@@ -39,7 +39,9 @@ with ``signoff sim sim/crossings.toml BENCH --corner X``. The DCO, start-up,
 TDC, snapshot and TDC, PHV capture, retimer, DTC and divider benches ran on
 the present circuits (the DCO with AC-coupled NMOS gates, the TDC with
 precharged sense amplifier tails, the retimer whose PHV latches shut on
-CKVD2). The dtc_wrap and snapshot_pulses benches ran on
+CKVD2). The PHV capture and retimer benches there ran while the TDC still
+had its stronger stop-cell coupling. Their PHV figures at tt, ss_hot and
+ff_cold read the same in CI on the present TDC. The dtc_wrap and snapshot_pulses benches ran on
 the circuits of commit 140ec83 and were not run again. Every row was met
 except those below.
 

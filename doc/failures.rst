@@ -599,9 +599,10 @@ Transistor run off frequency at ff_cold
   ff_cold. 1.12% of its steps are still shortened, at the FREF source's
   breakpoints (``doc/attempts/transistor_steps.rst``).
 
-Phase wander over a step on the widest TDC code
-  With the TDC read from rest, code 5 is the widest at every corner (6.85 ps
-  at ff_cold against a mean step of 5.16 ps). Locked on it, the settling run
+Phase wander over a step on a wide TDC code
+  With the TDC read from rest, code 5 is wider than the mean step at every
+  corner (8.72, 11.59 and 6.85 ps at tt, ss_hot and ff_cold against means of
+  7.02, 10.04 and 5.16 ps). Locked on it, the settling run
   at ff_cold let its phase drift through the code and reached 1.24 steps of
   PHE in its last cycle, so ``settle.locked`` read 0 although the logic's
   lock flag was up. The runs now lock on code 4, the middle of the TDC's

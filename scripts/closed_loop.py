@@ -24,8 +24,8 @@ FREF_HZ = 48e6
 CHANNEL_HZ = 2440e6
 FCW_FRACTION_BITS = 19
 # Lock in the middle of the TDC's range, between t4 and t5. That code is
-# narrower than the mean step at every corner, where code 5 is the widest, and
-# a wide lock code lets the phase wander by more than a step in lock.
+# narrower than the mean step at every corner, where code 5 is wider, and a
+# wide lock code lets the phase wander by more than a step in lock.
 LOCK_CODE = 4
 P_GAIN = 0b01000        # Kp = 2^8 = 256
 I_GAIN = 0b10001        # Ki = 1.5 * 2^1 = 3

@@ -105,7 +105,7 @@ drawn yet.
 `en` enables the DCO and `ckr_en` the retimer. The loop runs the DCO at tail
 code 8. Raise the tail code to 12 while the band search and the wake sequence
 run, because with every bank bit on at ss_hot code 8 gives 0.77 V of swing
-and code 12 gives 0.85 V, and wait at least 29 ns after `en` rises (start-up
+(start-up deck at code 8, run outside CI) and code 12 gives 0.85 V (CI), and wait at least 29 ns after `en` rises (start-up
 bench, ss_hot, worse band end). Raise `ckr_en` once CKVD2 runs,
 and lower it only on a FREF rising edge and no later than `en`, because the
 retimer's clear ends a running CKR pulse at once. The logic samples THERM
@@ -180,8 +180,10 @@ cycle's START to CKVD2_S interval less the mean interval of the last four
 cycles, plus their mean PHE, because the logic adds the DTC's dither back into
 PHE and its zero therefore lies off the TDC bench's centre of the lock code.
 The runs lock on code 4, in the middle of the TDC's range, because that code
-is narrower than the mean step at every corner. On code 5, the widest, the
-settling run at ff_cold wandered to 1.24 steps of PHE in lock.
+is narrower than the mean step at every corner. On code 5, which is wider than
+the mean step at every corner, the settling run at ff_cold wandered to 1.24
+steps of PHE in lock (`signoff sim` of the settle bench outside CI, on the
+present circuits with lock code 5).
 
 The settling run's CPU follows its Newton iterations, which the stand-ins'
 events, the window of 8 ps steps and the devices on transistors set

@@ -177,6 +177,12 @@ the plan as it stood.
        every corner, and the settling run still takes more than its 60
        minutes (``doc/attempts/settle_cpu.rst``).
      - ``cpu_s`` printed by both runs at every corner in CI.
+   * - P-6
+     - 10 mV of ripple at 5 MHz moves PHE about three TDC steps through the
+       DTC, so the lock flag never rose.
+     - Lock flag
+     - The lock detector smooths PHE with a pole at 1/16.
+     - Row ``model_supply_lock``; ripple cases of ``tb/tb_lock.sv``.
 
 Second review
 -------------

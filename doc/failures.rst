@@ -114,6 +114,30 @@ Integral pulled away by the start's phase
   ``tb/tb_closed_loop.sv`` now runs at TDC steps of 5.3, 7.4, 9.0 and
   10.6 ps and misses 3 of its 224 settling cases (peaks 1.07 to 1.10 codes).
 
+Lock flag low under supply ripple
+  With 10 mV of ripple at 5 MHz the model's supply run stayed locked and met
+  its supply-jitter row, but the lock flag never rose at tt, ss_hot or
+  ff_cold. The DTC's delay moves by 0.9 to 2.2 ps/mV (model_dtc bench), the
+  loop does not follow 5 MHz, so PHE swung by about three TDC steps either
+  way, outside the detector's window of two steps, and the 8-cycle sums
+  that the drift test compares kept about a fifth of the swing. The
+  detector now reads PHE through a first-order smoothing with a pole at
+  1/16 of the reference rate, and the flag holds from cycle 514, 379 and
+  751 (model, fits of the present circuits). A pole at 1/8 left rare drops
+  of a steady lock at ss_hot. The supply run prints the flag's share
+  (row ``model_supply_lock``), and ``tb/tb_lock.sv`` adds 27 ps of
+  reference ripple to its quiet and 100 kHz cases.
+
+Acquisition upset by supply ripple
+  With the ripple present from the start, PHE jumps by up to 2.5 to 3.1 TDC
+  steps from one cycle to the next, over the gear's bar of 1.5 steps, and
+  the gear takes the jumps for phase steps and moves PHR by them. The TDC then sits at code 8 for about 300 cycles while the
+  integral walks back, so the flag rises only at cycle 379 to 751 on
+  2440 MHz, and at ff_cold on 2380 and 2500 MHz fine_i runs to 0 and the
+  loop slips every 350 cycles without locking. With the phase-step take-out
+  switched off in a copy of the logic, the flag first rose at cycle 37 at
+  every corner on the three channels. Not mended (``signoff/pending``).
+
 New channels read a period off
   ``tb/tb_phase_detector.sv`` first read 0.968 cycles for one CKVD2 period late
   at a fractional part of 0, because every bench there was stepped on the

@@ -144,8 +144,9 @@ Subcommand    What it does                                         Figures
               phase noise by source instead
 ``transfer``  3 ps sinusoidal reference phase modulation at 19     ``bandwidth_khz``, ``bandwidth_min_khz``,
               frequencies from 50 kHz to 4 MHz on every channel    ``bandwidth_max_khz``, ``peaking_db``
-``supply``    10 mV at 5 MHz on the supply, noiseless, and with        ``supply_jitter_ps``, ``supply_total_pp_ps``
-              ``--record`` on one channel its per-cycle record
+``supply``    10 mV at 5 MHz on the supply, noiseless, and with    ``supply_jitter_ps``, ``supply_total_pp_ps``,
+              ``--record`` on one channel its per-cycle record     ``supply_lock_held_pct``,
+                                                                   ``supply_lock_from_cycle``
 ``channel``   2402 to 2480 MHz and back with preset band codes     ``settle_preset_us``
 ============  ===================================================  ==========================================
 
@@ -160,7 +161,9 @@ level, 20 log10(beta/2). Bandwidth is the -3 dB point of the reference-to-DCO ph
 correlating over whole modulation periods, so the TDC quantisation, which the dither keeps linear,
 averages out. ``bandwidth_khz`` is the channel farthest from 600 kHz in ratio. Supply jitter is the
 peak-to-peak of the output time error's part that is coherent with the ripple, taken after the loop
-has settled, and ``supply_total_pp_ps`` also holds the loop's own quantisation wander. Settling is the
+has settled, and ``supply_total_pp_ps`` also holds the loop's own quantisation wander. Over the same
+cycles ``supply_lock_held_pct`` is the share with the lock flag high, and ``supply_lock_from_cycle``
+is the cycle from which the flag stays high to the end of the run. Settling is the
 time after which the 1 us average frequency stays within 20 kHz.
 
 The phase noise by source (``noise --spectrum``) comes from five records of

@@ -411,7 +411,7 @@ int run_supply(const Parameters& parameters, const Options& options) {
   auto channels = chosen_channels(options.text("channel"), parameters);
   int settle = options.whole("settle-cycles");
   int cycles = options.whole("cycles");
-  std::vector<double> jitter, total;
+  std::vector<double> jitter, total, held, lock_from;
   for (const auto& name : channels) {
     Built built = build_channel(parameters, name.frequency_hz);
     Tdc tdc(parameters, 1);
@@ -441,16 +441,41 @@ int run_supply(const Parameters& parameters, const Options& options) {
     double coherent = coherent_peak_to_peak(settled, sample_hz, settings.ripple_hz, 5);
     jitter.push_back(coherent * 1e12);
     total.push_back((high - low) * 1e12);
-    char line[200];
-    std::snprintf(line, sizeof line, "supply %s: %.2f ps peak to peak coherent with the ripple, %.2f ps in all, over %d cycles",
-                  name.label().c_str(), coherent * 1e12, (high - low) * 1e12, cycles);
+
+    // Read the lock flag over the measured cycles, and where its last rise was
+    // A loop that is locked under the ripple must show it on the flag.
+    int measured = 0, high_cycles = 0, rise = -1;
+    for (const auto& r : loop.records()) {
+      if (r.cycle > settle) {
+        measured++;
+        high_cycles += r.lock ? 1 : 0;
+      }
+      if (!r.lock) rise = -1;
+      else if (rise < 0) rise = r.cycle;
+    }
+    if (measured == 0) throw RecordError("supply: no cycle past the settling time");
+    held.push_back(100.0 * high_cycles / measured);
+    lock_from.push_back(rise < 0 ? settle + cycles : rise);
+
+    char line[240];
+    std::snprintf(line, sizeof line, "supply %s: %.2f ps peak to peak coherent with the ripple, %.2f ps in all, "
+                  "lock high in %.1f%% of %d cycles, held from cycle %d",
+                  name.label().c_str(), coherent * 1e12, (high - low) * 1e12, held.back(), measured,
+                  static_cast<int>(lock_from.back()));
     say(line);
   }
   size_t worst = pick_highest(jitter);
+  size_t least_held = 0, latest = 0;
+  for (size_t i = 0; i < channels.size(); i++) {
+    if (held[i] < held[least_held]) least_held = i;
+    if (lock_from[i] > lock_from[latest]) latest = i;
+  }
   std::printf("corner = %s\n", parameters.corner.c_str());
   figure("supply_jitter_ps", jitter[worst], 2);
   figure("supply_total_pp_ps", total[worst], 2);
   figure("supply_worst_channel_mhz", channels[worst].frequency_hz / 1e6, 0);
+  figure("supply_lock_held_pct", held[least_held], 1);
+  figure("supply_lock_from_cycle", lock_from[latest], 0);
   figure("cpu_s", cpu_seconds() - start, 2);
   return 0;
 }

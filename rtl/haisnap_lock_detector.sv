@@ -17,6 +17,17 @@ module haisnap_lock_detector (
   // cycles on every channel, 4.07 ps at 2402 MHz.
   localparam logic signed [19:0] DRIFT_LIMIT = 20'sd40;
 
+  // PHE smoothing, a pole at 2^-SMOOTH of the reference rate
+  // Supply ripple reaches PHE through the DTC's delay, and at 5 MHz the loop
+  // does not follow it, so a locked loop reads up to about three TDC steps
+  // either way. SMOOTH = 4 takes that to about a tenth, while a 100 kHz step
+  // of the DCO still clears lock in under 40 cycles. SMOOTH = 3 left rare
+  // drops of a steady lock at ss_hot.
+  localparam int SMOOTH = 4;
+
+  logic signed [18:0] smooth;
+  logic signed [18:0] smooth_next;
+  logic signed [15:0] phe_smooth;
   logic signed [15:0] phe_seen;
   logic [15:0]        magnitude;
   logic               in_window;
@@ -34,8 +45,12 @@ module haisnap_lock_detector (
   logic signed [19:0] drift;
   logic               steady;
 
-  // Compare |PHE| with two TDC steps, the realignment's offset taken out
-  assign phe_seen  = realign ? phe - 16'(phase_mean >>> 3) : phe;
+  // Smooth PHE in Q6.13
+  assign smooth_next = smooth + ((19'(phe) <<< 3) - smooth >>> SMOOTH);
+  assign phe_smooth  = 16'(smooth_next >>> 3);
+
+  // Compare smoothed |PHE| with two TDC steps, the realignment's offset taken out
+  assign phe_seen  = realign ? phe_smooth - 16'(phase_mean >>> 3) : phe_smooth;
   assign magnitude = phe_seen[15] ? 16'(-phe_seen) : phe_seen;
   assign in_window = {magnitude, 6'd0} <= {5'd0, tdc_gain, 1'b0};
 
@@ -50,17 +65,25 @@ module haisnap_lock_detector (
   end
 
   // Compare the block that ends now with the one three blocks before it
-  assign block_done = block_sum + 19'(phe) - block_shift;
+  assign block_done = block_sum + 19'(phe_smooth) - block_shift;
   assign drift      = 20'(block_done) - 20'(history_shift[2]);
   assign steady     = drift <= DRIFT_LIMIT && drift >= -DRIFT_LIMIT;
+
+  // Restart the smoothing whenever the loop is not closed
+  // A realignment moves it by the same offset as the sums.
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)      smooth <= '0;
+    else if (!valid) smooth <= '0;
+    else if (!hold)  smooth <= realign ? smooth_next - phase_mean : smooth_next;
+  end
 
   // Count 8-cycle blocks in a row inside the window
   // Lock needs four of them (32 cycles) and a steady phase between the first
   // and the last. A window that drifts is tried again 8 cycles later. Once
   // locked, the blocks run on through single samples outside the window, and
   // lock clears on the eighth such sample in a row or on the second block in
-  // a row that drifts. One block alone is too noisy, because the dither
-  // makes a single 8-cycle sum scatter by about a third of the drift bar.
+  // a row that drifts. One block alone is too noisy, because dither and
+  // ripple scatter a single 8-cycle sum.
   // Drift clears lock only between blocks that both follow the gear's
   // realignment, because the gear changes the loop's gains there.
   always_ff @(posedge ckr or negedge rst_n) begin

@@ -486,7 +486,7 @@ def fit_from_benches(results, corner, vdd):
 MODEL_RUNS = {
     "noise": ["jitter_ps", "jitter_worst_channel_mhz", "frac_spur_preset_dbc", "frac_spur_worst_channel_mhz"],
     "transfer": ["bandwidth_khz", "bandwidth_min_khz", "bandwidth_max_khz", "peaking_db"],
-    "supply": ["supply_jitter_ps"],
+    "supply": ["supply_jitter_ps", "supply_lock_held_pct", "supply_lock_from_cycle"],
     "channel": ["settle_preset_us"],
 }
 

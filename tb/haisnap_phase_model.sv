@@ -34,6 +34,7 @@ module haisnap_phase_model #(
   real pm_amplitude_ns = 0.0;   // sinusoidal FREF phase modulation, off at 0
   real pm_cycles    = 0.0;      // its period in reference cycles
   int  pm_start     = 0;        // its first reference cycle
+  real tdc_offset_ns = 0.0;     // residue at the bottom of code 0
 
   // Observations, read by the testbench
   int  cycle        = 0;
@@ -137,7 +138,8 @@ module haisnap_phase_model #(
       phase_dly  = phase_at(t_ref + delay_ns);
       edge_index = longint'($floor(phase_dly)) + 1;
       residue    = (real'(edge_index) - phase_dly) / frequency;
-      code       = int'($floor(residue / TDC_STEP_NS));
+      code       = int'($floor((residue - tdc_offset_ns) / TDC_STEP_NS));
+      if (code < 0) code = 0;
       if (code > 8) code = 8;
       period     = 1.0 / frequency;
 

@@ -15,6 +15,10 @@ module tb_lock;
   localparam real         DRIFT_GHZ = 50.0e-6; // 100 kHz at the DCO
   localparam int          DROP_BY   = 40;
   localparam int          SEEDS     = 4;
+  localparam real         RIPPLE_NS = 3.0 * STEP_NS;  // reference ripple, peak
+  localparam real         RIPPLE_CYCLES = 9.6;        // 5 MHz
+  localparam int          RIPPLE_AT = 100;            // sample where the ripple starts
+  localparam real         TDC_ZERO_NS = 0.2;          // residue at the bottom of code 0
   localparam logic [63:0] SEED_LIST = {16'hE25B, 16'h7A3C, 16'h1D0F, 16'hACE1};
 
   logic rst_n;
@@ -95,14 +99,54 @@ module tb_lock;
     end
   end
 
+  // Closed loop with a 5 MHz sine on the reference phase from lock on, as
+  // supply ripple gives through the DTC, quiet or with the 100 kHz step
+  // The lock code is 4, in the middle of the TDC, and code 0 starts well after
+  // FREF_DLY, as in the circuit, so that the ripple does not wrap the residue.
+  int ripple_from [SEEDS][3];
+  int ripple_held [SEEDS][3];
+  int ripple_drop [SEEDS][3];
+
+  for (genvar d = 0; d < SEEDS; d++) begin : ripple
+    for (genvar k = 0; k < 3; k++) begin : step
+      haisnap_bench #(.DITHER_SEED(SEED_LIST[16 * d +: 16])) bench (
+        .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
+        .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd4),
+        .fine_i_init(7'd64)
+      );
+
+      initial begin
+        bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
+        bench.model.fine_i_ref    = 67;
+        bench.model.tdc_offset_ns = TDC_ZERO_NS;
+        bench.model.ref_delay_ns  = 1.2 * RIPPLE_NS;
+        wait (rst_n === 1'b0);
+        bench.align_acquisition(TDC_ZERO_NS + 4.5 * STEP_NS + 0.020);
+        bench.wait_samples(RIPPLE_AT);
+        bench.model.pm_start        = bench.model.cycle + 1;
+        bench.model.pm_cycles       = RIPPLE_CYCLES;
+        bench.model.pm_amplitude_ns = RIPPLE_NS;
+        bench.wait_samples(DRIFT_AT);
+        if (k != 0) bench.model.set_dco(real'(FCW) / 524288.0, k == 1 ? DRIFT_GHZ : -DRIFT_GHZ);
+        bench.wait_samples(RECORD);
+        ripple_from[d][k] = bench.lock_start(RIPPLE_AT);
+        ripple_held[d][k] = 0;
+        for (int i = 72; i < (k == 0 ? RECORD : DRIFT_AT); i++) ripple_held[d][k] += bench.lock_log[i];
+        ripple_drop[d][k] = -1;
+        for (int i = RECORD - 1; i >= DRIFT_AT; i--) if (!bench.lock_log[i]) ripple_drop[d][k] = i - DRIFT_AT;
+        finished++;
+      end
+    end
+  end
+
   initial begin
-    $display("lock test: open loop on and next to the lock code, closed loop with a 100 kHz DCO step");
+    $display("lock test: open loop on and next to the lock code, closed loop with a 100 kHz DCO step, with and without reference ripple");
 
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
     $display("running %0d cycles from acquisition", RECORD);
-    wait (finished == 3 + 3 * SEEDS);
+    wait (finished == 3 + 6 * SEEDS);
     #1;
 
     // Open loop never locks
@@ -121,6 +165,19 @@ module tb_lock;
                         k == 1 ? "up" : "down", DROP_BY),
               lock_held[d][k] == DRIFT_AT - 72 && drop_after[d][k] >= 0 && drop_after[d][k] < DROP_BY,
               $sformatf("locked from %0d, cleared %0d cycles after the step", lock_from[d][k], drop_after[d][k]));
+    end
+
+    // Lock holds under reference ripple and still drops on the step
+    for (int d = 0; d < SEEDS; d++) begin
+      check($sformatf("seed %h %.0f ps ripple: lock held over cycles 72 to %0d", SEED_LIST[16 * d +: 16],
+                      RIPPLE_NS * 1e3, RECORD - 1),
+            ripple_held[d][0] == RECORD - 72,
+            $sformatf("locked from %0d, high in %0d of %0d cycles", ripple_from[d][0], ripple_held[d][0], RECORD - 72));
+      for (int k = 1; k < 3; k++)
+        check($sformatf("seed %h %.0f ps ripple, %s 100 kHz: lock clears within %0d cycles", SEED_LIST[16 * d +: 16],
+                        RIPPLE_NS * 1e3, k == 1 ? "up" : "down", DROP_BY),
+              ripple_held[d][k] == DRIFT_AT - 72 && ripple_drop[d][k] >= 0 && ripple_drop[d][k] < DROP_BY,
+              $sformatf("locked from %0d, cleared %0d cycles after the step", ripple_from[d][k], ripple_drop[d][k]));
     end
 
     if (misses.size() != 0) begin

@@ -337,6 +337,15 @@ void test_front_end(const std::string& cases, const std::string& cli, const std:
   int lines = 0;
   for (char c : content) lines += c == '\n';
   check("front end step record has 71 cycles and a header", lines == 72, std::to_string(lines) + " lines");
+
+  // supply keeps lock under 10 mV of ripple at 5 MHz and reports it
+  std::string supply_log = scratch + "/supply.log";
+  std::string supply = cli + " supply --params " + cases + "/model_tt.param --ripple-mv 10 > " + supply_log + " 2>&1";
+  status = std::system(supply.c_str());
+  output = read_file(supply_log);
+  check("front end supply runs", status == 0, output);
+  check("front end supply holds lock over the measured cycles under 10 mV",
+        output.find("supply_lock_held_pct = 100.0") != std::string::npos, output);
 }
 
 }  // namespace

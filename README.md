@@ -54,6 +54,7 @@ of commit b1754eb, which differs only in the transistor run's placement.
 | Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 465.8 kHz | ff_cold | 473.3, 474.2, 465.8 (all channels 465.8 to 642.0) | model |
 | Peaking, worst channel (model) | at most 2 dB | 1.49 dB | tt | 1.49, 1.43, 1.46 | model |
 | Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 13.56 ps | ff_cold | 7.69, 4.81, 13.56 | model |
+| Lock flag high over the supply run's 2000 measured cycles, 10 mV at 5 MHz (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 514, 379, 751) | model |
 | Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -51.70 dBc | tt | -51.70, -53.19, -60.28 | model |
 | Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.45, 65.77, 17.63 | model and settling run |
 
@@ -119,14 +120,23 @@ step. After the loop closes, the filter runs four updates on the P path alone
 at 8 Kp with the integral held, then 8 updates at 8 Kp and 32 Ki, 12 at 4 Kp
 and 8 Ki, and 12 at 2 Kp and 2 Ki. From update 12 on, a phase step is taken
 out of PHR, and a stage change hands the P share over to the integral only
-when its window held no such step. Lock needs 32 cycles within two TDC steps and a
-phase drift under 20 kHz at the DCO, counts only with the loop closed, and
-clears after 8 samples outside its window or on two drifting blocks in a row.
+when its window held no such step. The lock detector reads PHE through a
+first-order smoothing with a pole at 1/16 of the reference rate, because
+supply ripple at 5 MHz moves FREF_DLY through the DTC's supply sensitivity
+and a locked loop then reads up to about three TDC steps of PHE either way.
+Lock needs 32 cycles of smoothed PHE within two TDC steps and a phase drift
+under 20 kHz at the DCO, counts only with the loop closed, and clears after 8
+smoothed samples outside its window, on two drifting blocks in a row, or at
+once on a slip or a lost CKR.
 The logic counts FREF edges against CKR edges. A lost, extra or stopped CKR
 moves PHR by the missed FCWs, holds the integral, centres fine_p, restarts the
 gear and adds one to the `slips` count. The band search,
 LMS, the register block, the modes and the modulator are not built yet, so the
-closed-loop runs start from preset registers.
+closed-loop runs start from preset registers. With 10 mV of ripple at 5 MHz
+from the start, the gear takes ripple swings of PHE for phase steps and moves
+PHR by them, so the model's supply run on 2440 MHz locks only after 379 to
+751 cycles, and at ff_cold on 2380 and 2500 MHz it does not lock
+(`signoff/pending`).
 
 ## Closed-loop runs
 

@@ -183,6 +183,12 @@ the plan as it stood.
      - Lock flag
      - The lock detector smooths PHE with a pole at 1/16.
      - Row ``model_supply_lock``; ripple cases of ``tb/tb_lock.sv``.
+   * - P-7
+     - At ss_hot an edge in a band at the snapshot's missed-edge boundary
+       passes two CKVD2 edges, and the TDC reads code 8.
+     - Margin
+     - None; the lock point lies far from the boundary.
+     - No bench shows it; the 2 ps sweep misses the band.
 
 Second review
 -------------

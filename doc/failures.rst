@@ -761,9 +761,8 @@ Sweep bench that stops in its edge search
   region down to -94.2 ps). In a run at ss_hot outside CI the 2 ps sweep
   began at -56.7 ps, not -60 ps, because the snapshot's own delay shifts the
   positions that it reaches.
-  An enable that resolves within about 0.1 ps of the missed-edge boundary
-  still lets the next edge pass as well; the sweep's 2 ps grid does not land
-  there.
+  An enable that resolves at the missed-edge boundary still lets the next
+  edge pass as well; the sweep's 2 ps grid does not land there.
 
 Snapshot re-arming with a short reset
   With a reset pulse of about 100 ps and the master cleared only through its

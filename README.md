@@ -46,7 +46,7 @@ of commit b1754eb, which differs only in the transistor run's placement.
 | DTC INL with mismatch, 3 samples (dtc_mismatch bench) | at most 2 ps | 4.72 ps | ss_hot | ss_hot only: 4.72, 3.82, 2.92 | schematic, mismatch |
 | Largest TDC step, pairs from rest (tdc bench) | at most 15 ps | 12.05 ps | ss_hot | 9.10, 12.05, 6.85 | schematic |
 | Largest TDC step with mismatch, 3 samples (tdc_mismatch bench) | at most 15 ps | 18.99 ps | ss_hot | ss_hot only: 12.57, 18.99, 17.59 | schematic, mismatch |
-| TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 | schematic |
+| TDC code after the missed-edge region (snapshot_tdc bench) | at most 1 | 0 | all | 0, 0, 0 (at ss_hot the snapshot passes two CKVD2 edges in a narrow band at its missed-edge boundary, where the TDC reads code 8; the bench's 2 ps sweep does not show it) | schematic |
 | Shortest CKR pulse (retimer bench) | at least 3361 ps | 4161.9 ps | ff_cold | 4198.3, 4244.8, 4161.9 | schematic |
 | PHV write, setup and hold (retimer bench, stimulus from the corner) | 50, 200, 50 ps | 61.9, 308.0, 61.4 ps | | write 99.3, 132.2, 61.9; hold 96.2, 61.4, 182.1 | schematic |
 | PHV write, setup and hold (phv_capture bench, real divider, counter and snapshot) | 50, 200, 50 ps | 125.7, 359.9, 70.0 ps | | write 171.5, 140.7, 125.7; hold 110.4, 70.0, 197.4 | schematic |
@@ -98,7 +98,7 @@ drawn yet.
 | divider | `circuits/divider.spice` | Transmission-gate dynamic master-slave divider by two |
 | phase_counter | `circuits/phase_counter.spice` | 6-bit TSPC ripple counter of CKVD2 edges |
 | dtc | `circuits/dtc.spice` | 16 gated cells with a parallel clear on the falling FREF, unused cells held off, 6-bit switched-load fine stage |
-| snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge and cannot re-arm while FREF_DLY is high, START through a replica of the whole path |
+| snapshot | `circuits/snapshot.spice` | Arms on FREF_DLY, passes one CKVD2 edge (except in a narrow band at its missed-edge boundary at ss_hot, where it passes two) and cannot re-arm while FREF_DLY is high, START through a replica of the whole path |
 | tdc | `circuits/tdc.spice` | 8-stage pseudo-differential vernier with StrongARM flip-flops, their tails precharged so that a conversion leaves no trace, whose set-reset latches hold THERM until the next snapped edge (`doc/tdc.rst`) |
 | retimer | `circuits/retimer.spice` | CKR two CKVD2 periods after the snapped edge, PHV held for the CKR period with the latches' n side shut while CKVD2 is high, ring clocked only from the snapped edge until CKR has fallen, every flip-flop cleared while `en` is low |
 
@@ -130,9 +130,11 @@ smoothed samples outside its window, on two drifting blocks in a row, or at
 once on a slip or a lost CKR.
 The logic counts FREF edges against CKR edges. A lost, extra or stopped CKR
 moves PHR by the missed FCWs, holds the integral, centres fine_p, restarts the
-gear and adds one to the `slips` count. The band search,
-LMS, the register block, the modes and the modulator are not built yet, so the
-closed-loop runs start from preset registers. With 10 mV of ripple at 5 MHz
+gear and adds one to the `slips` count. The band search
+with its phase load, LMS, the register block, the modes and the modulator are
+not built yet, so the closed-loop runs start from preset registers. Until the
+phase load exists, the loop locks only from a placed phase, as in both
+closed-loop runs. With 10 mV of ripple at 5 MHz
 from the start, the gear takes ripple swings of PHE for phase steps and moves
 PHR by them, so the model's supply run on 2440 MHz locks only after 379 to
 751 cycles, and at ff_cold on 2380 and 2500 MHz it does not lock
@@ -230,6 +232,12 @@ ngspice thread, nearly all in the block benches; among its figures,
 `settle_preset_us` is the channel change from 2402 to 2480 MHz and back):
 
     make channel
+
+`settle_preset_us` places the DCO phase at the lock point in the acquiring
+cycle, which stands in for the band search's phase load, not built yet.
+Without that placement the loop does not acquire from the DCO phase as it
+comes, because the TDC is saturated over most of the CKVD2 period, and the
+model's change from 2402 to 2480 MHz does not settle.
 
 Run the tests, which is what CI does (`signoff run signoff/haisnap.toml`
 after the build and the project's own tests):

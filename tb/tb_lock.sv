@@ -65,76 +65,51 @@ module tb_lock;
     end
   end
 
-  // Closed loop, quiet or with a 100 kHz step of the DCO in lock, up or down
-  int quiet_drops [SEEDS];
-  int lock_from   [SEEDS][3];
-  int lock_held   [SEEDS][3];
-  int drop_after  [SEEDS][3];
+  // Closed loop, quiet or with a 100 kHz step of the DCO in lock, up or down,
+  // without and with a 5 MHz sine on the reference phase from sample 100 on,
+  // as supply ripple gives through the DTC
+  // With ripple the lock code is 4, in the middle of the TDC, and code 0
+  // starts well after FREF_DLY, as in the circuit, so that the ripple does not
+  // wrap the residue.
+  int lock_from  [2][SEEDS][3];
+  int lock_held  [2][SEEDS][3];
+  int drop_after [2][SEEDS][3];
 
-  for (genvar d = 0; d < SEEDS; d++) begin : seed
-    for (genvar k = 0; k < 3; k++) begin : step
-      haisnap_bench #(.DITHER_SEED(SEED_LIST[16 * d +: 16])) bench (
-        .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
-        .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd5),
-        .fine_i_init(7'd64)
-      );
+  for (genvar r = 0; r < 2; r++) begin : ripple
+    localparam logic [3:0] CODE = r ? 4'd4 : 4'd5;
+    localparam real        ZERO = r ? TDC_ZERO_NS : 0.0;
 
-      initial begin
-        bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
-        bench.model.fine_i_ref = 67;
-        wait (rst_n === 1'b0);
-        bench.align_acquisition(LOCK_NS + 0.020);
-        bench.wait_samples(DRIFT_AT);
-        if (k != 0) bench.model.set_dco(real'(FCW) / 524288.0, k == 1 ? DRIFT_GHZ : -DRIFT_GHZ);
-        bench.wait_samples(RECORD);
-        lock_from[d][k] = bench.lock_start(DRIFT_AT - 1);
-        lock_held[d][k] = 0;
-        for (int i = 72; i < DRIFT_AT; i++) lock_held[d][k] += bench.lock_log[i];
-        drop_after[d][k] = -1;
-        for (int i = RECORD - 1; i >= DRIFT_AT; i--) if (!bench.lock_log[i]) drop_after[d][k] = i - DRIFT_AT;
-        if (k == 0) quiet_drops[d] = 0;
-        if (k == 0) for (int i = 73; i < RECORD; i++) quiet_drops[d] += bench.lock_log[i - 1] && !bench.lock_log[i];
-        finished++;
-      end
-    end
-  end
+    for (genvar d = 0; d < SEEDS; d++) begin : seed
+      for (genvar k = 0; k < 3; k++) begin : step
+        haisnap_bench #(.DITHER_SEED(SEED_LIST[16 * d +: 16])) bench (
+          .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
+          .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(CODE),
+          .fine_i_init(7'd64)
+        );
 
-  // Closed loop with a 5 MHz sine on the reference phase from lock on, as
-  // supply ripple gives through the DTC, quiet or with the 100 kHz step
-  // The lock code is 4, in the middle of the TDC, and code 0 starts well after
-  // FREF_DLY, as in the circuit, so that the ripple does not wrap the residue.
-  int ripple_from [SEEDS][3];
-  int ripple_held [SEEDS][3];
-  int ripple_drop [SEEDS][3];
-
-  for (genvar d = 0; d < SEEDS; d++) begin : ripple
-    for (genvar k = 0; k < 3; k++) begin : step
-      haisnap_bench #(.DITHER_SEED(SEED_LIST[16 * d +: 16])) bench (
-        .rst_n, .fcw(FCW), .p_gain(5'b01000), .i_gain(5'b10001), .loop_on(1'b1),
-        .dtc_k(10'd480), .dtc_r(11'd560), .tdc_gain(TDC_GAIN), .lock_code(4'd4),
-        .fine_i_init(7'd64)
-      );
-
-      initial begin
-        bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
-        bench.model.fine_i_ref    = 67;
-        bench.model.tdc_offset_ns = TDC_ZERO_NS;
-        bench.model.ref_delay_ns  = 1.2 * RIPPLE_NS;
-        wait (rst_n === 1'b0);
-        bench.align_acquisition(TDC_ZERO_NS + 4.5 * STEP_NS + 0.020);
-        bench.wait_samples(RIPPLE_AT);
-        bench.model.pm_start        = bench.model.cycle + 1;
-        bench.model.pm_cycles       = RIPPLE_CYCLES;
-        bench.model.pm_amplitude_ns = RIPPLE_NS;
-        bench.wait_samples(DRIFT_AT);
-        if (k != 0) bench.model.set_dco(real'(FCW) / 524288.0, k == 1 ? DRIFT_GHZ : -DRIFT_GHZ);
-        bench.wait_samples(RECORD);
-        ripple_from[d][k] = bench.lock_start(RIPPLE_AT);
-        ripple_held[d][k] = 0;
-        for (int i = 72; i < (k == 0 ? RECORD : DRIFT_AT); i++) ripple_held[d][k] += bench.lock_log[i];
-        ripple_drop[d][k] = -1;
-        for (int i = RECORD - 1; i >= DRIFT_AT; i--) if (!bench.lock_log[i]) ripple_drop[d][k] = i - DRIFT_AT;
-        finished++;
+        initial begin
+          bench.model.set_dco(real'(FCW) / 524288.0, 0.0);
+          bench.model.fine_i_ref    = 67;
+          bench.model.tdc_offset_ns = ZERO;
+          bench.model.ref_delay_ns  = r ? 1.2 * RIPPLE_NS : 0.0;
+          wait (rst_n === 1'b0);
+          bench.align_acquisition(ZERO + (real'(CODE) + 0.5) * STEP_NS + 0.020);
+          bench.wait_samples(RIPPLE_AT);
+          if (r) begin
+            bench.model.pm_start        = bench.model.cycle + 1;
+            bench.model.pm_cycles       = RIPPLE_CYCLES;
+            bench.model.pm_amplitude_ns = RIPPLE_NS;
+          end
+          bench.wait_samples(DRIFT_AT);
+          if (k != 0) bench.model.set_dco(real'(FCW) / 524288.0, k == 1 ? DRIFT_GHZ : -DRIFT_GHZ);
+          bench.wait_samples(RECORD);
+          lock_from[r][d][k] = bench.lock_start(RIPPLE_AT);
+          lock_held[r][d][k] = 0;
+          for (int i = 72; i < (k == 0 ? RECORD : DRIFT_AT); i++) lock_held[r][d][k] += bench.lock_log[i];
+          drop_after[r][d][k] = -1;
+          for (int i = RECORD - 1; i >= DRIFT_AT; i--) if (!bench.lock_log[i]) drop_after[r][d][k] = i - DRIFT_AT;
+          finished++;
+        end
       end
     end
   end
@@ -156,29 +131,21 @@ module tb_lock;
                               : $sformatf("%0d of %0d cycles locked from %0d", open_locks[k], RECORD, open_first[k]));
 
     // Closed loop holds lock while quiet and drops it on the step
-    for (int d = 0; d < SEEDS; d++) begin
-      check($sformatf("seed %h quiet: lock held over cycles 72 to %0d", SEED_LIST[16 * d +: 16], RECORD - 1),
-            lock_held[d][0] == DRIFT_AT - 72 && quiet_drops[d] == 0,
-            $sformatf("locked from %0d, %0d drops", lock_from[d][0], quiet_drops[d]));
-      for (int k = 1; k < 3; k++)
-        check($sformatf("seed %h %s 100 kHz: lock clears within %0d cycles", SEED_LIST[16 * d +: 16],
-                        k == 1 ? "up" : "down", DROP_BY),
-              lock_held[d][k] == DRIFT_AT - 72 && drop_after[d][k] >= 0 && drop_after[d][k] < DROP_BY,
-              $sformatf("locked from %0d, cleared %0d cycles after the step", lock_from[d][k], drop_after[d][k]));
-    end
-
-    // Lock holds under reference ripple and still drops on the step
-    for (int d = 0; d < SEEDS; d++) begin
-      check($sformatf("seed %h %.0f ps ripple: lock held over cycles 72 to %0d", SEED_LIST[16 * d +: 16],
-                      RIPPLE_NS * 1e3, RECORD - 1),
-            ripple_held[d][0] == RECORD - 72,
-            $sformatf("locked from %0d, high in %0d of %0d cycles", ripple_from[d][0], ripple_held[d][0], RECORD - 72));
-      for (int k = 1; k < 3; k++)
-        check($sformatf("seed %h %.0f ps ripple, %s 100 kHz: lock clears within %0d cycles", SEED_LIST[16 * d +: 16],
-                        RIPPLE_NS * 1e3, k == 1 ? "up" : "down", DROP_BY),
-              ripple_held[d][k] == DRIFT_AT - 72 && ripple_drop[d][k] >= 0 && ripple_drop[d][k] < DROP_BY,
-              $sformatf("locked from %0d, cleared %0d cycles after the step", ripple_from[d][k], ripple_drop[d][k]));
-    end
+    for (int r = 0; r < 2; r++)
+      for (int d = 0; d < SEEDS; d++) begin
+        string name;
+        name = $sformatf("seed %h", SEED_LIST[16 * d +: 16]);
+        if (r) name = $sformatf("%s %.0f ps ripple", name, RIPPLE_NS * 1e3);
+        check($sformatf("%s quiet: lock held over cycles 72 to %0d", name, RECORD - 1),
+              lock_held[r][d][0] == RECORD - 72,
+              $sformatf("locked from %0d, high in %0d of %0d cycles", lock_from[r][d][0], lock_held[r][d][0],
+                        RECORD - 72));
+        for (int k = 1; k < 3; k++)
+          check($sformatf("%s %s 100 kHz: lock clears within %0d cycles", name, k == 1 ? "up" : "down", DROP_BY),
+                lock_held[r][d][k] == DRIFT_AT - 72 && drop_after[r][d][k] >= 0 && drop_after[r][d][k] < DROP_BY,
+                $sformatf("locked from %0d, cleared %0d cycles after the step", lock_from[r][d][k],
+                          drop_after[r][d][k]));
+      end
 
     if (misses.size() != 0) begin
       $display("listed misses:");

@@ -21,12 +21,11 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` on a clean clone of commit
-4f6a2be on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+1317ba2 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
-(spec 108 of 122 items passed) with every failure on `signoff/pending`, and
-`.ci/run` took 44 minutes of wall time with at most 8 ngspice processes at
-once. The model's and the settling runs' figures equal those of the CI run
-of commit b1754eb, which differs only in the transistor run's placement.
+(spec 109 of 123 items passed) with every failure on `signoff/pending`, and
+`.ci/run` took 52 minutes of wall time with at most 8 ngspice processes at
+once.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
@@ -56,14 +55,14 @@ of commit b1754eb, which differs only in the transistor run's placement.
 | Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 13.56 ps | ff_cold | 7.69, 4.81, 13.56 | model |
 | Lock flag high over the supply run's 2000 measured cycles, 10 mV at 5 MHz (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 514, 379, 751) | model |
 | Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -51.70 dBc | tt | -51.70, -53.19, -60.28 | model |
-| Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.45, 65.77, 17.63 | model and settling run |
+| Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.57, 65.77, 17.63 | model and settling run |
 
 The closed-loop runs of the same CI run:
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Settling run locked (`lock_settle_typical`, `lock_settle`) | 1 | 1 | 1 | 1 | settling run, transistor DTC, snapshot, TDC and retimer |
-| Lock flag from (settling run) | | 0.815 us | 0.815 us | 0.835 us | settling run |
+| Lock flag from (settling run) | | 0.773 us | 0.773 us | 0.773 us | settling run |
 | \|PHE\| over the last 32 cycles, frequency error (settling run) | 1 step, 20 kHz | 0.913 steps, 3.94 kHz | 0.877 steps, 8.73 kHz | 0.620 steps, 3.16 kHz | settling run |
 | Placement error (both runs) | within 3 ps | 2.89 ps, 0.46 ps | 1.95 ps, 0.99 ps | 1.21 ps, 1.27 ps | settling run, transistor run |
 | Extra or missing CKR and CKVD2_S, PHV errors (both runs) | 0 | 0 | 0 | 0 | both runs |
@@ -72,9 +71,9 @@ The closed-loop runs of the same CI run:
 | Planted lateness and first PHE | within 1 step | 2.07 and 2.05 steps | 2.15 and 1.99 steps | 2.28 and 2.01 steps | transistor run |
 | Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.982 ps, 0.37 % | 7.983 ps, 0.36 % | 7.982 ps, 0.37 % | transistor run |
 | Analog power (`power_analog`) | at most 20 mW | 3.591 mW | 2.948 mW | 4.267 mW | transistor run, schematic |
-| Transistor run `cpu_s` (benches, deck) | 2400 s | 1091 s (315, 776) | 1031 s (318, 713) | 1123 s (298, 825) | transistor run |
-| Settling run `cpu_s` (benches, deck) | 3600 s | 2202 s (844, 1358) | 2189 s (895, 1295) | 2244 s (869, 1375) | settling run |
-| Model bench `cpu_s` (fit, model) | | 729 s (686, 43) | 783 s (739, 43) | 750 s (707, 43) | model bench |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1326 s (360, 965) | 1292 s (370, 922) | 1375 s (359, 1017) | transistor run |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2603 s (924, 1679) | 2592 s (991, 1602) | 2684 s (959, 1726) | settling run |
+| Model bench `cpu_s` (fit, model) | | 758 s (712, 47) | 860 s (813, 47) | 800 s (748, 52) | model bench |
 
 The settling run's mean step in its windows sits under 8 ps because the
 stand-in DCO places a time point just after each CKV crossing. Both

@@ -123,20 +123,32 @@ Lock flag low under supply ripple
   that the drift test compares kept about a fifth of the swing. The
   detector now reads PHE through a first-order smoothing with a pole at
   1/16 of the reference rate, and the flag holds from cycle 514, 379 and
-  751 (model, fits of the present circuits). A pole at 1/8 left rare drops
-  of a steady lock at ss_hot. The supply run prints the flag's share
+  751 (model, CI run of commit 1317ba2). A pole at 1/8 left 2 drops of a
+  steady lock at ss_hot over 21 channels of 10,000 cycles (model outside CI,
+  with the gear's phase-step take-out off so that every channel acquired).
+  The supply run prints the flag's share
   (row ``model_supply_lock``), and ``tb/tb_lock.sv`` adds 27 ps of
   reference ripple to its quiet and 100 kHz cases.
 
 Acquisition upset by supply ripple
   With the ripple present from the start, PHE jumps by up to 2.5 to 3.1 TDC
   steps from one cycle to the next, over the gear's bar of 1.5 steps, and
-  the gear takes the jumps for phase steps and moves PHR by them. The TDC then sits at code 8 for about 300 cycles while the
-  integral walks back, so the flag rises only at cycle 379 to 751 on
-  2440 MHz, and at ff_cold on 2380 and 2500 MHz fine_i runs to 0 and the
-  loop slips every 350 cycles without locking. With the phase-step take-out
-  switched off in a copy of the logic, the flag first rose at cycle 37 at
-  every corner on the three channels. Not mended (``signoff/pending``).
+  the gear takes the jumps for phase steps and moves PHR by them. The TDC
+  then sits at code 8 for about 300 cycles while the integral walks back,
+  so the flag rises only at cycle 379 to 751 on 2440 MHz, and at ff_cold on
+  2380 and 2500 MHz fine_i runs to 0 and the loop slips every 350 cycles
+  without locking. With the phase-step take-out switched off in a copy of
+  the logic, the flag first rose at cycle 37 at every corner on the three
+  channels. These are model runs outside CI on the fits of the present
+  circuits. Not mended (``signoff/pending``).
+
+Phase model that wrapped under ripple
+  The first ripple cases of ``tb/tb_lock.sv`` put 27 ps of reference ripple
+  on a loop locked at code 5 of the phase model, whose code 0 began at
+  FREF_DLY, so the residue crossed zero, snapped the next CKVD2 edge and read
+  PHE near a whole period off. The circuit's code 0 starts well after
+  FREF_DLY. The phase model now takes a TDC zero offset, and the ripple
+  cases lock on code 4 with a 0.2 ns offset.
 
 New channels read a period off
   ``tb/tb_phase_detector.sv`` first read 0.968 cycles for one CKVD2 period late

@@ -80,8 +80,8 @@ module haisnap_lock_detector (
   // Count 8-cycle blocks in a row inside the window
   // Lock needs four of them (32 cycles) and a steady phase between the first
   // and the last. A window that drifts is tried again 8 cycles later. Once
-  // locked, the blocks run on through single samples outside the window, and
-  // lock clears on the eighth such sample in a row or on the second block in
+  // locked, the blocks run on through single smoothed samples outside the
+  // window, and lock clears on the eighth in a row or on the second block in
   // a row that drifts. One block alone is too noisy, because dither and
   // ripple scatter a single 8-cycle sum.
   // Drift clears lock only between blocks that both follow the gear's

@@ -136,8 +136,8 @@ phase load exists, the loop locks only from a placed phase, as in both
 closed-loop runs. With 10 mV of ripple at 5 MHz
 from the start, the gear takes ripple swings of PHE for phase steps and moves
 PHR by them, so the model's supply run on 2440 MHz locks only after 379 to
-751 cycles, and at ff_cold on 2380 and 2500 MHz it does not lock
-(`signoff/pending`).
+751 cycles (CI run above), and at ff_cold on 2380 and 2500 MHz it does not
+lock (model on the same fits, run outside CI; `signoff/pending`).
 
 ## Closed-loop runs
 

@@ -7,7 +7,7 @@ CONFIG := signoff/haisnap.toml
 BUILD := build
 
 RTL := $(wildcard rtl/*.sv)
-LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_slip planted
+LOGIC_TESTS := tb_phase_detector tb_reset tb_dtc_hold tb_watchdog tb_closed_loop tb_loop_response tb_dither tb_lock tb_gear tb_acquire_ripple tb_slip planted
 
 .PHONY: all build check check-logic check-scripts check-planted-model plots lint test clean channel settle transistor open-loop time-slices run-accuracy tdc-mismatch dtc-mismatch crossings
 

@@ -189,6 +189,12 @@ the plan as it stood.
      - Margin
      - None; the lock point lies far from the boundary.
      - No bench shows it; the 2 ps sweep misses the band.
+   * - P-8
+     - With ripple at loop closure the gear took PHE jumps for phase steps;
+       63 to 72 of 232 supply runs never locked.
+     - Lock
+     - A step needs four calm jumps before and a confirming sample.
+     - Row ``model_supply_lock`` over 232 runs; ``tb/tb_acquire_ripple.sv``.
 
 Second review
 -------------
@@ -553,11 +559,10 @@ cases by hand from the netlists.
        from a frequency: an 18 ps step at gear cycle 24 handed over
        -382 kHz.
      - Misses ``logic_gear_handover``
-     - No slope handover. A PHE jump over 1.5 TDC steps up to gear cycle 44
-       is taken out of PHR, and a gear window with a jump over one step
-       hands nothing over.
-     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): 19 of 24 cases
-       pass, 5 are listed misses on ``signoff/pending``.
+     - No slope handover. A PHE jump over 1.5 TDC steps in a calm stream
+       up to gear cycle 44 is taken out of PHR (P-8), and a gear window with
+       a jump over one step hands nothing over.
+     - ``tb/tb_gear.sv`` (row ``logic_gear_handover``): all 24 cases pass.
    * - BR-3
      - The CKR watchdog counted its own synchroniser's reset fill as idle
        cycles and flagged a missing CKR while CKR ran, and one gap would

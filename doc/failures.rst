@@ -131,16 +131,30 @@ Lock flag low under supply ripple
   reference ripple to its quiet and 100 kHz cases.
 
 Acquisition upset by supply ripple
-  With the ripple present from the start, PHE jumps by up to 2.5 to 3.1 TDC
-  steps from one cycle to the next, over the gear's bar of 1.5 steps, and
-  the gear takes the jumps for phase steps and moves PHR by them. The TDC
-  then sits at code 8 for about 300 cycles while the integral walks back,
-  so the flag rises only at cycle 379 to 751 on 2440 MHz, and at ff_cold on
-  2380 and 2500 MHz fine_i runs to 0 and the loop slips every 350 cycles
-  without locking. With the phase-step take-out switched off in a copy of
-  the logic, the flag first rose at cycle 37 at every corner on the three
-  channels. These are model runs outside CI on the fits of the present
-  circuits. Not mended (``signoff/pending``).
+  With 10 mV of ripple at 5 MHz present when the loop closes, PHE jumps by
+  2.5 to 3.1 TDC steps from one cycle to the next, over the gear's bar of
+  1.5 steps, and the gear took each jump for a phase step, moved PHR by it
+  and by the ripple's swing over the four samples after it, and so hid the
+  jumps from the test that blocks a rough window's handover. PHR walked off
+  by several steps, the TDC saturated, the integral ran to a rail and the
+  loop slipped and started again. Over the 56 channels and 2380 and
+  2500 MHz, each with the ripple at four phases, 68, 72 and 63 of the 232
+  supply runs never locked at tt, ss_hot and ff_cold (model, on this
+  session's fits of the present circuits, outside CI); the supply rows had
+  judged the preset channel alone, where the loop locked late. A phase step
+  now needs the four jumps before it within one step and the next sample
+  within one step of the jump (two if either sample is at the TDC's rail),
+  and the jump's sample is held until that sample decides; ripple at 5 MHz
+  leaves at most three calm jumps in a row and keeps moving after a jump.
+  All 232 runs then lock at every corner, from cycle 125, 205 and 137 at
+  the latest, and tb/tb_gear.sv still passes its 24 phase-step cases. The
+  supply rows run every channel and both range ends at four ripple phases,
+  and tb/tb_acquire_ripple.sv closes the loop under 27 ps of reference
+  ripple; the old test fails all 32 of its cases (planted
+  gear_single_jump). Setting the integral to its 8-cycle mean at a stage
+  change after a rough window, to bring it in sooner under ripple, made 6
+  of those cases lock after cycle 200 instead of 3 and moved the quiet
+  settling cases of tb/tb_closed_loop.sv, so it was not kept.
 
 Phase model that wrapped under ripple
   The first ripple cases of ``tb/tb_lock.sv`` put 27 ps of reference ripple

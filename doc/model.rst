@@ -144,9 +144,12 @@ Subcommand    What it does                                         Figures
               phase noise by source instead
 ``transfer``  3 ps sinusoidal reference phase modulation at 19     ``bandwidth_khz``, ``bandwidth_min_khz``,
               frequencies from 50 kHz to 4 MHz on every channel    ``bandwidth_max_khz``, ``peaking_db``
-``supply``    10 mV at 5 MHz on the supply, noiseless, and with    ``supply_jitter_ps``, ``supply_total_pp_ps``,
-              ``--record`` on one channel its per-cycle record     ``supply_lock_held_pct``,
-                                                                   ``supply_lock_from_cycle``
+``supply``    10 mV at 5 MHz on the supply, noiseless, on each     ``supply_jitter_ps``, ``supply_total_pp_ps``,
+              channel of ``--channel`` (a comma-separated list     ``supply_lock_held_pct``,
+              of ``all``, ``preset`` and MHz) at                   ``supply_lock_from_cycle``, ``supply_runs``,
+              ``--ripple-phases`` phases of the ripple, 360/N      ``supply_runs_unlocked``
+              degrees apart from ``--ripple-degrees``; with
+              ``--record`` on one run its per-cycle record
 ``channel``   2402 to 2480 MHz and back with preset band codes     ``settle_preset_us``
 ============  ===================================================  ==========================================
 
@@ -163,7 +166,11 @@ averages out. ``bandwidth_khz`` is the channel farthest from 600 kHz in ratio. S
 peak-to-peak of the output time error's part that is coherent with the ripple, taken after the loop
 has settled, and ``supply_total_pp_ps`` also holds the loop's own quantisation wander. Over the same
 cycles ``supply_lock_held_pct`` is the share with the lock flag high, and ``supply_lock_from_cycle``
-is the cycle from which the flag stays high to the end of the run. Settling is the
+is the cycle from which the flag stays high to the end of the run. Over several runs each figure is
+the worst run's, and ``supply_runs_unlocked`` counts the runs whose flag was not high throughout.
+The model bench runs the supply on all 56 channels and on 2380 and 2500 MHz with the ripple at 0,
+90, 180 and 270 degrees, 232 runs, because where the ripple stands when the loop closes is not under
+the chip's control and decides whether the acquisition meets it in a calm or a steep part. Settling is the
 time after which the 1 us average frequency stays within 20 kHz.
 
 The phase noise by source (``noise --spectrum``) comes from five records of

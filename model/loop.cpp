@@ -11,7 +11,7 @@ Loop::Loop(const Parameters& parameters, const LoopSettings& settings, const Cha
     : parameters_(parameters),
       settings_(settings),
       channel_(channel),
-      supply_(parameters.vdd_v, settings.ripple_v, settings.ripple_hz),
+      supply_(parameters.vdd_v, settings.ripple_v, settings.ripple_hz, settings.ripple_phase),
       dco_(parameters, supply_, settings.seed * 4 + 1),
       divider_(parameters),
       dtc_(parameters, supply_, settings.seed * 4 + 2),

@@ -30,6 +30,7 @@ struct LoopSettings {
   uint64_t seed = 1;
   double ripple_v = 0;
   double ripple_hz = 0;
+  double ripple_phase = 0;         // radians at t = 0
   double ref_delay_s = 0;          // fixed FREF delay, at least the largest shift
   std::function<double(int)> ref_shift;   // FREF shift of each edge, s
   int samples_per_cycle = 0;       // output time error samples between FREF edges

@@ -87,15 +87,30 @@ private:
   std::set<std::string> given_;
 };
 
-// Channels named by --channel: "all" or a frequency in MHz
+// Channels named by --channel: a comma-separated list of all, preset and
+// frequencies in MHz
 std::vector<ChannelName> chosen_channels(const std::string& choice, const Parameters& parameters) {
-  if (choice == "all") return every_channel();
-  if (choice == "preset") return {{"preset", parameters.logic_fcw / double(1 << 19) * 2 * parameters.fref_hz}};
-  char* end = nullptr;
-  double value = std::strtod(choice.c_str(), &end);
-  if (choice.empty() || *end != '\0' || value < 2300 || value > 2600)
-    throw UsageError("--channel takes all, preset or a frequency in MHz, not '" + choice + "'");
-  return {{"channel", value * 1e6}};
+  std::vector<ChannelName> list;
+  size_t start = 0;
+  while (true) {
+    size_t comma = choice.find(',', start);
+    std::string item = choice.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+    if (item == "all") {
+      auto every = every_channel();
+      list.insert(list.end(), every.begin(), every.end());
+    } else if (item == "preset") {
+      list.push_back({"preset", parameters.logic_fcw / double(1 << 19) * 2 * parameters.fref_hz});
+    } else {
+      char* end = nullptr;
+      double value = std::strtod(item.c_str(), &end);
+      if (item.empty() || *end != '\0' || value < 2300 || value > 2600)
+        throw UsageError("--channel takes all, preset or a frequency in MHz, or a list of them, not '" + item + "'");
+      list.push_back({"channel", value * 1e6});
+    }
+    if (comma == std::string::npos) break;
+    start = comma + 1;
+  }
+  return list;
 }
 
 struct Built {
@@ -406,76 +421,96 @@ int run_transfer(const Parameters& parameters, const Options& options) {
   return 0;
 }
 
+// Supply ripple on every chosen channel, at evenly spaced ripple phases
+// Where the ripple stands when the loop closes is not under the chip's
+// control, so each channel runs at --ripple-phases phases a period apart by
+// 360/N degrees, the first at --ripple-degrees.
 int run_supply(const Parameters& parameters, const Options& options) {
   double start = cpu_seconds();
   auto channels = chosen_channels(options.text("channel"), parameters);
   int settle = options.whole("settle-cycles");
   int cycles = options.whole("cycles");
+  int phases = options.whole("ripple-phases");
+  double first_degrees = options.number("ripple-degrees");
+  if (phases < 1) throw UsageError("--ripple-phases must be at least 1");
   std::vector<double> jitter, total, held, lock_from;
+  std::vector<std::string> labels;
+  int unlocked = 0;
   for (const auto& name : channels) {
     Built built = build_channel(parameters, name.frequency_hz);
-    Tdc tdc(parameters, 1);
-    LoopSettings settings;
-    settings.place = true;
-    settings.place_interval_s = tdc.centre(parameters.logic_lock_code);
-    settings.ripple_v = options.number("ripple-mv") * 1e-3;
-    settings.ripple_hz = options.number("ripple-mhz") * 1e6;
-    settings.samples_per_cycle = 16;
-    Loop loop(parameters, settings, built.channel);
-    loop.run(settle + cycles);
-    if (options.given("record") && channels.size() == 1) {
-      loop.rebuild_edge_errors();
-      write_record(options.text("record"), loop);
-    }
-
-    // Peak-to-peak of the output's time error once the loop has settled
-    // The part coherent with the ripple is the supply-induced jitter, because a
-    // noiseless loop still wanders by a few ps with its own quantisation.
-    const auto& error = loop.output_error();
-    size_t skip = static_cast<size_t>(settle - settings.acquire_edge) * settings.samples_per_cycle;
-    if (error.size() <= skip + 16) throw RecordError("supply: the record is shorter than its settling time");
-    std::vector<double> settled(error.begin() + skip, error.end());
-    double low = *std::min_element(settled.begin(), settled.end());
-    double high = *std::max_element(settled.begin(), settled.end());
-    double sample_hz = parameters.fref_hz * settings.samples_per_cycle;
-    double coherent = coherent_peak_to_peak(settled, sample_hz, settings.ripple_hz, 5);
-    jitter.push_back(coherent * 1e12);
-    total.push_back((high - low) * 1e12);
-
-    // Read the lock flag over the measured cycles, and where its last rise was
-    // A loop that is locked under the ripple must show it on the flag.
-    int measured = 0, high_cycles = 0, rise = -1;
-    for (const auto& r : loop.records()) {
-      if (r.cycle > settle) {
-        measured++;
-        high_cycles += r.lock ? 1 : 0;
+    for (int phase = 0; phase < phases; phase++) {
+      double degrees = first_degrees + 360.0 * phase / phases;
+      Tdc tdc(parameters, 1);
+      LoopSettings settings;
+      settings.place = true;
+      settings.place_interval_s = tdc.centre(parameters.logic_lock_code);
+      settings.ripple_v = options.number("ripple-mv") * 1e-3;
+      settings.ripple_hz = options.number("ripple-mhz") * 1e6;
+      settings.ripple_phase = degrees * M_PI / 180;
+      settings.samples_per_cycle = 16;
+      Loop loop(parameters, settings, built.channel);
+      loop.run(settle + cycles);
+      if (options.given("record") && channels.size() == 1 && phases == 1) {
+        loop.rebuild_edge_errors();
+        write_record(options.text("record"), loop);
       }
-      if (!r.lock) rise = -1;
-      else if (rise < 0) rise = r.cycle;
-    }
-    if (measured == 0) throw RecordError("supply: no cycle past the settling time");
-    held.push_back(100.0 * high_cycles / measured);
-    lock_from.push_back(rise < 0 ? settle + cycles : rise);
 
-    char line[240];
-    std::snprintf(line, sizeof line, "supply %s: %.2f ps peak to peak coherent with the ripple, %.2f ps in all, "
-                  "lock high in %.1f%% of %d cycles, held from cycle %d",
-                  name.label().c_str(), coherent * 1e12, (high - low) * 1e12, held.back(), measured,
-                  static_cast<int>(lock_from.back()));
-    say(line);
+      // Peak-to-peak of the output's time error once the loop has settled
+      // The part coherent with the ripple is the supply-induced jitter, because a
+      // noiseless loop still wanders by a few ps with its own quantisation.
+      const auto& error = loop.output_error();
+      size_t skip = static_cast<size_t>(settle - settings.acquire_edge) * settings.samples_per_cycle;
+      if (error.size() <= skip + 16) throw RecordError("supply: the record is shorter than its settling time");
+      std::vector<double> settled(error.begin() + skip, error.end());
+      double low = *std::min_element(settled.begin(), settled.end());
+      double high = *std::max_element(settled.begin(), settled.end());
+      double sample_hz = parameters.fref_hz * settings.samples_per_cycle;
+      double coherent = coherent_peak_to_peak(settled, sample_hz, settings.ripple_hz, 5);
+      jitter.push_back(coherent * 1e12);
+      total.push_back((high - low) * 1e12);
+
+      // Read the lock flag over the measured cycles, and where its last rise was
+      // A loop that is locked under the ripple must show it on the flag.
+      int measured = 0, high_cycles = 0, rise = -1;
+      for (const auto& r : loop.records()) {
+        if (r.cycle > settle) {
+          measured++;
+          high_cycles += r.lock ? 1 : 0;
+        }
+        if (!r.lock) rise = -1;
+        else if (rise < 0) rise = r.cycle;
+      }
+      if (measured == 0) throw RecordError("supply: no cycle past the settling time");
+      held.push_back(100.0 * high_cycles / measured);
+      lock_from.push_back(rise < 0 ? settle + cycles : rise);
+      if (held.back() < 100) unlocked++;
+
+      char label[80];
+      std::snprintf(label, sizeof label, "%s, ripple at %.0f deg", name.label().c_str(), degrees);
+      labels.push_back(label);
+      char line[280];
+      std::snprintf(line, sizeof line, "supply %s: %.2f ps peak to peak coherent with the ripple, %.2f ps in all, "
+                    "lock high in %.1f%% of %d cycles, held from cycle %d",
+                    label, coherent * 1e12, (high - low) * 1e12, held.back(), measured,
+                    static_cast<int>(lock_from.back()));
+      say(line);
+    }
   }
   size_t worst = pick_highest(jitter);
   size_t least_held = 0, latest = 0;
-  for (size_t i = 0; i < channels.size(); i++) {
+  for (size_t i = 0; i < held.size(); i++) {
     if (held[i] < held[least_held]) least_held = i;
     if (lock_from[i] > lock_from[latest]) latest = i;
   }
+  say("worst supply jitter on " + labels[worst] + ", least lock on " + labels[least_held] +
+      ", latest lock on " + labels[latest]);
   std::printf("corner = %s\n", parameters.corner.c_str());
   figure("supply_jitter_ps", jitter[worst], 2);
   figure("supply_total_pp_ps", total[worst], 2);
-  figure("supply_worst_channel_mhz", channels[worst].frequency_hz / 1e6, 0);
   figure("supply_lock_held_pct", held[least_held], 1);
   figure("supply_lock_from_cycle", lock_from[latest], 0);
+  figure("supply_runs", static_cast<double>(held.size()), 0);
+  figure("supply_runs_unlocked", unlocked, 0);
   figure("cpu_s", cpu_seconds() - start, 2);
   return 0;
 }
@@ -580,6 +615,7 @@ int main(int argc, char** argv) {
                  {"spectrum", ""}}},
       {"transfer", {{"params", ""}, {"channel", "all"}, {"amplitude-ps", "3"}, {"settle-cycles", "1500"}}},
       {"supply", {{"params", ""}, {"channel", "preset"}, {"ripple-mv", "10"}, {"ripple-mhz", "5"},
+                  {"ripple-phases", "1"}, {"ripple-degrees", "0"},
                   {"settle-cycles", "1500"}, {"cycles", "2000"}, {"record", ""}}},
       {"channel", {{"params", ""}, {"from-mhz", "2402"}, {"to-mhz", "2480"}, {"before-cycles", "1500"},
                    {"after-cycles", "3000"}}},

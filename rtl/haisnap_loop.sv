@@ -54,7 +54,8 @@ module haisnap_loop #(
   logic        realign;
   logic        recentre;
   logic signed [15:0] phe_taken;
-  logic        settling;
+  logic        held;
+  logic        tdc_rail;
   logic signed [18:0] phase_mean;
   logic signed [18:0] phase_trim;
 
@@ -165,7 +166,8 @@ module haisnap_loop #(
     .dither     (dither),
     .tdc_gain   (tdc_gain),
     .lock_code  (lock_code),
-    .phe        (phe)
+    .phe        (phe),
+    .tdc_rail   (tdc_rail)
   );
 
   haisnap_dtc_control #(
@@ -192,6 +194,7 @@ module haisnap_loop #(
     .restart     (!acquired || restart),
     .skip        (slip),
     .phe         (phe),
+    .tdc_rail    (tdc_rail),
     .tdc_gain    (tdc_gain),
     .p_gain      (p_gain),
     .i_gain      (i_gain),
@@ -201,7 +204,7 @@ module haisnap_loop #(
     .realign     (realign),
     .recentre    (recentre),
     .phe_taken   (phe_taken),
-    .settling    (settling),
+    .held        (held),
     .phase_mean  (phase_mean)
   );
 
@@ -224,7 +227,7 @@ module haisnap_loop #(
     .ckr         (ckr),
     .rst_n       (rst_ckr_n),
     .valid       (closed && !slip && !restart && !missing_sync[1]),
-    .hold        (settling),
+    .hold        (held),
     .realign     (recentre),
     .phase_mean  (phase_mean),
     .phe         (phe_taken),

@@ -32,6 +32,7 @@ run tb_reset reset_failures
 run tb_dither dither_applied_failures
 run tb_lock lock_validity_failures
 run tb_gear gear_handover_failures
+run tb_acquire_ripple ripple_acquisition_failures
 run tb_slip slip_recovery_failures
 
 # Apply each planted bug to a copy and count those that no check catches

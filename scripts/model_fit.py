@@ -486,8 +486,14 @@ def fit_from_benches(results, corner, vdd):
 MODEL_RUNS = {
     "noise": ["jitter_ps", "jitter_worst_channel_mhz", "frac_spur_preset_dbc", "frac_spur_worst_channel_mhz"],
     "transfer": ["bandwidth_khz", "bandwidth_min_khz", "bandwidth_max_khz", "peaking_db"],
-    "supply": ["supply_jitter_ps", "supply_lock_held_pct", "supply_lock_from_cycle"],
+    "supply": ["supply_jitter_ps", "supply_lock_held_pct", "supply_lock_from_cycle", "supply_runs",
+               "supply_runs_unlocked"],
     "channel": ["settle_preset_us"],
+}
+# The supply run takes every channel and the range's ends, each with the
+# ripple at four phases when the loop closes, which a chip does not choose.
+MODEL_OPTIONS = {
+    "supply": ["--channel", "all,2380,2500", "--ripple-phases", "4"],
 }
 
 
@@ -525,7 +531,8 @@ def main():
     printed = {}
     for subcommand, expected in MODEL_RUNS.items():
         say(f"model {subcommand}")
-        found, seconds = run_model(subcommand, work / "model.param", work / "model")
+        found, seconds = run_model(subcommand, work / "model.param", work / "model",
+                                   MODEL_OPTIONS.get(subcommand, ()))
         missing = [name for name in expected if name not in found]
         if missing:
             raise FitError(f"the model's {subcommand} run printed no " + ", ".join(missing))

@@ -6,7 +6,7 @@ out=${1:-$root/build/planted}
 mkdir -p "$out"
 
 # Fastest testbenches first; a patch stops at the first one that it fails
-tests=(tb_reset tb_phase_detector tb_dtc_hold tb_watchdog tb_dither tb_lock tb_slip tb_gear tb_closed_loop)
+tests=(tb_reset tb_phase_detector tb_dtc_hold tb_watchdog tb_acquire_ripple tb_dither tb_lock tb_slip tb_gear tb_closed_loop)
 
 # Run one testbench on one copy of the logic and print its failure count
 run() {

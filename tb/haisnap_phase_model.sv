@@ -34,6 +34,7 @@ module haisnap_phase_model #(
   real pm_amplitude_ns = 0.0;   // sinusoidal FREF phase modulation, off at 0
   real pm_cycles    = 0.0;      // its period in reference cycles
   int  pm_start     = 0;        // its first reference cycle
+  real pm_phase     = 0.0;      // its phase there, radians
   real tdc_offset_ns = 0.0;     // residue at the bottom of code 0
 
   // Observations, read by the testbench
@@ -111,7 +112,7 @@ module haisnap_phase_model #(
       dco_phase    = phase_at(t_nominal);
       ref_shift_ns = 0.0;
       if (pm_amplitude_ns != 0.0 && cycle >= pm_start)
-        ref_shift_ns = pm_amplitude_ns * $sin(2.0 * 3.14159265358979 * real'(cycle - pm_start) / pm_cycles);
+        ref_shift_ns = pm_amplitude_ns * $sin(2.0 * 3.14159265358979 * real'(cycle - pm_start) / pm_cycles + pm_phase);
       -> sampled;
       #(ref_delay_ns + ref_shift_ns);
 

@@ -15,6 +15,7 @@
 #include "loop.h"
 #include "params.h"
 #include "readers.h"
+#include "supply.h"
 
 using namespace haisnap;
 
@@ -346,6 +347,37 @@ void test_front_end(const std::string& cases, const std::string& cli, const std:
   check("front end supply runs", status == 0, output);
   check("front end supply holds lock over the measured cycles under 10 mV",
         output.find("supply_lock_held_pct = 100.0") != std::string::npos, output);
+
+  // supply runs each channel of a list at each ripple phase, and refuses a bad list
+  std::string list_log = scratch + "/supply_list.log";
+  std::string list = cli + " supply --params " + cases + "/model_tt.param --channel 2380,2440,2500 --ripple-phases 4 > " +
+                     list_log + " 2>&1";
+  status = std::system(list.c_str());
+  output = read_file(list_log);
+  check("front end supply runs a channel list at four ripple phases", status == 0, output);
+  check("front end supply counts 12 runs", output.find("supply_runs = 12\n") != std::string::npos, output);
+  check("front end supply names the ripple phase of each run",
+        output.find("channel 2500, ripple at 270 deg:") != std::string::npos, output);
+  std::string bad = cli + " supply --params " + cases + "/model_tt.param --channel 2440,bogus > " + scratch +
+                    "/supply_bad.log 2>&1";
+  check("front end supply fails on a bad channel in its list", std::system(bad.c_str()) != 0);
+  std::string none = cli + " supply --params " + cases + "/model_tt.param --ripple-phases 0 > " + scratch +
+                     "/supply_none.log 2>&1";
+  check("front end supply fails on no ripple phase", std::system(none.c_str()) != 0);
+}
+
+// The supply's integral, which the DCO's phase takes, must match its
+// deviation at any ripple phase
+void test_supply() {
+  Supply supply(1.2, 0.01, 5e6, 1.0);
+  double t_end = 0.37e-6, sum = 0;
+  int steps = 100000;
+  double dt = t_end / steps;
+  for (int i = 0; i < steps; i++) sum += supply.deviation((i + 0.5) * dt) * dt;
+  double integral = static_cast<double>(supply.deviation_integral(t_end));
+  check("supply integral matches its deviation with a ripple phase", std::fabs(integral - sum) < 1e-6 * 0.01 / 5e6,
+        text(integral) + " against " + text(sum));
+  check("supply deviation starts at the ripple phase", std::fabs(supply.deviation(0) - 0.01 * std::sin(1.0)) < 1e-12);
 }
 
 }  // namespace
@@ -362,6 +394,8 @@ int main(int argc, char** argv) {
   std::printf("test_model: loop\n");
   test_loop(argv[1]);
   std::printf("test_model: front end\n");
+  std::printf("test_model: supply\n");
+  test_supply();
   test_front_end(argv[1], argv[2], argv[3]);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;

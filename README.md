@@ -52,8 +52,8 @@ once.
 | Integrated jitter, 10 kHz to 10 MHz (model, an estimate) | at most 3 ps | 0.761 ps | ss_hot | 0.614, 0.761, 0.442 | model |
 | Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 465.8 kHz | ff_cold | 473.3, 474.2, 465.8 (all channels 465.8 to 642.0) | model |
 | Peaking, worst channel (model) | at most 2 dB | 1.49 dB | tt | 1.49, 1.43, 1.46 | model |
-| Supply jitter, 10 mV at 5 MHz (model) | at most 15 ps pp | 13.56 ps | ff_cold | 7.69, 4.81, 13.56 | model |
-| Lock flag high over the supply run's 2000 measured cycles, 10 mV at 5 MHz (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 514, 379, 751) | model |
+| Supply jitter, 10 mV at 5 MHz, worst of 232 runs: 56 channels and 2380 and 2500 MHz, ripple at four phases (model) | at most 15 ps pp | 13.94 ps | ff_cold | 7.91, 4.91, 13.94 | model |
+| Lock flag high over the supply run's 2000 measured cycles, least of the same 232 runs (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 125, 205, 137 at the latest) | model |
 | Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -51.70 dBc | tt | -51.70, -53.19, -60.28 | model |
 | Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.57, 65.77, 17.63 | model and settling run |
 
@@ -117,9 +117,14 @@ loop filter, the lock detector and a CKR watchdog on FREF. The nominal gains
 are Kp 256 and Ki 3, near 520 kHz and 1.2 dB of peaking with the measured fine
 step. After the loop closes, the filter runs four updates on the P path alone
 at 8 Kp with the integral held, then 8 updates at 8 Kp and 32 Ki, 12 at 4 Kp
-and 8 Ki, and 12 at 2 Kp and 2 Ki. From update 12 on, a phase step is taken
-out of PHR, and a stage change hands the P share over to the integral only
-when its window held no such step. The lock detector reads PHE through a
+and 8 Ki, and 12 at 2 Kp and 2 Ki. From update 12 to 8 updates past the
+gear, a PHE jump of over 1.5 TDC steps is a phase step when the four jumps
+before it stayed within one step and the next sample stays within one step of
+it (two if either reads the TDC at its rail); its sample is held until the
+next decides, and the step is taken out of PHR. Supply ripple at 5 MHz moves
+PHE by up to three steps a cycle in runs that change sign, which neither test
+lets through. A stage change hands the P share over to the integral only
+when its window held no jump over one step. The lock detector reads PHE through a
 first-order smoothing with a pole at 1/16 of the reference rate, because
 supply ripple at 5 MHz moves FREF_DLY through the DTC's supply sensitivity
 and a locked loop then reads up to about three TDC steps of PHE either way.
@@ -133,11 +138,10 @@ gear and adds one to the `slips` count. The band search
 with its phase load, LMS, the register block, the modes and the modulator are
 not built yet, so the closed-loop runs start from preset registers. Until the
 phase load exists, the loop locks only from a placed phase, as in both
-closed-loop runs. With 10 mV of ripple at 5 MHz
-from the start, the gear takes ripple swings of PHE for phase steps and moves
-PHR by them, so the model's supply run on 2440 MHz locks only after 379 to
-751 cycles (CI run above), and at ff_cold on 2380 and 2500 MHz it does not
-lock (model on the same fits, run outside CI; `signoff/pending`).
+closed-loop runs. Under 27 ps of 5 MHz reference ripple from the first cycle
+(`tb/tb_acquire_ripple.sv`), 3 of 32 acquisitions lock only at cycle 217 to
+248, because stage 0's wide integral follows the ripple and the nominal loop
+takes about 200 cycles to bring it back (`signoff/pending`).
 
 ## Closed-loop runs
 
@@ -213,8 +217,9 @@ event-driven models of the DCO, divider and counter, DTC, snapshot, TDC and
 retimer. The command bench `model` (`scripts/model_fit.py`) fits its
 parameters from the block benches at each corner, writes `model.param` and
 runs it: 1 ms noise records on all 56 channels, the reference-to-DCO phase
-transfer on all 56 channels, 10 mV of supply ripple at 5 MHz, and a channel
-change. `doc/model.rst` describes how it steps, how each parameter is
+transfer on all 56 channels, 10 mV of supply ripple at 5 MHz on all 56
+channels and 2380 and 2500 MHz with the ripple at four phases when the loop
+closes, and a channel change. `doc/model.rst` describes how it steps, how each parameter is
 measured, and its limits. Its noise figures are estimates from simulated
 sensitivities and device noise, never measured random jitter.
 

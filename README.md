@@ -21,11 +21,11 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` on a clean clone of commit
-1317ba2 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+4a8ca16 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
-(spec 109 of 123 items passed) with every failure on `signoff/pending`, and
-`.ci/run` took 52 minutes of wall time with at most 8 ngspice processes at
-once.
+(spec 110 of 125 items passed) with every failure on `signoff/pending`, its
+`make check` gave 821 passed, 0 failed and 12 listed misses, and `.ci/run`
+took 58 minutes of wall time with at most 8 ngspice processes at once.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
@@ -71,9 +71,9 @@ The closed-loop runs of the same CI run:
 | Planted lateness and first PHE | within 1 step | 2.07 and 2.05 steps | 2.15 and 1.99 steps | 2.28 and 2.01 steps | transistor run |
 | Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.982 ps, 0.37 % | 7.983 ps, 0.36 % | 7.982 ps, 0.37 % | transistor run |
 | Analog power (`power_analog`) | at most 20 mW | 3.591 mW | 2.948 mW | 4.267 mW | transistor run, schematic |
-| Transistor run `cpu_s` (benches, deck) | 2400 s | 1326 s (360, 965) | 1292 s (370, 922) | 1375 s (359, 1017) | transistor run |
-| Settling run `cpu_s` (benches, deck) | 3600 s | 2603 s (924, 1679) | 2592 s (991, 1602) | 2684 s (959, 1726) | settling run |
-| Model bench `cpu_s` (fit, model) | | 758 s (712, 47) | 860 s (813, 47) | 800 s (748, 52) | model bench |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1491 s (416, 1075) | 1386 s (405, 981) | 1471 s (390, 1081) | transistor run |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2885 s (995, 1890) | 2937 s (1073, 1864) | 2982 s (1044, 1938) | settling run |
+| Model bench `cpu_s` (fit, model) | | 900 s (831, 69) | 971 s (895, 77) | 917 s (847, 70) | model bench |
 
 The settling run's mean step in its windows sits under 8 ps because the
 stand-in DCO places a time point just after each CKV crossing. Both

@@ -12,7 +12,7 @@ module tb_acquire_ripple;
   localparam real         STEP_NS       = 0.009;
   localparam logic [15:0] TDC_GAIN      = 16'(int'(STEP_NS / TV_NS * 65536.0 + 0.5));
   localparam real         LEAD_NS       = 0.020;
-  localparam real         RIPPLE_NS     = 3.0 * STEP_NS;   // peak, about the model's worst at ff_cold
+  localparam real         RIPPLE_NS     = 3.0 * STEP_NS;   // peak, the PHE swing of 10 mV in the model
   localparam real         RIPPLE_CYCLES = 9.6;             // 5 MHz
   localparam real         TDC_ZERO_NS   = 0.2;             // residue at the bottom of code 0
   localparam int          PHASES        = 4;

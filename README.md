@@ -123,7 +123,8 @@ before it stayed within one step and the next sample stays within one step of
 it (two if either reads the TDC at its rail); its sample is held until the
 next decides, and the step is taken out of PHR. Supply ripple at 5 MHz moves
 PHE by up to three steps a cycle in runs that change sign, which neither test
-lets through. A stage change hands the P share over to the integral only
+lets through; under such ripple a real phase step is not taken out either,
+and the loop pulls it in through both paths. A stage change hands the P share over to the integral only
 when its window held no jump over one step. The lock detector reads PHE through a
 first-order smoothing with a pole at 1/16 of the reference rate, because
 supply ripple at 5 MHz moves FREF_DLY through the DTC's supply sensitivity

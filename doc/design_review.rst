@@ -193,7 +193,7 @@ the plan as it stood.
      - With ripple at loop closure the gear took PHE jumps for phase steps;
        63 to 72 of 232 supply runs never locked.
      - Lock
-     - A step needs four calm jumps before and a confirming sample.
+     - A step needs the four jumps before it within one TDC step.
      - Row ``model_supply_lock`` over 232 runs; ``tb/tb_acquire_ripple.sv``.
 
 Second review

@@ -139,22 +139,24 @@ Acquisition upset by supply ripple
   by several steps, the TDC saturated, the integral ran to a rail and the
   loop slipped and started again. Over the 56 channels and 2380 and
   2500 MHz, each with the ripple at four phases, 68, 72 and 63 of the 232
-  supply runs never locked at tt, ss_hot and ff_cold (model, on this
-  session's fits of the present circuits, outside CI); the supply rows had
+  supply runs never locked at tt, ss_hot and ff_cold (model, outside CI, on
+  fits of the present circuits that give CI's model figures); the rows had
   judged the preset channel alone, where the loop locked late. A phase step
-  now needs the four jumps before it within one step and the next sample
-  within one step of the jump (two if either sample is at the TDC's rail),
-  and the jump's sample is held until that sample decides; ripple at 5 MHz
-  leaves at most three calm jumps in a row and keeps moving after a jump.
-  All 232 runs then lock at every corner, from cycle 125, 205 and 137 at
-  the latest, and tb/tb_gear.sv still passes its 24 phase-step cases. The
-  supply rows run every channel and both range ends at four ripple phases,
-  and tb/tb_acquire_ripple.sv closes the loop under 27 ps of reference
-  ripple; the old test fails all 32 of its cases (planted
-  gear_single_jump). Setting the integral to its 8-cycle mean at a stage
-  change after a rough window, to bring it in sooner under ripple, made 6
-  of those cases lock after cycle 200 instead of 3 and moved the quiet
-  settling cases of tb/tb_closed_loop.sv, so it was not kept.
+  now needs the four jumps before it within one step; a 5 MHz sine whose
+  jumps pass 1.5 steps has at most three calm jumps in a row. All 232 runs
+  then lock at every corner, from cycle 136, 235 and 197 at the latest, and
+  tb/tb_gear.sv still passes its 24 phase-step cases. The supply rows run
+  every channel and both range ends at four ripple phases, and
+  tb/tb_acquire_ripple.sv closes the loop under 27 ps of reference ripple;
+  the old test fails all 32 of its cases (planted gear_single_jump). A
+  first version also held the jump's sample until the next one confirmed it
+  (within one step, two at the TDC's rail). No testbench failed without the
+  confirmation, at 3 to 6 TDC steps of ripple as well, and the model's runs
+  all locked either way, so it was taken out again. Setting the integral to
+  its 8-cycle mean at a stage change after a rough window, to bring it in
+  sooner under ripple, made 6 of the ripple cases lock after cycle 200
+  instead of 3 and moved the quiet settling cases of tb/tb_closed_loop.sv,
+  so it was not kept.
 
 Phase model that wrapped under ripple
   The first ripple cases of ``tb/tb_lock.sv`` put 27 ps of reference ripple

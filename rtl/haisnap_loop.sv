@@ -54,8 +54,7 @@ module haisnap_loop #(
   logic        realign;
   logic        recentre;
   logic signed [15:0] phe_taken;
-  logic        held;
-  logic        tdc_rail;
+  logic        settling;
   logic signed [18:0] phase_mean;
   logic signed [18:0] phase_trim;
 
@@ -166,8 +165,7 @@ module haisnap_loop #(
     .dither     (dither),
     .tdc_gain   (tdc_gain),
     .lock_code  (lock_code),
-    .phe        (phe),
-    .tdc_rail   (tdc_rail)
+    .phe        (phe)
   );
 
   haisnap_dtc_control #(
@@ -194,7 +192,6 @@ module haisnap_loop #(
     .restart     (!acquired || restart),
     .skip        (slip),
     .phe         (phe),
-    .tdc_rail    (tdc_rail),
     .tdc_gain    (tdc_gain),
     .p_gain      (p_gain),
     .i_gain      (i_gain),
@@ -204,7 +201,7 @@ module haisnap_loop #(
     .realign     (realign),
     .recentre    (recentre),
     .phe_taken   (phe_taken),
-    .held        (held),
+    .settling    (settling),
     .phase_mean  (phase_mean)
   );
 
@@ -227,7 +224,7 @@ module haisnap_loop #(
     .ckr         (ckr),
     .rst_n       (rst_ckr_n),
     .valid       (closed && !slip && !restart && !missing_sync[1]),
-    .hold        (held),
+    .hold        (settling),
     .realign     (recentre),
     .phase_mean  (phase_mean),
     .phe         (phe_taken),

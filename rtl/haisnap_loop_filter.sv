@@ -7,7 +7,6 @@ module haisnap_loop_filter (
   input  logic               restart,
   input  logic               skip,
   input  logic signed [15:0] phe,
-  input  logic               tdc_rail,      // PHE from a saturated TDC
   input  logic [15:0]        tdc_gain,
   input  logic [4:0]         p_gain,
   input  logic [4:0]         i_gain,
@@ -17,7 +16,7 @@ module haisnap_loop_filter (
   output logic               realign,
   output logic               recentre,      // realignment by the mean
   output logic signed [15:0] phe_taken,     // PHE without a phase step, Q6.10
-  output logic               held,          // PHE not used: held as a possible step or in flight past one
+  output logic               settling,      // PHE in flight past a phase step
   output logic signed [18:0] phase_mean     // CKVD2 periods, Q6.13
 );
 
@@ -48,17 +47,8 @@ module haisnap_loop_filter (
   logic               stepped;
   logic               leaped;
   logic               jolted;
-  logic               watching;
-  logic               suspect;
-  logic               pending;
-  logic               stays;
-  logic               settling;
-  logic [2:0]         calm;
-  logic signed [15:0] phe_held;
-  logic               rail_held;
-  logic signed [15:0] since_held;
-  logic [15:0]        since_size;
   logic               rough;
+  logic [2:0]         calm;
   logic               resolving;
   logic [1:0]         in_flight;
   logic               idle;
@@ -136,37 +126,26 @@ module haisnap_loop_filter (
   assign p_before = p_stage(p_gain, stage_before);
 
   // Take a phase step out of the phase reference while acquiring
-  // A phase step is a jump of over 1.5 TDC steps between two PHE samples in
-  // an otherwise calm stream: the four jumps before it are within one step,
-  // and the next sample stays within one step of it, or two if either reads
-  // the TDC at its rail, which decodes as one step beyond its range. Dither
-  // and quantisation move PHE by at most a step. PHR moves by the jump, as on
-  // a realignment, so neither path sees it and the phase settles with no
-  // frequency error. Supply ripple at 5 MHz moves FREF_DLY by up to three TDC
-  // steps a cycle through the DTC, in runs of large jumps that change sign
-  // every half period, which leave at most three calm jumps in a row and keep
-  // moving after a jump; a ripple that saturates the TDC reads as equal codes
-  // at the rail and then a falling run. The jump is watched from the end of
-  // stage 0 to 8 cycles past the gear's end, because stage 0's own P path
-  // moves PHE by several steps a cycle when the TDC step is small. The sample
-  // with the jump is held, and the filter and the lock detector skip it,
-  // until the next sample decides.
+  // A jump of over 1.5 TDC steps between two PHE samples, after four jumps
+  // within one step, from the end of stage 0 to 8 cycles past the gear's
+  // end, is a phase step and no frequency. PHR moves by the jump, as on a
+  // realignment, so neither path sees it and the phase settles with no
+  // frequency error. Dither and quantisation move PHE by at most a step.
+  // Supply ripple at 5 MHz moves FREF_DLY by up to three TDC steps a cycle
+  // through the DTC. A sine of 9.6 reference cycles whose jumps pass 1.5
+  // steps has at most three jumps in a row within one step, so it is not
+  // taken for a step. Stage 0 is not watched, because its own P path moves
+  // PHE by several steps a cycle when the TDC step is small.
   // A step of over two TDC steps saturates the TDC, so its jump reads wrong.
   // The three PHE still in flight with the old DTC code are skipped, and the
   // first one with the new code is taken out as well, whatever its jump.
-  assign jump       = phe - phe_last;
-  assign jump_size  = jump[15] ? 16'(-jump) : jump;
-  assign leaped     = {jump_size, 6'd0} > {6'd0, tdc_gain} + {7'd0, tdc_gain[15:1]};
-  assign jolted     = {jump_size, 6'd0} > {6'd0, tdc_gain};
-  assign since_held = phe - phe_held;
-  assign since_size = since_held[15] ? 16'(-since_held) : since_held;
-  assign stays      = {since_size, 6'd0} <= (rail_held || tdc_rail ? {5'd0, tdc_gain, 1'b0} : {6'd0, tdc_gain});
-  assign watching   = gear_count >= WATCH_START && gear_count < WATCH_END;
-  assign settling   = in_flight != 2'd0;
-  assign suspect    = !settling && !resolving && !pending && leaped && watching && calm == 3'd4;
-  assign held       = settling || suspect;
-  assign idle       = skip || held;
-  assign stepped    = !settling && (resolving || (pending && stays));
+  assign jump      = phe - phe_last;
+  assign jump_size = jump[15] ? 16'(-jump) : jump;
+  assign leaped    = {jump_size, 6'd0} > {6'd0, tdc_gain} + {7'd0, tdc_gain[15:1]};
+  assign jolted    = {jump_size, 6'd0} > {6'd0, tdc_gain};
+  assign settling  = in_flight != 2'd0;
+  assign idle      = skip || settling;
+  assign stepped   = !settling && (resolving || (leaped && calm == 3'd4 && gear_count >= WATCH_START && gear_count < WATCH_END));
 
   // Realign at the last step by the 8-cycle mean, and at a phase step by the jump
   assign offset     = (last_step ? phase_sum : 19'sd0) + (stepped ? {jump, 3'b000} : 19'sd0);
@@ -211,7 +190,7 @@ module haisnap_loop_filter (
 
   // Hold fine_p at its centre and the integral at the preset while open
   // A restart keeps the integral, which still holds the frequency, and a
-  // skipped PHE changes nothing but drops a held sample.
+  // skipped PHE changes nothing.
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       fine_p     <= 7'd64;
@@ -222,9 +201,6 @@ module haisnap_loop_filter (
       resolving  <= 1'b0;
       in_flight  <= '0;
       rough      <= 1'b0;
-      pending    <= 1'b0;
-      phe_held   <= '0;
-      rail_held  <= 1'b0;
       calm       <= '0;
     end else if (!enable) begin
       fine_p     <= 7'd64;
@@ -235,9 +211,6 @@ module haisnap_loop_filter (
       resolving  <= 1'b0;
       in_flight  <= '0;
       rough      <= 1'b0;
-      pending    <= 1'b0;
-      phe_held   <= '0;
-      rail_held  <= 1'b0;
       calm       <= '0;
     end else if (restart) begin
       fine_p     <= 7'd64;
@@ -245,20 +218,12 @@ module haisnap_loop_filter (
       phase_sum  <= '0;
       resolving  <= 1'b0;
       in_flight  <= '0;
-      pending    <= 1'b0;
       calm       <= '0;
     end else if (settling) begin
       in_flight <= in_flight - 2'd1;
       resolving <= in_flight == 2'd1;
-    end else if (skip) begin
-      pending   <= 1'b0;
-    end else if (suspect) begin
-      pending   <= 1'b1;
-      phe_held  <= phe;
-      rail_held <= tdc_rail;
-    end else begin
+    end else if (!skip) begin
       resolving <= 1'b0;
-      pending   <= 1'b0;
       if (jolted || stepped) calm <= '0;
       else if (calm != 3'd4) calm <= calm + 3'd1;
       if (stepped && !resolving) in_flight <= 2'd3;

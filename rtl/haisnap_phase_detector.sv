@@ -11,8 +11,7 @@ module haisnap_phase_detector (
   input  logic [15:0]        dither,
   input  logic [15:0]        tdc_gain,
   input  logic [3:0]         lock_code,
-  output logic signed [15:0] phe,
-  output logic               tdc_rail      // this PHE came from a saturated TDC
+  output logic signed [15:0] phe
 );
 
   logic [3:0]         ones;
@@ -50,13 +49,8 @@ module haisnap_phase_detector (
   assign error_rounded = error_fine + 22'd32;
 
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) begin
-      phe      <= '0;
-      tdc_rail <= 1'b0;
-    end else begin
-      phe      <= error_rounded[21:6];
-      tdc_rail <= ones == 4'd0 || ones == 4'd8;
-    end
+    if (!rst_n) phe <= '0;
+    else        phe <= error_rounded[21:6];
   end
 
 endmodule

@@ -53,7 +53,7 @@ took 58 minutes of wall time with at most 8 ngspice processes at once.
 | Closed-loop bandwidth, worst channel (model) | 450 to 750 kHz at tt, 300 to 1300 kHz | 465.8 kHz | ff_cold | 473.3, 474.2, 465.8 (all channels 465.8 to 642.0) | model |
 | Peaking, worst channel (model) | at most 2 dB | 1.49 dB | tt | 1.49, 1.43, 1.46 | model |
 | Supply jitter, 10 mV at 5 MHz, worst of 232 runs: 56 channels and 2380 and 2500 MHz, ripple at four phases (model) | at most 15 ps pp | 13.94 ps | ff_cold | 7.91, 4.91, 13.94 | model |
-| Lock flag high over the supply run's 2000 measured cycles, least of the same 232 runs (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 125, 205, 137 at the latest) | model |
+| Lock flag high over the supply run's 2000 measured cycles, least of the same 232 runs (model) | 100 % | 100 % | all | 100, 100, 100 (held from cycle 136, 235, 197 at the latest) | model |
 | Fractional spur with the preset DTC gain, before LMS (model) | at most -35 dBc | -51.70 dBc | tt | -51.70, -53.19, -60.28 | model |
 | Model against the settling run, 20 ps step (`step_error_pct`) | at most 20 % | 65.77 % | ss_hot | 29.57, 65.77, 17.63 | model and settling run |
 
@@ -118,13 +118,12 @@ are Kp 256 and Ki 3, near 520 kHz and 1.2 dB of peaking with the measured fine
 step. After the loop closes, the filter runs four updates on the P path alone
 at 8 Kp with the integral held, then 8 updates at 8 Kp and 32 Ki, 12 at 4 Kp
 and 8 Ki, and 12 at 2 Kp and 2 Ki. From update 12 to 8 updates past the
-gear, a PHE jump of over 1.5 TDC steps is a phase step when the four jumps
-before it stayed within one step and the next sample stays within one step of
-it (two if either reads the TDC at its rail); its sample is held until the
-next decides, and the step is taken out of PHR. Supply ripple at 5 MHz moves
-PHE by up to three steps a cycle in runs that change sign, which neither test
-lets through; under such ripple a real phase step is not taken out either,
-and the loop pulls it in through both paths. A stage change hands the P share over to the integral only
+gear, a PHE jump of over 1.5 TDC steps that follows four jumps within one
+step is a phase step and is taken out of PHR. Supply ripple at 5 MHz moves
+PHE by up to three steps a cycle, with at most three calm jumps in a row,
+so it is not taken for a step; under such ripple a real phase step is not
+taken out either, and the loop pulls it in through both paths. A stage
+change hands the P share over to the integral only
 when its window held no jump over one step. The lock detector reads PHE through a
 first-order smoothing with a pole at 1/16 of the reference rate, because
 supply ripple at 5 MHz moves FREF_DLY through the DTC's supply sensitivity

@@ -433,6 +433,8 @@ int run_supply(const Parameters& parameters, const Options& options) {
   int phases = options.whole("ripple-phases");
   double first_degrees = options.number("ripple-degrees");
   if (phases < 1) throw UsageError("--ripple-phases must be at least 1");
+  if (options.given("record") && (channels.size() != 1 || phases != 1))
+    throw UsageError("--record takes one channel at one ripple phase");
   std::vector<double> jitter, total, held, lock_from;
   std::vector<std::string> labels;
   int unlocked = 0;
@@ -450,7 +452,7 @@ int run_supply(const Parameters& parameters, const Options& options) {
       settings.samples_per_cycle = 16;
       Loop loop(parameters, settings, built.channel);
       loop.run(settle + cycles);
-      if (options.given("record") && channels.size() == 1 && phases == 1) {
+      if (options.given("record")) {
         loop.rebuild_edge_errors();
         write_record(options.text("record"), loop);
       }

@@ -364,6 +364,9 @@ void test_front_end(const std::string& cases, const std::string& cli, const std:
   std::string none = cli + " supply --params " + cases + "/model_tt.param --ripple-phases 0 > " + scratch +
                      "/supply_none.log 2>&1";
   check("front end supply fails on no ripple phase", std::system(none.c_str()) != 0);
+  std::string many = cli + " supply --params " + cases + "/model_tt.param --channel 2380,2500 --record " + scratch +
+                     "/supply_many.txt > " + scratch + "/supply_many.log 2>&1";
+  check("front end supply refuses a record of several runs", std::system(many.c_str()) != 0);
 }
 
 // The supply's integral, which the DCO's phase takes, must match its

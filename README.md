@@ -21,11 +21,13 @@ filter.
 ## Results
 
 The rows below come from one run of `.ci/run` on a clean clone of commit
-4a8ca16 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
+6dfe530 on this machine (8 cores, empty HOME), at tt, ss_hot and ff_cold, on
 the schematics (no block is drawn yet). Its `signoff run` ended SIGNOFF OPEN
-(spec 110 of 125 items passed) with every failure on `signoff/pending`, its
-`make check` gave 821 passed, 0 failed and 12 listed misses, and `.ci/run`
-took 58 minutes of wall time with at most 8 ngspice processes at once.
+(spec 110 of 125 items passed) with every failure on `signoff/pending`, and
+its `make check` gave 822 passed, 0 failed and 12 listed misses. It took 93
+minutes of wall time because an earlier, stopped `.ci/run` still ran beside it
+for its first 70 minutes (up to 16 ngspice processes at once); the `cpu_s`
+rows count each run's own CPU.
 
 | Figure | Limit | Worst | Corner | tt, ss_hot, ff_cold | Source |
 |---|---|---|---|---|---|
@@ -71,9 +73,9 @@ The closed-loop runs of the same CI run:
 | Planted lateness and first PHE | within 1 step | 2.07 and 2.05 steps | 2.15 and 1.99 steps | 2.28 and 2.01 steps | transistor run |
 | Mean step, steps shortened below 0.99 of 8 ps | 1 % | 7.982 ps, 0.37 % | 7.983 ps, 0.36 % | 7.982 ps, 0.37 % | transistor run |
 | Analog power (`power_analog`) | at most 20 mW | 3.591 mW | 2.948 mW | 4.267 mW | transistor run, schematic |
-| Transistor run `cpu_s` (benches, deck) | 2400 s | 1491 s (416, 1075) | 1386 s (405, 981) | 1471 s (390, 1081) | transistor run |
-| Settling run `cpu_s` (benches, deck) | 3600 s | 2885 s (995, 1890) | 2937 s (1073, 1864) | 2982 s (1044, 1938) | settling run |
-| Model bench `cpu_s` (fit, model) | | 900 s (831, 69) | 971 s (895, 77) | 917 s (847, 70) | model bench |
+| Transistor run `cpu_s` (benches, deck) | 2400 s | 1521 s (403, 1119) | 1470 s (413, 1057) | 1509 s (482, 1026) | transistor run |
+| Settling run `cpu_s` (benches, deck) | 3600 s | 2876 s (1053, 1823) | 2900 s (1220, 1680) | 2998 s (1130, 1868) | settling run |
+| Model bench `cpu_s` (fit, model) | | 915 s (847, 69) | 974 s (906, 68) | 952 s (883, 69) | model bench |
 
 The settling run's mean step in its windows sits under 8 ps because the
 stand-in DCO places a time point just after each CKV crossing. Both
